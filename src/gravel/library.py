@@ -1,0 +1,80 @@
+# Cell library build
+import argparse
+import importlib
+import sys
+import time
+from pathlib import Path
+
+from gravel import ROOT
+from gravel.cell import CellLayout
+from gravel.geometry import new_layout
+from gravel.rules import load_rules
+from gravel.template import load_template
+
+RECIPES = ["inv", "tap", "fill"]
+BUILD = ROOT / "build"
+
+
+def recipes():
+    if str(ROOT) not in sys.path:
+        sys.path.insert(0, str(ROOT))
+    return [importlib.import_module(f"cells.{name}") for name in RECIPES]
+
+
+def recipe(name):
+    for module in recipes():
+        if module.NAME == name:
+            return module
+    raise KeyError(f"no recipe for cell {name}")
+
+
+def draw_cell(module, rules=None, template=None, l=None, scale=1.0, layout=None):
+    rules = rules or load_rules()
+    template = template or load_template(rules=rules)
+    layout = layout or new_layout()
+    cell = CellLayout(layout, module.NAME, module.SITES, rules, template)
+    if l is None:
+        module.draw(cell, scale=scale)
+    else:
+        module.draw(cell, l=l, scale=scale)
+    return layout, cell
+
+
+def build(out=BUILD, names=None):
+    from gravel.writers import cdl, lef, verilog
+
+    rules = load_rules()
+    template = load_template(rules=rules)
+    out = Path(out)
+    for folder in ("gds", "lef", "cdl", "verilog"):
+        (out / folder).mkdir(parents=True, exist_ok=True)
+
+    built = []
+    for module in recipes():
+        if names and module.NAME not in names:
+            continue
+        start = time.perf_counter()
+        layout, cell = draw_cell(module, rules, template)
+        layout.write(str(out / "gds" / f"{module.NAME}.gds"))
+        (out / "lef" / f"{module.NAME}.lef").write_text(lef.macro(module, cell, template))
+        (out / "cdl" / f"{module.NAME}.cdl").write_text(cdl.subcircuit(module))
+        (out / "verilog" / f"{module.NAME}.v").write_text(verilog.model(module))
+        print(f"built {module.NAME:8s} {module.SITES} sites in {time.perf_counter() - start:.2f} s")
+        built.append(module.NAME)
+    (out / "lef" / "gravel_site.lef").write_text(lef.site(template))
+    return built
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description="Build the gravel cells and their views")
+    parser.add_argument("--out", default=str(BUILD))
+    parser.add_argument("cells", nargs="*")
+    args = parser.parse_args(argv)
+    start = time.perf_counter()
+    built = build(args.out, args.cells)
+    print(f"built {len(built)} cells and their views in {time.perf_counter() - start:.2f} s")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
