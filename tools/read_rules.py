@@ -66,9 +66,12 @@ def read_tech(pdk):
     if not path.is_file():
         raise RuleError(f"kit technology file not found: {path}")
     try:
-        params = json.loads(path.read_text())["techParams"]
-    except (ValueError, KeyError) as error:
-        raise RuleError(f"{path}: no techParams ({error})")
+        data = json.loads(path.read_text())
+    except ValueError as error:
+        raise RuleError(f"{path} is not JSON ({error})")
+    params = data.get("techParams") if isinstance(data, dict) else None
+    if not isinstance(params, dict):
+        raise RuleError(f"{path} has no techParams mapping")
     return path, params
 
 
@@ -76,13 +79,9 @@ def kit_number(params, key):
     if key not in params:
         raise RuleError(f"kit key {key} is missing from techParams")
     value = params[key]
-    try:
-        number = float(value)
-    except (TypeError, ValueError):
+    if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value):
         raise RuleError(f"kit key {key} is not numeric: {value!r}")
-    if not math.isfinite(number):
-        raise RuleError(f"kit key {key} is not numeric: {value!r}")
-    return number
+    return float(value)
 
 
 def read_latch_up(pdk, rule):

@@ -191,14 +191,14 @@ def build_stack(drawing, rules, kind, w, l, order, x0=0.0, y0=0.0):
     [("VSS",), ("gate", "A"), (None,), ("gate", "B"), ("Y",)],
     where a diffusion named None is shared and left without contacts.
     """
-    if len(order) < 3 or len(order) % 2 == 0:
-        raise DeviceError("a stack is a diffusion, then gate and diffusion pairs")
+    if len(order) < 3 or len(order) % 2 == 0 or not all(isinstance(item, tuple) and item for item in order):
+        raise DeviceError(f"stack order {order!r} is not a diffusion followed by gate and diffusion pairs")
     builder = Builder(drawing, rules, kind, w, l, x0, y0)
     last = len(order) - 1
     after_shared = False
     for index, item in enumerate(order):
         if index % 2:
-            if item[0] != "gate":
+            if item[0] != "gate" or len(item) != 2:
                 raise DeviceError(f"item {index} of the stack must be a gate, not {item!r}")
             builder.gate(item[1], after_shared)
             continue

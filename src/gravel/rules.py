@@ -2,6 +2,7 @@
 from dataclasses import dataclass
 from functools import lru_cache
 from pathlib import Path
+from types import MappingProxyType
 
 import yaml
 
@@ -26,11 +27,14 @@ class Rules:
 
 
 def load_rules(path=RULES_FILE):
-    return _load(str(Path(path).resolve()))
+    path = Path(path).resolve()
+    stamp = path.stat().st_mtime_ns if path.is_file() else None
+    return _load(str(path), stamp)
 
 
+# Keyed by modification time, so a rewritten table is read again
 @lru_cache(maxsize=8)
-def _load(path):
+def _load(path, stamp):
     path = Path(path)
     if not path.is_file():
         raise RulesError(f"rule table not found: {path}")
@@ -49,4 +53,4 @@ def _load(path):
         if isinstance(value, bool) or not isinstance(value, (int, float)):
             raise RulesError(f"{path}: rule {name} is not numeric: {value!r}")
         values[name] = float(value)
-    return Rules(values)
+    return Rules(MappingProxyType(values))

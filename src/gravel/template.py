@@ -162,16 +162,16 @@ def clearances(template, rules):
                  rules.cont_poly_to_activ))
 
     # Via1 landings on the pin tracks, with the narrow side across the track
+    # The lowest track sits nearest the VSS rail and the highest nearest the VDD rail
     half = via1_landing(rules)[0] / 2
     for y in template.pin_track_ys:
         low, high = y - half, y + half
-        key = "pin_tracks"
-        rows.append((key, f"landing at y={y:g} to VSS rail", low - vss_top, rules.metal1_space))
-        rows.append((key, f"landing at y={y:g} to VDD rail", vdd_bottom - high, rules.metal1_space))
+        rows.append(("pin_tracks.first", f"landing at y={y:g} to VSS rail", low - vss_top, rules.metal1_space))
+        rows.append(("pin_tracks.last", f"landing at y={y:g} to VDD rail", vdd_bottom - high, rules.metal1_space))
         inside = (n_low <= low and high <= n_high) or (p_low <= low and high <= p_high)
         if not inside:
-            rows.append((key, f"landing at y={y:g} to NMOS strap", low - n_high, rules.metal1_space))
-            rows.append((key, f"landing at y={y:g} to PMOS strap", p_low - high, rules.metal1_space))
+            rows.append(("pin_tracks", f"landing at y={y:g} to NMOS strap", low - n_high, rules.metal1_space))
+            rows.append(("pin_tracks", f"landing at y={y:g} to PMOS strap", p_low - high, rules.metal1_space))
     return rows
 
 
@@ -180,9 +180,9 @@ def check_template(template, rules):
     grid = rules.grid
     if data["height"] >= HEIGHT_LIMIT:
         raise TemplateError("height", f"{data['height']} um is not below {HEIGHT_LIMIT} um")
+    _check_grid(data, grid)
     if abs(data["tracks"] * data["track_pitch"] - data["height"]) > rules.epsilon:
         raise TemplateError("height", "is not tracks times track_pitch")
-    _check_grid(data, grid)
     if abs(data["rails"]["vdd_y"] - data["height"]) > rules.epsilon or data["rails"]["vss_y"] != 0:
         raise TemplateError("rails", "rails must be centred on the cell's bottom and top edges")
     if abs(template.gap_track * template.track_pitch - template.well_edge) > rules.epsilon:

@@ -1,0 +1,165 @@
+# Device layer invariants
+import math
+import os
+import subprocess
+
+import klayout.db as kdb
+import pytest
+import yaml
+
+from conftest import KIT, ROOT
+from gravel.device import build_device, build_stack, contact_count, narrow_offset
+from gravel.geometry import Drawing, grid_floor, new_layout
+from gravel.library import draw_cell, recipes
+from gravel.rules import load_rules
+
+RULES = load_rules()
+
+
+def table():
+    """Rule values straight from the committed YAML, not through the loader."""
+    rows = yaml.safe_load((ROOT / "rules" / "sg13g2_rules.yaml").read_text())["rules"]
+    return {name: row["value"] for name, row in rows.items()}
+
+
+def device(kind, w, l=0.13):
+    layout = new_layout()
+    return build_device(Drawing(layout, layout.create_cell(kind)), RULES, kind, w, l)
+
+
+def stack(kind, w, order, l=0.13):
+    layout = new_layout()
+    return build_stack(Drawing(layout, layout.create_cell("stack")), RULES, kind, w, l, order)
+
+
+def test_single_device_builds_source_gate_drain_left_to_right():
+    for kind in ("nmos", "pmos"):
+        log = device(kind, 0.42).log
+        print(kind, log)
+        assert [step.step for step in log] == ["source", "gate", "drain"]
+        assert all(a.x <= b.x for a, b in zip(log, log[1:]))
+
+
+def test_stack_keeps_order_across_shared_and_contacted_diffusion():
+    order = [("VSS",), ("gate", "A"), (None,), ("gate", "B"), ("N1",), ("gate", "C"), ("Y",)]
+    log = stack("nmos", 0.42, order).log
+    print(log)
+    assert [step.step for step in log] == ["source", "gate", "shared", "gate", "contact", "gate", "drain"]
+    assert all(a.x <= b.x for a, b in zip(log, log[1:]))
+
+
+def test_shared_diffusion_puts_gates_at_poly_space():
+    t = table()
+    order = [("VSS",), ("gate", "A"), (None,), ("gate", "B"), ("Y",)]
+    gates = [step.x for step in stack("nmos", 0.42, order).log if step.step == "gate"]
+    assert gates[1] - gates[0] == pytest.approx(0.13 + t["poly_space"])
+
+
+def test_contact_count_matches_rule_table_at_every_width():
+    t = table()
+    pitch = t["cont_size"] + t["cont_space"]
+    for step in range(30, 211):
+        w = round(step * t["grid"], 6)
+        expected = max(1, math.floor((w - 2 * t["activ_over_cont"] + t["cont_space"]) / pitch + t["epsilon"]))
+        assert contact_count(w, RULES) == expected, f"W {w}"
+        assert device("nmos", w).log[0].contacts == expected, f"W {w}"
+
+
+def test_pmos_count_subtracts_both_endcaps():
+    t = table()
+    w = 0.64
+    length = w - 2 * t["activ_over_cont"]
+    pitch = t["cont_size"] + t["cont_space"]
+    with_endcaps = math.floor((length + t["cont_space"] - 2 * t["metal1_endcap"]) / pitch + t["epsilon"])
+    without = math.floor((length + t["cont_space"]) / pitch + t["epsilon"])
+    assert (with_endcaps, without) == (1, 2)
+    counts = {step.contacts for step in device("pmos", w).log if step.step != "gate"}
+    print(f"W {w}: construction log counts {counts}, rule table gives {with_endcaps}")
+    assert counts == {with_endcaps}, f"W {w}: PMOS count is {counts}, not {with_endcaps} with both endcaps"
+
+
+@pytest.mark.parametrize("w, offset, gate_space", [
+    (0.15, 0.075, 0.14), (0.29, 0.005, 0.14), (0.30, 0.0, 0.11), (0.31, 0.0, 0.11)])
+def test_narrow_width_offset_and_gate_distance(w, offset, gate_space):
+    t = table()
+    minimum = 2 * t["activ_over_cont"] + t["cont_size"]
+    expected_offset = grid_floor((minimum - w) / 2, t["grid"], t["epsilon"]) if w < minimum else 0.0
+    expected_space = (t["activ_over_cont"] + t["poly_to_activ"]) if w < minimum - t["epsilon"] else t["gate_to_cont"]
+    assert (expected_offset, expected_space) == pytest.approx((offset, gate_space))
+    assert narrow_offset(w, RULES) == pytest.approx(expected_offset)
+
+    # Read the gate distance from the construction log
+    log = device("nmos", w).log
+    assert log[1].x - (log[0].x + t["cont_size"]) == pytest.approx(expected_space)
+    assert log[2].x - (log[1].x + 0.13) == pytest.approx(expected_space)
+
+
+@pytest.mark.parametrize("x, floored", [(0.0049, 0.0), (0.005, 0.005), (0.0051, 0.005), (0.00499999, 0.005)])
+def test_grid_floor_with_epsilon(x, floored):
+    assert grid_floor(x, 0.005, 0.001) == pytest.approx(floored)
+
+
+def vertices(cell, layout):
+    for index in layout.layer_indexes():
+        for item in cell.begin_shapes_rec(index).each():
+            shape = item.shape()
+            if shape.is_text():
+                yield shape.text_pos
+            else:
+                yield from shape.polygon.each_point_hull()
+
+
+def test_every_vertex_is_on_the_grid():
+    grid = round(RULES.grid / 0.001)
+    for module in recipes():
+        layout, cell = draw_cell(module)
+        points = list(vertices(cell.cell, layout))
+        print(f"{module.NAME}: {len(points)} vertices")
+        assert points
+        for point in points:
+            assert point.x % grid == 0 and point.y % grid == 0, f"{module.NAME}: {point} is off the grid"
+
+
+@pytest.mark.parametrize("kind", ["nmos", "pmos"])
+def test_single_device_equals_kit_pcell(kind, tmp_path):
+    ours = tmp_path / f"{kind}.gds"
+    layout = new_layout()
+    build_device(Drawing(layout, layout.create_cell(kind)), RULES, kind, 0.15, 0.13)
+    layout.write(str(ours))
+    environment = dict(os.environ, KLAYOUT_PATH=str(KIT / "libs.tech" / "klayout"))
+    result = subprocess.run(
+        ["klayout", "-zz", "-r", str(ROOT / "tests" / "kit" / "xor_kit_device.py"), "-rd", f"ours={ours}",
+         "-rd", f"kind={kind}", "-rd", "w=0.15", "-rd", "l=0.13"],
+        capture_output=True, text=True, env=environment, timeout=300)
+    print(result.stdout, result.stderr)
+    assert result.returncode == 0
+    assert "xor" in result.stdout and "differences" not in result.stdout
+
+
+def test_endcap_term_moves_no_shape(monkeypatch):
+    """Design review R4: the count only places the strap, so DRC can never see the fault."""
+    import gravel.device as device_layer
+
+    def regions():
+        layout = new_layout()
+        cell = layout.create_cell("stack")
+        build_stack(Drawing(layout, cell), RULES, "pmos", w, 0.13,
+                    [("S",), ("gate", "A"), (None,), ("gate", "B"), ("D",)])
+        return {layout.get_info(i).to_s(): kdb.Region(cell.begin_shapes_rec(i)) for i in layout.layer_indexes()}
+
+    def without_endcap(w, rules):
+        pitch = rules.cont_size + rules.cont_space
+        return max(1, math.floor((w - 2 * rules.activ_over_cont + rules.cont_space) / pitch + rules.epsilon))
+
+    counts_differ = 0
+    for step in range(30, 211):
+        w = round(step * RULES.grid, 6)
+        kept = regions()
+        with monkeypatch.context() as patch:
+            patch.setattr(device_layer, "pmos_contact_count", without_endcap)
+            dropped = regions()
+        counts_differ += device_layer.pmos_contact_count(w, RULES) != without_endcap(w, RULES)
+        for layer, region in kept.items():
+            assert (region ^ dropped[layer]).is_empty(), f"W {w}: {layer} changes"
+    print(f"the endcap term changes the count at {counts_differ} of 181 widths and no shape")
+    assert counts_differ > 0

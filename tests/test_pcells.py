@@ -1,0 +1,120 @@
+# GRAVEL PCell tests
+import json
+import re
+import shutil
+import subprocess
+from pathlib import Path
+
+import klayout.db as kdb
+import pytest
+
+from gravel.device import DeviceError, build_device
+from gravel.geometry import LAYERS, Drawing, new_layout
+from gravel.library import recipes
+from gravel.pcells import NAME, register
+from gravel.rules import load_rules
+
+ROOT = Path(__file__).resolve().parents[1]
+
+SCRIPT = """
+import json
+import sys
+
+sys.path.insert(0, root + "/src")
+
+import pya
+from gravel.pcells import NAME, register
+
+library = register()
+layout = pya.Layout()
+variants = [(name, {}) for name in library.layout().pcell_names()] + [
+    ("nmos", {"w": 0.64, "l": 0.2, "ng": 2}),
+    ("pmos", {"w": 1.0, "ng": 3}),
+    ("stack", {"kind": "nmos", "w": 0.42, "order": "VSS A - B Y"}),
+    ("INV_X1", {"scale": 1.2}),
+    ("INV_X1", {"l": 0.2}),
+]
+for name, parameters in variants:
+    cell = layout.create_cell(name, NAME, parameters)
+    counts = {}
+    for index in layout.layer_indexes():
+        count = cell.shapes(index).size()
+        if count:
+            info = layout.get_info(index)
+            counts[f"{info.layer}/{info.datatype}"] = count
+    print("pcell", json.dumps({"name": name, "parameters": parameters,
+                               "bbox": str(cell.dbbox()), "shapes": counts}), flush=True)
+"""
+
+
+def instantiate(name, parameters=None):
+    layout = new_layout()
+    register()
+    return layout, layout.create_cell(name, NAME, parameters or {})
+
+
+def region(layout, cell, name):
+    return kdb.Region(cell.begin_shapes_rec(layout.layer(*LAYERS[name])))
+
+
+def test_every_pcell_builds_inside_klayout(tmp_path):
+    klayout = shutil.which("klayout")
+    assert klayout, "klayout is not on PATH"
+
+    # Run the script in KLayout's own Python
+    script = tmp_path / "pcells.py"
+    script.write_text(SCRIPT)
+    print(f"running {klayout} -zz -r {script}")
+    result = subprocess.run([klayout, "-zz", "-r", str(script), "-rd", f"root={ROOT}"],
+                            capture_output=True, text=True, timeout=300)
+    print(result.stdout, result.stderr)
+    assert result.returncode == 0, result.stderr
+
+    # Check every variant drew shapes
+    built = [json.loads(line[len("pcell "):]) for line in result.stdout.splitlines() if line.startswith("pcell ")]
+    expected = {"nmos", "pmos", "stack"} | {module.NAME for module in recipes()}
+    assert {variant["name"] for variant in built} == expected
+    assert len(built) == len(expected) + 5
+    for variant in built:
+        print(f"{variant['name']} {variant['parameters']}: {sum(variant['shapes'].values())} shapes "
+              f"in {variant['bbox']}")
+        assert variant["shapes"], f"{variant['name']} {variant['parameters']} drew nothing"
+    assert "ERROR" not in result.stderr
+
+
+def test_nmos_pcell_matches_build_device():
+    layout, cell = instantiate("nmos")
+
+    # Draw the same device directly
+    direct = new_layout()
+    reference = direct.create_cell("nmos")
+    build_device(Drawing(direct, reference), load_rules(), "nmos", 0.15, 0.13, 1)
+
+    for name in ("Activ", "GatPoly", "Cont", "Metal1"):
+        ours = region(layout, cell, name)
+        theirs = region(direct, reference, name)
+        print(f"nmos {name}: {ours.count()} PCell shapes, {theirs.count()} direct shapes")
+        assert not theirs.is_empty()
+        assert (ours ^ theirs).is_empty(), f"nmos PCell differs from build_device on {name}"
+
+
+@pytest.mark.parametrize("name, parameters, value", [
+    ("stack", {"kind": "xmos"}, "'xmos'"),
+    ("nmos", {"w": 0.1}, "W 0.1 um"),
+    ("stack", {"order": "VSS A -"}, "'VSS A -'"),
+])
+def test_bad_parameter_names_the_value(name, parameters, value):
+    # Call produce directly, because KLayout logs a produce error and leaves the cell empty
+    declaration = register().layout().pcell_declaration(name)
+    values = [parameters.get(item.name, item.default) for item in declaration.get_parameters()]
+    layout = new_layout()
+    with pytest.raises(DeviceError, match=re.escape(value)) as error:
+        declaration.produce(layout, [], values, layout.create_cell("scratch"))
+    print(f"{name} {parameters}: {error.value}")
+
+    # Check the library variant draws nothing but KLayout's error text
+    layout, cell = instantiate(name, parameters)
+    errors = [shape.text_string for shape in cell.shapes(layout.error_layer()).each()]
+    print(f"{name} {parameters}: error layer holds {errors}")
+    assert all(cell.shapes(index).is_empty() for index in layout.layer_indexes())
+    assert any(value in text for text in errors)

@@ -1,0 +1,76 @@
+# gravel
+
+gravel is a small low-voltage standard-cell library for the IHP SG13G2 process. Every cell is generated in Python on `klayout.db` from a rule table that is read from the PDK and one row template, `gravel8t`. The cells use the thin-oxide devices `sg13_lv_nmos` and `sg13_lv_pmos` only, and they are sized for the least energy per transition at 1.2 V and at one reduced supply that the library's own supply sweep will pick.
+
+## Set-up
+
+You need the machine's PDK in `$PDK_ROOT/ihp-sg13g2` and these tools on `PATH`: `klayout`, `magic`, `netgen`, `ngspice` and `signoff`. Python 3.11 with `venv` is enough for the rest. On a fresh machine you run two commands:
+
+```
+make
+make test
+```
+
+`make` installs the Python packages of `requirements.txt` into `.venv` and builds every cell and view into `build/`. It prints the time of each cell and of the whole build. `make test` is the test command that CI calls. It runs pytest (the device invariants first), rebuilds every cell and view, and runs `signoff run signoff/gravel.toml` whole, stopping at the first stage that fails. It then prints `signoff/pending` and the time of each stage.
+
+## Sign-off
+
+The project needs the `signoff` command that is installed on the machine. It judges what the project builds (DRC and LVS in the PDK's decks, extraction, LEF against layout, abutment, originality against the PDK's cells, logic in ngspice, rebuilt views and planted faults), and the project writes no check of its own for any of these. The configuration is `signoff/gravel.toml`, which includes the specification's locked limits in `signoff/gravel.limits.toml`.
+
+Only a last line of `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed is listed in `signoff/pending`, and CI passes with it. `SIGNOFF FAIL` fails CI.
+
+`signoff/pending` holds one row for each figure that is not met yet and each cell, view, study and fault of the specification that is not built yet, each with its reason. A row is removed when nothing fails under it any more, and no release is cut while the file holds a row. A row whose reason starts with `tool:` marks a place where `signoff` itself cannot serve the design.
+
+## Cells
+
+| cell | function | sites | width (um) | area (um2) | PDK cell compared | PDK width (um) |
+| --- | --- | --- | --- | --- | --- | --- |
+| INV_X1 | Y = !A | 3 | 1.44 | 4.84 | sg13g2_inv_1 | 1.44 |
+| TAP | VDD to NWell, VSS to substrate | 3 | 1.44 | 4.84 | none | |
+| FILL1 | rails and wells only | 1 | 0.48 | 1.61 | sg13g2_fill_1 | 0.48 |
+
+The row is 3.36 um high (8 tracks of 0.42 um), against 3.78 um for the PDK's cells, so a cell of the same number of sites takes 89 % of the area. NAND2_X1, AOI21_X1 and DFFR_X1 follow, and `signoff/pending` lists them.
+
+Cells are tapless. You must place a `TAP` within 20 um of every cell along each row, and a `TAP` at both ends of every row, because it is the endcap.
+
+## Row template
+
+`templates/gravel8t.yaml` sets the row. Values are in um.
+
+| item | value |
+| --- | --- |
+| height | 3.36 (8 tracks of 0.42) |
+| site | `GravelSite`, 0.48 by 3.36, `SYMMETRY Y` |
+| rails | Metal1, 0.28 wide, centred on y = 0 (VSS) and y = 3.36 (VDD) |
+| pin tracks | y = 0.42 k for k = 2 to 6, x = 0.24 + 0.48 n |
+| NMOS band | Activ from y = 0.32 to 1.37 |
+| NWell and pSD edge | y = 1.68 |
+| PMOS band | Activ from y = 1.99 to 3.04 |
+| gap Metal1 | y = 1.55 to 1.81, gate pads at least 0.35 wide |
+
+The template loader refuses a height of 3.78 um or more, a value off the 0.005 um grid, a missing key and any band that breaks a rule of the table, and it names the key.
+
+## Data flow
+
+| step | source | output |
+| --- | --- | --- |
+| rule table | PDK PyCell `techParams` and DRC rule documentation, through `tools/read_rules.py` | `rules/sg13g2_rules.yaml` (generated, committed) |
+| devices | `src/gravel/device.py` | MOS devices and stacks, with a construction log |
+| cells | recipes in `cells/`, through `src/gravel/cell.py` | `build/gds/CELL.gds` |
+| schematic | each recipe's hand-written circuit | `cdl/CELL.cdl` |
+| abstract | the layout | `lef/CELL.lef`, `lef/gravel_site.lef` |
+| model | each recipe's function | `verilog/CELL.v` |
+
+Committed views must equal the rebuilt ones, which `signoff` checks. After you change a recipe, the template or a writer, run `make views` and commit the views with the change. After a PDK update, run `make rules` and commit the new table.
+
+## PCells
+
+`src/gravel/pcells.py` registers the KLayout PCell library `GRAVEL` with `nmos`, `pmos` and `stack`, and one PCell for each cell recipe, whose parameters are the devices' L and a width scale. To use them in the KLayout editor, run the module as a macro with `src` on `PYTHONPATH`.
+
+## Tests
+
+Tests are in `tests/`. Inputs the project writes are in `tests/cases/`, files from elsewhere in `tests/fixtures/`, and planted faults in `tests/faults/`. A fault is a patch that `signoff` applies to a copy of the project, never a switch in the product.
+
+| fault | patch changes | caught by |
+| --- | --- | --- |
+| pmos_endcap | the PMOS contact count loses its Metal1 endcap term | `make check-invariants`, which prints W 0.64 |
