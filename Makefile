@@ -4,7 +4,7 @@ VENV := .venv
 PYTHON := $(VENV)/bin/python
 export PYTHONPATH := $(CURDIR)/src
 
-.PHONY: all cells views rules test check-invariants signoff clean
+.PHONY: all cells views rules test check-invariants signoff bench-temperature clean
 
 all: cells
 
@@ -38,3 +38,16 @@ test: $(VENV)/ready
 
 clean:
 	rm -rf build
+
+# Inverter delay against temperature at ss (second review, case 3); about a minute
+TEMPERATURE_RUN := build/benches/temperature
+bench-temperature: cells
+	signoff extract signoff/gravel.toml INV_X1
+	mkdir -p $(TEMPERATURE_RUN)
+	cp $(PDK_ROOT)/ihp-sg13g2/libs.tech/ngspice/.spiceinit $(TEMPERATURE_RUN)/
+	printf '%s\n' '.lib $(PDK_ROOT)/ihp-sg13g2/libs.tech/ngspice/models/cornerMOSlv.lib mos_ss' \
+	    '.include $(CURDIR)/build/extracted/INV_X1.spice' \
+	    '.include $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice' \
+	    > $(TEMPERATURE_RUN)/setup.spice
+	cd $(TEMPERATURE_RUN) && PDK=ihp-sg13g2 ngspice -b $(CURDIR)/benches/temperature_inversion.sp > run.log
+	cat $(TEMPERATURE_RUN)/results.txt

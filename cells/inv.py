@@ -8,12 +8,12 @@ PINS = {"A": "input", "Y": "output"}
 FUNCTION = {"Y": "!A"}
 
 # Sizes
-# L stays at the minimum 0.13 um until the energy-versus-L sweep picks a length.
-# The NMOS at 0.42 um is the narrowest width with the kit's full contact column pitch
-# margin, and it keeps input capacitance about 0.6 of sg13g2_inv_1's (NMOS 0.74, PMOS 1.12).
-# The PMOS is about 1.5 times wider, the kit's own ratio, so rise and fall delays are near
-# equal. At 0.64 um the PMOS contact count of the kit's construction is 1, where the count
-# without the endcap term would be 2.
+# L stays at the 0.13 um minimum until the energy-versus-L sweep picks a length.
+# The gate widths add up to 57 % of sg13g2_inv_1's (NMOS 0.74 um, PMOS 1.12 um), so the
+# input capacitance, and the energy spent to switch it, are lower. The PMOS keeps the kit
+# inverter's width ratio of about 1.5. Whether the delay stays within twice the kit cell's
+# is for the energy study to show. At 0.64 um the endcap-aware PMOS contact count is 1
+# where the count without the endcap term is 2, so the pmos_endcap fault shows here.
 L = 0.13
 WN = 0.42
 WP = 0.64
