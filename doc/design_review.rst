@@ -90,3 +90,110 @@ Found while building
      - serious
      - The island also keeps 0.155 um from the bottom edge, and the substrate tie moves up to keep its 0.03 um pSD enclosure.
      - ``signoff run`` abutment (one pSD.a violation before the fix)
+
+Second review
+-------------
+
+A second reading of the plan raised five cases. Case 3 was simulated here with ``make bench-temperature`` (``benches/temperature_inversion.sp``, extracted INV_X1 and the PDK's schematic sg13g2_inv_1, fan-out-of-4 chains). The other cases concern parts that are not built yet, so each one's rule goes into the reason of its row in ``signoff/pending`` until the part is built.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 8 27 25
+
+   * - label
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - C1
+     - The energy bench loads each cell with four copies of its own input. A cell with every width divided by 4 keeps its delay and cuts its energy by nearly 4, so it passes the 2x delay limit and the energy comparison, and is then about 4 times slower on a wire-dominated net.
+     - serious
+     - Both the gravel cell and its PDK cell drive the same fixed load from the same input slew, and energy and the delay limit are taken there.
+     - not built yet: ``gravel:spec``, ``release:compare:kit_cells``
+   * - C2
+     - Setup bisected to the last time at which Q is right leaves out the CLK-to-Q push-out near the edge (200 ps early, 400 ps at the edge), so STA misses a failure on the next stage.
+     - serious
+     - A constraint time passes only when Q is right and CLK-to-Q is no more than 10 % above its value with early data.
+     - not built yet: ``release:liberty:typ_1p20V_25C``
+   * - C3
+     - At a reduced supply, cells are slower cold. At ss and 0.54 V the INV_X1 chain stage takes 1,761 ps at 125 C, 5,379 ps at 25 C and 14,758 ps at -40 C (3.05 and 8.38 times), and sg13g2_inv_1 behaves alike (2.90 and 7.60 times). At ss and 1.08 V the spread is under 2 %.
+     - serious
+     - The slow reduced corner is locked at the slowest temperature found at ss and 90 % of the supply, and the supply sweep screens logic at -40 C and 125 C.
+     - ``make bench-temperature``; the study and the corner are not built yet: ``release:study:supply_sweep``, ``release:liberty:reduced_supply``
+   * - C4
+     - Energy is measured only on timing arcs, so the 19 of 20 clock edges that leave Q unchanged at an activity of 0.1 cost nothing in a power report.
+     - serious
+     - DFFR_X1's Liberty gets CLK energy for both edges with Q unchanged, by state, and D energy for its own edges.
+     - not built yet: ``release:cell:DFFR_X1``
+   * - C5
+     - Writing only the slowest side state gives STA a minimum delay that is too slow. B1 to Y rising in an AOI21 is 1.5 R with both A inputs low and 2 R with one, so a hold check can pass that fails in silicon.
+     - serious
+     - Each side state gets its own arc with ``when``, so STA takes the slowest for setup and the fastest for hold.
+     - not built yet: ``gravel:arcs``
+
+The fixes above change the plan, so they were reviewed in turn by a reviewer who had no part in them. That review ran ngspice on the PDK's schematic netlists and OpenSTA and Yosys on small Liberty files of its own, in a scratch folder that is not part of this repository, so its figures below are quoted from that review and were not run here.
+
+.. list-table:: Review of the fixes
+   :header-rows: 1
+   :widths: 5 35 8 27 25
+
+   * - label
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - D1
+     - With an ideal ramp at the input, the cell's own input energy leaves the figure, and L acts mostly on input capacitance. From L 0.13 to 0.30 um the C1 energy rose 4.4 % while the input energy rose 78 %, so the energy-versus-L curve comes out flat.
+     - serious
+     - Energy per transition is the cell's supply energy plus its own input energy, measured in the same bench, and sizes are picked on that sum.
+     - not built yet: ``release:study:energy_vs_length``
+   * - D2
+     - The 2x delay limit at one light load hides weak drive: a variant at 1.75 times the PDK cell's delay at 13.5 fF was 2.04 times at 40 fF.
+     - minor
+     - The limit is checked at the fixed load and at three times it.
+     - not built yet: ``release:study:energy_vs_length``
+   * - D3
+     - The fixed load was not a number. sg13g2_inv_1's input capacitance is 2.87 fF in the PDK's Liberty and 3.75 fF by charge over swing at 1.2 V, a 26 % difference in the load.
+     - minor
+     - The load is a fixed 13.47 fF at every supply, and the input slew is the fixed point of sg13g2_inv_1 driving it at each corner.
+     - not built yet: ``gravel:spec``
+   * - D4
+     - A passing removal time has no CLK-to-Q edge to measure, so the 10 % push-out rule cannot judge it, and pulse width had no criterion.
+     - minor
+     - Removal passes while Q stays within 10 % of its rail. A pulse width passes when the next edge still captures with no more than 10 % push-out.
+     - not built yet: ``release:liberty:typ_1p20V_25C``
+   * - D5
+     - The least energy-delay product of an inverter chain at tt and an activity of 0.1 falls at about 1.10 V, and the curve is flat within 3 % from 1.0 to 1.2 V, so the plan's pick rule would put the reduced supply just under nominal.
+     - serious
+     - The reduced supply is the step with the least energy per operation among those where the typical chain is no more than 10 times slower than at 1.2 V and every central cell passes logic at the slow reduced corner.
+     - not built yet: ``release:study:supply_sweep``
+   * - D6
+     - A logic screen at -40 C with a 6 ns vector time rejects steps at which the flip-flop still works (PDK flip-flop CLK-to-Q about 6 ns at ss, 0.63 V and -40 C).
+     - minor
+     - The study sets the vector time at each step from the chain's delay at the slowest temperature.
+     - not built yet: ``release:study:supply_sweep``
+   * - D7
+     - The locked slow corner at 1.08 V is also slightly slower cold (the chain 5 % at -40 C, some falling arcs up to 5.7 %).
+     - minor
+     - The corner is locked by the specification and stays. A bench of the project at ss, 1.08 V and -40 C will report the difference.
+     - not built yet: ``release:liberty:slow_1p08V_125C``
+   * - D8
+     - When the CLK energy with Q unchanged is taken off the CLK-to-Q arc, a cycle that changes Q loses it, 36 % of that event with the PDK flip-flop's figures.
+     - minor
+     - The Q arc keeps the whole energy of a Q change, and the CLK groups cover only the states in which Q stays.
+     - not built yet: ``release:cell:DFFR_X1``
+   * - D9
+     - RESET_B has no energy group, though the PDK flip-flop spends 14.1 fJ on a RESET_B rise and 29.9 fJ on a fall with Q already low.
+     - minor
+     - RESET_B gets energy groups by state.
+     - not built yet: ``release:cell:DFFR_X1``
+   * - D10
+     - With one arc per side state and no default arc, a forgotten state leaves the worst delay 5.7 % low (sg13g2_a21oi_1, B1 to Y rising) and nothing fails.
+     - minor
+     - A project test checks that the ``when`` conditions of each pin pair cover every non-controlling state exactly once.
+     - not built yet: ``gravel:arcs``
+   * - D11
+     - Without ``sdf_cond``, OpenSTA writes three unconditional IOPATH entries for one pin pair, and an SDF reader keeps one, often the fastest.
+     - minor
+     - Every ``when`` gets its ``sdf_cond``.
+     - not built yet: ``gravel:arcs``

@@ -10,7 +10,7 @@ from pathlib import Path
 TECH_FILE = "libs.tech/klayout/python/sg13g2_pycell_lib/sg13g2_tech.json"
 RULE_DOCS = "libs.tech/klayout/tech/drc/docs"
 
-# Table key, kit key (a sum where the plan derives one), meaning
+# Table key, kit keys (summed where a distance is derived), meaning
 RULES = [
     ("cont_size", ["Cnt_a"], "contact size"),
     ("cont_space", ["Cnt_b"], "contact spacing"),

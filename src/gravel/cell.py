@@ -2,7 +2,7 @@
 import math
 from dataclasses import dataclass
 
-from gravel.device import build_stack
+from gravel.device import build_stack, narrow_offset
 from gravel.geometry import Drawing, grid_floor, new_layout, round_up
 from gravel.rules import load_rules
 
@@ -66,14 +66,12 @@ class CellLayout:
 
     def stack(self, kind, order, w, l, x0):
         """A stack in its band, with its Activ against the gap so the output wire stays short."""
-        if kind == "nmos":
-            y0 = self.template.nmos_band[1] - w
-            if y0 < self.template.nmos_band[0] - self.rules.epsilon:
-                raise CellError(f"{self.name}: NMOS W {w} does not fit the band")
-        else:
-            y0 = self.template.pmos_band[0]
-            if y0 + w > self.template.pmos_band[1] + self.rules.epsilon:
-                raise CellError(f"{self.name}: PMOS W {w} does not fit the band")
+        # A narrow channel sits inside taller contact Activ
+        extent = w + 2 * narrow_offset(w, self.rules)
+        low, high = self.template.nmos_band if kind == "nmos" else self.template.pmos_band
+        if extent > high - low + self.rules.epsilon:
+            raise CellError(f"{self.name}: {kind} W {w} does not fit the band")
+        y0 = high - extent if kind == "nmos" else low
         stack = build_stack(self.draw, self.rules, kind, w, l, order, x0, y0)
         x1, _, x2, _ = stack.activ
         if x1 < self.activ_edge - 1e-9 or x2 > self.width - self.activ_edge + 1e-9:
