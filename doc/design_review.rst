@@ -131,7 +131,7 @@ A second reading of the plan raised five cases. Case 3 was simulated here with `
      - Each side state gets its own arc with ``when``, so STA takes the slowest for setup and the fastest for hold.
      - not built yet: ``gravel:arcs``
 
-The fixes above change the plan, so they were reviewed in turn by a reviewer who had no part in them. That review ran ngspice on the PDK's schematic netlists and OpenSTA and Yosys on small Liberty files of its own, in a scratch folder that is not part of this repository, so its figures below are quoted from that review and were not run here.
+The fixes above change the plan, so a reviewer who had no part in them worked concrete cases against them. That review ran ngspice on the PDK's schematic netlists and OpenSTA and Yosys on small Liberty files of its own, in a scratch folder that is not part of this repository, so its figures below are quoted from that review and were not run here.
 
 .. list-table:: Review of the fixes
    :header-rows: 1
