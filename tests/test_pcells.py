@@ -3,18 +3,16 @@ import json
 import re
 import shutil
 import subprocess
-from pathlib import Path
 
 import klayout.db as kdb
 import pytest
 
+from conftest import ROOT
 from gravel.device import DeviceError, build_device
 from gravel.geometry import LAYERS, Drawing, new_layout
 from gravel.library import recipes
 from gravel.pcells import NAME, register
 from gravel.rules import load_rules
-
-ROOT = Path(__file__).resolve().parents[1]
 
 SCRIPT = """
 import json
