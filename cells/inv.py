@@ -1,5 +1,5 @@
 # INV_X1
-from gravel.cell import Device, scaled
+from gravel.cell import Device, Pad, scaled
 
 NAME = "INV_X1"
 SITES = 3
@@ -30,17 +30,17 @@ def draw(cell, l=L, scale=1.0):
     cell.frame()
 
     # Stacks, output on the right
-    nmos, pmos = cell.stack_pair(
+    cell.stack_pair(
         [("VSS",), ("gate", "A"), ("Y",)],
         [("VDD",), ("gate", "A"), ("Y",)],
         scaled(WN, scale), scaled(WP, scale), l)
 
     # Wiring
-    a = cell.gate_pad(nmos.gates[0], side="left")
     cell.to_rails()
     y = cell.join("Y")
+    pads = cell.gate_pads(Pad("A", track=1))
 
     # Pins
-    cell.pin("A", a)
+    cell.pin("A", pads["A"])
     for box in y:
         cell.pin("Y", box)

@@ -5,6 +5,7 @@ from dataclasses import dataclass
 from gravel.device import build_stack, narrow_offset
 from gravel.geometry import Drawing, grid_floor, new_layout, round_up
 from gravel.rules import load_rules
+from gravel.template import via1_landing
 
 SUPPLIES = ("VDD", "VSS")
 
@@ -29,6 +30,18 @@ class Device:
         return "VSS" if self.kind == "nmos" else "VDD"
 
 
+@dataclass(frozen=True)
+class Pad:
+    """A gate pad in the gap row with its Via1 landing on pin track `track`.
+
+    `jog` names the stack whose gate column bends over to the other stack's column,
+    beside its own band, where the pad's poly cannot reach it in the gap.
+    """
+    net: str
+    track: int
+    jog: str = None
+
+
 class CellLayout:
     """A row cell of whole sites on the template, drawn left to right."""
 
@@ -43,6 +56,7 @@ class CellLayout:
         self.draw = Drawing(layout, self.cell)
         self.stacks = []
         self.pins = {}
+        self.gap_wires = []
 
     # Edge clearance for the layers that stay inside the cell
     def edge(self, space):
@@ -64,14 +78,17 @@ class CellLayout:
             self.draw.rect("pSD", 0, t.well_edge, self.width, self.height)
         self.draw.rect("prBoundary", 0, 0, self.width, self.height)
 
-    def stack(self, kind, order, w, l, x0):
-        """A stack in its band, with its Activ against the gap so the output wire stays short."""
+    def stack(self, kind, order, w, l, x0, side="gap"):
+        """A stack in its band, with its Activ against the gap or against its rail."""
         # A narrow channel sits inside taller contact Activ
         extent = w + 2 * narrow_offset(w, self.rules)
         low, high = self.template.nmos_band if kind == "nmos" else self.template.pmos_band
         if extent > high - low + self.rules.epsilon:
             raise CellError(f"{self.name}: {kind} W {w} does not fit the band")
-        y0 = high - extent if kind == "nmos" else low
+        if side not in ("gap", "rail"):
+            raise CellError(f"{self.name}: stack side {side!r} is not gap or rail")
+        at_top = (kind == "nmos") == (side == "gap")
+        y0 = high - extent if at_top else low
         stack = build_stack(self.draw, self.rules, kind, w, l, order, x0, y0)
         x1, _, x2, _ = stack.activ
         if x1 < self.activ_edge - 1e-9 or x2 > self.width - self.activ_edge + 1e-9:
@@ -79,53 +96,216 @@ class CellLayout:
         self.stacks.append(stack)
         return stack
 
-    def stack_pair(self, nmos_order, pmos_order, wn, wp, l, align="right"):
-        """NMOS and PMOS stacks whose gates share poly columns."""
-        probe = self._stack_width(nmos_order, wn, l)
-        if abs(probe - self._stack_width(pmos_order, wp, l)) > 1e-9:
-            raise CellError(f"{self.name}: NMOS and PMOS stacks differ in width")
+    def stack_pair(self, nmos_order, pmos_order, wn, wp, l, align="right", line_up=None,
+                   nmos_side="gap", pmos_side="gap"):
+        """NMOS and PMOS stacks with the gate `line_up` (the last gate by default) in one column.
+
+        Gates of one net at the same x share a straight poly column; the others are
+        joined by gate_pads.
+        """
+        nmos_probe = self._probe(nmos_order, wn, l)
+        pmos_probe = self._probe(pmos_order, wp, l)
+        line_up = line_up or nmos_order[-2][1]
+        try:
+            shift = (next(g.x for g in pmos_probe.gates if g.net == line_up)
+                     - next(g.x for g in nmos_probe.gates if g.net == line_up))
+        except StopIteration:
+            raise CellError(f"{self.name}: gate {line_up} is not in both stacks") from None
+        left = min(0.0, shift)
+        right = max(pmos_probe.activ[2], shift + nmos_probe.activ[2])
         if align == "right":
-            x0 = self.width - self.activ_edge - probe
+            x0 = self.width - self.activ_edge - right
+        elif align == "left":
+            x0 = self.activ_edge - left
         else:
-            x0 = self.activ_edge
-        nmos = self.stack("nmos", nmos_order, wn, l, x0)
-        pmos = self.stack("pmos", pmos_order, wp, l, x0)
-        for lower, upper in zip(nmos.gates, pmos.gates):
-            if lower.net != upper.net or abs(lower.x - upper.x) > 1e-9:
-                raise CellError(f"{self.name}: gate {lower.net} does not line up with {upper.net}")
-            self.draw.rect("GatPoly", lower.x, lower.poly[3], lower.x + nmos.l, upper.poly[1])
+            raise CellError(f"{self.name}: align {align!r} is not left or right")
+        nmos = self.stack("nmos", nmos_order, wn, l, round(x0 + shift, 6), nmos_side)
+        pmos = self.stack("pmos", pmos_order, wp, l, round(x0, 6), pmos_side)
+
+        # Straight columns where a net's gates line up
+        for lower in nmos.gates:
+            for upper in pmos.gates:
+                if lower.net == upper.net and abs(lower.x - upper.x) < 1e-9:
+                    self.draw.rect("GatPoly", lower.x, lower.poly[3], lower.x + nmos.l, upper.poly[1])
         return nmos, pmos
 
-    def _stack_width(self, order, w, l):
+    def _probe(self, order, w, l):
         scratch = new_layout()
-        stack = build_stack(Drawing(scratch, scratch.create_cell("probe")), self.rules, "nmos", w, l, order)
-        return stack.activ[2] - stack.activ[0]
+        return build_stack(Drawing(scratch, scratch.create_cell("probe")), self.rules, "nmos", w, l, order)
 
-    def gate_pad(self, gate, side="left"):
-        """Poly pad, contact and Metal1 pad of a gate column, centred on the gap track.
+    def gate_pads(self, *pads):
+        """Gate contacts on the gap track, each in a Metal1 pad that holds a Via1 landing.
 
-        The poly pad is flush with the gate edge on the far side, so the Metal1 pad keeps
-        the gate-to-contact distance plus the poly enclosure from the next strap.
+        A pad starts as the landing on its pin track and grows towards its gate column
+        until the contact sits beside the column or a neighbour is one Metal1 space away.
+        Call it after the wiring that crosses the gap.
         """
         r, t = self.rules, self.template
-        size = r.cont_size
-        if side == "left":
-            contact_x = gate.poly[2] - r.poly_over_cont - size
-        elif side == "right":
-            contact_x = gate.poly[0] + r.poly_over_cont
-        else:
-            raise CellError(f"{self.name}: gate pad side {side!r} is not left or right")
-        contact = (contact_x, t.well_edge - size / 2, contact_x + size, t.well_edge + size / 2)
-        self.draw.rect("Cont", *contact)
-        self.draw.rect("GatPoly", contact[0] - r.poly_over_cont, contact[1] - r.poly_over_cont,
-                       contact[2] + r.poly_over_cont, contact[3] + r.poly_over_cont)
+        space, size = r.metal1_space, r.cont_size
+        landing = via1_landing(r)[1] / 2
         low, high = t.gap_metal1
-        if side == "left":
-            pad = (contact[2] - t.gate_pad_width, low, contact[2], high)
+        limit_left, limit_right = self.edge(space), self.width - self.edge(space)
+
+        # Landings first, so each pad sees where its neighbours will be
+        spans = {}
+        for pad in pads:
+            x = t.pin_x(pad.track)
+            spans[pad.net] = [round(x - landing, 6), round(x + landing, 6)]
+        if len(spans) != len(pads):
+            raise CellError(f"{self.name}: a gate has two pads")
+
+        def limits(pad):
+            span = spans[pad.net]
+            blocked = [s for n, s in spans.items() if n != pad.net] + self.gap_wires
+            left = max([limit_left] + [b[1] + space for b in blocked if b[1] <= span[0] + 1e-9])
+            right = min([limit_right] + [b[0] - space for b in blocked if b[0] >= span[1] - 1e-9])
+            if span[0] < left - 1e-9 or span[1] > right + 1e-9:
+                raise CellError(f"{self.name}: the pad of {pad.net} on track {pad.track} is blocked")
+            return left, right
+
+        # Widen each landing to the minimum pad width, towards its column first
+        columns = {}
+        for pad in pads:
+            anchor, others = self._columns(pad)
+            columns[pad.net] = (anchor, others)
+            span = spans[pad.net]
+            left, right = limits(pad)
+            short = t.gate_pad_width - (span[1] - span[0])
+            rightwards = anchor.x + anchor.poly[2] > span[0] + span[1]
+            for side in ((1, 0) if rightwards else (0, 1)):
+                if short <= 1e-9:
+                    break
+                grow = min(short, right - span[1] if side else span[0] - left)
+                span[side] = round(span[side] + (grow if side else -grow), 6)
+                short -= grow
+            if short > 1e-9:
+                raise CellError(f"{self.name}: the pad of {pad.net} does not fit between its neighbours")
+
+        # Grow each pad on towards its column, so the contact can sit beside it
+        for pad in pads:
+            anchor, _ = columns[pad.net]
+            span = spans[pad.net]
+            left, right = limits(pad)
+            if anchor.poly[2] - r.poly_over_cont > span[1]:
+                span[1] = max(span[1], min(right, round(anchor.poly[2] - r.poly_over_cont, 6)))
+            elif anchor.x + r.poly_over_cont < span[0]:
+                span[0] = min(span[0], max(left, round(anchor.x + r.poly_over_cont, 6)))
+
+        boxes = {}
+        for pad in pads:
+            anchor, others = columns[pad.net]
+            span = spans[pad.net]
+            column = (anchor.x, anchor.poly[2])
+
+            # Contact as near the column as the pad allows, and poly over both
+            middle = (column[0] + column[1]) / 2
+            x = min(max(middle - size / 2, span[0]), span[1] - size)
+            x = grid_floor(x, r.grid, r.epsilon)
+            contact = (x, t.well_edge - size / 2, x + size, t.well_edge + size / 2)
+            self.draw.rect("Cont", *contact)
+            poly = [contact[0] - r.poly_over_cont, contact[1] - r.poly_over_cont,
+                    contact[2] + r.poly_over_cont, contact[3] + r.poly_over_cont]
+            for gate in [anchor] + [g for g in others if pad.jog != self._kind_of(g)]:
+                poly[0] = min(poly[0], gate.x)
+                poly[2] = max(poly[2], gate.poly[2])
+            self.draw.rect("GatPoly", *poly)
+            for gate in [anchor] + others:
+                self._column_to_pad(gate, anchor, poly, jog=pad.jog == self._kind_of(gate))
+            box = (span[0], low, span[1], high)
+            self.draw.rect("Metal1", *box)
+            boxes[pad.net] = box
+        return boxes
+
+    def _kind_of(self, gate):
+        return next(s.kind for s in self.stacks if gate in s.gates)
+
+    def _columns(self, pad):
+        """The gate that a pad's contact serves first, and the net's other gates."""
+        gates = [g for s in self.stacks for g in s.gates if g.net == pad.net]
+        if not gates:
+            raise CellError(f"{self.name}: no gate {pad.net} for its pad")
+        if pad.jog not in (None, "nmos", "pmos"):
+            raise CellError(f"{self.name}: jog {pad.jog!r} is not nmos or pmos")
+        anchors = [g for g in gates if self._kind_of(g) != pad.jog]
+        if not anchors:
+            raise CellError(f"{self.name}: gate {pad.net} jogs with nothing to jog to")
+        return anchors[0], [g for g in gates if g is not anchors[0]]
+
+    def _column_to_pad(self, gate, anchor, poly, jog):
+        """Poly from a gate's endcap to the pad, bending to the anchor column beside the band."""
+        length = gate.poly[2] - gate.poly[0]
+        below = gate.poly[3] <= poly[1] + 1e-9
+        end = gate.poly[3] if below else gate.poly[1]
+        if not jog or abs(gate.x - anchor.x) < 1e-9:
+            if below:
+                self.draw.rect("GatPoly", gate.poly[0], end, gate.poly[2], poly[1])
+            else:
+                self.draw.rect("GatPoly", gate.poly[0], poly[3], gate.poly[2], end)
+            return
+        x1, x2 = min(gate.x, anchor.x), max(gate.x, anchor.x) + length
+        if below:
+            self.draw.rect("GatPoly", gate.poly[0], end, gate.poly[2], end + length)
+            self.draw.rect("GatPoly", x1, end, x2, end + length)
+            self.draw.rect("GatPoly", anchor.x, end, anchor.x + length, poly[1])
         else:
-            pad = (contact[0], low, contact[0] + t.gate_pad_width, high)
-        self.draw.rect("Metal1", *pad)
-        return pad
+            self.draw.rect("GatPoly", gate.poly[0], end - length, gate.poly[2], end)
+            self.draw.rect("GatPoly", x1, end - length, x2, end)
+            self.draw.rect("GatPoly", anchor.x, poly[3], anchor.x + length, end)
+
+    def zone(self, kind):
+        """Metal1 room for one horizontal wire between a stack's straps and the gap row."""
+        r, t = self.rules, self.template
+        low, high = t.gap_metal1
+        straps = [c.strap for s in self.stacks if s.kind == kind for c in s.columns]
+        if not straps:
+            raise CellError(f"{self.name}: no {kind} stack for a wire zone")
+        if kind == "nmos":
+            bottom, top = max(b[3] for b in straps) + r.metal1_space, low - r.metal1_space
+        else:
+            bottom, top = high + r.metal1_space, min(b[1] for b in straps) - r.metal1_space
+        if top - bottom < r.metal1_width - 1e-9:
+            raise CellError(f"{self.name}: no room for a wire beside the {kind} straps")
+        return round(bottom, 6), round(top, 6)
+
+    def route(self, net, zone, track=None):
+        """Join a net's straps with one wire in a zone, from the straps of both stacks.
+
+        Straps of the zone's own stack reach the wire directly; straps of the other
+        stack cross the gap row in their own column. `track` adds a Via1 landing on
+        that pin track's x. Returns every Metal1 box of the net, straps included.
+        """
+        r, t = self.rules, self.template
+        bottom, top = self.zone(zone)
+
+        # A wire a landing tall on a pin track inside the zone, else as high as the zone allows
+        narrow, long = via1_landing(r)
+        rows = [y for y in t.pin_track_ys if bottom <= y - narrow / 2 + 1e-9 and y + narrow / 2 <= top + 1e-9]
+        if rows:
+            y = rows[-1] if zone == "nmos" else rows[0]
+            y1, y2 = y - narrow / 2, y + narrow / 2
+        elif zone == "nmos":
+            y1, y2 = top - r.metal1_width, top
+        else:
+            y1, y2 = bottom, bottom + r.metal1_width
+        y1, y2 = round(y1, 6), round(y2, 6)
+
+        columns = [(s.kind, c) for s in self.stacks for c in s.straps(net)]
+        if len(columns) < 2:
+            raise CellError(f"{self.name}: net {net} has fewer than two straps to route")
+        x1 = min(c.strap[0] for _, c in columns)
+        x2 = max(c.strap[2] for _, c in columns)
+        if track is not None:
+            x = t.pin_x(track)
+            x1, x2 = min(x1, round(x - long / 2, 6)), max(x2, round(x + long / 2, 6))
+        shapes = [(x1, y1, x2, y2)]
+        for kind, column in columns:
+            sx1, sy1, sx2, sy2 = column.strap
+            shapes.append((sx1, min(sy2, y1), sx2, max(sy1, y2)))
+            if kind != zone:
+                self.gap_wires.append((sx1, sx2))
+        for box in shapes:
+            self.draw.rect("Metal1", *box)
+        return shapes + [column.strap for _, column in columns]
 
     def to_rails(self):
         """Run every supply strap to its rail."""
@@ -150,6 +330,7 @@ class CellLayout:
                 if abs(lower.x - upper.x) < 1e-9:
                     box = (lower.strap[0], lower.strap[1], lower.strap[2], upper.strap[3])
                     self.draw.rect("Metal1", *box)
+                    self.gap_wires.append((box[0], box[2]))
                     shapes.append(box)
         if not shapes:
             raise CellError(f"{self.name}: net {net} has no NMOS and PMOS straps in one column")

@@ -1,0 +1,386 @@
+# Liberty writer and reader
+import re
+import tomllib
+from pathlib import Path
+
+from gravel import ROOT
+
+LIMITS_FILE = ROOT / "signoff" / "gravel.limits.toml"
+GENERATOR = "src/gravel/writers/liberty.py"
+SOURCES = "cells/*.py and signoff/gravel.limits.toml"
+SUPPLIES = {"VDD": "primary_power", "VSS": "primary_ground"}
+DIRECTIONS = ("input", "output")
+READ_DIRECTIONS = ("input", "output", "inout", "internal")
+NAME = re.compile(r"[A-Za-z_][A-Za-z0-9_]*$")
+TOKEN = re.compile(r" *(?:([A-Za-z_][A-Za-z0-9_]*)|([!&|()]))")
+
+
+class LibertyError(ValueError):
+    pass
+
+
+def number(value):
+    text = f"{round(value, 6):.6f}".rstrip("0").rstrip(".")
+    return "0" if text in ("-0", "") else text
+
+
+def is_number(value):
+    return isinstance(value, (int, float)) and not isinstance(value, bool)
+
+
+# Recipe functions
+
+def function_names(expression, where):
+    """Names in a recipe function of !, &, |, parentheses and pin names."""
+    tokens = []
+    position = 0
+    expression = expression.rstrip(" ")
+    while position < len(expression):
+        match = TOKEN.match(expression, position)
+        if not match:
+            raise LibertyError(f"{where}: function {expression!r} has {expression[position:].lstrip(" ")[0]!r}, "
+                               "which is not a pin name, !, &, |, ( or )")
+        tokens.append(match.group(1) or match.group(2))
+        position = match.end()
+
+    names = []
+    index = 0
+
+    def peek():
+        return tokens[index] if index < len(tokens) else None
+
+    def take():
+        nonlocal index
+        token = peek()
+        if token is None:
+            raise LibertyError(f"{where}: function {expression!r} ends early")
+        index += 1
+        return token
+
+    def either():
+        both()
+        while peek() == "|":
+            take()
+            both()
+
+    def both():
+        single()
+        while peek() == "&":
+            take()
+            single()
+
+    def single():
+        token = take()
+        if token == "!":
+            single()
+        elif token == "(":
+            either()
+            if take() != ")":
+                raise LibertyError(f"{where}: function {expression!r} has an unclosed parenthesis")
+        elif NAME.match(token):
+            names.append(token)
+        else:
+            raise LibertyError(f"{where}: function {expression!r} has {token!r} where a pin, ! or ( belongs")
+
+    either()
+    if peek() is not None:
+        raise LibertyError(f"{where}: function {expression!r} has {peek()!r} after a complete expression")
+    return names
+
+
+def is_logic(module):
+    return bool(module.FUNCTION)
+
+
+def check_recipe(module):
+    name = getattr(module, "NAME", None)
+    if not isinstance(name, str) or not NAME.match(name):
+        raise LibertyError(f"recipe {getattr(module, '__name__', module)!r}: NAME {name!r} is not a cell name")
+    if isinstance(module.SITES, bool) or not isinstance(module.SITES, int) or module.SITES < 1:
+        raise LibertyError(f"{name}: SITES {module.SITES!r} is not a positive whole number")
+
+    # Pins
+    for pin, direction in module.PINS.items():
+        if not NAME.match(pin) or pin in SUPPLIES:
+            raise LibertyError(f"{name}: pin name {pin!r} is not a signal pin name")
+        if direction not in DIRECTIONS:
+            raise LibertyError(f"{name}: pin {pin} has direction {direction!r}, not input or output")
+
+    # Functions against the pins
+    inputs = {pin for pin, direction in module.PINS.items() if direction == "input"}
+    for output, text in module.FUNCTION.items():
+        if module.PINS.get(output) != "output":
+            raise LibertyError(f"{name}: FUNCTION drives {output}, which is not an output pin in PINS")
+        if not isinstance(text, str):
+            raise LibertyError(f"{name}: function of {output} is {text!r}, not text")
+        for pin in function_names(text, f"{name} pin {output}"):
+            if pin not in inputs:
+                raise LibertyError(f"{name}: function of {output} names {pin}, which is not an input pin in PINS")
+    for pin, direction in module.PINS.items():
+        if direction == "output" and pin not in module.FUNCTION:
+            raise LibertyError(f"{name}: output {pin} has no FUNCTION")
+
+
+# Corners
+
+def check_corner(corner, where):
+    if not isinstance(corner, dict):
+        raise LibertyError(f"{where}: corner {corner!r} is not a table")
+    name = corner.get("name")
+    if not isinstance(name, str) or not re.fullmatch(r"[A-Za-z0-9_]+", name):
+        raise LibertyError(f"{where}: corner name {name!r} is missing or not a plain name")
+    for key in ("vdd", "temp"):
+        if key not in corner:
+            raise LibertyError(f"{where}: corner {name} has no {key}")
+        if not is_number(corner[key]):
+            raise LibertyError(f"{where}: corner {name} {key} {corner[key]!r} is not a number")
+    if corner["vdd"] <= 0:
+        raise LibertyError(f"{where}: corner {name} vdd {corner['vdd']} is not above 0")
+    if not isinstance(corner.get("process"), str):
+        raise LibertyError(f"{where}: corner {name} has no process name")
+    return corner
+
+
+def corners(limits_path=LIMITS_FILE):
+    path = Path(limits_path)
+    try:
+        data = tomllib.loads(path.read_text())
+    except (OSError, tomllib.TOMLDecodeError) as error:
+        raise LibertyError(f"{path}: {error}") from error
+    found = data.get("corner")
+    if not isinstance(found, list) or not found:
+        raise LibertyError(f"{path}: no [[corner]] table")
+    names = set()
+    for corner in found:
+        check_corner(corner, path)
+        if corner["name"] in names:
+            raise LibertyError(f"{path}: corner {corner['name']} appears twice")
+        names.add(corner["name"])
+    return found
+
+
+# Writer
+
+def library_name(corner):
+    return f"gravel_{corner['name']}"
+
+
+def header(corner):
+    name = library_name(corner)
+    vdd, temp = number(corner["vdd"]), number(corner["temp"])
+    return [
+        f"/* {name}, generated by {GENERATOR} from {SOURCES}; do not edit */",
+        f"library ({name}) {{",
+        "  delay_model : table_lookup;",
+        "  time_unit : \"1ns\";",
+        "  voltage_unit : \"1V\";",
+        "  current_unit : \"1uA\";",
+        "  capacitive_load_unit (1, pf);",
+        "  leakage_power_unit : \"1pW\";",
+        "  pulling_resistance_unit : \"1kohm\";",
+        "  input_threshold_pct_rise : 50;",
+        "  input_threshold_pct_fall : 50;",
+        "  output_threshold_pct_rise : 50;",
+        "  output_threshold_pct_fall : 50;",
+        "  slew_lower_threshold_pct_rise : 20;",
+        "  slew_lower_threshold_pct_fall : 20;",
+        "  slew_upper_threshold_pct_rise : 80;",
+        "  slew_upper_threshold_pct_fall : 80;",
+        "  slew_derate_from_library : 1;",
+
+        # Liberty's process is a derating factor, not a corner name, so it stays at 1 and
+        # the corner's process name goes into the operating conditions' label.
+        "  nom_process : 1;",
+        f"  nom_temperature : {temp};",
+        f"  nom_voltage : {vdd};",
+        f"  voltage_map (VDD, {vdd});",
+        "  voltage_map (VSS, 0);",
+        f"  operating_conditions ({corner['name']}) {{",
+        f"    process_label : \"{corner['process']}\";",
+        "    process : 1;",
+        f"    temperature : {temp};",
+        f"    voltage : {vdd};",
+        "  }",
+        f"  default_operating_conditions : {corner['name']};",
+    ]
+
+
+def cell(module, template):
+    area = module.SITES * template.site_width * template.height
+    lines = [
+        f"  cell ({module.NAME}) {{",
+        f"    area : {number(area)};",
+    ]
+    for supply, kind in SUPPLIES.items():
+        lines += [
+            f"    pg_pin ({supply}) {{",
+            f"      pg_type : {kind};",
+            f"      voltage_name : {supply};",
+            "    }",
+        ]
+    for pin, direction in module.PINS.items():
+        lines.append(f"    pin ({pin}) {{")
+        lines.append(f"      direction : {direction};")
+        if pin in module.FUNCTION:
+            lines.append(f"      function : \"{module.FUNCTION[pin]}\";")
+        lines.append("      related_power_pin : VDD;")
+        lines.append("      related_ground_pin : VSS;")
+        lines.append("    }")
+    lines.append("  }")
+    return lines
+
+
+def library(modules, corner, template):
+    check_corner(corner, "corner")
+    logic = []
+    for module in modules:
+        if is_logic(module):
+            check_recipe(module)
+            logic.append(module)
+        elif module.PINS:
+            raise LibertyError(f"{module.NAME}: has pins but no FUNCTION, and the writer knows no other kind of cell")
+    if not logic:
+        raise LibertyError("no logic cell among the recipes")
+    names = [module.NAME for module in logic]
+    for name in names:
+        if names.count(name) > 1:
+            raise LibertyError(f"{name}: two recipes have this name")
+
+    lines = header(corner)
+    for module in sorted(logic, key=lambda module: module.NAME):
+        lines += cell(module, template)
+    lines.append("}")
+    return "\n".join(lines) + "\n"
+
+
+def write_all(modules, out_folder, template, limits_path=LIMITS_FILE):
+    # Render every corner ahead of writing, so bad input leaves no file behind
+    texts = {}
+    for corner in corners(limits_path):
+        texts[f"{library_name(corner)}.lib"] = library(modules, corner, template)
+
+    out = Path(out_folder)
+    out.mkdir(parents=True, exist_ok=True)
+    paths = []
+    for name, text in texts.items():
+        path = out / name
+        path.write_text(text)
+        paths.append(path)
+    return paths
+
+
+# Reader
+
+def only(group, key, where, path):
+    values = group.get_attributes(key)
+    if not values:
+        raise LibertyError(f"{path}: {where} has no {key}")
+    if len(values) > 1:
+        raise LibertyError(f"{path}: {where} has {key} {len(values)} times")
+    return values[0]
+
+
+def numeric(group, key, where, path):
+    value = only(group, key, where, path)
+    if not is_number(value):
+        raise LibertyError(f"{path}: {where} {key} {value!s} is not a number")
+    return float(value)
+
+
+def text(value):
+    return getattr(value, "value", value)
+
+
+def single_name(group, where, path):
+    if len(group.args) != 1:
+        raise LibertyError(f"{path}: {where} {group.group_name} has {len(group.args)} names, not one")
+    name = str(text(group.args[0]))
+    if not NAME.match(name):
+        raise LibertyError(f"{path}: {where} {group.group_name} name {name!r} is not a name")
+    return name
+
+
+def read_pin(group, cell_name, pins, path):
+    from liberty.boolean_functions import parse_boolean_function
+
+    name = single_name(group, f"cell {cell_name}", path)
+    where = f"cell {cell_name} pin {name}"
+    direction = str(text(only(group, "direction", where, path)))
+    if direction not in READ_DIRECTIONS:
+        raise LibertyError(f"{path}: {where} direction {direction!r} is not one of {', '.join(READ_DIRECTIONS)}")
+
+    function = None
+    if "function" in group:
+        function = only(group, "function", where, path)
+        if not isinstance(function, str) and not hasattr(function, "value"):
+            raise LibertyError(f"{path}: {where} function {function!s} is not text")
+        function = str(text(function))
+        try:
+            names = {str(symbol) for symbol in parse_boolean_function(function).free_symbols}
+        except Exception as error:
+            raise LibertyError(f"{path}: {where} function {function!r} cannot be read: {error}") from error
+        unknown = sorted(names - set(pins))
+        if unknown:
+            raise LibertyError(f"{path}: {where} function {function!r} names {', '.join(unknown)}, "
+                               "which are not pins of the cell")
+    return name, {"direction": direction, "function": function}
+
+
+def read_cell(group, path):
+    name = single_name(group, "library", path)
+    where = f"cell {name}"
+    area = numeric(group, "area", where, path)
+    if area <= 0:
+        raise LibertyError(f"{path}: {where} area {area:g} is not above 0")
+
+    # Pin names first, so a function may name a pin declared after it
+    pin_groups = group.get_groups("pin")
+    if not pin_groups:
+        raise LibertyError(f"{path}: {where} has no pin")
+    pin_names = [single_name(pin, where, path) for pin in pin_groups]
+    pins = {}
+    for pin_group in pin_groups:
+        pin, entry = read_pin(pin_group, name, pin_names, path)
+        if pin in pins:
+            raise LibertyError(f"{path}: {where} has pin {pin} twice")
+        pins[pin] = entry
+    return name, {"area": area, "pins": pins}
+
+
+def read(path):
+    """Read a Liberty file into a plain structure, or raise LibertyError naming the file."""
+    from liberty.parser import parse_multi_liberty
+
+    path = Path(path)
+    try:
+        data = path.read_text()
+    except OSError as error:
+        raise LibertyError(f"{path}: cannot be read: {error.strerror or error}") from error
+
+    # Parse, then check the structure that the parser lets through
+    try:
+        groups = parse_multi_liberty(data)
+    except Exception as error:
+        raise LibertyError(f"{path}: syntax error: {error}") from error
+    if len(groups) != 1:
+        raise LibertyError(f"{path}: holds {len(groups)} top groups, not one library")
+    top = groups[0]
+    if top.group_name != "library":
+        raise LibertyError(f"{path}: top group is {top.group_name}, not library")
+    name = single_name(top, "file", path)
+    where = f"library {name}"
+    result = {
+        "name": name,
+        "voltage": numeric(top, "nom_voltage", where, path),
+        "temperature": numeric(top, "nom_temperature", where, path),
+        "cells": {},
+    }
+    cell_groups = top.get_groups("cell")
+    if not cell_groups:
+        raise LibertyError(f"{path}: {where} has no cell")
+    for group in cell_groups:
+        cell_name, entry = read_cell(group, path)
+        if cell_name in result["cells"]:
+            raise LibertyError(f"{path}: {where} has cell {cell_name} twice")
+        result["cells"][cell_name] = entry
+    return result
