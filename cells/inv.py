@@ -37,7 +37,7 @@ def draw(cell, l=L, scale=1.0):
 
     # Wiring
     cell.to_rails()
-    y = cell.join("Y")
+    y = cell.join("Y", track=2)
     pads = cell.gate_pads(Pad("A", track=1))
 
     # Pins

@@ -55,6 +55,100 @@ def test_shared_diffusion_puts_gates_at_poly_space():
     assert gates[1] - gates[0] == pytest.approx(0.13 + t["poly_space"])
 
 
+def cell_stacks():
+    """Every stack of every drawn cell, with its cell's name."""
+    for module in recipes():
+        _, cell = draw_cell(module)
+        for drawn in cell.stacks:
+            yield module.NAME, drawn
+
+
+def gate_space(w, t):
+    narrow = w < 2 * t["activ_over_cont"] + t["cont_size"] - t["epsilon"]
+    return t["activ_over_cont"] + t["poly_to_activ"] if narrow else t["gate_to_cont"]
+
+
+def test_every_cell_stack_reads_source_gates_and_diffusions_then_drain():
+    multi_gate = 0
+    for name, drawn in cell_stacks():
+        steps = [step.step for step in drawn.log]
+        print(name, drawn.kind, steps)
+        assert steps[0] == "source" and steps[-1] == "drain", name
+        assert set(steps[1::2]) == {"gate"}, name
+        assert set(steps[2:-1:2]) <= {"shared", "contact"}, name
+        assert all(a.x <= b.x for a, b in zip(drawn.log, drawn.log[1:])), f"{name}: x decreases"
+        multi_gate += len(steps[1::2]) > 1
+    assert multi_gate >= 4
+
+
+def test_gate_pitch_across_each_diffusion_comes_from_rule_table():
+    t = table()
+    checked = {"shared": 0, "contact": 0}
+    for name, drawn in cell_stacks():
+        log = drawn.log
+        for before, middle, after in zip(log[1::2], log[2::2], log[3::2]):
+            if middle.step == "shared":
+                expected = drawn.l + t["poly_space"]
+            else:
+                expected = drawn.l + 2 * gate_space(drawn.w, t) + t["cont_size"]
+            assert after.x - before.x == pytest.approx(expected), f"{name} {drawn.kind} gate at {before.x}"
+            checked[middle.step] += 1
+    print(f"gate pitches checked: {checked}")
+    assert checked["shared"] >= 2 and checked["contact"] >= 2
+
+
+def test_stack_width_comes_from_rule_table():
+    t = table()
+    for name, drawn in cell_stacks():
+        steps = [step.step for step in drawn.log]
+        contacts = sum(step in ("source", "contact", "drain") for step in steps)
+        gates = steps.count("gate")
+        shared = steps.count("shared")
+        expected = (2 * t["activ_over_cont"] + contacts * t["cont_size"] + gates * drawn.l
+                    + shared * t["poly_space"] + 2 * (gates - shared) * gate_space(drawn.w, t))
+        width = drawn.activ[2] - drawn.activ[0]
+        print(f"{name} {drawn.kind}: Activ {width:.3f} um, rule table {expected:.3f} um")
+        assert width == pytest.approx(expected)
+
+
+def test_shared_diffusion_is_unbroken_activ_without_contact():
+    checked = 0
+    for module in recipes():
+        layout, cell = draw_cell(module)
+        contacts = kdb.Region(cell.cell.begin_shapes_rec(layout.layer(6, 0)))
+        activ = kdb.Region(cell.cell.begin_shapes_rec(layout.layer(1, 0))).merged()
+        for drawn in cell.stacks:
+            log = drawn.log
+            for before, middle in zip(log[1::2], log[2::2]):
+                if middle.step != "shared":
+                    continue
+                y1, y2 = drawn.activ[1], drawn.activ[3]
+                between = kdb.Region(kdb.Box(round((before.x + drawn.l) * 1000), round(y1 * 1000),
+                                             round(log[log.index(middle) + 1].x * 1000), round(y2 * 1000)))
+                assert (between & contacts).is_empty(), f"{module.NAME}: contact in shared diffusion"
+                assert (between - activ).is_empty(), f"{module.NAME}: Activ broken at x {middle.x}"
+                checked += 1
+    print(f"{checked} shared diffusions checked")
+    assert checked >= 2
+
+
+def test_two_device_series_nets_are_drawn_as_shared_diffusion():
+    for module in recipes():
+        devices = module.circuit()
+        _, cell = draw_cell(module)
+        for kind in ("nmos", "pmos"):
+            ends = {}
+            for device in (d for d in devices if d.kind == kind):
+                for net in (device.drain, device.source):
+                    ends[net] = ends.get(net, 0) + 1
+            gates = {d.gate for d in devices}
+            inner = [net for net, count in ends.items()
+                     if count == 2 and net not in module.PINS and net not in ("VDD", "VSS") and net not in gates]
+            shared = sum(step.step == "shared" for s in cell.stacks if s.kind == kind for step in s.log)
+            print(f"{module.NAME} {kind}: series nets {inner}, shared diffusions {shared}")
+            assert shared == len(inner), module.NAME
+
+
 def test_contact_count_matches_rule_table_at_every_width():
     t = table()
     pitch = t["cont_size"] + t["cont_space"]

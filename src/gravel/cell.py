@@ -157,8 +157,9 @@ class CellLayout:
         def limits(pad):
             span = spans[pad.net]
             blocked = [s for n, s in spans.items() if n != pad.net] + self.gap_wires
-            left = max([limit_left] + [b[1] + space for b in blocked if b[1] <= span[0] + 1e-9])
-            right = min([limit_right] + [b[0] - space for b in blocked if b[0] >= span[1] - 1e-9])
+            middle = (span[0] + span[1]) / 2
+            left = max([limit_left] + [b[1] + space for b in blocked if b[0] + b[1] < 2 * middle])
+            right = min([limit_right] + [b[0] - space for b in blocked if b[0] + b[1] >= 2 * middle])
             if span[0] < left - 1e-9 or span[1] > right + 1e-9:
                 raise CellError(f"{self.name}: the pad of {pad.net} on track {pad.track} is blocked")
             return left, right
@@ -320,20 +321,29 @@ class CellLayout:
                     self.draw.rect("Metal1", x1, y2, x2, t.vdd_y)
                     self.pin("VDD", (x1, y1, x2, t.vdd_y))
 
-    def join(self, net):
-        """Join a net's NMOS and PMOS straps that share a column, across the gap."""
+    def join(self, net, track=None):
+        """Join a net's NMOS and PMOS straps that share a column, across the gap.
+
+        `track` widens the wire in the gap row to a Via1 landing on that pin track's x.
+        """
+        t = self.template
         nmos = [s for s in self.stacks if s.kind == "nmos"]
         pmos = [s for s in self.stacks if s.kind == "pmos"]
         shapes = []
         for lower in (c for s in nmos for c in s.straps(net)):
             for upper in (c for s in pmos for c in s.straps(net)):
                 if abs(lower.x - upper.x) < 1e-9:
-                    box = (lower.strap[0], lower.strap[1], lower.strap[2], upper.strap[3])
-                    self.draw.rect("Metal1", *box)
-                    self.gap_wires.append((box[0], box[2]))
-                    shapes.append(box)
+                    shapes.append((lower.strap[0], lower.strap[1], lower.strap[2], upper.strap[3]))
         if not shapes:
             raise CellError(f"{self.name}: net {net} has no NMOS and PMOS straps in one column")
+        if track is not None:
+            narrow, long = via1_landing(self.rules)
+            x = t.pin_x(track)
+            shapes.append((round(x - narrow / 2, 6), round(t.well_edge - long / 2, 6),
+                           round(x + narrow / 2, 6), round(t.well_edge + long / 2, 6)))
+        for box in shapes:
+            self.draw.rect("Metal1", *box)
+            self.gap_wires.append((box[0], box[2]))
         return shapes
 
     def pin(self, net, box):

@@ -1,4 +1,5 @@
 # Liberty writer and reader
+import math
 import re
 import tomllib
 from pathlib import Path
@@ -38,7 +39,8 @@ def function_names(expression, where):
     while position < len(expression):
         match = TOKEN.match(expression, position)
         if not match:
-            raise LibertyError(f"{where}: function {expression!r} has {expression[position:].lstrip(" ")[0]!r}, "
+            character = expression[position:].lstrip(" ")[0]
+            raise LibertyError(f"{where}: function {expression!r} has {character!r}, "
                                "which is not a pin name, !, &, |, ( or )")
         tokens.append(match.group(1) or match.group(2))
         position = match.end()
@@ -282,19 +284,19 @@ def only(group, key, where, path):
 
 def numeric(group, key, where, path):
     value = only(group, key, where, path)
-    if not is_number(value):
+    if not is_number(value) or not math.isfinite(value):
         raise LibertyError(f"{path}: {where} {key} {value!s} is not a number")
     return float(value)
 
 
-def text(value):
+def plain(value):
     return getattr(value, "value", value)
 
 
 def single_name(group, where, path):
     if len(group.args) != 1:
         raise LibertyError(f"{path}: {where} {group.group_name} has {len(group.args)} names, not one")
-    name = str(text(group.args[0]))
+    name = str(plain(group.args[0]))
     if not NAME.match(name):
         raise LibertyError(f"{path}: {where} {group.group_name} name {name!r} is not a name")
     return name
@@ -302,27 +304,29 @@ def single_name(group, where, path):
 
 def read_pin(group, cell_name, pins, path):
     from liberty.boolean_functions import parse_boolean_function
+    from liberty.types import ArithExpression, EscapedString
 
     name = single_name(group, f"cell {cell_name}", path)
     where = f"cell {cell_name} pin {name}"
-    direction = str(text(only(group, "direction", where, path)))
+    direction = str(plain(only(group, "direction", where, path)))
     if direction not in READ_DIRECTIONS:
         raise LibertyError(f"{path}: {where} direction {direction!r} is not one of {', '.join(READ_DIRECTIONS)}")
 
     function = None
     if "function" in group:
         function = only(group, "function", where, path)
-        if not isinstance(function, str) and not hasattr(function, "value"):
+        if not isinstance(function, (str, EscapedString, ArithExpression)):
             raise LibertyError(f"{path}: {where} function {function!s} is not text")
-        function = str(text(function))
+        function = str(plain(function))
         try:
             names = {str(symbol) for symbol in parse_boolean_function(function).free_symbols}
         except Exception as error:
-            raise LibertyError(f"{path}: {where} function {function!r} cannot be read: {error}") from error
+            reason = str(error).splitlines()[0] if str(error) else type(error).__name__
+            raise LibertyError(f"{path}: {where} function {function!r} cannot be read: {reason}") from error
         unknown = sorted(names - set(pins))
         if unknown:
-            raise LibertyError(f"{path}: {where} function {function!r} names {', '.join(unknown)}, "
-                               "which are not pins of the cell")
+            raise LibertyError(f"{path}: {where} function {function!r} names pins the cell lacks: "
+                               f"{', '.join(unknown)}")
     return name, {"direction": direction, "function": function}
 
 
@@ -334,6 +338,8 @@ def read_cell(group, path):
         raise LibertyError(f"{path}: {where} area {area:g} is not above 0")
 
     # Pin names first, so a function may name a pin declared after it
+    if group.get_attributes("pin"):
+        raise LibertyError(f"{path}: {where} has a pin without a body")
     pin_groups = group.get_groups("pin")
     if not pin_groups:
         raise LibertyError(f"{path}: {where} has no pin")
@@ -347,8 +353,24 @@ def read_cell(group, path):
     return name, {"area": area, "pins": pins}
 
 
+def syntax_error(path, error):
+    from liberty.tokenized import UnexpectedEndOfFile, UnexpectedToken
+
+    line = getattr(error, "line_num", None)
+    where = f"{path}:{line + 1}" if isinstance(line, int) else str(path)
+    inner = getattr(error, "e", error)
+    if isinstance(inner, UnexpectedEndOfFile) or (isinstance(inner, UnexpectedToken) and inner.actual is None):
+        return f"{where}: syntax error, the file ends early (an unbalanced brace or a truncated file)"
+    if isinstance(inner, UnexpectedToken):
+        expected, actual = ("".join(item) if isinstance(item, list) else str(item)
+                            for item in (inner.expected, inner.actual))
+        return f"{where}: syntax error, {actual!r} where {expected} belongs"
+    return f"{where}: syntax error: {inner!r}"
+
+
 def read(path):
     """Read a Liberty file into a plain structure, or raise LibertyError naming the file."""
+    # Import here, because liberty-parser loads sympy and writing needs neither
     from liberty.parser import parse_multi_liberty
 
     path = Path(path)
@@ -356,12 +378,14 @@ def read(path):
         data = path.read_text()
     except OSError as error:
         raise LibertyError(f"{path}: cannot be read: {error.strerror or error}") from error
+    except UnicodeDecodeError as error:
+        raise LibertyError(f"{path}: is not text: {error}") from error
 
     # Parse, then check the structure that the parser lets through
     try:
         groups = parse_multi_liberty(data)
     except Exception as error:
-        raise LibertyError(f"{path}: syntax error: {error}") from error
+        raise LibertyError(syntax_error(path, error)) from error
     if len(groups) != 1:
         raise LibertyError(f"{path}: holds {len(groups)} top groups, not one library")
     top = groups[0]
@@ -375,6 +399,8 @@ def read(path):
         "temperature": numeric(top, "nom_temperature", where, path),
         "cells": {},
     }
+    if top.get_attributes("cell"):
+        raise LibertyError(f"{path}: {where} has a cell without a body")
     cell_groups = top.get_groups("cell")
     if not cell_groups:
         raise LibertyError(f"{path}: {where} has no cell")

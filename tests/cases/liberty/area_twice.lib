@@ -1,0 +1,16 @@
+/* the cell INV_X1 has two areas */
+library (gravel_case) {
+  nom_temperature : 25;
+  nom_voltage : 1.2;
+  cell (INV_X1) {
+    area : 4.8384;
+    area : 6.4512;
+    pin (A) {
+      direction : input;
+    }
+    pin (Y) {
+      direction : output;
+      function : "!A";
+    }
+  }
+}

@@ -1,0 +1,15 @@
+/* the area of INV_X1 is zero */
+library (gravel_case) {
+  nom_temperature : 25;
+  nom_voltage : 1.2;
+  cell (INV_X1) {
+    area : 0;
+    pin (A) {
+      direction : input;
+    }
+    pin (Y) {
+      direction : output;
+      function : "!A";
+    }
+  }
+}

@@ -1,0 +1,25 @@
+/* the cell INV_X1 appears twice */
+library (gravel_case) {
+  nom_temperature : 25;
+  nom_voltage : 1.2;
+  cell (INV_X1) {
+    area : 4.8384;
+    pin (A) {
+      direction : input;
+    }
+    pin (Y) {
+      direction : output;
+      function : "!A";
+    }
+  }
+  cell (INV_X1) {
+    area : 4.8384;
+    pin (A) {
+      direction : input;
+    }
+    pin (Y) {
+      direction : output;
+      function : "!A";
+    }
+  }
+}

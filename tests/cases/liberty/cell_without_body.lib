@@ -1,0 +1,6 @@
+/* the cell INV_X1 has no braces and no body */
+library (gravel_case) {
+  nom_temperature : 25;
+  nom_voltage : 1.2;
+  cell (INV_X1);
+}

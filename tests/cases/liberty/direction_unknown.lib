@@ -1,0 +1,15 @@
+/* pin A has a direction that Liberty does not know */
+library (gravel_case) {
+  nom_temperature : 25;
+  nom_voltage : 1.2;
+  cell (INV_X1) {
+    area : 4.8384;
+    pin (A) {
+      direction : sideways;
+    }
+    pin (Y) {
+      direction : output;
+      function : "!A";
+    }
+  }
+}

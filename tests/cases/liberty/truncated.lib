@@ -1,0 +1,11 @@
+/* the file stops inside the direction of pin Y */
+library (gravel_case) {
+  nom_temperature : 25;
+  nom_voltage : 1.2;
+  cell (INV_X1) {
+    area : 4.8384;
+    pin (A) {
+      direction : input;
+    }
+    pin (Y) {
+      direction : out

@@ -1,0 +1,14 @@
+/* the INV_X1 cell is never closed, so one brace is missing at the end */
+library (gravel_case) {
+  nom_temperature : 25;
+  nom_voltage : 1.2;
+  cell (INV_X1) {
+    area : 4.8384;
+    pin (A) {
+      direction : input;
+    }
+    pin (Y) {
+      direction : output;
+      function : "!A";
+    }
+}

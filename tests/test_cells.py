@@ -1,0 +1,145 @@
+# Cell layer and recipes
+import klayout.db as kdb
+import pytest
+
+from gravel.cell import CellError, CellLayout, Pad
+from gravel.geometry import new_layout
+from gravel.library import draw_cell, recipe, recipes
+from gravel.rules import load_rules
+from gravel.template import load_template, via1_landing
+
+RULES = load_rules()
+TEMPLATE = load_template(rules=RULES)
+KIT_SITES = {"INV_X1": 3, "NAND2_X1": 4, "AOI21_X1": 5}
+
+
+def region(boxes):
+    result = kdb.Region()
+    for x1, y1, x2, y2 in boxes:
+        result.insert(kdb.Box(round(x1 * 1000), round(y1 * 1000), round(x2 * 1000), round(y2 * 1000)))
+    return result.merged()
+
+
+def landings(pin, width):
+    """Pin-track points where a Via1 landing, either way round, fits inside the pin's Metal1."""
+    narrow, long = via1_landing(RULES)
+    points = []
+    for n in range(round(width / TEMPLATE.site_width)):
+        x = TEMPLATE.pin_x(n)
+        for y in TEMPLATE.pin_track_ys:
+            for dx, dy in ((long, narrow), (narrow, long)):
+                box = region([(x - dx / 2, y - dy / 2, x + dx / 2, y + dy / 2)])
+                if (box - pin).is_empty():
+                    points.append((x, y))
+                    break
+    return points
+
+
+def test_landing_finder_takes_exact_fit_and_refuses_one_grid_step_less():
+    narrow, long = via1_landing(RULES)
+    x, y = TEMPLATE.pin_x(1), TEMPLATE.pin_track_y(4)
+    exact = region([(x - long / 2, y - narrow / 2, x + long / 2, y + narrow / 2)])
+    short = region([(x - long / 2 + 0.005, y - narrow / 2, x + long / 2, y + narrow / 2)])
+    assert landings(exact, 1.44) == [(x, y)]
+    assert landings(short, 1.44) == []
+
+
+@pytest.mark.parametrize("module", [m for m in recipes() if m.PINS], ids=lambda m: m.NAME)
+def test_every_signal_pin_holds_a_via1_landing_on_a_pin_track(module):
+    _, cell = draw_cell(module)
+    for net in module.PINS:
+        points = landings(region(cell.pins[net]), cell.width)
+        print(f"{module.NAME} {net}: landings at {points}")
+        assert points, f"{module.NAME}: pin {net} holds no Via1 landing on a pin track"
+
+
+@pytest.mark.parametrize("name", sorted(KIT_SITES))
+def test_logic_cell_is_no_wider_than_its_kit_cell(name):
+    module = recipe(name)
+    _, cell = draw_cell(module)
+    print(f"{name}: {module.SITES} sites, {cell.width * cell.height:.4f} um2")
+    assert module.SITES <= KIT_SITES[name]
+
+
+def test_gate_pads_hold_the_minimum_width_and_area():
+    for module in recipes():
+        layout, cell = draw_cell(module)
+        for net in module.PINS:
+            if module.PINS[net] != "input":
+                continue
+            (x1, y1, x2, y2), = cell.pins[net]
+            print(f"{module.NAME} {net}: pad {x2 - x1:.3f} by {y2 - y1:.3f} um")
+            assert x2 - x1 >= TEMPLATE.gate_pad_width - 1e-9
+            assert (x2 - x1) * (y2 - y1) >= RULES.metal1_area - 1e-9
+
+
+def test_gate_contacts_sit_on_the_gap_track():
+    for module in recipes():
+        layout, cell = draw_cell(module)
+        contacts = kdb.Region(cell.cell.begin_shapes_rec(layout.layer(6, 0)))
+        activ = kdb.Region(cell.cell.begin_shapes_rec(layout.layer(1, 0)))
+        gate_contacts = contacts.outside(activ)
+        centres = {round(box.center().y / 1000, 3) for box in (p.bbox() for p in gate_contacts.each())}
+        print(f"{module.NAME}: {gate_contacts.count()} gate contacts at y {centres}")
+        assert gate_contacts.count() == sum(kind == "input" for kind in module.PINS.values())
+        if gate_contacts.count():
+            assert centres == {TEMPLATE.well_edge}
+
+
+def blank(sites=4):
+    return CellLayout(new_layout(), "PROBE", sites, RULES, TEMPLATE)
+
+
+def test_stack_pair_refuses_a_line_up_gate_missing_from_a_stack():
+    cell = blank()
+    with pytest.raises(CellError, match="C is not in both stacks"):
+        cell.stack_pair([("VSS",), ("gate", "A"), ("Y",)], [("VDD",), ("gate", "A"), ("Y",)],
+                        0.42, 0.64, 0.13, line_up="C")
+
+
+def test_zone_refuses_a_stack_against_the_gap():
+    cell = blank()
+    cell.stack_pair([("VSS",), ("gate", "A"), ("Y",)], [("VDD",), ("gate", "A"), ("Y",)], 0.42, 0.64, 0.13)
+    with pytest.raises(CellError, match="no room for a wire beside the nmos straps"):
+        cell.zone("nmos")
+
+
+def test_zone_beside_a_stack_on_its_rail_keeps_metal1_space():
+    cell = blank()
+    cell.stack_pair([("VSS",), ("gate", "A"), ("Y",)], [("VDD",), ("gate", "A"), ("Y",)], 0.42, 0.64, 0.13,
+                    nmos_side="rail")
+    bottom, top = cell.zone("nmos")
+    strap_top = max(c.strap[3] for s in cell.stacks if s.kind == "nmos" for c in s.columns)
+    assert bottom - strap_top == pytest.approx(RULES.metal1_space)
+    assert TEMPLATE.gap_metal1[0] - top == pytest.approx(RULES.metal1_space)
+
+
+def test_route_refuses_a_net_with_one_strap():
+    cell = blank()
+    cell.stack_pair([("VSS",), ("gate", "A"), ("Y",)], [("VDD",), ("gate", "A"), ("Z",)], 0.42, 0.64, 0.13,
+                    nmos_side="rail")
+    with pytest.raises(CellError, match="fewer than two straps"):
+        cell.route("Y", "nmos")
+
+
+def test_gate_pads_refuse_a_landing_one_space_short_of_a_wire():
+    cell = blank(3)
+    cell.stack_pair([("VSS",), ("gate", "A"), ("Y",)], [("VDD",), ("gate", "A"), ("Y",)], 0.42, 0.64, 0.13)
+    cell.join("Y")
+    with pytest.raises(CellError, match="A on track 2 is blocked"):
+        cell.gate_pads(Pad("A", track=2))
+
+
+def test_gate_pads_refuse_two_pads_that_cannot_both_reach_the_minimum_width():
+    cell = blank(4)
+    cell.stack_pair([("VSS",), ("gate", "A"), ("N",), ("gate", "B"), ("Y",)],
+                    [("VDD",), ("gate", "A"), ("N",), ("gate", "B"), ("Y",)], 0.42, 0.64, 0.13)
+    with pytest.raises(CellError, match="pad of A does not fit"):
+        cell.gate_pads(Pad("A", track=0), Pad("B", track=1))
+
+
+def test_gate_pads_refuse_an_unknown_jog():
+    cell = blank()
+    cell.stack_pair([("VSS",), ("gate", "A"), ("Y",)], [("VDD",), ("gate", "A"), ("Y",)], 0.42, 0.64, 0.13)
+    with pytest.raises(CellError, match="jog 'both'"):
+        cell.gate_pads(Pad("A", track=0, jog="both"))

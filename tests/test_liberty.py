@@ -1,0 +1,240 @@
+# Liberty writer and reader tests
+import re
+import tomllib
+from pathlib import Path
+from types import SimpleNamespace
+
+import pytest
+
+from conftest import ROOT
+from gravel.library import recipes
+from gravel.template import load_template
+from gravel.writers import liberty
+from gravel.writers.liberty import LibertyError
+
+LIMITS = ROOT / "signoff" / "gravel.limits.toml"
+CASES = ROOT / "tests" / "cases" / "liberty"
+
+# Garbled files and the words their error must hold
+GARBLED = {
+    "unbalanced_brace.lib": "ends early",
+    "truncated.lib": "ends early",
+    "two_libraries.lib": "2 top groups",
+    "top_not_library.lib": "not library",
+    "no_nom_voltage.lib": "no nom_voltage",
+    "no_nom_temperature.lib": "no nom_temperature",
+    "no_cell.lib": "no cell",
+    "cell_without_body.lib": "cell without a body",
+    "cell_two_names.lib": "2 names",
+    "cell_twice.lib": "cell INV_X1 twice",
+    "no_area.lib": "no area",
+    "area_twice.lib": "area 2 times",
+    "area_not_number.lib": "not a number",
+    "area_with_unit.lib": "not a number",
+    "area_zero.lib": "not above 0",
+    "no_pin.lib": "no pin",
+    "pin_without_body.lib": "pin without a body",
+    "pin_twice.lib": "pin A twice",
+    "no_direction.lib": "no direction",
+    "direction_unknown.lib": "direction 'sideways'",
+    "function_not_text.lib": "not text",
+    "function_unbalanced.lib": "cannot be read",
+    "function_unknown_pin.lib": "lacks: B",
+    "not_text.lib": "not text",
+}
+
+
+@pytest.fixture(scope="module")
+def template():
+    return load_template()
+
+
+@pytest.fixture(scope="module")
+def logic():
+    cells = [module for module in recipes() if module.FUNCTION]
+    print("logic recipes:", ", ".join(module.NAME for module in cells))
+    assert any(module.NAME == "INV_X1" for module in cells)
+    return cells
+
+
+@pytest.fixture(scope="module")
+def corners():
+    return tomllib.loads(LIMITS.read_text())["corner"]
+
+
+@pytest.fixture(scope="module")
+def written(tmp_path_factory, template):
+    out = tmp_path_factory.mktemp("lib")
+    paths = liberty.write_all(recipes(), out, template, LIMITS)
+    for path in paths:
+        print(f"wrote {path.name}: {path.stat().st_size} bytes")
+    return paths
+
+
+def copy(module, **changes):
+    """A recipe with some of its attributes changed."""
+    fields = {key: getattr(module, key) for key in ("NAME", "SITES", "LEF_CLASS", "PINS", "FUNCTION")}
+    fields.update(changes)
+    return SimpleNamespace(__name__=module.__name__, **fields)
+
+
+def limits_without(tmp_path, pattern, replacement=""):
+    text = LIMITS.read_text()
+    changed, count = re.subn(pattern, replacement, text, count=1, flags=re.MULTILINE)
+    assert count == 1, f"{pattern!r} is not in {LIMITS}"
+    path = tmp_path / "gravel.limits.toml"
+    path.write_text(changed)
+    return path
+
+
+def assert_refused(modules, tmp_path, limits, *words):
+    out = tmp_path / "lib"
+    with pytest.raises(LibertyError) as caught:
+        liberty.write_all(modules, out, load_template(), limits)
+    print(f"refused: {caught.value}")
+    for word in words:
+        assert word in str(caught.value)
+    assert not out.exists() or not any(out.iterdir()), "a refused input left a file behind"
+
+
+# Written files
+
+def test_one_file_is_written_per_corner(written, corners):
+    names = sorted(path.name for path in written)
+    expected = sorted(f"gravel_{corner['name']}.lib" for corner in corners)
+    print(f"files {names}, corners {expected}")
+    assert names == expected
+
+
+def test_file_starts_with_its_generator_and_sources(written):
+    for path in written:
+        first = path.read_text().splitlines()[0]
+        print(f"{path.name}: {first}")
+        assert first.startswith("/*") and first.endswith("*/")
+        for word in ("src/gravel/writers/liberty.py", "cells/*.py", "signoff/gravel.limits.toml", "do not edit"):
+            assert word in first
+
+
+def test_library_carries_the_voltage_and_temperature_of_its_corner(written, corners):
+    by_name = {f"gravel_{corner['name']}": corner for corner in corners}
+    for path in written:
+        library = liberty.read(path)
+        corner = by_name[library["name"]]
+        print(f"{library['name']}: {library['voltage']} V, {library['temperature']} C, "
+              f"corner {corner['vdd']} V, {corner['temp']} C")
+        assert path.name == f"{library['name']}.lib"
+        assert library["voltage"] == pytest.approx(corner["vdd"], abs=1e-9)
+        assert library["temperature"] == pytest.approx(corner["temp"], abs=1e-9)
+
+
+def test_library_holds_every_logic_cell_and_no_other(written, logic):
+    others = [module.NAME for module in recipes() if not module.FUNCTION]
+    for path in written:
+        cells = liberty.read(path)["cells"]
+        print(f"{path.name}: cells {sorted(cells)}, left out {others}")
+        assert sorted(cells) == sorted(module.NAME for module in logic)
+        for name in others:
+            assert name not in cells
+
+
+def test_cell_area_is_its_sites_times_the_site(written, logic, template):
+    for path in written:
+        cells = liberty.read(path)["cells"]
+        for module in logic:
+            expected = module.SITES * template.site_width * template.height
+            print(f"{path.name} {module.NAME}: area {cells[module.NAME]['area']}, "
+                  f"{module.SITES} x {template.site_width} x {template.height} = {expected:.6f}")
+            assert cells[module.NAME]["area"] == pytest.approx(expected, abs=1e-6)
+
+
+def test_pins_keep_the_direction_and_function_of_the_recipe(written, logic):
+    for path in written:
+        cells = liberty.read(path)["cells"]
+        for module in logic:
+            pins = cells[module.NAME]["pins"]
+            print(f"{path.name} {module.NAME}: {pins}")
+            assert list(pins) == list(module.PINS)
+            for pin, direction in module.PINS.items():
+                assert pins[pin]["direction"] == direction
+                assert pins[pin]["function"] == module.FUNCTION.get(pin)
+
+
+def test_writer_gives_the_same_bytes_for_the_same_input(tmp_path, template, written):
+    again = liberty.write_all(list(reversed(recipes())), tmp_path, template, LIMITS)
+    for first, second in zip(sorted(written), sorted(again)):
+        print(f"{first.name}: {first.stat().st_size} and {second.stat().st_size} bytes")
+        assert first.read_bytes() == second.read_bytes()
+
+
+# Refused recipes and corners
+
+def test_writer_refuses_a_function_naming_a_pin_not_in_pins(tmp_path):
+    inverter = copy(next(module for module in recipes() if module.NAME == "INV_X1"), FUNCTION={"Y": "!B"})
+    assert_refused([inverter], tmp_path, LIMITS, "INV_X1", "names B")
+
+
+def test_writer_refuses_a_function_for_an_output_not_in_pins(tmp_path):
+    inverter = copy(next(module for module in recipes() if module.NAME == "INV_X1"), FUNCTION={"Z": "!A"})
+    assert_refused([inverter], tmp_path, LIMITS, "INV_X1", "Z")
+
+
+def test_writer_refuses_a_function_with_an_unclosed_parenthesis(tmp_path):
+    inverter = copy(next(module for module in recipes() if module.NAME == "INV_X1"), FUNCTION={"Y": "!(A"})
+    assert_refused([inverter], tmp_path, LIMITS, "INV_X1", "'!(A'")
+
+
+def test_writer_refuses_an_output_without_a_function(tmp_path):
+    inverter = next(module for module in recipes() if module.NAME == "INV_X1")
+    inverter = copy(inverter, PINS={**inverter.PINS, "Z": "output"})
+    assert_refused([inverter], tmp_path, LIMITS, "INV_X1", "Z has no FUNCTION")
+
+
+@pytest.mark.parametrize("key", ["vdd", "temp"])
+def test_writer_refuses_a_corner_without_vdd_or_temp(tmp_path, key):
+    limits = limits_without(tmp_path, rf"^{key} = .*\n")
+    assert_refused(recipes(), tmp_path, limits, f"no {key}")
+
+
+def test_writer_refuses_a_corner_whose_vdd_is_text(tmp_path):
+    limits = limits_without(tmp_path, r"^vdd = (.*)$", r'vdd = "\1"')
+    assert_refused(recipes(), tmp_path, limits, "vdd", "not a number")
+
+
+def test_writer_refuses_a_missing_limits_file(tmp_path):
+    assert_refused(recipes(), tmp_path, tmp_path / "nokit.limits.toml", "nokit.limits.toml")
+
+
+# Reader
+
+def test_reader_takes_the_minimal_case():
+    library = liberty.read(CASES / "minimal.lib")
+    print(library)
+    assert library["cells"]["INV_X1"]["pins"]["Y"] == {"direction": "output", "function": "!A"}
+
+
+def test_every_garbled_case_is_listed_and_says_what_is_wrong():
+    files = sorted(path.name for path in CASES.glob("*.lib"))
+    print(f"{len(files)} case files")
+    assert sorted(GARBLED) == [name for name in files if name != "minimal.lib"]
+    for name in files:
+        first = (CASES / name).read_bytes().splitlines()[0]
+        print(f"{name}: {first.decode(errors='replace')}")
+        assert first.startswith(b"/* ") and first.endswith(b" */")
+
+
+@pytest.mark.parametrize("name", sorted(GARBLED))
+def test_reader_refuses_a_garbled_file(name):
+    path = CASES / name
+    with pytest.raises(LibertyError) as caught:
+        liberty.read(path)
+    print(f"refused: {caught.value}")
+    assert str(path) in str(caught.value)
+    assert GARBLED[name] in str(caught.value)
+
+
+def test_reader_refuses_a_missing_file(tmp_path):
+    path = tmp_path / "gravel_nokit.lib"
+    with pytest.raises(LibertyError) as caught:
+        liberty.read(path)
+    print(f"refused: {caught.value}")
+    assert str(path) in str(caught.value)
