@@ -22,6 +22,8 @@ views: cells
 	cp build/lef/*.lef lef/
 	cp build/cdl/*.cdl cdl/
 	cp build/verilog/*.v verilog/
+	mkdir -p lib
+	cp build/lib/*.lib lib/
 
 # Regenerate the rule table from the kit
 rules: $(VENV)/ready

@@ -25,7 +25,7 @@ GARBLED = {
     "no_nom_temperature.lib": "no nom_temperature",
     "no_cell.lib": "no cell",
     "cell_without_body.lib": "cell without a body",
-    "cell_two_names.lib": "2 names",
+    "cell_two_names.lib": "library gravel_case cell has 2 names",
     "cell_twice.lib": "cell INV_X1 twice",
     "no_area.lib": "no area",
     "area_twice.lib": "area 2 times",
@@ -187,6 +187,11 @@ def test_writer_refuses_an_output_without_a_function(tmp_path):
     inverter = next(module for module in recipes() if module.NAME == "INV_X1")
     inverter = copy(inverter, PINS={**inverter.PINS, "Z": "output"})
     assert_refused([inverter], tmp_path, LIMITS, "INV_X1", "Z has no FUNCTION")
+
+
+def test_writer_refuses_a_cell_with_pins_but_no_function(tmp_path):
+    inverter = copy(next(module for module in recipes() if module.NAME == "INV_X1"), FUNCTION={})
+    assert_refused([inverter], tmp_path, LIMITS, "INV_X1", "no FUNCTION")
 
 
 @pytest.mark.parametrize("key", ["vdd", "temp"])

@@ -41,7 +41,7 @@ def draw_cell(module, rules=None, template=None, l=None, scale=1.0, layout=None)
 
 
 def build(out=BUILD, names=None):
-    from gravel.writers import cdl, lef, verilog
+    from gravel.writers import cdl, lef, liberty, verilog
 
     rules = load_rules()
     template = load_template(rules=rules)
@@ -62,6 +62,10 @@ def build(out=BUILD, names=None):
         print(f"built {module.NAME:8s} {module.SITES} sites in {time.perf_counter() - start:.2f} s")
         built.append(module.NAME)
     (out / "lef" / "gravel_site.lef").write_text(lef.site(template))
+
+    # Write one function-only Liberty file per corner, always for the whole library
+    for path in liberty.write_all(recipes(), out / "lib", template):
+        print(f"wrote {path.relative_to(out)}")
     return built
 
 
