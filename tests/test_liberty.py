@@ -41,6 +41,7 @@ GARBLED = {
     "function_unbalanced.lib": "cannot be read",
     "function_unknown_pin.lib": "lacks: B",
     "not_text.lib": "not text",
+    "missing_semicolon.lib": "no semicolon",
 }
 
 

@@ -13,6 +13,7 @@ SUPPLIES = {"VDD": "primary_power", "VSS": "primary_ground"}
 DIRECTIONS = ("input", "output")
 READ_DIRECTIONS = ("input", "output", "inout", "internal")
 NAME = re.compile(r"[A-Za-z_][A-Za-z0-9_]*")
+SIMPLE = re.compile(r"[A-Za-z_][A-Za-z0-9_]*\s*:")
 TOKEN = re.compile(r" *(?:([A-Za-z_][A-Za-z0-9_]*)|([!&|()]))")
 
 
@@ -389,6 +390,14 @@ def read(path):
         groups = parse_multi_liberty(data)
     except Exception as error:
         raise LibertyError(syntax_error(path, error)) from error
+
+    # Refuse a simple attribute without its semicolon, which the parser lets through
+    body = re.sub(r"/\*.*?\*/", lambda m: "\n" * m.group(0).count("\n"), data, flags=re.S)
+    for line_number, line in enumerate(body.splitlines(), 1):
+        text = line.strip()
+        if SIMPLE.match(text) and not text.endswith(";"):
+            raise LibertyError(f"{path}:{line_number}: attribute {text!r} has no semicolon")
+
     if len(groups) != 1:
         raise LibertyError(f"{path}: holds {len(groups)} top groups, not one library")
     top = groups[0]
