@@ -29,11 +29,11 @@ def circuit(l=L, scale=1.0):
 def draw(cell, l=L, scale=1.0):
     cell.frame()
 
-    # Stacks, output on the right
+    # Stacks, output on the right and in one column, so a narrow NMOS gate sits off the PMOS gate
     cell.stack_pair(
         [("VSS",), ("gate", "A"), ("Y",)],
         [("VDD",), ("gate", "A"), ("Y",)],
-        scaled(WN, scale), scaled(WP, scale), l)
+        scaled(WN, scale), scaled(WP, scale), l, line_up=("Y",))
 
     # Wiring
     cell.to_rails()

@@ -4,7 +4,7 @@ import pytest
 
 from gravel.cell import CellError, CellLayout, Pad
 from gravel.geometry import new_layout
-from gravel.library import draw_cell, recipe, recipes
+from gravel.library import WIDER, draw_cell, draw_variant, recipe, recipes
 from gravel.rules import load_rules
 from gravel.template import load_template, via1_landing
 
@@ -143,3 +143,58 @@ def test_gate_pads_refuse_an_unknown_jog():
     cell.stack_pair([("VSS",), ("gate", "A"), ("Y",)], [("VDD",), ("gate", "A"), ("Y",)], 0.42, 0.64, 0.13)
     with pytest.raises(CellError, match="jog 'both'"):
         cell.gate_pads(Pad("A", track=0, jog="both"))
+
+
+LENGTHS = [round(0.13 + 0.01 * step, 2) for step in range(18)]
+
+
+@pytest.mark.parametrize("module", [m for m in recipes() if m.circuit()], ids=lambda m: m.NAME)
+def test_every_length_of_the_sweep_builds_and_says_its_sites(module):
+    sites = {}
+    for l in LENGTHS:
+        _, cell = draw_variant(module, l=l)
+        sites.setdefault(cell.sites, []).append(l)
+    print(f"{module.NAME}: sites by L {sites}")
+    assert min(sites) == module.SITES
+    assert max(sites) <= module.SITES + WIDER
+
+
+def test_aoi21_needs_a_sixth_site_from_l_026():
+    module = recipe("AOI21_X1")
+    assert draw_variant(module, l=0.25)[1].sites == 5
+    assert draw_variant(module, l=0.26)[1].sites == 6
+
+
+# Listed misses: AOI21_X1's inner PMOS wire needs the band below PMOS W 0.71, and NAND2_X1's
+# Y wire has no landing from scale 1.58 (design review E3 and E4)
+BAND_LIMIT = {"INV_X1": 1.64, "NAND2_X1": 1.64, "AOI21_X1": 1.64}
+SHORT_OF_BAND = {"NAND2_X1": "listed miss E4: no landing for Y from scale 1.58",
+                 "AOI21_X1": "listed miss E3: the P1 wire caps PMOS W at 0.71 um (scale 1.11)"}
+
+
+@pytest.mark.parametrize("name", [
+    pytest.param(name, marks=pytest.mark.xfail(reason=SHORT_OF_BAND[name], strict=True))
+    if name in SHORT_OF_BAND else name for name in sorted(BAND_LIMIT)])
+def test_logic_cell_builds_at_every_scale_up_to_its_band(name):
+    module = recipe(name)
+    failed = []
+    for step in range(40, round(BAND_LIMIT[name] * 100) + 1):
+        try:
+            draw_variant(module, scale=step / 100)
+        except CellError as error:
+            failed.append((step / 100, str(error)))
+    print(f"{name}: {len(failed)} scales fail, first {failed[:1]}")
+    assert not failed
+
+
+def test_route_refuses_a_landing_that_no_pin_track_in_its_zone_holds():
+    with pytest.raises(CellError, match="no pin track in the nmos zone holds a Via1 landing for Y"):
+        draw_cell(recipe("NAND2_X1"), scale=1.6)
+
+
+def test_inv_builds_with_a_narrow_nmos_beside_a_wide_pmos():
+    _, cell = draw_cell(recipe("INV_X1"), scale=0.5)
+    nmos, pmos = cell.stacks
+    print(f"NMOS gate at {nmos.gates[0].x}, PMOS gate at {pmos.gates[0].x}")
+    assert nmos.w < 0.30 <= pmos.w
+    assert nmos.columns[-1].x == pytest.approx(pmos.columns[-1].x)

@@ -8,7 +8,8 @@ import pytest
 import yaml
 
 from conftest import KIT, ROOT
-from gravel.device import build_device, build_stack, contact_count, narrow_offset
+from gravel.cell import scaled
+from gravel.device import DeviceError, build_device, build_stack, contact_count, narrow_offset
 from gravel.geometry import Drawing, grid_floor, new_layout
 from gravel.library import draw_cell, recipes
 from gravel.rules import load_rules
@@ -53,6 +54,12 @@ def test_shared_diffusion_puts_gates_at_poly_space():
     order = [("VSS",), ("gate", "A"), (None,), ("gate", "B"), ("Y",)]
     gates = [step.x for step in stack("nmos", 0.42, order).log if step.step == "gate"]
     assert gates[1] - gates[0] == pytest.approx(0.13 + t["poly_space"])
+
+
+def buildable(w):
+    """Narrow widths off the double grid step are refused, because they would hold no contact."""
+    t = table()
+    return w >= 2 * t["activ_over_cont"] + t["cont_size"] - t["epsilon"] or round(w / t["grid"]) % 2 == 0
 
 
 def cell_stacks():
@@ -156,7 +163,8 @@ def test_contact_count_matches_rule_table_at_every_width():
         w = round(step * t["grid"], 6)
         expected = max(1, math.floor((w - 2 * t["activ_over_cont"] + t["cont_space"]) / pitch + t["epsilon"]))
         assert contact_count(w, RULES) == expected, f"W {w}"
-        assert device("nmos", w).log[0].contacts == expected, f"W {w}"
+        if buildable(w):
+            assert device("nmos", w).log[0].contacts == expected, f"W {w}"
 
 
 def test_pmos_count_subtracts_both_endcaps():
@@ -245,9 +253,12 @@ def test_endcap_term_moves_no_shape(monkeypatch):
         pitch = rules.cont_size + rules.cont_space
         return max(1, math.floor((w - 2 * rules.activ_over_cont + rules.cont_space) / pitch + rules.epsilon))
 
-    counts_differ = 0
+    counts_differ = widths = 0
     for step in range(30, 211):
         w = round(step * RULES.grid, 6)
+        if not buildable(w):
+            continue
+        widths += 1
         kept = regions()
         with monkeypatch.context() as patch:
             patch.setattr(device_layer, "pmos_contact_count", without_endcap)
@@ -255,5 +266,42 @@ def test_endcap_term_moves_no_shape(monkeypatch):
         counts_differ += device_layer.pmos_contact_count(w, RULES) != without_endcap(w, RULES)
         for layer, region in kept.items():
             assert (region ^ dropped[layer]).is_empty(), f"W {w}: {layer} changes"
-    print(f"the endcap term changes the count at {counts_differ} of 181 widths and no shape")
+    print(f"the endcap term changes the count at {counts_differ} of {widths} widths and no shape")
     assert counts_differ > 0
+
+
+@pytest.mark.parametrize("kind", ["nmos", "pmos"])
+def test_narrow_width_off_the_double_grid_step_is_refused_and_every_other_gets_contacts(kind):
+    t = table()
+    minimum = 2 * t["activ_over_cont"] + t["cont_size"]
+    refused = []
+    for step in range(30, 61):
+        w = round(step * t["grid"], 6)
+        order = [("S",), ("gate", "A"), (None,), ("gate", "B"), ("D",)]
+        if w < minimum - t["epsilon"] and step % 2:
+            with pytest.raises(DeviceError, match=f"W {w:g} um"):
+                stack(kind, w, order)
+            refused.append(w)
+            continue
+        layout = new_layout()
+        cell = layout.create_cell("stack")
+        drawn = build_stack(Drawing(layout, cell), RULES, kind, w, 0.13, order)
+        contacts = kdb.Region(cell.begin_shapes_rec(layout.layer(6, 0)))
+        for column in drawn.columns:
+            x1, y1, x2, y2 = column.strap
+            box = kdb.Region(kdb.Box(round(x1 * 1000), round(y1 * 1000), round(x2 * 1000), round(y2 * 1000)))
+            assert not (contacts & box).is_empty(), f"{kind} W {w}: a {column.net} column has no contact"
+    print(f"{kind}: refused {refused}")
+    assert len(refused) == 15
+
+
+@pytest.mark.parametrize("scale", [0.40, 0.49, 0.61, 0.71, 1.0])
+def test_scaled_narrow_widths_land_on_the_double_grid_step(scale):
+    t = table()
+    minimum = 2 * t["activ_over_cont"] + t["cont_size"]
+    for w in (0.42, 0.64):
+        width = scaled(w, scale, RULES)
+        print(f"{w} x {scale} -> {width}")
+        assert width <= w * scale + 1e-9
+        if width < minimum:
+            assert round(width / (2 * t["grid"]), 6) == round(width / (2 * t["grid"]))

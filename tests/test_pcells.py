@@ -8,6 +8,7 @@ import klayout.db as kdb
 import pytest
 
 from conftest import ROOT
+from gravel.cell import CellError
 from gravel.device import DeviceError, build_device
 from gravel.geometry import LAYERS, Drawing, new_layout
 from gravel.library import recipes
@@ -31,6 +32,8 @@ variants = [(name, {}) for name in library.layout().pcell_names()] + [
     ("stack", {"kind": "nmos", "w": 0.42, "order": "VSS A - B Y"}),
     ("INV_X1", {"scale": 1.2}),
     ("INV_X1", {"l": 0.2}),
+    ("AOI21_X1", {"l": 0.3}),
+    ("NAND2_X1", {"scale": 0.49}),
 ]
 for name, parameters in variants:
     cell = layout.create_cell(name, NAME, parameters)
@@ -72,7 +75,7 @@ def test_every_pcell_builds_inside_klayout(tmp_path):
     built = [json.loads(line[len("pcell "):]) for line in result.stdout.splitlines() if line.startswith("pcell ")]
     expected = {"nmos", "pmos", "stack"} | {module.NAME for module in recipes()}
     assert {variant["name"] for variant in built} == expected
-    assert len(built) == len(expected) + 5
+    assert len(built) == len(expected) + 7
     for variant in built:
         print(f"{variant['name']} {variant['parameters']}: {sum(variant['shapes'].values())} shapes "
               f"in {variant['bbox']}")
@@ -116,3 +119,12 @@ def test_bad_parameter_names_the_value(name, parameters, value):
     print(f"{name} {parameters}: error layer holds {errors}")
     assert all(cell.shapes(index).is_empty() for index in layout.layer_indexes())
     assert any(value in text for text in errors)
+
+
+def test_recipe_pcell_refuses_a_variant_that_fits_no_width():
+    # KLayout logs a produce error and leaves the cell empty, so call produce directly
+    declaration = register().layout().pcell_declaration("AOI21_X1")
+    values = [{"scale": 1.2}.get(item.name, item.default) for item in declaration.get_parameters()]
+    layout = new_layout()
+    with pytest.raises(CellError, match="no room for a wire beside the pmos straps"):
+        declaration.produce(layout, [], values, layout.create_cell("scratch"))

@@ -2,7 +2,7 @@
 import math
 from dataclasses import dataclass
 
-from gravel.device import build_stack, narrow_offset
+from gravel.device import build_stack, contact_minimum, narrow_offset
 from gravel.geometry import Drawing, grid_floor, new_layout, round_up
 from gravel.rules import load_rules
 from gravel.template import via1_landing
@@ -100,17 +100,23 @@ class CellLayout:
                    nmos_side="gap", pmos_side="gap"):
         """NMOS and PMOS stacks with the gate `line_up` (the last gate by default) in one column.
 
+        A one-item tuple such as ("Y",) lines up that net's first diffusion column instead.
+
         Gates of one net at the same x share a straight poly column; the others are
         joined by gate_pads.
         """
         nmos_probe = self._probe(nmos_order, wn, l)
         pmos_probe = self._probe(pmos_order, wp, l)
         line_up = line_up or nmos_order[-2][1]
+        if isinstance(line_up, tuple):
+            what, items = f"diffusion {line_up[0]}", ("columns", line_up[0])
+        else:
+            what, items = f"gate {line_up}", ("gates", line_up)
         try:
-            shift = (next(g.x for g in pmos_probe.gates if g.net == line_up)
-                     - next(g.x for g in nmos_probe.gates if g.net == line_up))
+            shift = (next(i.x for i in getattr(pmos_probe, items[0]) if i.net == items[1])
+                     - next(i.x for i in getattr(nmos_probe, items[0]) if i.net == items[1]))
         except StopIteration:
-            raise CellError(f"{self.name}: gate {line_up} is not in both stacks") from None
+            raise CellError(f"{self.name}: {what} is not in both stacks") from None
         left = min(0.0, shift)
         right = max(pmos_probe.activ[2], shift + nmos_probe.activ[2])
         if align == "right":
@@ -281,6 +287,8 @@ class CellLayout:
         # A wire a landing tall on a pin track inside the zone, else as high as the zone allows
         narrow, long = via1_landing(r)
         rows = [y for y in t.pin_track_ys if bottom <= y - narrow / 2 + 1e-9 and y + narrow / 2 <= top + 1e-9]
+        if track is not None and not rows:
+            raise CellError(f"{self.name}: no pin track in the {zone} zone holds a Via1 landing for {net}")
         if rows:
             y = rows[-1] if zone == "nmos" else rows[0]
             y1, y2 = y - narrow / 2, y + narrow / 2
@@ -358,6 +366,9 @@ def sites_for(width, template):
 
 
 def scaled(w, scale, rules=None):
-    """A recipe width times a scale, floored to the kit grid."""
+    """A recipe width times a scale, floored to the kit grid, or to two grid steps when narrow."""
     rules = rules or load_rules()
-    return grid_floor(w * scale, rules.grid, rules.epsilon)
+    width = grid_floor(w * scale, rules.grid, rules.epsilon)
+    if width < contact_minimum(rules) - rules.epsilon:
+        width = grid_floor(w * scale, 2 * rules.grid, rules.epsilon)
+    return width

@@ -2,7 +2,7 @@
 from dataclasses import dataclass, field
 from typing import NamedTuple
 
-from gravel.geometry import fix, grid_floor
+from gravel.geometry import fix, grid_floor, on_grid
 
 KINDS = ("nmos", "pmos")
 
@@ -123,6 +123,12 @@ class Builder:
         self.kind = kind
         self.w = grid_floor(w, rules.grid, rules.epsilon)
         self.l = grid_floor(l, rules.grid, rules.epsilon)
+
+        # A narrow channel centres in the contact Activ, which only works on a double grid step.
+        # The kit's PCell draws such a device without contacts.
+        if self.w < contact_minimum(rules) - rules.epsilon and not on_grid(self.w, 2 * rules.grid):
+            raise DeviceError(f"W {self.w:g} um is below {contact_minimum(rules):g} um and off the "
+                              f"{2 * rules.grid:g} um step, so its diffusion would hold no contact")
         self.x0 = x0
         self.y0 = y0
         self.offset = narrow_offset(self.w, rules)

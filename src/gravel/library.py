@@ -6,13 +6,14 @@ import time
 from pathlib import Path
 
 from gravel import ROOT
-from gravel.cell import CellLayout
+from gravel.cell import CellError, CellLayout
 from gravel.geometry import new_layout
 from gravel.rules import load_rules
 from gravel.template import load_template
 
 RECIPES = ["inv", "nand2", "aoi21", "tap", "fill"]
 BUILD = ROOT / "build"
+WIDER = 2
 
 
 def recipes():
@@ -28,16 +29,31 @@ def recipe(name):
     raise KeyError(f"no recipe for cell {name}")
 
 
-def draw_cell(module, rules=None, template=None, l=None, scale=1.0, layout=None):
+def draw_cell(module, rules=None, template=None, l=None, scale=1.0, layout=None, sites=None):
     rules = rules or load_rules()
     template = template or load_template(rules=rules)
     layout = layout or new_layout()
-    cell = CellLayout(layout, module.NAME, module.SITES, rules, template)
+    cell = CellLayout(layout, module.NAME, sites or module.SITES, rules, template)
     if l is None:
         module.draw(cell, scale=scale)
     else:
         module.draw(cell, l=l, scale=scale)
     return layout, cell
+
+
+def draw_variant(module, l=None, scale=1.0, more=WIDER, rules=None, template=None):
+    """A variant in the recipe's sites, or in up to `more` extra sites where it needs them.
+
+    The energy study marks a variant wider than its recipe; the committed cells use draw_cell.
+    """
+    error = None
+    for sites in range(module.SITES, module.SITES + more + 1):
+        try:
+            return draw_cell(module, rules, template, l=l, scale=scale, sites=sites)
+        except CellError as failure:
+            error = failure
+    raise CellError(f"{module.NAME} at L {l} and scale {scale:g} does not fit {module.SITES + more} sites: "
+                    f"{error}")
 
 
 def build(out=BUILD, names=None):

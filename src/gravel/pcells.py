@@ -13,7 +13,7 @@ if __name__ == "__main__":
 
 from gravel.device import KINDS, DeviceError, build_device, build_stack
 from gravel.geometry import DBU, Drawing
-from gravel.library import draw_cell, recipes
+from gravel.library import draw_cell, draw_variant, recipes
 from gravel.rules import load_rules
 
 NAME = "GRAVEL"
@@ -79,9 +79,9 @@ class RecipeCell(db.PCellDeclarationHelper):
         return f"{self.module.NAME} L={self.l:g} scale={self.scale:g}"
 
     def produce_impl(self):
-        # Draw in a scratch layout, because CellLayout makes its own cell
+        # Draw in a scratch layout, because CellLayout makes its own cell, widened where a variant needs it
         if self.sized:
-            _, drawn = draw_cell(self.module, l=self.l, scale=self.scale)
+            _, drawn = draw_variant(self.module, l=self.l, scale=self.scale)
         else:
             _, drawn = draw_cell(self.module)
         self.cell.copy_tree(drawn.cell)

@@ -23,13 +23,25 @@ Only a last line of `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that ever
 
 ## Cells
 
-| cell | function | sites | width (um) | area (um2) | PDK cell compared | PDK width (um) |
-| --- | --- | --- | --- | --- | --- | --- |
-| INV_X1 | Y = !A | 3 | 1.44 | 4.84 | sg13g2_inv_1 | 1.44 |
-| TAP | VDD to NWell, VSS to substrate | 3 | 1.44 | 4.84 | none | |
-| FILL1 | rails and wells only | 1 | 0.48 | 1.61 | sg13g2_fill_1 | 0.48 |
+| cell | function | sites | width (um) | area (um2) | PDK cell compared | PDK width (um) | PDK area (um2) |
+| --- | --- | --- | --- | --- | --- | --- | --- |
+| INV_X1 | Y = !A | 3 | 1.44 | 4.84 | sg13g2_inv_1 | 1.44 | 5.44 |
+| NAND2_X1 | Y = !(A & B) | 4 | 1.92 | 6.45 | sg13g2_nand2_1 | 1.92 | 7.26 |
+| AOI21_X1 | Y = !((A1 & A2) \| B1) | 5 | 2.40 | 8.06 | sg13g2_a21oi_1 | 2.40 | 9.07 |
+| TAP | VDD to NWell, VSS to substrate | 3 | 1.44 | 4.84 | none | | |
+| FILL1 | rails and wells only | 1 | 0.48 | 1.61 | sg13g2_fill_1 | 0.48 | 1.81 |
 
-The row is 3.36 um high (8 tracks of 0.42 um), against 3.78 um for the PDK's cells, so a cell of the same number of sites takes 89 % of the area. NAND2_X1, AOI21_X1 and DFFR_X1 follow, and `signoff/pending` lists them.
+The row is 3.36 um high (8 tracks of 0.42 um), against 3.78 um for the PDK's cells, so a cell of the same number of sites takes 89 % of the area. DFFR_X1 follows, and `signoff/pending` lists it.
+
+Every transistor of the logic cells is 0.42 um (NMOS) or 0.64 um (PMOS) wide with L = 0.13 um, 57 % of the matching device in the PDK cell. Series devices share an uncontacted diffusion at poly spacing, and parallel devices share a contacted one. Each input has one gate contact on the gap track (y = 1.68) in a Metal1 pad at least 0.35 um wide, and every signal pin holds a whole Via1 landing on a pin track:
+
+| cell | pin | landing (x, y) in um |
+| --- | --- | --- |
+| INV_X1 | A, Y | (0.72, 1.68), (1.20, 1.68) |
+| NAND2_X1 | A, B, Y | (0.24, 1.68) and (0.72, 1.68), (1.68, 1.68), (1.20, 1.26) |
+| AOI21_X1 | A2, A1, B1, Y | (0.24, 1.68), (1.20, 1.68), (1.68, 1.68), (1.68, 1.26) |
+
+In NAND2_X1 and AOI21_X1 the series NMOS pair sits against the VSS rail, so that the output wire runs between the NMOS straps and the gate pads. AOI21_X1's PMOS sits against the VDD rail for the same reason, with its inner node wired below it.
 
 Cells are tapless. You must place a `TAP` within 20 um of every cell along each row, and a `TAP` at both ends of every row, because it is the endcap.
 
@@ -60,6 +72,9 @@ The template loader refuses a height of 3.78 um or more, a value off the 0.005 u
 | schematic | each recipe's hand-written circuit | `cdl/CELL.cdl` |
 | abstract | the layout | `lef/CELL.lef`, `lef/gravel_site.lef` |
 | model | each recipe's function | `verilog/CELL.v` |
+| timing and power | each recipe's pins, function and area, and the corners of `signoff/gravel.limits.toml` | `lib/gravel_typ_1p20V_25C.lib`, `lib/gravel_slow_1p08V_125C.lib` |
+
+The Liberty files hold functions, pins and areas only, so that `signoff`'s logic check runs on the extracted netlists. Pin capacitance, timing arcs and power come with characterisation, and `signoff/pending` lists them.
 
 Committed views must equal the rebuilt ones, which `signoff` checks. After you change a recipe, the template or a writer, run `make views` and commit the views with the change. After a PDK update, run `make rules` and commit the new table.
 
@@ -74,3 +89,4 @@ Tests are in `tests/`. Inputs the project writes are in `tests/cases/`, files fr
 | fault | patch changes | caught by |
 | --- | --- | --- |
 | pmos_endcap | the PMOS contact count loses its Metal1 endcap term | `make check-invariants`, which prints W 0.64 |
+| aoi21_swap | AOI21_X1's A1 and B1 pins exchange gate pads, so A1 reaches the B1 devices | `signoff` lvs |
