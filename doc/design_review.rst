@@ -26,12 +26,12 @@ The plan was given, with the library brief, to reviewers who had no part in it, 
      - A Via1 landing of 0.29 by 0.21 um on pin track 1 sat 0.175 um from the rail, and one on the gap track came 0.125 um from a PMOS strap.
      - serious
      - Pin tracks k = 2 to 6, gap Metal1 from 1.55 to 1.81 centred on track 4, so a gate pad and its landing clear both straps by 0.18 um.
-     - ``tests/test_template.py`` (landings on every pin track, tracks 1 and 7 refused); ``signoff run`` routed comes with the block (plan step 6)
+     - ``tests/test_template.py`` (landings on every pin track, tracks 1 and 7 refused); ``test_every_signal_pin_holds_a_via1_landing_on_a_pin_track`` in ``tests/test_cells.py``; ``signoff run`` routed comes with the block (plan step 6)
    * - R4
      - The pmos_endcap fault moves no shape, because each strap covers its Activ and the contact array counts for itself, so a fault that DRC must catch would never be caught. At W 0.64 the count is 1 with the endcap term and 2 without it.
      - serious
      - The fault is a ``command`` fault on the recomputation test, which reads the count from the construction log at W 0.64.
-     - ``test_pmos_count_subtracts_both_endcaps`` in ``tests/test_invariants.py``; ``signoff run`` faults, entry pmos_endcap. ``test_endcap_term_moves_no_shape`` finds 35 of the 181 widths from 0.15 to 1.05 um where the count changes, and none where a shape does.
+     - ``test_pmos_count_subtracts_both_endcaps`` in ``tests/test_invariants.py``; ``signoff run`` faults, entry pmos_endcap. ``test_endcap_term_moves_no_shape`` finds 35 of the 166 buildable widths from 0.15 to 1.05 um where the count changes, and none where a shape does (narrow widths off the 0.01 um step are refused, see E1).
    * - R5
      - 1,321 runs a corner at 0.17 s for a gate and 0.70 s for the flip-flop came to 717 s, over the 10 minutes planned, and a 1 ps step made it 53 minutes.
      - serious
@@ -56,7 +56,7 @@ The plan was given, with the library brief, to reviewers who had no part in it, 
      - AOI21_X1's PMOS row is 1.65 + 3 L wide, so L of 0.26 um or more needs 6 sites. At W 0.15 the gate-to-contact distance is 0.14 (Cnt.c + Gat.d), not 0.11.
      - serious
      - The size pick keeps every cell within its PDK cell's width in sites and shows the whole curve with wider variants marked. The rule table and the invariants carry the narrow gate-to-contact distance.
-     - ``test_narrow_width_offset_and_gate_distance`` at W 0.15, 0.29, 0.30 and 0.31; the size-pick test comes with the study (plan step 7)
+     - ``test_narrow_width_offset_and_gate_distance`` at W 0.15, 0.29, 0.30 and 0.31; ``test_aoi21_needs_a_sixth_site_from_l_026``; the size-pick test comes with the study (plan step 7)
    * - R10
      - ``signoff extract`` matches the layout against the committed CDL first, so an L variant stops the sweep.
      - minor
@@ -90,6 +90,22 @@ Found while building
      - serious
      - The island also keeps 0.155 um from the bottom edge, and the substrate tie moves up to keep its 0.03 um pSD enclosure.
      - ``signoff run`` abutment (one pSD.a violation before the fix)
+
+   * - B3
+     - NAND2_X1 with both stacks against the gap had no path for Y. A wire over the NMOS Activ from the PMOS's middle Y strap to the NMOS end strap came 0.15 um from the VSS strap (M1.b needs 0.18), and the gap row already held both gate pads.
+     - serious
+     - The series NMOS pair sits against the VSS rail, and Y runs in the wire zone between its straps and the gap row. AOI21_X1's PMOS sits against the VDD rail too, so its inner node P1 runs below it.
+     - ``signoff run`` drc and lvs on NAND2_X1 and AOI21_X1; ``test_zone_beside_a_stack_on_its_rail_keeps_metal1_space``
+   * - B4
+     - Gate pads that each grew at once as far as their neighbours' landings allowed left AOI21_X1's A1 pad 0.01 um of room, and the build stopped with "the pad of A1 does not fit".
+     - minor
+     - Every pad first widens to 0.35 um, and only then grows on towards its gate column.
+     - the AOI21_X1 build; ``test_gate_pads_refuse_two_pads_that_cannot_both_reach_the_minimum_width``
+   * - B5
+     - A wire that overlapped a landing was neither left nor right of it, so the pad builder ignored it and would have shorted the pad to the wire.
+     - serious
+     - Obstacles are sorted left or right of the landing by their centres, so an overlap always breaks a limit.
+     - ``test_gate_pads_refuse_a_landing_one_space_short_of_a_wire``
 
 Second review
 -------------
@@ -197,3 +213,53 @@ The fixes above change the plan, so a reviewer who had no part in them worked co
      - minor
      - Every ``when`` gets its ``sdf_cond``.
      - not built yet: ``gravel:arcs``
+
+Review of the shared-diffusion cells
+------------------------------------
+
+NAND2_X1 and AOI21_X1 changed the cell layer. Stacks may sit against their rail and leave a wire zone beside the gap row. Two stacks line up at one named gate or diffusion, and a gate whose NMOS and PMOS columns do not line up is joined by a widened poly pad or bends beside its band. Gate pads start as a Via1 landing on a pin track. A reviewer who had no part in the change worked concrete cases against it in a clone of this repository. The reviewer put variants at L from 0.13 to 0.30 um and width scales from 0.40 to 1.65 through the PDK's DRC deck (the maximal deck too) and LVS with scratch configurations, routed 200 AOI21_X1 and 400 mixed cells with OpenROAD's detailed router, and ran ngspice on netlists from ``signoff extract``. Those runs are not part of this repository, so their figures are quoted from the review. Every variant that built was clean in DRC and LVS apart from E1, the poly bend passed Gat.b, Gat.c, Gat.d and Cnt.e at every L, and both routing runs ended with no violation.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 8 27 25
+
+   * - label
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - E1
+     - A narrow width off the 0.01 um step (W 0.205, for example) centres its channel 0.0025 um off the grid, so the contact Activ is 0.295 um tall and holds no contact. DRC passed and LVS failed. NAND2_X1 failed LVS at 17 of the 32 scales from 0.40 to 0.71, AOI21_X1 at 4, and INV_X1 broke NW.d at 3. The PDK's PCell draws the same device without contacts.
+     - serious
+     - The stack builder refuses a width below 0.30 um that is off the 0.01 um step and names it, and ``scaled`` floors narrow widths to that step.
+     - ``test_narrow_width_off_the_double_grid_step_is_refused_and_every_other_gets_contacts`` (W 0.15 to 0.30 in 0.005 um steps, both kinds); ``test_scaled_narrow_widths_land_on_the_double_grid_step``
+   * - E2
+     - AOI21_X1 at L 0.26 to 0.30 um raised "pmos stack leaves the cell", because the build always used the recipe's 5 sites, and its PCell drew an empty cell with exit 0.
+     - serious
+     - ``draw_variant`` draws a variant in the recipe's sites or in up to 2 more, and the PCells use it. The energy study marks a variant wider than its recipe, and the committed cells still use the recipe's sites.
+     - ``test_every_length_of_the_sweep_builds_and_says_its_sites``; ``test_aoi21_needs_a_sixth_site_from_l_026``; the PCell test draws AOI21_X1 at L 0.30
+   * - E3
+     - AOI21_X1's P1 wire below the PMOS needs the PMOS straps to start at y = 2.33, so the PMOS can be no wider than 0.71 um (scale 1.11) although the band holds 1.05. From L 0.20 no AOI21_X1 that builds met twice sg13g2_a21oi_1's delay in the reviewer's bench (284.7 ps against 271.8 ps at L 0.20, worst arc A2 to Y rising).
+     - serious
+     - None in this step. The P1 wire needs another route before the study can size AOI21_X1's PMOS past 0.71 um, and the ``release:study:energy_vs_length`` row says so. AOI21_X1 at scales 0.47 to 0.71 also needs a sixth site.
+     - listed miss: ``test_logic_cell_builds_at_every_scale_up_to_its_band[AOI21_X1]`` (expected to fail)
+   * - E4
+     - NAND2_X1's NMOS wire zone is less than a landing tall from NMOS W 0.66 (scale 1.58), and the Y wire silently left the pin tracks.
+     - minor
+     - ``route`` raises when it is asked for a landing that no pin track in its zone holds.
+     - ``test_route_refuses_a_landing_that_no_pin_track_in_its_zone_holds``; listed miss: ``test_logic_cell_builds_at_every_scale_up_to_its_band[NAND2_X1]``
+   * - E5
+     - INV_X1 could not be drawn at scales 0.47 to 0.71, because a narrow NMOS moves its Y contact 0.03 um from the PMOS's when the gates line up.
+     - minor
+     - INV_X1 lines up its Y diffusion columns, and the gate pad's poly covers both gate columns.
+     - ``test_inv_builds_with_a_narrow_nmos_beside_a_wide_pmos``; ``test_logic_cell_builds_at_every_scale_up_to_its_band[INV_X1]``
+   * - E6
+     - The rail-side poly runs (0.61 um for each NMOS gate) and the grown pads give more input wiring than the PDK cells. AOI21_X1's B1 has 0.56 fF of wiring against 0.42 fF in sg13g2_a21oi_1, 32 % of its input charge against 18 %.
+     - minor
+     - None in this step. The kit comparison will report input wiring beside energy, and the ``release:compare:kit_cells`` row says so.
+     - not built yet: ``release:compare:kit_cells``
+   * - E7
+     - A recipe PCell that cannot draw its variant left an empty cell, and ``klayout -zz`` exited 0.
+     - minor
+     - Wider variants now draw (E2). A variant that fits no width still leaves KLayout's empty cell with its logged error, and the PCell test checks that every variant it draws has shapes and that such a variant raises when produced directly.
+     - ``test_every_pcell_builds_inside_klayout``; ``test_recipe_pcell_refuses_a_variant_that_fits_no_width``

@@ -169,7 +169,7 @@ def test_aoi21_needs_a_sixth_site_from_l_026():
 # Y wire has no landing from scale 1.58 (design review E3 and E4)
 BAND_LIMIT = {"INV_X1": 1.64, "NAND2_X1": 1.64, "AOI21_X1": 1.64}
 SHORT_OF_BAND = {"NAND2_X1": "listed miss E4: no landing for Y from scale 1.58",
-                 "AOI21_X1": "listed miss E3: the P1 wire caps PMOS W at 0.71 um (scale 1.11)"}
+                 "AOI21_X1": "listed miss E3: the P1 wire caps PMOS W at 0.71 um (scale 1.11), and scales 0.47 to 0.71 do not draw"}
 
 
 @pytest.mark.parametrize("name", [
@@ -198,3 +198,31 @@ def test_inv_builds_with_a_narrow_nmos_beside_a_wide_pmos():
     print(f"NMOS gate at {nmos.gates[0].x}, PMOS gate at {pmos.gates[0].x}")
     assert nmos.w < 0.30 <= pmos.w
     assert nmos.columns[-1].x == pytest.approx(pmos.columns[-1].x)
+
+
+def test_gate_pads_refuse_poly_of_two_inputs_closer_than_the_poly_space():
+    # Both pads sit left of their columns, so A's poly runs under B's pad to within 0.01 um of B's
+    cell = blank(5)
+    cell.stack_pair([("VSS",), ("gate", "A"), (None,), ("gate", "B"), ("Y",)],
+                    [("VDD",), ("gate", "A"), (None,), ("gate", "B"), ("Y",)], 0.42, 0.64, 0.13)
+    cell.join("Y")
+    with pytest.raises(CellError, match="poly of A and B is closer than 0.18 um"):
+        cell.gate_pads(Pad("A", track=1), Pad("B", track=2))
+
+
+def test_wider_variant_moves_the_pin_tracks_with_its_extra_sites():
+    module = recipe("AOI21_X1")
+    _, narrow = draw_variant(module, l=0.25)
+    _, wide = draw_variant(module, l=0.28)
+    print(f"L 0.25: {narrow.sites} sites, shift {narrow.track_shift}; L 0.28: {wide.sites} sites, "
+          f"shift {wide.track_shift}")
+    assert (narrow.sites, wide.sites) == (5, 6)
+    assert wide.track_x(0) - narrow.track_x(0) == pytest.approx(wide.track_shift * 0.48)
+    assert landings(region(wide.pins["B1"]), wide.width)
+
+
+def test_gate_pads_refuse_poly_of_two_inputs_that_touch():
+    # A narrow AOI21_X1 in a sixth site with the recipe's tracks, the short that a wider
+    # variant drew before the poly check (design review E8)
+    with pytest.raises(CellError, match="poly of A1 and A2 touch"):
+        draw_cell(recipe("AOI21_X1"), scale=0.49, sites=6, track_shift=0)

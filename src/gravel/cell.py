@@ -2,8 +2,11 @@
 import math
 from dataclasses import dataclass
 
+import klayout.db as kdb
+
 from gravel.device import build_stack, contact_minimum, narrow_offset
-from gravel.geometry import Drawing, grid_floor, new_layout, round_up
+from gravel.geometry import Drawing, grid_floor, new_layout, round_up, to_dbu
+from gravel.geometry import box as geometry_box
 from gravel.rules import load_rules
 from gravel.template import via1_landing
 
@@ -45,8 +48,9 @@ class Pad:
 class CellLayout:
     """A row cell of whole sites on the template, drawn left to right."""
 
-    def __init__(self, layout, name, sites, rules, template):
+    def __init__(self, layout, name, sites, rules, template, track_shift=0):
         self.rules = rules
+        self.track_shift = track_shift
         self.template = template
         self.name = name
         self.sites = sites
@@ -57,6 +61,33 @@ class CellLayout:
         self.stacks = []
         self.pins = {}
         self.gap_wires = []
+        self.poly = {}
+
+    def track_x(self, n):
+        """x of pin track n, moved by the sites that a wider variant adds on the left."""
+        return self.template.pin_x(n + self.track_shift)
+
+    def poly_rect(self, net, x1, y1, x2, y2):
+        self.draw.rect("GatPoly", x1, y1, x2, y2)
+        self.poly.setdefault(net, []).append((x1, y1, x2, y2))
+
+    def check_poly(self):
+        """Refuse poly of two gate nets that touch or come closer than the poly space."""
+        regions = {}
+        for net, boxes in self.poly.items():
+            region = kdb.Region()
+            for box in boxes:
+                region.insert(geometry_box(*box))
+            regions[net] = region.merged()
+        space = to_dbu(self.rules.poly_space)
+        nets = sorted(regions)
+        for index, first in enumerate(nets):
+            for second in nets[index + 1:]:
+                if not (regions[first] & regions[second]).is_empty():
+                    raise CellError(f"{self.name}: poly of {first} and {second} touch")
+                if regions[first].separation_check(regions[second], space).count():
+                    raise CellError(f"{self.name}: poly of {first} and {second} is closer than "
+                                    f"{self.rules.poly_space:g} um")
 
     # Edge clearance for the layers that stay inside the cell
     def edge(self, space):
@@ -94,6 +125,8 @@ class CellLayout:
         if x1 < self.activ_edge - 1e-9 or x2 > self.width - self.activ_edge + 1e-9:
             raise CellError(f"{self.name}: {kind} stack from {x1:.3f} to {x2:.3f} leaves the cell")
         self.stacks.append(stack)
+        for gate in stack.gates:
+            self.poly.setdefault(gate.net, []).append(gate.poly)
         return stack
 
     def stack_pair(self, nmos_order, pmos_order, wn, wp, l, align="right", line_up=None,
@@ -132,7 +165,7 @@ class CellLayout:
         for lower in nmos.gates:
             for upper in pmos.gates:
                 if lower.net == upper.net and abs(lower.x - upper.x) < 1e-9:
-                    self.draw.rect("GatPoly", lower.x, lower.poly[3], lower.x + nmos.l, upper.poly[1])
+                    self.poly_rect(lower.net, lower.x, lower.poly[3], lower.x + nmos.l, upper.poly[1])
         return nmos, pmos
 
     def _probe(self, order, w, l):
@@ -155,7 +188,7 @@ class CellLayout:
         # Landings first, so each pad sees where its neighbours will be
         spans = {}
         for pad in pads:
-            x = t.pin_x(pad.track)
+            x = self.track_x(pad.track)
             spans[pad.net] = [round(x - landing, 6), round(x + landing, 6)]
         if len(spans) != len(pads):
             raise CellError(f"{self.name}: a gate has two pads")
@@ -215,12 +248,13 @@ class CellLayout:
             for gate in [anchor] + [g for g in others if pad.jog != self._kind_of(g)]:
                 poly[0] = min(poly[0], gate.x)
                 poly[2] = max(poly[2], gate.poly[2])
-            self.draw.rect("GatPoly", *poly)
+            self.poly_rect(pad.net, *poly)
             for gate in [anchor] + others:
                 self._column_to_pad(gate, anchor, poly, jog=pad.jog == self._kind_of(gate))
             box = (span[0], low, span[1], high)
             self.draw.rect("Metal1", *box)
             boxes[pad.net] = box
+        self.check_poly()
         return boxes
 
     def _kind_of(self, gate):
@@ -245,19 +279,19 @@ class CellLayout:
         end = gate.poly[3] if below else gate.poly[1]
         if not jog or abs(gate.x - anchor.x) < 1e-9:
             if below:
-                self.draw.rect("GatPoly", gate.poly[0], end, gate.poly[2], poly[1])
+                self.poly_rect(gate.net, gate.poly[0], end, gate.poly[2], poly[1])
             else:
-                self.draw.rect("GatPoly", gate.poly[0], poly[3], gate.poly[2], end)
+                self.poly_rect(gate.net, gate.poly[0], poly[3], gate.poly[2], end)
             return
         x1, x2 = min(gate.x, anchor.x), max(gate.x, anchor.x) + length
         if below:
-            self.draw.rect("GatPoly", gate.poly[0], end, gate.poly[2], end + length)
-            self.draw.rect("GatPoly", x1, end, x2, end + length)
-            self.draw.rect("GatPoly", anchor.x, end, anchor.x + length, poly[1])
+            self.poly_rect(gate.net, gate.poly[0], end, gate.poly[2], end + length)
+            self.poly_rect(gate.net, x1, end, x2, end + length)
+            self.poly_rect(gate.net, anchor.x, end, anchor.x + length, poly[1])
         else:
-            self.draw.rect("GatPoly", gate.poly[0], end - length, gate.poly[2], end)
-            self.draw.rect("GatPoly", x1, end - length, x2, end)
-            self.draw.rect("GatPoly", anchor.x, poly[3], anchor.x + length, end)
+            self.poly_rect(gate.net, gate.poly[0], end - length, gate.poly[2], end)
+            self.poly_rect(gate.net, x1, end - length, x2, end)
+            self.poly_rect(gate.net, anchor.x, poly[3], anchor.x + length, end)
 
     def zone(self, kind):
         """Metal1 room for one horizontal wire between a stack's straps and the gap row."""
@@ -304,7 +338,7 @@ class CellLayout:
         x1 = min(c.strap[0] for _, c in columns)
         x2 = max(c.strap[2] for _, c in columns)
         if track is not None:
-            x = t.pin_x(track)
+            x = self.track_x(track)
             x1, x2 = min(x1, round(x - long / 2, 6)), max(x2, round(x + long / 2, 6))
         shapes = [(x1, y1, x2, y2)]
         for kind, column in columns:
@@ -346,7 +380,7 @@ class CellLayout:
             raise CellError(f"{self.name}: net {net} has no NMOS and PMOS straps in one column")
         if track is not None:
             narrow, long = via1_landing(self.rules)
-            x = t.pin_x(track)
+            x = self.track_x(track)
             shapes.append((round(x - narrow / 2, 6), round(t.well_edge - long / 2, 6),
                            round(x + narrow / 2, 6), round(t.well_edge + long / 2, 6)))
         for box in shapes:

@@ -29,11 +29,14 @@ def recipe(name):
     raise KeyError(f"no recipe for cell {name}")
 
 
-def draw_cell(module, rules=None, template=None, l=None, scale=1.0, layout=None, sites=None):
+def draw_cell(module, rules=None, template=None, l=None, scale=1.0, layout=None, sites=None, track_shift=None):
     rules = rules or load_rules()
     template = template or load_template(rules=rules)
     layout = layout or new_layout()
-    cell = CellLayout(layout, module.NAME, sites or module.SITES, rules, template)
+    sites = sites or module.SITES
+    if track_shift is None:
+        track_shift = sites - module.SITES
+    cell = CellLayout(layout, module.NAME, sites, rules, template, track_shift=track_shift)
     if l is None:
         module.draw(cell, scale=scale)
     else:
@@ -44,14 +47,16 @@ def draw_cell(module, rules=None, template=None, l=None, scale=1.0, layout=None,
 def draw_variant(module, l=None, scale=1.0, more=WIDER, rules=None, template=None):
     """A variant in the recipe's sites, or in up to `more` extra sites where it needs them.
 
+    In a wider cell the pin tracks of the recipe move right by every extra site or by fewer.
     The energy study marks a variant wider than its recipe; the committed cells use draw_cell.
     """
     error = None
     for sites in range(module.SITES, module.SITES + more + 1):
-        try:
-            return draw_cell(module, rules, template, l=l, scale=scale, sites=sites)
-        except CellError as failure:
-            error = failure
+        for shift in range(sites - module.SITES, -1, -1):
+            try:
+                return draw_cell(module, rules, template, l=l, scale=scale, sites=sites, track_shift=shift)
+            except CellError as failure:
+                error = failure
     raise CellError(f"{module.NAME} at L {l} and scale {scale:g} does not fit {module.SITES + more} sites: "
                     f"{error}")
 
