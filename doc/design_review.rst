@@ -236,12 +236,12 @@ NAND2_X1 and AOI21_X1 changed the cell layer. Stacks may sit against their rail 
    * - E2
      - AOI21_X1 at L 0.26 to 0.30 um raised "pmos stack leaves the cell", because the build always used the recipe's 5 sites, and its PCell drew an empty cell with exit 0.
      - serious
-     - ``draw_variant`` draws a variant in the recipe's sites or in up to 2 more, and the PCells use it. The energy study marks a variant wider than its recipe, and the committed cells still use the recipe's sites.
+     - ``draw_variant`` draws a variant in the recipe's sites or in up to 2 more, with the recipe's pin tracks moved right by the extra sites or by fewer, and the PCells use it. The energy study marks a variant wider than its recipe, and the committed cells still use the recipe's sites.
      - ``test_every_length_of_the_sweep_builds_and_says_its_sites``; ``test_aoi21_needs_a_sixth_site_from_l_026``; the PCell test draws AOI21_X1 at L 0.30
    * - E3
      - AOI21_X1's P1 wire below the PMOS needs the PMOS straps to start at y = 2.33, so the PMOS can be no wider than 0.71 um (scale 1.11) although the band holds 1.05. From L 0.20 no AOI21_X1 that builds met twice sg13g2_a21oi_1's delay in the reviewer's bench (284.7 ps against 271.8 ps at L 0.20, worst arc A2 to Y rising).
      - serious
-     - None in this step. The P1 wire needs another route before the study can size AOI21_X1's PMOS past 0.71 um, and the ``release:study:energy_vs_length`` row says so. AOI21_X1 at scales 0.47 to 0.71 also needs a sixth site.
+     - None in this step. The P1 wire needs another route before the study can size AOI21_X1's PMOS past 0.71 um, and the ``release:study:energy_vs_length`` row says so. AOI21_X1 at scales 0.47 to 0.71 (NMOS narrower than 0.30 um) does not draw either, because its pads and poly no longer fit beside the shifted NMOS gates (see E8).
      - listed miss: ``test_logic_cell_builds_at_every_scale_up_to_its_band[AOI21_X1]`` (expected to fail)
    * - E4
      - NAND2_X1's NMOS wire zone is less than a landing tall from NMOS W 0.66 (scale 1.58), and the Y wire silently left the pin tracks.
@@ -263,3 +263,8 @@ NAND2_X1 and AOI21_X1 changed the cell layer. Stacks may sit against their rail 
      - minor
      - Wider variants now draw (E2). A variant that fits no width still leaves KLayout's empty cell with its logged error, and the PCell test checks that every variant it draws has shapes and that such a variant raises when produced directly.
      - ``test_every_pcell_builds_inside_klayout``; ``test_recipe_pcell_refuses_a_variant_that_fits_no_width``
+   * - E8
+     - The fix of E2 drew AOI21_X1 at scale 0.49 in 6 sites with A1 and A2 poly shorted, and at L 0.28 with Gat.b broken at (1.12, 1.68). The pad builder kept Metal1 apart but never compared the poly of two inputs. This was found here, in a scratch ``signoff`` run of variants after the review.
+     - serious
+     - ``gate_pads`` refuses poly of two gate nets that touch or come within the poly space, and a wider variant moves the recipe's pin tracks with its extra sites. After the fix, a scratch ``signoff run`` of 12 variants (INV_X1 at scales 0.40, 0.49 and 0.61 and at L 0.30 with scale 1.60, NAND2_X1 at scales 0.40, 0.49 and 1.50 and at L 0.20 with scale 0.66, AOI21_X1 at scales 0.40 and 0.72, at L 0.25 with scale 1.11 and at L 0.28 in 6 sites) passed drc, lvs, abutment and lef. That configuration is not part of this repository or of CI.
+     - ``test_gate_pads_refuse_poly_of_two_inputs_closer_than_the_poly_space``; ``test_gate_pads_refuse_poly_of_two_inputs_that_touch``; ``test_wider_variant_moves_the_pin_tracks_with_its_extra_sites``

@@ -80,7 +80,7 @@ Committed views must equal the rebuilt ones, which `signoff` checks. After you c
 
 ## PCells
 
-`src/gravel/pcells.py` registers the KLayout PCell library `GRAVEL` with `nmos`, `pmos` and `stack`, and one PCell for each cell recipe, whose parameters are the devices' L and a width scale. To use them in the KLayout editor, run the module as a macro with `src` on `PYTHONPATH`.
+`src/gravel/pcells.py` registers the KLayout PCell library `GRAVEL` with `nmos`, `pmos` and `stack`, and one PCell for each cell recipe, whose parameters are the devices' L and a width scale. To use them in the KLayout editor, run the module as a macro with `src` on `PYTHONPATH`. A recipe PCell whose L or width scale needs more room than its recipe's sites is drawn in up to two more sites, so check its width before you place it. A variant that fits no width leaves an empty cell and KLayout logs the error. AOI21_X1 draws only while its NMOS is at least 0.30 um wide and its PMOS at most 0.71 um, and NAND2_X1 only up to scale 1.57.
 
 ## Tests
 
