@@ -3,7 +3,7 @@ import klayout.db as kdb
 import pytest
 
 from gravel.cell import CellError, CellLayout, Pad
-from gravel.geometry import new_layout
+from gravel.geometry import box, new_layout
 from gravel.library import WIDER, draw_cell, draw_variant, recipe, recipes
 from gravel.rules import load_rules
 from gravel.template import load_template, via1_landing
@@ -16,7 +16,7 @@ KIT_SITES = {"INV_X1": 3, "NAND2_X1": 4, "AOI21_X1": 5}
 def region(boxes):
     result = kdb.Region()
     for x1, y1, x2, y2 in boxes:
-        result.insert(kdb.Box(round(x1 * 1000), round(y1 * 1000), round(x2 * 1000), round(y2 * 1000)))
+        result.insert(box(x1, y1, x2, y2))
     return result.merged()
 
 

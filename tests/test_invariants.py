@@ -10,7 +10,7 @@ import yaml
 from conftest import KIT, ROOT
 from gravel.cell import scaled
 from gravel.device import DeviceError, build_device, build_stack, contact_count, narrow_offset
-from gravel.geometry import Drawing, grid_floor, new_layout
+from gravel.geometry import Drawing, box, grid_floor, new_layout
 from gravel.library import draw_cell, recipes
 from gravel.rules import load_rules
 
@@ -126,12 +126,10 @@ def test_shared_diffusion_is_unbroken_activ_without_contact():
         activ = kdb.Region(cell.cell.begin_shapes_rec(layout.layer(1, 0))).merged()
         for drawn in cell.stacks:
             log = drawn.log
-            for before, middle in zip(log[1::2], log[2::2]):
+            for before, middle, after in zip(log[1::2], log[2::2], log[3::2]):
                 if middle.step != "shared":
                     continue
-                y1, y2 = drawn.activ[1], drawn.activ[3]
-                between = kdb.Region(kdb.Box(round((before.x + drawn.l) * 1000), round(y1 * 1000),
-                                             round(log[log.index(middle) + 1].x * 1000), round(y2 * 1000)))
+                between = kdb.Region(box(before.x + drawn.l, drawn.activ[1], after.x, drawn.activ[3]))
                 assert (between & contacts).is_empty(), f"{module.NAME}: contact in shared diffusion"
                 assert (between - activ).is_empty(), f"{module.NAME}: Activ broken at x {middle.x}"
                 checked += 1
@@ -289,8 +287,8 @@ def test_narrow_width_off_the_double_grid_step_is_refused_and_every_other_gets_c
         contacts = kdb.Region(cell.begin_shapes_rec(layout.layer(6, 0)))
         for column in drawn.columns:
             x1, y1, x2, y2 = column.strap
-            box = kdb.Region(kdb.Box(round(x1 * 1000), round(y1 * 1000), round(x2 * 1000), round(y2 * 1000)))
-            assert not (contacts & box).is_empty(), f"{kind} W {w}: a {column.net} column has no contact"
+            strap = kdb.Region(box(x1, y1, x2, y2))
+            assert not (contacts & strap).is_empty(), f"{kind} W {w}: a {column.net} column has no contact"
     print(f"{kind}: refused {refused}")
     assert len(refused) == 15
 

@@ -134,9 +134,7 @@ class CellLayout:
         """NMOS and PMOS stacks with the gate `line_up` (the last gate by default) in one column.
 
         A one-item tuple such as ("Y",) lines up that net's first diffusion column instead.
-
-        Gates of one net at the same x share a straight poly column; the others are
-        joined by gate_pads.
+        gate_pads joins every gate to its net's contact.
         """
         nmos_probe = self._probe(nmos_order, wn, l)
         pmos_probe = self._probe(pmos_order, wp, l)
@@ -160,12 +158,6 @@ class CellLayout:
             raise CellError(f"{self.name}: align {align!r} is not left or right")
         nmos = self.stack("nmos", nmos_order, wn, l, round(x0 + shift, 6), nmos_side)
         pmos = self.stack("pmos", pmos_order, wp, l, round(x0, 6), pmos_side)
-
-        # Straight columns where a net's gates line up
-        for lower in nmos.gates:
-            for upper in pmos.gates:
-                if lower.net == upper.net and abs(lower.x - upper.x) < 1e-9:
-                    self.poly_rect(lower.net, lower.x, lower.poly[3], lower.x + nmos.l, upper.poly[1])
         return nmos, pmos
 
     def _probe(self, order, w, l):
