@@ -61,9 +61,23 @@ def test_logic_cell_is_no_wider_than_its_kit_cell(name):
     assert module.SITES <= KIT_SITES[name]
 
 
-def test_gate_pads_hold_the_minimum_width_and_area():
+def gap_row_cells():
+    """Recipes whose gate contacts sit in the gap row, with every other drawn cell."""
     for module in recipes():
         layout, cell = draw_cell(module)
+        if not cell.channel:
+            yield module, layout, cell
+
+
+def channel_cells():
+    for module in recipes():
+        layout, cell = draw_cell(module)
+        if cell.channel:
+            yield module, layout, cell
+
+
+def test_gate_pads_hold_the_minimum_width_and_area():
+    for module, layout, cell in gap_row_cells():
         for net in module.PINS:
             if module.PINS[net] != "input":
                 continue
@@ -74,8 +88,7 @@ def test_gate_pads_hold_the_minimum_width_and_area():
 
 
 def test_gate_contacts_sit_on_the_gap_track():
-    for module in recipes():
-        layout, cell = draw_cell(module)
+    for module, layout, cell in gap_row_cells():
         contacts = kdb.Region(cell.cell.begin_shapes_rec(layout.layer(6, 0)))
         activ = kdb.Region(cell.cell.begin_shapes_rec(layout.layer(1, 0)))
         gate_contacts = contacts.outside(activ)
@@ -84,6 +97,60 @@ def test_gate_contacts_sit_on_the_gap_track():
         assert gate_contacts.count() == sum(kind == "input" for kind in module.PINS.values())
         if gate_contacts.count():
             assert centres == {TEMPLATE.well_edge}
+
+
+def test_channel_cell_puts_every_poly_contact_on_a_channel_track():
+    checked = 0
+    for module, layout, cell in channel_cells():
+        contacts = kdb.Region(cell.cell.begin_shapes_rec(layout.layer(6, 0)))
+        activ = kdb.Region(cell.cell.begin_shapes_rec(layout.layer(1, 0)))
+        middles = {round((y1 + y2) / 2, 3) for y1, y2 in cell.channel}
+        centres = {round(box.center().y / 1000, 3) for box in (p.bbox() for p in contacts.outside(activ).each())}
+        print(f"{module.NAME}: poly contacts at y {sorted(centres)}, tracks at {sorted(middles)}")
+        assert centres <= middles
+        checked += 1
+    assert checked
+
+
+def test_channel_tracks_keep_metal1_space_from_the_straps():
+    cell = blank()
+    tracks = cell.channel_tracks(0.42, 0.42)
+    low = TEMPLATE.nmos_band[0] + 0.42
+    high = TEMPLATE.pmos_band[1] - 0.42
+    print(f"tracks {tracks} between straps at {low} and {high}")
+    assert len(tracks) == 5
+    assert tracks[0][0] - low == pytest.approx(RULES.metal1_space)
+    assert high - tracks[-1][1] >= RULES.metal1_space - 1e-9
+    for lower, upper in zip(tracks, tracks[1:]):
+        assert upper[0] - lower[1] == pytest.approx(RULES.metal1_space)
+    assert len(blank().channel_tracks(0.42, 0.64)) == 4
+
+
+def test_metal1_check_refuses_two_nets_one_grid_step_inside_the_space():
+    cell = blank()
+    cell.metal1("A", 0.5, 1.0, 0.9, 1.16)
+    cell.metal1("B", 0.5, 1.16 + RULES.metal1_space, 0.9, 1.5)
+    cell.check_metal1()
+    cell.metal1("B", 0.5, 1.16 + RULES.metal1_space - RULES.grid, 0.9, 1.5)
+    with pytest.raises(CellError, match="Metal1 of A and B"):
+        cell.check_metal1()
+
+
+def test_landing_refuses_a_wire_with_no_pin_track_clear_of_its_neighbours():
+    cell = blank()
+    x = cell.track_x(1)
+    with pytest.raises(CellError, match="no pin track holds a landing for A"):
+        cell.landing("A", 1.68, (x - 0.08, x + 0.08), (x - 0.1, x + 0.1))
+    box = cell.landing("A", 1.68, (x - 0.08, x + 0.08), (x - 0.2, x + 0.2))
+    assert (box[0] + box[2]) / 2 == pytest.approx(x)
+
+
+def test_straight_refuses_gates_of_two_columns():
+    cell = blank(6)
+    lower = cell.stack("nmos", [("VSS",), ("gate", "A"), ("Y",)], 0.42, 0.13, 0.5, side="rail")
+    upper = cell.stack("pmos", [("VDD",), ("gate", "A"), ("Y",)], 0.42, 0.13, 0.51, side="rail")
+    with pytest.raises(CellError, match="not one column"):
+        cell.straight(lower.gates[0], upper.gates[0])
 
 
 def blank(sites=4):
@@ -148,7 +215,14 @@ def test_gate_pads_refuse_an_unknown_jog():
 LENGTHS = [round(0.13 + 0.01 * step, 2) for step in range(18)]
 
 
-@pytest.mark.parametrize("module", [m for m in recipes() if m.circuit()], ids=lambda m: m.NAME)
+# Listed miss: DFFR_X1 has 13 gates in a row, so from L 0.23 um it needs more than 29 sites
+SHORT_OF_SWEEP = {"DFFR_X1": "listed miss: DFFR_X1 grows by 13 gate lengths and from L 0.23 um "
+                             "needs more than its kit cell's 29 sites"}
+
+
+@pytest.mark.parametrize("module", [
+    pytest.param(m, marks=pytest.mark.xfail(reason=SHORT_OF_SWEEP[m.NAME], strict=True))
+    if m.NAME in SHORT_OF_SWEEP else m for m in recipes() if m.circuit()], ids=lambda m: m.NAME)
 def test_every_length_of_the_sweep_builds_and_says_its_sites(module):
     sites = {}
     for l in LENGTHS:
@@ -159,6 +233,13 @@ def test_every_length_of_the_sweep_builds_and_says_its_sites(module):
     assert max(sites) <= module.SITES + WIDER
 
 
+def test_dffr_builds_within_its_kit_width_up_to_l_022_and_refuses_l_023():
+    module = recipe("DFFR_X1")
+    assert draw_variant(module, l=0.22)[1].sites <= 29
+    with pytest.raises(CellError, match="does not fit 29 sites"):
+        draw_variant(module, l=0.23)
+
+
 def test_aoi21_needs_a_sixth_site_from_l_026():
     module = recipe("AOI21_X1")
     assert draw_variant(module, l=0.25)[1].sites == 5
@@ -167,7 +248,7 @@ def test_aoi21_needs_a_sixth_site_from_l_026():
 
 # Listed misses: AOI21_X1's inner PMOS wire needs the band below PMOS W 0.71, and NAND2_X1's
 # Y wire has no landing from scale 1.58 (design review E3 and E4)
-BAND_LIMIT = {"INV_X1": 1.64, "NAND2_X1": 1.64, "AOI21_X1": 1.64}
+BAND_LIMIT = {"INV_X1": 1.64, "NAND2_X1": 1.64, "AOI21_X1": 1.64, "DFFR_X1": 1.0}
 SHORT_OF_BAND = {"NAND2_X1": "listed miss E4: no landing for Y from scale 1.58",
                  "AOI21_X1": "listed miss E3: the P1 wire caps PMOS W at 0.71 um (scale 1.11), and scales 0.47 to 0.71 do not draw"}
 
@@ -226,3 +307,38 @@ def test_gate_pads_refuse_poly_of_two_inputs_that_touch():
     # variant drew before the poly check (design review E8)
     with pytest.raises(CellError, match="poly of A1 and A2 touch"):
         draw_cell(recipe("AOI21_X1"), scale=0.49, sites=6, track_shift=0)
+
+
+def notches(cell, net):
+    """Places where one net's poly comes closer to itself than the poly space."""
+    poly = region(cell.poly[net])
+    return poly.notch_check(round(RULES.poly_space * 1000)).count()
+
+
+def test_jumper_fills_between_contacts_on_neighbouring_tracks():
+    cell = blank(6)
+    t1, t2, t3, t4, t5 = cell.channel_tracks(0.42, 0.42)
+    cell.jumper("A", 1.0, (t1, t2, t5))
+    print(f"poly of A: {cell.poly['A']}")
+    assert notches(cell, "A") == 0
+    assert region(cell.poly["A"]).count() == 1
+
+
+def test_notch_finder_sees_two_pads_on_neighbouring_tracks_left_apart():
+    cell = blank(6)
+    t1, t2, *_ = cell.channel_tracks(0.42, 0.42)
+    cell.contact("A", 1.0, (t1[0] + t1[1]) / 2)
+    cell.contact("A", 1.0, (t2[0] + t2[1]) / 2)
+    cell.poly_rect("A", 0.935, (t1[0] + t1[1]) / 2, 1.065, (t2[0] + t2[1]) / 2)
+    assert notches(cell, "A") > 0
+
+
+def test_second_contact_on_a_gate_merges_with_the_first_on_a_neighbouring_track():
+    cell = blank(6)
+    t1, t2, t3, t4, t5 = cell.channel_tracks(0.42, 0.42)
+    lower = cell.stack("nmos", [("VSS",), ("gate", "A"), ("Y",)], 0.42, 0.13, 0.5, side="rail")
+    cell.gate_contact(lower.gates[0], t1)
+    cell.gate_contact(lower.gates[0], t2, shift=-0.05)
+    print(f"poly of A: {cell.poly['A']}")
+    assert notches(cell, "A") == 0
+    assert region(cell.poly["A"]).count() == 1

@@ -95,9 +95,9 @@ def test_gate_pitch_across_each_diffusion_comes_from_rule_table():
         log = drawn.log
         for before, middle, after in zip(log[1::2], log[2::2], log[3::2]):
             if middle.step == "shared":
-                expected = drawn.l + t["poly_space"]
+                expected = before.length + t["poly_space"] + middle.extra
             else:
-                expected = drawn.l + 2 * gate_space(drawn.w, t) + t["cont_size"]
+                expected = before.length + 2 * gate_space(drawn.w, t) + t["cont_size"] + middle.extra
             assert after.x - before.x == pytest.approx(expected), f"{name} {drawn.kind} gate at {before.x}"
             checked[middle.step] += 1
     print(f"gate pitches checked: {checked}")
@@ -111,7 +111,9 @@ def test_stack_width_comes_from_rule_table():
         contacts = sum(step in ("source", "contact", "drain") for step in steps)
         gates = steps.count("gate")
         shared = steps.count("shared")
-        expected = (2 * t["activ_over_cont"] + contacts * t["cont_size"] + gates * drawn.l
+        lengths = sum(step.length for step in drawn.log if step.step == "gate")
+        extra = sum(step.extra for step in drawn.log)
+        expected = (2 * t["activ_over_cont"] + contacts * t["cont_size"] + lengths + extra
                     + shared * t["poly_space"] + 2 * (gates - shared) * gate_space(drawn.w, t))
         width = drawn.activ[2] - drawn.activ[0]
         print(f"{name} {drawn.kind}: Activ {width:.3f} um, rule table {expected:.3f} um")
@@ -129,7 +131,7 @@ def test_shared_diffusion_is_unbroken_activ_without_contact():
             for before, middle, after in zip(log[1::2], log[2::2], log[3::2]):
                 if middle.step != "shared":
                     continue
-                between = kdb.Region(box(before.x + drawn.l, drawn.activ[1], after.x, drawn.activ[3]))
+                between = kdb.Region(box(before.x + before.length, drawn.activ[1], after.x, drawn.activ[3]))
                 assert (between & contacts).is_empty(), f"{module.NAME}: contact in shared diffusion"
                 assert (between - activ).is_empty(), f"{module.NAME}: Activ broken at x {middle.x}"
                 checked += 1
@@ -303,3 +305,47 @@ def test_scaled_narrow_widths_land_on_the_double_grid_step(scale):
         assert width <= w * scale + 1e-9
         if width < minimum:
             assert round(width / (2 * t["grid"]), 6) == round(width / (2 * t["grid"]))
+
+
+def test_gate_of_its_own_length_moves_the_next_column_by_that_length():
+    t = table()
+    plain = stack("nmos", 0.42, [("VSS",), ("gate", "A"), ("Y",), ("gate", "B"), ("VDD",)]).log
+    longer = stack("nmos", 0.42, [("VSS",), ("gate", "A", 0.5), ("Y",), ("gate", "B"), ("VDD",)]).log
+    print(f"B at {plain[3].x} with L 0.13 and at {longer[3].x} with L 0.5")
+    assert longer[1].length == 0.5
+    assert longer[3].x - plain[3].x == pytest.approx(0.5 - t["poly_width"])
+
+
+def test_gate_of_its_own_length_refuses_one_grid_step_under_the_minimum():
+    t = table()
+    stack("nmos", 0.42, [("VSS",), ("gate", "A", t["poly_width"]), ("Y",)])
+    with pytest.raises(DeviceError, match="below the minimum"):
+        stack("nmos", 0.42, [("VSS",), ("gate", "A", t["poly_width"] - t["grid"]), ("Y",)])
+
+
+def test_room_beside_a_contact_goes_only_where_it_is_asked():
+    plain = stack("nmos", 0.42, [("VSS",), ("gate", "A"), ("Y",), ("gate", "B"), ("VDD",)]).log
+    left = stack("nmos", 0.42, [("VSS",), ("gate", "A"), ("Y", 0.2, 0), ("gate", "B"), ("VDD",)]).log
+    both = stack("nmos", 0.42, [("VSS",), ("gate", "A"), ("Y", 0.2), ("gate", "B"), ("VDD",)]).log
+    print(f"Y at {plain[2].x}, {left[2].x}, {both[2].x}; B at {plain[3].x}, {left[3].x}, {both[3].x}")
+    assert left[2].x - plain[2].x == pytest.approx(0.2)
+    assert left[3].x - plain[3].x == pytest.approx(0.2)
+    assert both[3].x - plain[3].x == pytest.approx(0.4)
+    assert (left[2].extra, both[2].extra) == (pytest.approx(0.2), pytest.approx(0.4))
+
+
+@pytest.mark.parametrize("item", [("Y", -0.005), ("Y", 0.1, 0.1, 0.1), ("Y", "wide"), ("Y", None)])
+def test_room_refuses_a_garbled_or_negative_value(item):
+    with pytest.raises(DeviceError, match="extra room"):
+        stack("nmos", 0.42, [("VSS",), ("gate", "A"), item, ("gate", "B"), ("VDD",)])
+
+
+def test_shared_diffusion_length_lines_its_gates_up_with_a_contacted_one():
+    t = table()
+    extra = 2 * t["gate_to_cont"] + t["cont_size"] - t["poly_space"]
+    shared = stack("nmos", 0.42, [("VSS",), ("gate", "A"), (None, extra), ("gate", "B"), ("Y",)]).log
+    contacted = stack("pmos", 0.42, [("VDD",), ("gate", "A"), ("Y",), ("gate", "B"), ("VDD",)]).log
+    print(f"B at {shared[3].x} over shared diffusion and at {contacted[3].x} over a contact")
+    assert shared[3].x == pytest.approx(contacted[3].x)
+    with pytest.raises(DeviceError, match="extra length"):
+        stack("nmos", 0.42, [("VSS",), ("gate", "A"), (None, -0.005), ("gate", "B"), ("Y",)])

@@ -14,6 +14,15 @@ from gravel.writers.liberty import LibertyError
 
 LIMITS = ROOT / "signoff" / "gravel.limits.toml"
 CASES = ROOT / "tests" / "cases" / "liberty"
+GOOD = ("minimal.lib", "flip_flop.lib")
+STATE = {"name": "IQ", "inverted": "IQN", "clocked_on": "CLK", "next_state": "D", "clear": "!RESET_B"}
+FF_GROUP = """\
+    ff (IQ, IQN) {
+      clocked_on : "CLK";
+      next_state : "D";
+      clear : "!RESET_B";
+    }
+"""
 
 # Garbled files and the words their error must hold
 GARBLED = {
@@ -42,7 +51,40 @@ GARBLED = {
     "function_unknown_pin.lib": "lacks: B",
     "not_text.lib": "not text",
     "missing_semicolon.lib": "no semicolon",
+    "ff_no_clocked_on.lib": "ff has no clocked_on",
+    "ff_no_next_state.lib": "ff has no next_state",
+    "ff_clock_unknown.lib": "clocked_on 'CK' names CK, which is not an input pin",
+    "ff_clock_output.lib": "clocked_on 'Q' names Q, which is not an input pin",
+    "function_unknown_state.lib": "pins or states the cell lacks: QI",
+    "ff_twice.lib": "2 ff groups",
+    "ff_missing_semicolon.lib": "no semicolon",
+    "ff_missing_quote.lib": "unpaired quote",
+    "ff_unclosed_quote.lib": "unpaired quote",
 }
+
+# Bad STATE entries, each with the words its error must hold; None drops the entry
+BAD_STATES = [
+    ({"clocked_on": None}, "STATE has no clocked_on"),
+    ({"next_state": None}, "STATE has no next_state"),
+    ({"name": None}, "STATE has no name"),
+    ({"inverted": None}, "STATE has no inverted"),
+    ({"clocked_on": "CK"}, "STATE clocked_on 'CK'"),
+    ({"clocked_on": "Q"}, "STATE clocked_on 'Q'"),
+    ({"clocked_on": "!CLK"}, "STATE clocked_on '!CLK'"),
+    ({"next_state": "DATA"}, "STATE next_state 'DATA' names DATA"),
+    ({"next_state": "Q"}, "STATE next_state 'Q' names Q"),
+    ({"next_state": "D &"}, "STATE next_state: expression 'D &' ends early"),
+    ({"clear": "!RST"}, "STATE clear '!RST' names RST"),
+    ({"clear": "!(RESET_B"}, "STATE clear: expression '!(RESET_B' ends early"),
+    ({"clear": "!CLK"}, "names CLK, which is the clocked_on pin"),
+    ({"clear": 0}, "STATE clear 0 is not text"),
+    ({"name": "CLK"}, "STATE name 'CLK'"),
+    ({"name": "VDD"}, "STATE name 'VDD'"),
+    ({"name": "I Q"}, "STATE name 'I Q'"),
+    ({"inverted": "Q"}, "STATE inverted 'Q'"),
+    ({"inverted": "IQ"}, "STATE name and inverted are both IQ"),
+    ({"preset": "!SET_B"}, "STATE entry 'preset'"),
+]
 
 
 @pytest.fixture(scope="module")
@@ -77,6 +119,25 @@ def copy(module, **changes):
     fields = {key: getattr(module, key) for key in ("NAME", "SITES", "LEF_CLASS", "PINS", "FUNCTION")}
     fields.update(changes)
     return SimpleNamespace(__name__=module.__name__, **fields)
+
+
+def flip_flop(function="IQ", **changes):
+    """A DFFR_X1 recipe with the STATE entries in changes replaced, or dropped where None."""
+    state = {key: value for key, value in {**STATE, **changes}.items() if value is not None}
+    return SimpleNamespace(__name__="cells.dffr", NAME="DFFR_X1", SITES=10, LEF_CLASS="CORE",
+                           PINS={"CLK": "input", "D": "input", "RESET_B": "input", "Q": "output"},
+                           FUNCTION={"Q": function}, STATE=state)
+
+
+def other_recipes():
+    """The committed recipes, less a DFFR_X1 that would clash with the fake one."""
+    return [module for module in recipes() if module.NAME != "DFFR_X1"]
+
+
+def cell_text(text, name):
+    match = re.search(rf"^  cell \({name}\) {{\n.*?^  }}\n", text, flags=re.MULTILINE | re.DOTALL)
+    assert match, f"no cell {name} in the text"
+    return match.group(0)
 
 
 def limits_without(tmp_path, pattern, replacement=""):
@@ -167,6 +228,67 @@ def test_writer_gives_the_same_bytes_for_the_same_input(tmp_path, template, writ
         assert first.read_bytes() == second.read_bytes()
 
 
+# State
+
+def test_state_gives_an_ff_group_ahead_of_the_pins(corners, template):
+    text = cell_text(liberty.library([flip_flop()], corners[0], template), "DFFR_X1")
+    print(text)
+    assert FF_GROUP in text
+    assert text.index("    ff (") < text.index("    pin (")
+
+
+def test_clock_pin_alone_is_marked_as_the_clock(corners, template):
+    text = cell_text(liberty.library([flip_flop()], corners[0], template), "DFFR_X1")
+    pins = dict(re.findall(r"^    pin \((\w+)\) \{\n(.*?)^    \}", text, flags=re.MULTILINE | re.DOTALL))
+    for pin, body in pins.items():
+        print(f"{pin}: clock {'clock : true;' in body}")
+        assert ("      clock : true;\n" in body) == (pin == "CLK")
+
+
+def test_state_reads_back_as_written(tmp_path, template):
+    paths = liberty.write_all([*other_recipes(), flip_flop()], tmp_path, template, LIMITS)
+    for path in paths:
+        cell = liberty.read(path)["cells"]["DFFR_X1"]
+        print(f"{path.name}: {cell}")
+        assert cell["state"] == STATE
+        assert cell["pins"]["Q"] == {"direction": "output", "function": "IQ"}
+
+
+def test_state_leaves_the_other_cells_as_they_were(corners, template):
+    for corner in corners:
+        alone = liberty.library(other_recipes(), corner, template)
+        beside = liberty.library([*other_recipes(), flip_flop()], corner, template)
+        print(f"{corner['name']}: {len(alone)} and {len(beside)} characters")
+        assert beside.replace(cell_text(beside, "DFFR_X1"), "") == alone
+
+
+def test_cells_without_state_read_back_without_one(written, logic):
+    plain = [module.NAME for module in logic if getattr(module, "STATE", None) is None]
+    for path in written:
+        text = path.read_text()
+        cells = liberty.read(path)["cells"]
+        print(f"{path.name}: states {[cells[name]['state'] for name in plain]}")
+        for name in plain:
+            body = cell_text(text, name)
+            assert "ff (" not in body and "clock :" not in body
+            assert cells[name]["state"] is None
+
+
+@pytest.mark.parametrize("changes, words", BAD_STATES, ids=[words for _, words in BAD_STATES])
+def test_writer_refuses_a_bad_state_entry(tmp_path, changes, words):
+    assert_refused([flip_flop(**changes)], tmp_path, LIMITS, "DFFR_X1", words)
+
+
+def test_writer_refuses_a_state_that_is_not_a_table(tmp_path):
+    recipe = flip_flop()
+    recipe.STATE = ["IQ", "IQN"]
+    assert_refused([recipe], tmp_path, LIMITS, "DFFR_X1", "STATE ['IQ', 'IQN'] is not a table")
+
+
+def test_writer_refuses_a_function_naming_an_unknown_state(tmp_path):
+    assert_refused([flip_flop(function="IQX")], tmp_path, LIMITS, "DFFR_X1", "names IQX", "STATE name")
+
+
 # Refused recipes and corners
 
 def test_writer_refuses_a_function_naming_a_pin_not_in_pins(tmp_path):
@@ -218,10 +340,17 @@ def test_reader_takes_the_minimal_case():
     assert library["cells"]["INV_X1"]["pins"]["Y"] == {"direction": "output", "function": "!A"}
 
 
+def test_reader_takes_the_flip_flop_case():
+    cell = liberty.read(CASES / "flip_flop.lib")["cells"]["DFFR_X1"]
+    print(cell)
+    assert cell["state"] == STATE
+    assert cell["pins"]["Q"] == {"direction": "output", "function": "IQ"}
+
+
 def test_every_garbled_case_is_listed_and_says_what_is_wrong():
     files = sorted(path.name for path in CASES.glob("*.lib"))
     print(f"{len(files)} case files")
-    assert sorted(GARBLED) == [name for name in files if name != "minimal.lib"]
+    assert sorted(GARBLED) == [name for name in files if name not in GOOD]
     for name in files:
         first = (CASES / name).read_bytes().splitlines()[0]
         print(f"{name}: {first.decode(errors='replace')}")

@@ -62,6 +62,9 @@ class CellLayout:
         self.pins = {}
         self.gap_wires = []
         self.poly = {}
+        self.metal = {}
+        self.gate_pad_ys = {}
+        self.channel = []
 
     def track_x(self, n):
         """x of pin track n, moved by the sites that a wider variant adds on the left."""
@@ -85,9 +88,12 @@ class CellLayout:
             for second in nets[index + 1:]:
                 if not (regions[first] & regions[second]).is_empty():
                     raise CellError(f"{self.name}: poly of {first} and {second} touch")
-                if regions[first].separation_check(regions[second], space).count():
+                pairs = regions[first].separation_check(regions[second], space)
+                if pairs.count():
+                    edge = next(iter(pairs.each())).first
                     raise CellError(f"{self.name}: poly of {first} and {second} is closer than "
-                                    f"{self.rules.poly_space:g} um")
+                                    f"{self.rules.poly_space:g} um near "
+                                    f"({edge.p1.x / 1000:.3f}, {edge.p1.y / 1000:.3f})")
 
     # Edge clearance for the layers that stay inside the cell
     def edge(self, space):
@@ -379,6 +385,143 @@ class CellLayout:
             self.draw.rect("Metal1", *box)
             self.gap_wires.append((box[0], box[2]))
         return shapes
+
+    # Channel wiring, for cells whose stacks sit against their rails
+
+    def channel_tracks(self, wn, wp):
+        """Metal1 tracks between rail-side NMOS and PMOS straps of widths wn and wp, bottom to top."""
+        r, t = self.rules, self.template
+        low = t.nmos_band[0] + wn + 2 * narrow_offset(wn, r) + r.metal1_space
+        high = t.pmos_band[1] - wp - 2 * narrow_offset(wp, r) - r.metal1_space
+        pitch = r.metal1_width + r.metal1_space
+        tracks = []
+        while low + r.metal1_width <= high + 1e-9:
+            tracks.append((round(low, 6), round(low + r.metal1_width, 6)))
+            low += pitch
+        self.channel = tracks
+        return tracks
+
+    def metal1(self, net, x1, y1, x2, y2):
+        box = (round(min(x1, x2), 6), round(min(y1, y2), 6), round(max(x1, x2), 6), round(max(y1, y2), 6))
+        self.draw.rect("Metal1", *box)
+        self.metal.setdefault(net, []).append(box)
+        return box
+
+    def contact(self, net, x, y):
+        """A poly contact centred on (x, y) with its poly pad and a Metal1 pad along the track."""
+        r = self.rules
+        half = r.cont_size / 2
+        box = (x - half, y - half, x + half, y + half)
+        self.draw.rect("Cont", *box)
+        self.poly_rect(net, box[0] - r.poly_over_cont, box[1] - r.poly_over_cont,
+                       box[2] + r.poly_over_cont, box[3] + r.poly_over_cont)
+        end = max(r.metal1_endcap, r.metal1_over_cont)
+        return self.metal1(net, box[0] - end, box[1], box[2] + end, box[3])
+
+    def gate_contact(self, gate, track, shift=0.0):
+        """A contact on a gate at a channel track, with the gate's poly run out to its pad.
+
+        `shift` moves the contact off the gate's middle, to clear a neighbour on one side.
+        """
+        r = self.rules
+        y = (track[0] + track[1]) / 2
+        x = round(grid_floor((gate.poly[0] + gate.poly[2]) / 2 + shift, r.grid / 2, r.epsilon), 6)
+        pad = r.cont_size / 2 + r.poly_over_cont
+        if self._kind_of(gate) == "nmos":
+            self.poly_rect(gate.net, gate.poly[0], gate.poly[3], gate.poly[2], y + pad)
+        else:
+            self.poly_rect(gate.net, gate.poly[0], y - pad, gate.poly[2], gate.poly[1])
+
+        # A second pad on the gate closer than the poly space merges with the first
+        pads = self.gate_pad_ys.setdefault(id(gate), [])
+        for other_x, other_y in pads:
+            if abs(other_y - y) - 2 * pad < r.poly_space - 1e-9:
+                self.poly_rect(gate.net, min(x, other_x) - pad, min(y, other_y),
+                               max(x, other_x) + pad, max(y, other_y))
+        pads.append((x, y))
+        return self.contact(gate.net, x, y)
+
+    def straight(self, lower, upper):
+        """Join an NMOS gate and the PMOS gate above it with a poly line across the channel."""
+        if lower.net != upper.net or abs(lower.x - upper.x) > 1e-9:
+            raise CellError(f"{self.name}: gates {lower.net} at {lower.x} and {upper.net} at {upper.x} "
+                            "are not one column")
+        middle = (max(lower.poly[0], upper.poly[0]) + min(lower.poly[2], upper.poly[2])) / 2
+        half = self.rules.poly_width / 2
+        self.poly_rect(lower.net, middle - half, lower.poly[3], middle + half, upper.poly[1])
+
+    def landing(self, net, y, wire, clear):
+        """A Via1 landing and pin at height y on the pin track nearest the middle of `wire`.
+
+        Metal1 at the landing's height joins it to the wire's x range, and the whole must stay
+        inside `clear`, the x range that other nets' Metal1 leaves free at that height.
+        """
+        narrow, long = via1_landing(self.rules)
+        middle = (wire[0] + wire[1]) / 2
+        fits = []
+        for n in range(-self.track_shift - 1, self.sites + 1):
+            x = self.track_x(n)
+            box = (round(x - long / 2, 6), round(y - narrow / 2, 6), round(x + long / 2, 6), round(y + narrow / 2, 6))
+            if box[2] < wire[0]:
+                joined = (box[0], min(wire[1], wire[0] + self.rules.metal1_width))
+            elif box[0] > wire[1]:
+                joined = (max(wire[0], wire[1] - self.rules.metal1_width), box[2])
+            else:
+                joined = (box[0], box[2])
+            if joined[0] >= clear[0] - 1e-9 and joined[1] <= clear[1] + 1e-9:
+                fits.append((abs(x - middle), box, joined))
+        if not fits:
+            raise CellError(f"{self.name}: no pin track holds a landing for {net} on its wire from "
+                            f"{wire[0]:.3f} to {wire[1]:.3f} within {clear[0]:.3f} to {clear[1]:.3f}")
+        _, box, joined = min(fits)
+        self.metal1(net, joined[0], box[1], joined[1], box[3])
+        self.pin(net, box)
+        return box
+
+    def jumper(self, net, x, tracks):
+        """A poly line at x joining contacts on several tracks, where Metal1 cannot cross."""
+        r = self.rules
+        ys = sorted((t[0] + t[1]) / 2 for t in tracks)
+        half = r.poly_width / 2
+        self.poly_rect(net, x - half, ys[0], x + half, ys[-1])
+
+        # Pads closer than the poly space merge, so no notch is left between them
+        pad = r.cont_size / 2 + r.poly_over_cont
+        for low, high in zip(ys, ys[1:]):
+            if high - low - 2 * pad < r.poly_space - 1e-9:
+                self.poly_rect(net, x - pad, low, x + pad, high)
+        return [self.contact(net, x, y) for y in sorted((t[0] + t[1]) / 2 for t in tracks)]
+
+    def strap_to(self, column, track):
+        """Run a source or drain strap on to a channel track."""
+        x1, y1, x2, y2 = column.strap
+        if y2 <= track[0]:
+            return self.metal1(column.net, x1, y1, x2, track[1])
+        return self.metal1(column.net, x1, track[0], x2, y2)
+
+    def wire(self, net, track, x1, x2):
+        return self.metal1(net, x1, track[0], x2, track[1])
+
+    def check_metal1(self):
+        """Refuse Metal1 of two nets closer than the Metal1 space."""
+        regions = {}
+        for net, boxes in self.metal.items():
+            region = kdb.Region()
+            for box in boxes:
+                region.insert(geometry_box(*box))
+            regions[net] = region.merged()
+        space = to_dbu(self.rules.metal1_space)
+        nets = sorted(regions)
+        for index, first in enumerate(nets):
+            for second in nets[index + 1:]:
+                if not (regions[first] & regions[second]).is_empty():
+                    raise CellError(f"{self.name}: Metal1 of {first} and {second} touch")
+                pairs = regions[first].separation_check(regions[second], space)
+                if pairs.count():
+                    edge = next(iter(pairs.each())).first
+                    raise CellError(f"{self.name}: Metal1 of {first} and {second} is closer than "
+                                    f"{self.rules.metal1_space:g} um near "
+                                    f"({edge.p1.x / 1000:.3f}, {edge.p1.y / 1000:.3f})")
 
     def pin(self, net, box):
         self.draw.rect("Metal1.pin", *box)

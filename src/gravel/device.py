@@ -15,6 +15,8 @@ class Step(NamedTuple):
     step: str
     x: float
     contacts: int = 0
+    extra: float = 0.0
+    length: float = 0.0
 
 
 def contact_count(w, rules):
@@ -152,9 +154,10 @@ class Builder:
         self.x = x0
         self.stack = Stack(kind, self.w, self.l, activ=None)
 
-    def contact(self, step, net):
+    def contact(self, step, net, space=(0.0, 0.0)):
         r = self.rules
-        x = self.x + (self.gate_space if self.stack.gates else r.activ_over_cont)
+        before, after = space
+        x = self.x + (self.gate_space if self.stack.gates else r.activ_over_cont) + before
         strap = (x - r.metal1_over_cont, self.strap_y[0], x + r.cont_size + r.metal1_over_cont, self.strap_y[1])
         self.drawing.rect("Metal1", *strap)
         for contact in contact_array(x, self.y0, x + r.cont_size, self.y0 + self.w + 2 * self.offset,
@@ -164,23 +167,24 @@ class Builder:
         # Contact Activ, taller than a narrow channel
         self.drawing.rect("Activ", x - r.activ_over_cont, self.y0, x + r.cont_size + r.activ_over_cont,
                           self.y0 + r.cont_size + 2 * r.activ_over_cont)
-        self.stack.log.append(Step(step, round(x, 6), self.count))
+        self.stack.log.append(Step(step, round(x, 6), self.count, round(before + after, 6)))
         self.stack.columns.append(Column(net, round(x, 6), strap))
-        self.x = x + r.cont_size
+        self.x = x + r.cont_size + after
         return strap
 
-    def gate(self, net, after_shared=False):
+    def gate(self, net, after_shared=False, l=None):
         r = self.rules
-        x = self.x + (r.poly_space if after_shared else self.gate_space)
-        poly = (x, self.y0 - r.poly_endcap + self.offset, x + self.l, self.y0 + self.w + r.poly_endcap + self.offset)
+        l = self.l if l is None else grid_floor(l, r.grid, r.epsilon)
+        x = self.x + (r.poly_space + after_shared if after_shared is not False else self.gate_space)
+        poly = (x, self.y0 - r.poly_endcap + self.offset, x + l, self.y0 + self.w + r.poly_endcap + self.offset)
         self.drawing.rect("GatPoly", *poly)
-        self.stack.log.append(Step("gate", round(x, 6)))
+        self.stack.log.append(Step("gate", round(x, 6), length=l))
         self.stack.gates.append(Gate(net, round(x, 6), poly))
-        self.x = x + self.l
+        self.x = x + l
         return poly
 
-    def shared(self):
-        self.stack.log.append(Step("shared", round(self.x, 6)))
+    def shared(self, extra=0.0):
+        self.stack.log.append(Step("shared", round(self.x, 6), extra=extra))
 
     def finish(self):
         r = self.rules
@@ -195,7 +199,11 @@ def build_stack(drawing, rules, kind, w, l, order, x0=0.0, y0=0.0):
 
     `order` alternates diffusions and gates, for example
     [("VSS",), ("gate", "A"), (None,), ("gate", "B"), ("Y",)],
-    where a diffusion named None is shared and left without contacts.
+    where a diffusion named None is shared and left without contacts. A gate may carry
+    its own length, as in ("gate", "A", 0.5); the others take the stack's L. A contacted
+    diffusion may carry extra room, as in ("M", 0.14) on both sides or ("M", 0, 0.14) on its
+    right, for wiring beside it, and a
+    shared one extra length, as in (None, 0.2), to keep its gates in line with another stack.
     """
     if len(order) < 3 or len(order) % 2 == 0 or not all(isinstance(item, tuple) and item for item in order):
         raise DeviceError(f"stack order {order!r} is not a diffusion followed by gate and diffusion pairs")
@@ -204,9 +212,12 @@ def build_stack(drawing, rules, kind, w, l, order, x0=0.0, y0=0.0):
     after_shared = False
     for index, item in enumerate(order):
         if index % 2:
-            if item[0] != "gate" or len(item) != 2:
+            if item[0] != "gate" or len(item) not in (2, 3):
                 raise DeviceError(f"item {index} of the stack must be a gate, not {item!r}")
-            builder.gate(item[1], after_shared)
+            length = item[2] if len(item) == 3 else None
+            if length is not None:
+                check_size(kind, w, length, rules)
+            builder.gate(item[1], after_shared, length)
             continue
         if item[0] == "gate":
             raise DeviceError(f"item {index} of the stack must be a diffusion, not a gate")
@@ -214,11 +225,17 @@ def build_stack(drawing, rules, kind, w, l, order, x0=0.0, y0=0.0):
         if net is None:
             if index in (0, last):
                 raise DeviceError("a stack must start and end with contacted diffusion")
-            builder.shared()
-            after_shared = True
+            after_shared = item[1] if len(item) == 2 else 0.0
+            if len(item) > 2 or not isinstance(after_shared, (int, float)) or after_shared < 0:
+                raise DeviceError(f"item {index} of the stack must be a shared diffusion and its extra "
+                                  f"length, not {item!r}")
+            builder.shared(after_shared)
             continue
         step = "source" if index == 0 else ("drain" if index == last else "contact")
-        builder.contact(step, net)
+        room = item[1:] if len(item) > 1 else (0.0,)
+        if len(room) > 2 or not all(isinstance(v, (int, float)) and v >= 0 for v in room):
+            raise DeviceError(f"item {index} of the stack must be a net and its extra room, not {item!r}")
+        builder.contact(step, net, (room[0], room[-1]))
         after_shared = False
     return builder.finish()
 

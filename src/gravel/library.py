@@ -11,7 +11,7 @@ from gravel.geometry import new_layout
 from gravel.rules import load_rules
 from gravel.template import load_template
 
-RECIPES = ["inv", "nand2", "aoi21", "tap", "fill"]
+RECIPES = ["inv", "nand2", "aoi21", "dffr", "tap", "fill"]
 BUILD = ROOT / "build"
 WIDER = 2
 

@@ -15,6 +15,9 @@ READ_DIRECTIONS = ("input", "output", "inout", "internal")
 NAME = re.compile(r"[A-Za-z_][A-Za-z0-9_]*")
 SIMPLE = re.compile(r"[A-Za-z_][A-Za-z0-9_]*\s*:")
 TOKEN = re.compile(r" *(?:([A-Za-z_][A-Za-z0-9_]*)|([!&|()]))")
+STATE_KEYS = ("name", "inverted", "clocked_on", "next_state", "clear")
+STATE_REQUIRED = ("name", "inverted", "clocked_on", "next_state")
+FF_KEYS = ("clocked_on", "next_state", "clear", "preset")
 
 
 class LibertyError(ValueError):
@@ -32,7 +35,7 @@ def is_number(value):
 
 # Recipe functions
 
-def function_names(expression, where):
+def function_names(expression, where, kind="function"):
     """Names in a recipe function of !, &, |, parentheses and pin names."""
     tokens = []
     position = 0
@@ -41,7 +44,7 @@ def function_names(expression, where):
         match = TOKEN.match(expression, position)
         if not match:
             character = expression[position:].lstrip(" ")[0]
-            raise LibertyError(f"{where}: function {expression!r} has {character!r}, "
+            raise LibertyError(f"{where}: {kind} {expression!r} has {character!r}, "
                                "which is not a pin name, !, &, |, ( or )")
         tokens.append(match.group(1) or match.group(2))
         position = match.end()
@@ -56,7 +59,7 @@ def function_names(expression, where):
         nonlocal index
         token = peek()
         if token is None:
-            raise LibertyError(f"{where}: function {expression!r} ends early")
+            raise LibertyError(f"{where}: {kind} {expression!r} ends early")
         index += 1
         return token
 
@@ -79,20 +82,61 @@ def function_names(expression, where):
         elif token == "(":
             either()
             if take() != ")":
-                raise LibertyError(f"{where}: function {expression!r} has an unclosed parenthesis")
+                raise LibertyError(f"{where}: {kind} {expression!r} has an unclosed parenthesis")
         elif NAME.fullmatch(token):
             names.append(token)
         else:
-            raise LibertyError(f"{where}: function {expression!r} has {token!r} where a pin, ! or ( belongs")
+            raise LibertyError(f"{where}: {kind} {expression!r} has {token!r} where a pin, ! or ( belongs")
 
     either()
     if peek() is not None:
-        raise LibertyError(f"{where}: function {expression!r} has {peek()!r} after a complete expression")
+        raise LibertyError(f"{where}: {kind} {expression!r} has {peek()!r} after a complete expression")
     return names
 
 
 def is_logic(module):
     return bool(module.FUNCTION)
+
+
+def state_of(module):
+    return getattr(module, "STATE", None)
+
+
+def check_state(module, inputs):
+    name, state = module.NAME, module.STATE
+    if not isinstance(state, dict):
+        raise LibertyError(f"{name}: STATE {state!r} is not a table")
+    for key, value in state.items():
+        if key not in STATE_KEYS:
+            raise LibertyError(f"{name}: STATE entry {key!r} is not one of {', '.join(STATE_KEYS)}")
+        if not isinstance(value, str):
+            raise LibertyError(f"{name}: STATE {key} {value!r} is not text")
+    for key in STATE_REQUIRED:
+        if key not in state:
+            raise LibertyError(f"{name}: STATE has no {key}")
+
+    # State variables
+    for key in ("name", "inverted"):
+        variable = state[key]
+        if not NAME.fullmatch(variable) or variable in module.PINS or variable in SUPPLIES:
+            raise LibertyError(f"{name}: STATE {key} {variable!r} is not a name apart from the pins")
+    if state["name"] == state["inverted"]:
+        raise LibertyError(f"{name}: STATE name and inverted are both {state['name']}")
+
+    # Clock, data and clear against the input pins
+    clock = state["clocked_on"]
+    if clock not in inputs:
+        raise LibertyError(f"{name}: STATE clocked_on {clock!r} is not an input pin in PINS")
+    for key in ("next_state", "clear"):
+        if key not in state:
+            continue
+        for pin in function_names(state[key], f"{name} STATE {key}", "expression"):
+            if pin not in inputs:
+                raise LibertyError(f"{name}: STATE {key} {state[key]!r} names {pin}, "
+                                   "which is not an input pin in PINS")
+            if key == "clear" and pin == clock:
+                raise LibertyError(f"{name}: STATE clear {state[key]!r} names {pin}, "
+                                   "which is the clocked_on pin")
 
 
 def check_recipe(module):
@@ -109,16 +153,24 @@ def check_recipe(module):
         if direction not in DIRECTIONS:
             raise LibertyError(f"{name}: pin {pin} has direction {direction!r}, not input or output")
 
-    # Functions against the pins
+    # State
     inputs = {pin for pin, direction in module.PINS.items() if direction == "input"}
+    variables = set()
+    if state_of(module) is not None:
+        check_state(module, inputs)
+        variables = {module.STATE["name"], module.STATE["inverted"]}
+
+    # Functions against the pins and the state
     for output, text in module.FUNCTION.items():
         if module.PINS.get(output) != "output":
             raise LibertyError(f"{name}: FUNCTION drives {output}, which is not an output pin in PINS")
         if not isinstance(text, str):
             raise LibertyError(f"{name}: function of {output} is {text!r}, not text")
         for pin in function_names(text, f"{name} pin {output}"):
-            if pin not in inputs:
-                raise LibertyError(f"{name}: function of {output} names {pin}, which is not an input pin in PINS")
+            if pin not in inputs and pin not in variables:
+                also = " or a STATE name" if variables else ""
+                raise LibertyError(f"{name}: function of {output} names {pin}, "
+                                   f"which is not an input pin in PINS{also}")
     for pin, direction in module.PINS.items():
         if direction == "output" and pin not in module.FUNCTION:
             raise LibertyError(f"{name}: output {pin} has no FUNCTION")
@@ -224,9 +276,23 @@ def cell(module, template):
             f"      voltage_name : {supply};",
             "    }",
         ]
+
+    # State ahead of the pins that name it
+    state = state_of(module)
+    clock = None
+    if state is not None:
+        clock = state["clocked_on"]
+        lines.append(f"    ff ({state['name']}, {state['inverted']}) {{")
+        for key in ("clocked_on", "next_state", "clear"):
+            if key in state:
+                lines.append(f"      {key} : \"{state[key]}\";")
+        lines.append("    }")
+
     for pin, direction in module.PINS.items():
         lines.append(f"    pin ({pin}) {{")
         lines.append(f"      direction : {direction};")
+        if pin == clock:
+            lines.append("      clock : true;")
         if pin in module.FUNCTION:
             lines.append(f"      function : \"{module.FUNCTION[pin]}\";")
         lines.append("      related_power_pin : VDD;")
@@ -306,10 +372,28 @@ def single_name(group, where, path):
     return name
 
 
-def read_pin(group, cell_name, pins, path):
+def boolean(group, key, where, path):
+    """The text of a Boolean attribute and the names in it."""
     from liberty.boolean_functions import parse_boolean_function
     from liberty.types import ArithExpression, EscapedString
 
+    value = only(group, key, where, path)
+    if not isinstance(value, (str, EscapedString, ArithExpression)):
+        raise LibertyError(f"{path}: {where} {key} {value!s} is not text")
+    text = str(plain(value))
+
+    # The parser keeps a lone closing quote as part of an unquoted value
+    if '"' in text:
+        raise LibertyError(f"{path}: {where} {key} {text} has an unpaired quote")
+    try:
+        names = {str(symbol) for symbol in parse_boolean_function(text).free_symbols}
+    except Exception as error:
+        reason = str(error).splitlines()[0] if str(error) else type(error).__name__
+        raise LibertyError(f"{path}: {where} {key} {text!r} cannot be read: {reason}") from error
+    return text, names
+
+
+def read_pin(group, cell_name, pins, variables, path):
     name = single_name(group, f"cell {cell_name}", path)
     where = f"cell {cell_name} pin {name}"
     direction = str(plain(only(group, "direction", where, path)))
@@ -318,20 +402,49 @@ def read_pin(group, cell_name, pins, path):
 
     function = None
     if "function" in group:
-        function = only(group, "function", where, path)
-        if not isinstance(function, (str, EscapedString, ArithExpression)):
-            raise LibertyError(f"{path}: {where} function {function!s} is not text")
-        function = str(plain(function))
-        try:
-            names = {str(symbol) for symbol in parse_boolean_function(function).free_symbols}
-        except Exception as error:
-            reason = str(error).splitlines()[0] if str(error) else type(error).__name__
-            raise LibertyError(f"{path}: {where} function {function!r} cannot be read: {reason}") from error
-        unknown = sorted(names - set(pins))
+        function, names = boolean(group, "function", where, path)
+        unknown = sorted(names - set(pins) - set(variables))
         if unknown:
-            raise LibertyError(f"{path}: {where} function {function!r} names pins the cell lacks: "
+            kind = "pins or states" if variables else "pins"
+            raise LibertyError(f"{path}: {where} function {function!r} names {kind} the cell lacks: "
                                f"{', '.join(unknown)}")
     return name, {"direction": direction, "function": function}
+
+
+def ff_variables(group, where, pins, path):
+    if len(group.args) != 2:
+        raise LibertyError(f"{path}: {where} ff has {len(group.args)} names, not two")
+    variables = [str(plain(arg)) for arg in group.args]
+    for variable in variables:
+        if not NAME.fullmatch(variable) or variable in pins:
+            raise LibertyError(f"{path}: {where} ff name {variable!r} is not a name apart from the pins")
+    if variables[0] == variables[1]:
+        raise LibertyError(f"{path}: {where} ff names {variables[0]} twice")
+    return variables
+
+
+def read_state(group, variables, pins, where, path):
+    where = f"{where} ff"
+    for attribute in group.attributes:
+        if attribute.name not in FF_KEYS:
+            raise LibertyError(f"{path}: {where} has {attribute.name}, which is not one of {', '.join(FF_KEYS)}")
+    if group.groups:
+        raise LibertyError(f"{path}: {where} holds a {group.groups[0].group_name} group")
+
+    # Clock, clear and preset name inputs only, and the next state may also name the state
+    inputs = {pin for pin, entry in pins.items() if entry["direction"] == "input"}
+    state = {"name": variables[0], "inverted": variables[1]}
+    for key in FF_KEYS:
+        if key not in ("clocked_on", "next_state") and not group.get_attributes(key):
+            continue
+        text, names = boolean(group, key, where, path)
+        allowed = inputs | set(variables) if key == "next_state" else inputs
+        unknown = sorted(names - allowed)
+        if unknown:
+            raise LibertyError(f"{path}: {where} {key} {text!r} names {', '.join(unknown)}, "
+                               "which is not an input pin of the cell")
+        state[key] = text
+    return state
 
 
 def read_cell(group, library, path):
@@ -348,13 +461,23 @@ def read_cell(group, library, path):
     if not pin_groups:
         raise LibertyError(f"{path}: {where} has no pin")
     pin_names = [single_name(pin, where, path) for pin in pin_groups]
+
+    # State variables next, which a function may name as well
+    if group.get_attributes("ff"):
+        raise LibertyError(f"{path}: {where} has an ff without a body")
+    ff_groups = group.get_groups("ff")
+    if len(ff_groups) > 1:
+        raise LibertyError(f"{path}: {where} has {len(ff_groups)} ff groups, not one")
+    variables = ff_variables(ff_groups[0], where, pin_names, path) if ff_groups else []
+
     pins = {}
     for pin_group in pin_groups:
-        pin, entry = read_pin(pin_group, name, pin_names, path)
+        pin, entry = read_pin(pin_group, name, pin_names, variables, path)
         if pin in pins:
             raise LibertyError(f"{path}: {where} has pin {pin} twice")
         pins[pin] = entry
-    return name, {"area": area, "pins": pins}
+    state = read_state(ff_groups[0], variables, pins, where, path) if ff_groups else None
+    return name, {"area": area, "pins": pins, "state": state}
 
 
 def syntax_error(path, error):
@@ -385,14 +508,21 @@ def read(path):
     except UnicodeDecodeError as error:
         raise LibertyError(f"{path}: is not text: {error}") from error
 
+    # Comments blanked, keeping the line numbers
+    body = re.sub(r"/\*.*?\*/", lambda m: "\n" * m.group(0).count("\n"), data, flags=re.S)
+
     # Parse, then check the structure that the parser lets through
     try:
         groups = parse_multi_liberty(data)
     except Exception as error:
+        # A lost closing quote swallows text up to the next quote, so the parser trips a
+        # line or more below it. Name the line with the odd quote instead.
+        for line_number, line in enumerate(body.splitlines(), 1):
+            if line.count('"') % 2:
+                raise LibertyError(f"{path}:{line_number}: {line.strip()!r} has an unpaired quote") from error
         raise LibertyError(syntax_error(path, error)) from error
 
     # Refuse a simple attribute without its semicolon, which the parser lets through
-    body = re.sub(r"/\*.*?\*/", lambda m: "\n" * m.group(0).count("\n"), data, flags=re.S)
     for line_number, line in enumerate(body.splitlines(), 1):
         text = line.strip()
         if SIMPLE.match(text) and not text.endswith(";"):

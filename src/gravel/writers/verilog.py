@@ -1,6 +1,56 @@
 # Verilog model writer
+import re
+
+LITERAL = re.compile(r" *(!?) *([A-Za-z_][A-Za-z0-9_]*) *")
+
+
+class VerilogError(ValueError):
+    pass
+
+
 def expression(function):
     return function.replace("!", "~")
+
+
+def clear_event(module):
+    """The edge that starts the clear and the test that holds it, from "PIN" or "!PIN"."""
+    clear = module.STATE["clear"]
+    match = LITERAL.fullmatch(clear) if isinstance(clear, str) else None
+    if not match or module.PINS.get(match.group(2)) != "input":
+        raise VerilogError(f"{module.NAME}: STATE clear {clear!r} is not an input pin or its inverse, "
+                           "so it gives no single edge for the always block")
+    inverted, pin = match.groups()
+    edge = "negedge" if inverted else "posedge"
+    return f"{edge} {pin}", f"{inverted}{pin}"
+
+
+def register(module):
+    state = module.STATE
+    for key in ("name", "inverted", "clocked_on", "next_state"):
+        if key not in state:
+            raise VerilogError(f"{module.NAME}: STATE has no {key}")
+    name, data = state["name"], expression(state["next_state"])
+    lines = [f"  reg {name};"]
+
+    # Register, with the asynchronous clear ahead of the clock
+    if "clear" in state:
+        event, test = clear_event(module)
+        lines += [
+            f"  always @(posedge {state['clocked_on']} or {event})",
+            f"    if ({test}) {name} <= 1'b0;",
+            f"    else {name} <= {data};",
+        ]
+    else:
+        lines += [
+            f"  always @(posedge {state['clocked_on']})",
+            f"    {name} <= {data};",
+        ]
+
+    # Inverse, only where a function names it
+    inverted = state["inverted"]
+    if any(re.search(rf"\b{inverted}\b", function) for function in module.FUNCTION.values()):
+        lines.append(f"  wire {inverted} = ~{name};")
+    return lines
 
 
 def model(module):
@@ -13,6 +63,8 @@ def model(module):
     ]
     for name, kind in module.PINS.items():
         lines.append(f"  {kind} {name};")
+    if getattr(module, "STATE", None) is not None:
+        lines += register(module)
     for output, function in module.FUNCTION.items():
         lines.append(f"  assign {output} = {expression(function)};")
     lines.append("endmodule")
