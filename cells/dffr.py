@@ -11,12 +11,30 @@ FUNCTION = {"Q": "IQ"}
 STATE = {"name": "IQ", "inverted": "IQN", "clocked_on": "CLK", "next_state": "D", "clear": "!RESET_B"}
 
 # Sizes
+# L stays at the 0.13 um minimum until the energy-versus-L sweep picks a length. The clock
+# inverters, transmission gates and master NAND take INV_X1's NMOS width of 0.42 um, and
+# their PMOS are no wider, so that stacks of both kinds against their rails leave five
+# Metal1 tracks between the bands. Only the output PMOS, past the end of the tracks, takes
+# INV_X1's 0.64 um.
+#
+# Feedback: both latches hold through clocked feedback (MN5, MN6, MP5, MP6 in the master,
+# MN8, MN9, MP8, MP9 in the slave), which is off while its transmission gate writes. No
+# write is ratioed against a keeper, so the write margin does not shrink with the supply.
+# The feedback only has to beat the leakage of a transmission gate that is off, so it
+# takes the minimum width of 0.15 um, which keeps the load on CN and CP
+# least. An earlier draft with unclocked weak keepers (0.15 um wide, 0.2 to 0.5 um long)
+# failed to capture at 0.8 V and below at -40 C in a schematic sweep, so it was dropped.
+#
+# Reset: MN4 and MP4 take the logic width, because MB drives the slave gate and with it S.
+# While RESET_B is low, MN10 cuts the slave feedback's pull-down and MP10 pulls S high, and
+# no driver opposes either: the slave gate is off or passes the high MB that the master
+# NAND holds. Both take 0.15 um, like the feedback. The slave inverter drives only the feedback,
+# so it is 0.15 um too.
 L = 0.13
 WN = 0.42
 WP = 0.42
 WQ = 0.64
 WK = 0.15
-LK = 0.50
 
 
 def circuit(l=L, scale=1.0):

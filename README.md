@@ -4,7 +4,7 @@ gravel is a small low-voltage standard-cell library for the IHP SG13G2 process. 
 
 ## Set-up
 
-You need the machine's PDK in `$PDK_ROOT/ihp-sg13g2` and these tools on `PATH`: `klayout`, `magic`, `netgen`, `ngspice` and `signoff`. Python 3.11 with `venv` is enough for the rest. On a fresh machine you run two commands:
+You need the machine's PDK in `$PDK_ROOT/ihp-sg13g2` and these tools on `PATH`: `klayout`, `magic`, `netgen`, `ngspice`, `yosys`, `iverilog` and `signoff`. Python 3.11 with `venv` is enough for the rest. On a fresh machine you run two commands:
 
 ```
 make
@@ -28,10 +28,11 @@ Only a last line of `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that ever
 | INV_X1 | Y = !A | 3 | 1.44 | 4.84 | sg13g2_inv_1 | 1.44 | 5.44 |
 | NAND2_X1 | Y = !(A & B) | 4 | 1.92 | 6.45 | sg13g2_nand2_1 | 1.92 | 7.26 |
 | AOI21_X1 | Y = !((A1 & A2) \| B1) | 5 | 2.40 | 8.06 | sg13g2_a21oi_1 | 2.40 | 9.07 |
+| DFFR_X1 | Q on CLK rise, Q = 0 while RESET_B is low | 27 | 12.96 | 43.55 | sg13g2_dfrbp_1 | 13.92 | 52.62 |
 | TAP | VDD to NWell, VSS to substrate | 3 | 1.44 | 4.84 | none | | |
 | FILL1 | rails and wells only | 1 | 0.48 | 1.61 | sg13g2_fill_1 | 0.48 | 1.81 |
 
-The row is 3.36 um high (8 tracks of 0.42 um), against 3.78 um for the PDK's cells, so a cell of the same number of sites takes 89 % of the area. DFFR_X1 follows, and `signoff/pending` lists it.
+The row is 3.36 um high (8 tracks of 0.42 um), against 3.78 um for the PDK's cells, so a cell of the same number of sites takes 89 % of the area. The areas are those that `signoff` lvs reports.
 
 Every transistor of the logic cells is 0.42 um (NMOS) or 0.64 um (PMOS) wide with L = 0.13 um, 57 % of the matching device in the PDK cell. Series devices share an uncontacted diffusion at poly spacing, and parallel devices share a contacted one. Each input has one gate contact on the gap track (y = 1.68) in a Metal1 pad at least 0.35 um wide, and every signal pin holds a whole Via1 landing on a pin track:
 
@@ -42,6 +43,33 @@ Every transistor of the logic cells is 0.42 um (NMOS) or 0.64 um (PMOS) wide wit
 | AOI21_X1 | A2, A1, B1, Y | (0.24, 1.68), (1.20, 1.68), (1.68, 1.68), (1.68, 1.26) |
 
 In NAND2_X1 and AOI21_X1 the series NMOS pair sits against the VSS rail, so that the output wire runs between the NMOS straps and the gate pads. AOI21_X1's PMOS sits against the VDD rail for the same reason, with its inner node wired below it.
+
+### DFFR_X1
+
+DFFR_X1 is a static master-slave flip-flop with transmission gates and clocked feedback, 26 transistors against the 34 of `sg13g2_dfrbp_1`, which also drives Q_N. Q takes D on the rising edge of CLK, and Q is 0 while RESET_B is low, whatever CLK does.
+
+| stage | devices | W (um), NMOS / PMOS | role |
+| --- | --- | --- | --- |
+| clock phases | MN0/MP0, MN1/MP1 | 0.42 / 0.42 | CN = !CLK, CP = !CN |
+| master gate | MN2 (CN), MP2 (CP) | 0.42 / 0.42 | passes D to M while CLK is low |
+| master NAND | MN3, MN4, MP3, MP4 | 0.42 / 0.42 | MB = !(M & RESET_B) |
+| master feedback | MN5 (CP), MN6, MP5 (CN), MP6 | 0.15 / 0.15 | drives M = !MB while CLK is high |
+| slave gate | MN7 (CP), MP7 (CN) | 0.42 / 0.42 | passes MB to S while CLK is high |
+| slave feedback | MN8 (CN), MN9, MN10, MP8 (CP), MP9 | 0.15 / 0.15 | drives S = !(SB & RESET_B) while CLK is low |
+| slave reset | MP10 | 0.15 | pulls S high while RESET_B is low |
+| slave inverter | MN11, MP11 | 0.15 / 0.15 | SB = !S |
+| output | MN12, MP12 | 0.42 / 0.64 | Q = !S |
+
+Every L is 0.13 um. While RESET_B is low the master NAND holds MB high, the slave gate passes it while CLK is high, and while CLK is low the slave feedback and MP10 hold S high, so Q stays 0 in both clock phases. The recipe states why each feedback and reset device has its width.
+
+Both stacks of every stage sit against their rails, which leaves five Metal1 tracks between the bands. CN runs on the second track and CP on the fourth, from the clock inverters to the slave feedback. Where a net must cross them between its NMOS and PMOS diffusions (D, CP, M, MB and S), a poly line under the clock wires joins its two straps. The internal wiring is GatPoly and Metal1 only, so Metal2 is free for the router.
+
+| pin | landing (x, y) in um |
+| --- | --- |
+| CLK | (0.24, 1.68) |
+| D | (2.16, 0.84) |
+| RESET_B | (12.24, 1.68) |
+| Q | (12.72, 2.10), and the whole wire at x = 12.65 |
 
 Cells are tapless. You must place a `TAP` within 20 um of every cell along each row, and a `TAP` at both ends of every row, because it is the endcap.
 
@@ -90,3 +118,4 @@ Tests are in `tests/`. Inputs the project writes are in `tests/cases/`, files fr
 | --- | --- | --- |
 | pmos_endcap | the PMOS contact count loses its Metal1 endcap term | `make check-invariants`, which prints W 0.64 |
 | aoi21_swap | AOI21_X1's A1 and B1 pins exchange gate pads, so A1 reaches the B1 devices | `signoff` lvs |
+| dffr_master_cut | DFFR_X1 loses the Metal1 strap that joins the master gate's M diffusion to the master feedback's NMOS drain | `signoff` lvs |
