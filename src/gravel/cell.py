@@ -76,24 +76,7 @@ class CellLayout:
 
     def check_poly(self):
         """Refuse poly of two gate nets that touch or come closer than the poly space."""
-        regions = {}
-        for net, boxes in self.poly.items():
-            region = kdb.Region()
-            for box in boxes:
-                region.insert(geometry_box(*box))
-            regions[net] = region.merged()
-        space = to_dbu(self.rules.poly_space)
-        nets = sorted(regions)
-        for index, first in enumerate(nets):
-            for second in nets[index + 1:]:
-                if not (regions[first] & regions[second]).is_empty():
-                    raise CellError(f"{self.name}: poly of {first} and {second} touch")
-                pairs = regions[first].separation_check(regions[second], space)
-                if pairs.count():
-                    edge = next(iter(pairs.each())).first
-                    raise CellError(f"{self.name}: poly of {first} and {second} is closer than "
-                                    f"{self.rules.poly_space:g} um near "
-                                    f"({edge.p1.x / 1000:.3f}, {edge.p1.y / 1000:.3f})")
+        keep_apart(self.name, "poly", self.poly, self.rules.poly_space)
 
     # Edge clearance for the layers that stay inside the cell
     def edge(self, space):
@@ -503,31 +486,34 @@ class CellLayout:
         return self.metal1(net, x1, track[0], x2, track[1])
 
     def check_metal1(self):
-        """Refuse Metal1 of two nets closer than the Metal1 space."""
-        regions = {}
-        for net, boxes in self.metal.items():
-            region = kdb.Region()
-            for box in boxes:
-                region.insert(geometry_box(*box))
-            regions[net] = region.merged()
-        space = to_dbu(self.rules.metal1_space)
-        nets = sorted(regions)
-        for index, first in enumerate(nets):
-            for second in nets[index + 1:]:
-                if not (regions[first] & regions[second]).is_empty():
-                    raise CellError(f"{self.name}: Metal1 of {first} and {second} touch")
-                pairs = regions[first].separation_check(regions[second], space)
-                if pairs.count():
-                    edge = next(iter(pairs.each())).first
-                    raise CellError(f"{self.name}: Metal1 of {first} and {second} is closer than "
-                                    f"{self.rules.metal1_space:g} um near "
-                                    f"({edge.p1.x / 1000:.3f}, {edge.p1.y / 1000:.3f})")
+        """Refuse Metal1 of two nets that touch or come closer than the Metal1 space."""
+        keep_apart(self.name, "Metal1", self.metal, self.rules.metal1_space)
 
     def pin(self, net, box):
         self.draw.rect("Metal1.pin", *box)
         if net not in self.pins:
             self.draw.label("Metal1.text", net, (box[0] + box[2]) / 2, (box[1] + box[3]) / 2)
         self.pins.setdefault(net, []).append(box)
+
+
+def keep_apart(name, layer, shapes, space):
+    """Raise where the shapes of two nets on one layer touch or come closer than space."""
+    regions = {}
+    for net, boxes in shapes.items():
+        region = kdb.Region()
+        for box in boxes:
+            region.insert(geometry_box(*box))
+        regions[net] = region.merged()
+    nets = sorted(regions)
+    for index, first in enumerate(nets):
+        for second in nets[index + 1:]:
+            if not (regions[first] & regions[second]).is_empty():
+                raise CellError(f"{name}: {layer} of {first} and {second} touch")
+            pairs = regions[first].separation_check(regions[second], to_dbu(space))
+            if pairs.count():
+                edge = next(iter(pairs.each())).first
+                raise CellError(f"{name}: {layer} of {first} and {second} is closer than {space:g} um near "
+                                f"({edge.p1.x / 1000:.3f}, {edge.p1.y / 1000:.3f})")
 
 
 def sites_for(width, template):
