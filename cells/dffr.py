@@ -1,6 +1,9 @@
 # DFFR_X1
+import math
+
 from gravel.cell import CellError, Device, scaled
 from gravel.device import gate_to_contact
+from gravel.geometry import round_up
 from gravel.template import via1_landing
 
 NAME = "DFFR_X1"
@@ -28,13 +31,17 @@ STATE = {"name": "IQ", "inverted": "IQN", "clocked_on": "CLK", "next_state": "D"
 # Reset: MN4 and MP4 take the logic width, because MB drives the slave gate and with it S.
 # While RESET_B is low, MN10 cuts the slave feedback's pull-down and MP10 pulls S high, and
 # no driver opposes either: the slave gate is off or passes the high MB that the master
-# NAND holds. Both take 0.15 um, like the feedback. The slave inverter drives only the feedback,
-# so it is 0.15 um too.
+# NAND holds. MN10 only has to cut, so it takes 0.15 um. MP10 alone raises S while CLK is
+# low, and at 0.15 um RESET_B to Q with CLK low took 2.85 times CLK to Q at fs, 0.40 V and
+# -40 C (design review F3). At 0.30 um it takes 1.18 times (506 against 431 ns on the
+# extracted netlist). The slave feedback's PMOS share its stack and width. The slave
+# inverter drives only the feedback, so it is 0.15 um.
 L = 0.13
 WN = 0.42
 WP = 0.42
 WQ = 0.64
 WK = 0.15
+WR = 0.30
 
 
 def circuit(l=L, scale=1.0):
@@ -61,7 +68,7 @@ def circuit(l=L, scale=1.0):
         # Slave: transmission gate, clocked feedback NAND with its reset pull-up, inverter
         n("MN7", "S", "CP", "MB"), p("MP7", "S", "CN", "MB"),
         n("MN8", "S", "CN", "X4", WK), n("MN9", "X4", "SB", "X5", WK), n("MN10", "X5", "RESET_B", "VSS", WK),
-        p("MP8", "S", "CP", "X6", WK), p("MP9", "X6", "SB", "VDD", WK), p("MP10", "S", "RESET_B", "VDD", WK),
+        p("MP8", "S", "CP", "X6", WR), p("MP9", "X6", "SB", "VDD", WR), p("MP10", "S", "RESET_B", "VDD", WR),
         n("MN11", "SB", "S", "VSS", WK), p("MP11", "SB", "S", "VDD", WK),
 
         # Output
@@ -73,19 +80,22 @@ def draw(cell, l=L, scale=1.0):
     cell.frame()
     r = cell.rules
     space = r.activ_space
-    room = 0.23
-    clear = 0.14
     wn, wp, wq = scaled(WN, scale), scaled(WP, scale), scaled(WQ, scale)
     tracks = cell.channel_tracks(max(wn, WK), max(wp, WK))
     if len(tracks) < 5:
         raise CellError(f"{NAME}: NMOS W {wn} and PMOS W {wp} leave {len(tracks)} channel tracks of the five "
                         "that the wiring needs")
-    t1, t2, t3, t4, t5 = tracks[:5]
+    centre = min(range(len(tracks)), key=lambda i: abs(sum(tracks[i]) / 2 - cell.template.well_edge))
+    t1, t2, t3, t4, t5 = tracks[centre - 2:centre + 3]
     pad = r.cont_size / 2 + r.poly_over_cont
+
+    def spacing(*widths):
+        """Gate-to-contact distance of stacks side by side, the longer of theirs."""
+        return max(gate_to_contact(w, r) for w in widths)
 
     def inline(*widths):
         """Extra length of a shared diffusion that keeps its gates in line with a contacted one."""
-        return round(2 * max(gate_to_contact(w, r) for w in widths) + r.cont_size - r.poly_space, 6)
+        return round(2 * spacing(*widths) + r.cont_size - r.poly_space, 6)
 
     def widen(order, more):
         """Room on the gate side of every contact, for a stack beside one with a longer gate space."""
@@ -113,13 +123,31 @@ def draw(cell, l=L, scale=1.0):
     # An NMOS-only gate that reaches a track above a PMOS-only gate's track sits this far from it
     apart = round(pad + r.poly_space + l / 2, 6)
 
+    # Room beside a poly line's contacts: a pad on the neighbouring track of a gate beside it
+    # must clear it corner to corner, a gate without one only by the poly space
+    lean = round(pad - l / 2, 6)
+    pitch = r.metal1_width + r.metal1_space
+    corner = math.sqrt(r.poly_space ** 2 - (pitch - 2 * pad) ** 2)
+
+    def room(*widths):
+        return round_up(corner + 2 * pad - r.cont_size / 2 - spacing(*widths) - l / 2, r.grid)
+
+    def clear(*widths):
+        return round_up(r.poly_space + pad - r.cont_size / 2 - spacing(*widths), r.grid)
+
+    # CP's poly line keeps two pads' width and the poly space from the CN gate's pads, which lean
+    # away from it, and SB's strap keeps the Metal1 space from the S contact beside it
+    cp_room = round_up(2 * pad + r.poly_space - l / 2 - spacing(wn, wp) - r.cont_size / 2 - lean, r.grid)
+    sb_room = max(0.0, round_up(r.metal1_space + r.cont_size / 2 + r.metal1_endcap - lean - l / 2
+                                - spacing(WK), r.grid))
+
     # Stacks, left to right: clock phases, master gate, master feedback, NAND, slave gate,
     # slave feedback, slave inverter, output inverter
     x = cell.activ_edge
-    n0, p0, x = pair(x, ([("CN",), ("gate", "CLK"), ("VSS",), ("gate", "CN"), ("CP", 0.16, 0)], wn),
-                     ([("CN",), ("gate", "CLK"), ("VDD",), ("gate", "CN"), ("CP", 0.16, 0)], wp))
-    n1, p1, x = pair(x, ([("D", 0, room), ("gate", "CN"), ("M", room, 0)], wn),
-                     ([("D", 0, room), ("gate", "CP"), ("M", room, 0)], wp))
+    n0, p0, x = pair(x, ([("CN",), ("gate", "CLK"), ("VSS",), ("gate", "CN"), ("CP", cp_room, 0)], wn),
+                     ([("CN",), ("gate", "CLK"), ("VDD",), ("gate", "CN"), ("CP", cp_room, 0)], wp))
+    n1, p1, x = pair(x, ([("D", 0, room(wn, wp)), ("gate", "CN"), ("M", room(wn, wp), 0)], wn),
+                     ([("D", 0, room(wn, wp)), ("gate", "CP"), ("M", room(wn, wp), 0)], wp))
 
     # The feedback's CP gate rises past the track where the CN gate above it ends, so the PMOS
     # stack moves right and the MB gates meet again in one column
@@ -127,16 +155,17 @@ def draw(cell, l=L, scale=1.0):
     n2, p2, x = pair(x, ([("M",), ("gate", "CP"), (None, round(feedback + apart, 6)), ("gate", "MB"), ("VSS",)], WK),
                      ([("M",), ("gate", "CN"), (None, round(feedback, 6)), ("gate", "MB"), ("VDD",)], WK),
                      offset=apart)
-    n3, p3, x = pair(x, ([("MB", 0, clear), ("gate", "M"), (None, inline(wn, wp)), ("gate", "RESET_B"), ("VSS",)], wn),
-                     ([("MB", 0, clear), ("gate", "M"), ("VDD",), ("gate", "RESET_B"), ("MB",)], wp))
+    n3, p3, x = pair(x, ([("MB", 0, clear(wn, wp)), ("gate", "M"), (None, inline(wn, wp)), ("gate", "RESET_B"),
+                          ("VSS",)], wn),
+                     ([("MB", 0, clear(wn, wp)), ("gate", "M"), ("VDD",), ("gate", "RESET_B"), ("MB",)], wp))
     n4, p4, x = pair(x, ([("MB",), ("gate", "CP"), ("S",)], wn),
                      ([("MB",), ("gate", "CN"), ("S",)], wp), offset=apart)
-    n5, p5, x = pair(x, ([("S", 0, room), ("gate", "CN"), (None, 2 * pad - l), ("gate", "SB"),
-                          (None, inline(WK)), ("gate", "RESET_B"), ("VSS",)], WK),
-                     ([("S", 0, room), ("gate", "CP"), (None, 2 * pad - l), ("gate", "SB"),
-                       ("VDD",), ("gate", "RESET_B"), ("S",)], WK))
-    n6, p6, x = pair(x, ([("VSS",), ("gate", "S"), ("SB", 0.1, 0)], WK),
-                     ([("VDD",), ("gate", "S"), ("SB", 0.1, 0)], WK))
+    n5, p5, x = pair(x, ([("S", 0, room(WK, WR)), ("gate", "CN"), (None, 2 * pad - l), ("gate", "SB"),
+                          (None, inline(WK, WR)), ("gate", "RESET_B"), ("VSS",)], WK),
+                     ([("S", 0, room(WK, WR)), ("gate", "CP"), (None, 2 * pad - l), ("gate", "SB"),
+                       ("VDD",), ("gate", "RESET_B"), ("S",)], WR))
+    n6, p6, x = pair(x, ([("VSS",), ("gate", "S"), ("SB", sb_room, 0)], WK),
+                     ([("VDD",), ("gate", "S"), ("SB", sb_room, 0)], WK))
 
     # The RESET_B pin lands between the slave inverter's SB and the Q wire, on the first pin
     # track with room for it
@@ -176,13 +205,13 @@ def draw(cell, l=L, scale=1.0):
     k2n, k2p = gate(n0, "CN"), gate(p0, "CN")
     cell.straight(k1n, k1p)
     cell.straight(k2n, k2p)
-    clk = cell.gate_contact(k1p, t3, shift=-0.05)
+    clk = cell.gate_contact(k1p, t3, shift=-lean)
     for column, track in ((strap(n0, "CN"), t1), (strap(p0, "CN"), t5)):
         cell.strap_to(column, track)
         cell.wire("CN", track, column.strap[0], middle(column))
-        end = cell.gate_contact(k2n if track is t1 else k2p, track, shift=-0.08)
+        end = cell.gate_contact(k2n if track is t1 else k2p, track, shift=-lean)
         cell.wire("CN", track, middle(column), end[2])
-    cn_start = cell.gate_contact(k2n, t2, shift=-0.08)
+    cn_start = cell.gate_contact(k2n, t2, shift=-lean)
     cp_column = strap(n0, "CP")
     cell.strap_to(cp_column, t1)
     cell.strap_to(strap(p0, "CP"), t5)
@@ -190,12 +219,14 @@ def draw(cell, l=L, scale=1.0):
     cp_start = cp_pads[1]
 
     # Master transmission gate, with D and M through poly under the clock wires
-    for net in ("D", "M"):
-        column = strap(n1, net)
+    d_column, m_column = strap(n1, "D"), strap(n1, "M")
+    for column, upper in ((d_column, strap(p1, "D")), (m_column, strap(p1, "M"))):
         cell.strap_to(column, t1)
-        cell.strap_to(strap(p1, net), t5)
-        pads = cell.jumper(net, middle(column), (t1, t3, t5) if net == "M" else (t1, t5))
-    m_start = pads[1]
+        cell.strap_to(upper, t5)
+    cell.jumper("D", middle(d_column), (t1, t5))
+
+    # M, the master latch's inner node, joins its NMOS and PMOS sides and the NAND's input in poly
+    m_start = cell.jumper("M", middle(m_column), (t1, t3, t5))[1]
     cell.gate_contact(gate(n1, "CN"), t2)
     cell.gate_contact(gate(p1, "CP"), t4)
 
@@ -248,7 +279,7 @@ def draw(cell, l=L, scale=1.0):
 
     # Slave inverter, S along the PMOS side and SB back to the feedback
     cell.straight(gate(n6, "S"), gate(p6, "S"))
-    s_end = cell.gate_contact(gate(p6, "S"), t5, shift=-0.05)
+    s_end = cell.gate_contact(gate(p6, "S"), t5, shift=-lean)
     cell.wire("S", t5, s_pads[1][0], s_end[2])
     for column, track, end in ((strap(n6, "SB"), t1, sb_low), (strap(p6, "SB"), t4, sb_high)):
         cell.strap_to(column, track)
@@ -270,7 +301,7 @@ def draw(cell, l=L, scale=1.0):
                  (cp_pads[0][2] + gap, strap(n1, "M").strap[0] - gap))
     sb_strap = strap(p6, "SB").strap
     window = (sb_strap[2] + gap, q[0] - gap)
-    rb = cell.landing("RESET_B", mid, window, window)
+    rb = cell.landing("RESET_B", mid, window, window, whole=False)
     cell.wire("RESET_B", t3, rb_start[0], rb[2])
     cell.landing("Q", cell.template.pin_track_y(5), q[::2], (rb[2] + gap, cell.width - cell.edge(gap)))
 

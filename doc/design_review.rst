@@ -268,3 +268,117 @@ NAND2_X1 and AOI21_X1 changed the cell layer. Stacks may sit against their rail 
      - serious
      - ``gate_pads`` refuses poly of two gate nets that touch or come within the poly space, and a wider variant moves the recipe's pin tracks with its extra sites. After the fix, a scratch ``signoff run`` of 12 variants (INV_X1 at scales 0.40, 0.49 and 0.61 and at L 0.30 with scale 1.60, NAND2_X1 at scales 0.40, 0.49 and 1.50 and at L 0.20 with scale 0.66, AOI21_X1 at scales 0.40 and 0.72, at L 0.25 with scale 1.11 and at L 0.28 in 6 sites) passed drc, lvs, abutment and lef. That configuration is not part of this repository or of CI.
      - ``test_gate_pads_refuse_poly_of_two_inputs_closer_than_the_poly_space``; ``test_gate_pads_refuse_poly_of_two_inputs_that_touch``; ``test_wider_variant_moves_the_pin_tracks_with_its_extra_sites``
+
+Review of the flip-flop
+-----------------------
+
+DFFR_X1 changed the cell layer. Its stacks sit against their rails, which leaves five Metal1 tracks between the bands, centred on the well edge, with CN on the second and CP on the fourth from the clock inverters to the slave feedback. A net whose NMOS and PMOS diffusions lie on either side of the clock wires (D, CP, M, MB and S) crosses under them in a poly line between two contacts. Gate contacts sit on the tracks rather than in the gap row, and each pin is a Via1 landing on a pin track that the cell layer places where the other nets' Metal1 leaves room. The device layer gained a gate of its own length, extra room beside a contact and extra length of a shared diffusion, so that the gates of an NMOS and a PMOS stack stay in one column where one of them has a contact and the other has none.
+
+Found while the cell was built:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 8 27 25
+
+   * - label
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - G1
+     - The first circuit held both latches with unclocked weak keepers (0.15 um wide, L 0.13 to 0.50 um). In a schematic sweep of 600 runs (the keeper's L by five corners, eight supplies from 1.20 to 0.35 V and three temperatures, D through a 0.42/0.64 um inverter, Q loaded with 5 fF), no keeper length passed every corner below 1.08 V, and none passed at 0.45 or 0.40 V. Below about 0.6 V a longer NMOS carries more current in this PDK, 5 times more at L 0.5 than at L 0.13 at tt, 0.4 V and -40 C, so a longer keeper is stronger there. At 0.40 V the master gate lost to the keeper even with a data driver 64 times wider.
+     - serious
+     - Both latches hold through clocked feedback, which is off while its gate writes, so no write is ratioed. The same bench on the committed CDL passed 40 of 40 runs at 0.60, 0.50, 0.45 and 0.40 V at all five corners at -40 and 125 C (periods 2, 10, 40 and 100 us, edges 10 % of the half period), 8 of 8 at 1.20 and 1.08 V at tt and ss at 25 and 125 C, and a 1 us hold with CLK stopped low and high and D toggling at ss, 1.08 V, 125 C and at ff, 1.32 V, 125 C. These runs were made before F3 widened the slave feedback's PMOS. After it, the bench passed 30 of 30 runs at 1.20, 0.45 and 0.40 V at all five corners at -40 and 125 C. The bench and its runs are outside this repository.
+     - ``signoff run`` logic at typ_1p20V_25C and slow_1p08V_125C on the extracted netlist; logic at the reduced corners once the supply sweep locks them (``release:study:supply_sweep``)
+   * - G2
+     - A gate with contacts on two neighbouring tracks (the CN gate of the clock inverter, on the first and second) and a poly line with contacts on neighbouring tracks left a notch between their pads, and the PDK deck reported Gat.b at 4 places in a scratch ``signoff`` run.
+     - serious
+     - ``gate_contact`` and ``jumper`` fill between two pads of one net that are closer than the poly space.
+     - ``test_jumper_fills_between_contacts_on_neighbouring_tracks``; ``test_second_contact_on_a_gate_merges_with_the_first_on_a_neighbouring_track``; ``test_notch_finder_sees_two_pads_on_neighbouring_tracks_left_apart``; ``signoff run`` drc
+   * - G3
+     - The inner nodes of the series pairs in the NAND and the slave feedback had contacts only to keep their gates in line with the PMOS above, and their floating straps broke M1.d (0.067 um2 against 0.09).
+     - minor
+     - A shared diffusion may be longer, so the gates stay in line without a contact.
+     - ``test_shared_diffusion_length_lines_its_gates_up_with_a_contacted_one``; ``test_gate_pitch_across_each_diffusion_comes_from_rule_table``; ``signoff run`` drc
+   * - G4
+     - With a narrow NMOS (width scale 0.47 to 0.52) beside a PMOS of 0.30 um or more, the gate-to-contact distances differ, the gates of one column fell 0.03 um apart, and the variant did not draw.
+     - minor
+     - The recipe gives the stack with the shorter gate space extra room beside each contact.
+     - ``test_dffr_builds_at_every_narrower_scale`` (0.40 to 1.00)
+   * - G5
+     - When the contact of the CLK gate leaned 0.085 um away from the CN gate, the CLK landing and the contact's Metal1 together covered 0.0881 um2, and the PDK deck reported M1.d in ``signoff`` drc and abutment.
+     - serious
+     - A landing's Metal1 spans the whole wire it lands on, and ``check_metal1`` refuses a piece under the minimum area before the cell is written.
+     - ``test_metal1_check_refuses_a_piece_one_grid_step_short_of_the_minimum_area``; ``signoff run`` drc and abutment
+   * - G6
+     - CN and CP overlap for one inverter delay at each clock edge. In a schematic copy with clocked feedback (all devices at 0.15 um), a D change during a slow falling CLK edge passed through both latches at 0.35 and 0.40 V and 125 C with edges of 10 % of the half period, and not with edges of 2 %. The reviewer found no such disturbance in 216 runs of the committed circuit (CLK slew 0.2, 1 and 3 times CLK to Q).
+     - minor
+     - None in this step. The Liberty will bound the CLK slew, and the constraint tables will give the hold time.
+     - not built yet: ``gravel:liberty:*/complete`` and ``gravel:arcs:*/run``
+
+A reviewer who had no part in the change worked concrete cases against it in a clone of this repository, at commit 281b67d. The reviewer ran about 1,500 ngspice runs on the netlist from ``signoff extract``, a sweep of 2,340 variants over L and width scale, 14 variants through ``signoff`` drc, lvs and lef with a scratch configuration, and probes of the new cell-layer and device-layer calls. Those runs are not part of this repository, so their figures are quoted from the review. The reviewer found no functional failure of the circuit down to 0.30 V: capture, reset in both clock phases, reset release near an edge, a two-flop shift register, holding for 2 us in each phase and hold time all behaved, and the fault was caught for the right reason.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 8 27 25
+
+   * - label
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - F1
+     - The channel tracks were stacked up from the NMOS straps, so the middle one sat on pin track 4 only at NMOS W 0.42. In narrower variants the CLK and RESET_B landings sat at y = 1.56 (scales 0.36 to 0.72), 1.615 and 1.675, on no pin track, and ``signoff`` drc, lvs and lef passed them.
+     - serious
+     - The tracks sit at the Metal1 pitch about the well edge, and ``landing`` refuses a height that is no pin track.
+     - ``test_dffr_variant_puts_every_pin_on_a_via1_landing_on_a_pin_track`` (7 variants of L and scale); ``test_landing_refuses_a_height_off_the_pin_tracks_and_a_place_outside_the_cell``
+   * - F2
+     - Five tracks need the NMOS and PMOS widths of a stage to add up to 0.84 um at most, so no width scale above 1.0 draws, and from L 0.23 um (L 0.26 after the offsets below) DFFR_X1 needs more than its kit cell's 29 sites. The band test stopped at scale 1.0 and hid it.
+     - serious
+     - None in this step. The energy study can size DFFR_X1 only down in width and up to L 0.25 um, and the ``release:study:energy_vs_length`` row says so.
+     - listed misses ``test_logic_cell_builds_at_every_scale_up_to_its_band[DFFR_X1]`` (to scale 2.5) and ``test_dffr_builds_at_the_longest_lengths_of_the_sweep``; ``test_dffr_builds_within_its_kit_width_up_to_l_025``
+   * - F3
+     - The recipe stated no reason for the feedback and reset sizes at commit 281b67d. MP10 alone pulls S up while CLK is low, and at 0.15 um RESET_B to Q with CLK low was 2.85 times CLK to Q at fs, 0.40 V, -40 C (1219 against 581 ns with CLK high) and 3.5 times at fs, 0.30 V, -40 C.
+     - serious
+     - The recipe gives the reason for every feedback and reset width. MP10 and the slave feedback's PMOS are 0.30 um, and the review's bench on the new extracted netlist gave RESET_B to Q with CLK low of 506 ns against 431 ns CLK to Q at fs, 0.40 V, -40 C, and 625 against 751 ns at ss, 0.45 V, -40 C.
+     - the recipe's notes; the RESET_B arcs and pulse width come with the flip-flop's characterisation (``gravel:arcs:*/run``)
+   * - F4
+     - ``check_metal1`` saw only Metal1 drawn through ``metal1``, so a wire 0.02 um from a VSS strap, a wire on a strap and a wire across the VSS rail passed.
+     - minor
+     - Stack straps, rails and rail links join the Metal1 that ``check_metal1`` compares, and ``check_poly`` keeps every poly contact the gate-contact space from Activ.
+     - ``test_metal1_check_sees_a_wire_one_grid_step_inside_the_space_of_a_strap``; ``test_metal1_check_sees_a_wire_on_a_strap``; ``test_metal1_check_sees_a_wire_across_the_rail``; ``test_poly_contact_refuses_a_place_closer_to_activ_than_the_gate_contact_space``
+   * - F5
+     - ``gate_contact`` took a shift that left its pad apart from the gate, floored contacts to half the grid (122 off-grid boxes at L 0.135), ``landing`` returned a box outside the cell, and ``jumper`` took an off-grid x and a track at y = 3.0.
+     - minor
+     - ``gate_contact`` refuses a shift that takes the pad off the gate and puts contacts on the grid, ``contact`` refuses an off-grid place, ``jumper`` takes channel tracks only, and ``landing`` stays inside the cell.
+     - ``test_gate_contact_refuses_a_shift_that_takes_its_pad_off_the_gate``; ``test_poly_contact_refuses_a_place_off_the_grid``; ``test_jumper_refuses_a_track_outside_the_channel``; ``test_landing_refuses_a_height_off_the_pin_tracks_and_a_place_outside_the_cell``
+   * - F6
+     - The stack builder floored a gate length of 0.503 um to 0.50 and took extra room of 0.003 um and extra length of 0.0025 um off the grid.
+     - minor
+     - It refuses each of them off the grid.
+     - ``test_lengths_and_room_off_the_grid_are_refused``
+   * - F7
+     - One strict expected failure covered the whole L sweep of DFFR_X1, so a planted failure at L 0.15 hid behind it, and the band test stopped at scale 1.0.
+     - minor
+     - Every L from 0.13 to 0.25 um is a test of its own, only L 0.26 to 0.30 is the listed miss, and the band test runs to scale 2.5.
+     - ``test_dffr_builds_within_its_kit_width_up_to_l_025``; the listed misses of F2
+   * - F8
+     - 27 sites against the aim of 20, with no reason given, and the offsets beside the poly lines and contacts were bare numbers.
+     - minor
+     - The README gives the reason, and the recipe derives each offset from the rule table (the corner clearance of pads on neighbouring tracks, the poly space, the Metal1 space and the gate-to-contact distance).
+     - ``signoff run`` goals (DFFR_X1.area_um2 at most 46.78) and spec (stretch row ``dffr_area_target``, noted as missed)
+   * - F9
+     - Yosys maps a flip-flop with asynchronous reset to DFFR_X1 but leaves one without reset unmapped, so until TIEHI exists every flip-flop of the routed block needs RESET_B from a port or from logic.
+     - minor
+     - The routed block's design resets every flip-flop from its reset port.
+     - not built yet: ``gravel:routed`` (the flow test that synthesis leaves no unmapped flip-flop)
+   * - F10
+     - The tests of the Verilog model need iverilog and yosys, and ``.ci/run`` checked for neither.
+     - minor
+     - ``.ci/run`` installs iverilog from the distribution when it is missing and stops when yosys is not on ``PATH``.
+     - ``.ci/run`` on a fresh clone
+   * - F11
+     - The plan's cell layer describes only gate pads in the gap row.
+     - minor
+     - The README describes the channel style of DFFR_X1, its tracks, poly lines, pins and size limits. The plan lives outside this repository and was not edited.
+     - this review

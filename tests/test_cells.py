@@ -1,4 +1,6 @@
 # Cell layer and recipes
+import math
+
 import klayout.db as kdb
 import pytest
 
@@ -128,10 +130,10 @@ def test_channel_tracks_keep_metal1_space_from_the_straps():
 
 def test_metal1_check_refuses_two_nets_one_grid_step_inside_the_space():
     cell = blank()
-    cell.metal1("A", 0.5, 1.0, 0.9, 1.16)
-    cell.metal1("B", 0.5, 1.16 + RULES.metal1_space, 0.9, 1.5)
+    cell.metal1("A", 0.5, 1.0, 1.1, 1.16)
+    cell.metal1("B", 0.5, 1.16 + RULES.metal1_space, 1.1, 1.5)
     cell.check_metal1()
-    cell.metal1("B", 0.5, 1.16 + RULES.metal1_space - RULES.grid, 0.9, 1.5)
+    cell.metal1("B", 0.5, 1.16 + RULES.metal1_space - RULES.grid, 1.1, 1.5)
     with pytest.raises(CellError, match="Metal1 of A and B"):
         cell.check_metal1()
 
@@ -215,14 +217,12 @@ def test_gate_pads_refuse_an_unknown_jog():
 LENGTHS = [round(0.13 + 0.01 * step, 2) for step in range(18)]
 
 
-# Listed miss: DFFR_X1 has 13 gates in a row, so from L 0.23 um it needs more than 29 sites
-SHORT_OF_SWEEP = {"DFFR_X1": "listed miss: DFFR_X1 grows by 13 gate lengths and from L 0.23 um "
-                             "needs more than its kit cell's 29 sites"}
+# DFFR_X1 has 13 gates in a row, so it takes its own split of the sweep
+DFFR_LENGTHS = [l for l in LENGTHS if l <= 0.25]
 
 
-@pytest.mark.parametrize("module", [
-    pytest.param(m, marks=pytest.mark.xfail(reason=SHORT_OF_SWEEP[m.NAME], strict=True))
-    if m.NAME in SHORT_OF_SWEEP else m for m in recipes() if m.circuit()], ids=lambda m: m.NAME)
+@pytest.mark.parametrize("module", [m for m in recipes() if m.circuit() and m.NAME != "DFFR_X1"],
+                         ids=lambda m: m.NAME)
 def test_every_length_of_the_sweep_builds_and_says_its_sites(module):
     sites = {}
     for l in LENGTHS:
@@ -233,11 +233,29 @@ def test_every_length_of_the_sweep_builds_and_says_its_sites(module):
     assert max(sites) <= module.SITES + WIDER
 
 
-def test_dffr_builds_within_its_kit_width_up_to_l_022_and_refuses_l_023():
+@pytest.mark.parametrize("l", DFFR_LENGTHS)
+def test_dffr_builds_within_its_kit_width_up_to_l_025(l):
     module = recipe("DFFR_X1")
-    assert draw_variant(module, l=0.22)[1].sites <= 29
-    with pytest.raises(CellError, match="does not fit 29 sites"):
-        draw_variant(module, l=0.23)
+    sites = draw_variant(module, l=l)[1].sites
+    print(f"DFFR_X1 at L {l}: {sites} sites")
+    assert module.SITES <= sites <= module.SITES + WIDER == 29
+
+
+@pytest.mark.xfail(reason="listed miss F2: DFFR_X1 grows by 13 gate lengths and from L 0.26 um needs "
+                          "more than its kit cell's 29 sites", strict=True)
+def test_dffr_builds_at_the_longest_lengths_of_the_sweep():
+    for l in [l for l in LENGTHS if l not in DFFR_LENGTHS]:
+        draw_variant(recipe("DFFR_X1"), l=l)
+
+
+@pytest.mark.parametrize("l,scale", [(0.13, 0.4), (0.13, 0.55), (0.13, 0.72), (0.13, 0.85), (0.13, 0.99),
+                                     (0.19, 0.6), (0.25, 1.0)])
+def test_dffr_variant_puts_every_pin_on_a_via1_landing_on_a_pin_track(l, scale):
+    _, cell = draw_variant(recipe("DFFR_X1"), l=l, scale=scale)
+    for net in recipe("DFFR_X1").PINS:
+        points = landings(region(cell.pins[net]), cell.width)
+        print(f"L {l}, scale {scale}, {net}: landings at {points}")
+        assert points
 
 
 def test_aoi21_needs_a_sixth_site_from_l_026():
@@ -248,8 +266,10 @@ def test_aoi21_needs_a_sixth_site_from_l_026():
 
 # Listed misses: AOI21_X1's inner PMOS wire needs the band below PMOS W 0.71, and NAND2_X1's
 # Y wire has no landing from scale 1.58 (design review E3 and E4)
-BAND_LIMIT = {"INV_X1": 1.64, "NAND2_X1": 1.64, "AOI21_X1": 1.64, "DFFR_X1": 1.0}
+BAND_LIMIT = {"INV_X1": 1.64, "NAND2_X1": 1.64, "AOI21_X1": 1.64, "DFFR_X1": 2.5}
 SHORT_OF_BAND = {"NAND2_X1": "listed miss E4: no landing for Y from scale 1.58",
+                 "DFFR_X1": "listed miss F2: five channel tracks need the NMOS and PMOS widths to add up to "
+                            "0.84 um at most, so no scale above 1.0 draws",
                  "AOI21_X1": "listed miss E3: the P1 wire caps PMOS W at 0.71 um (scale 1.11), and scales 0.47 to 0.71 do not draw"}
 
 
@@ -265,6 +285,17 @@ def test_logic_cell_builds_at_every_scale_up_to_its_band(name):
         except CellError as error:
             failed.append((step / 100, str(error)))
     print(f"{name}: {len(failed)} scales fail, first {failed[:1]}")
+    assert not failed
+
+
+def test_dffr_builds_at_every_narrower_scale():
+    failed = []
+    for step in range(40, 101):
+        try:
+            draw_variant(recipe("DFFR_X1"), scale=step / 100)
+        except CellError as error:
+            failed.append((step / 100, str(error)))
+    print(f"DFFR_X1: {len(failed)} scales from 0.40 to 1.00 fail, first {failed[:1]}")
     assert not failed
 
 
@@ -342,3 +373,110 @@ def test_second_contact_on_a_gate_merges_with_the_first_on_a_neighbouring_track(
     print(f"poly of A: {cell.poly['A']}")
     assert notches(cell, "A") == 0
     assert region(cell.poly["A"]).count() == 1
+
+
+def rail_cell():
+    """A blank cell with its rails and one rail-side NMOS whose source goes to VSS."""
+    cell = blank(6)
+    cell.frame()
+    lower = cell.stack("nmos", [("VSS",), ("gate", "A"), ("Y",)], 0.42, 0.13, 0.5, side="rail")
+    cell.to_rails()
+    cell.strap_to(lower.straps("Y")[0], cell.channel_tracks(0.42, 0.42)[0])
+    return cell, lower
+
+
+def test_metal1_check_sees_a_wire_one_grid_step_inside_the_space_of_a_strap():
+    cell, lower = rail_cell()
+    strap = lower.straps("VSS")[0].strap
+    right = strap[0] - RULES.metal1_space
+    cell.metal1("B", right - 0.16, 0.32, right, 0.92)
+    cell.check_metal1()
+    cell.metal1("B", right - 0.16, 0.5, right + RULES.grid, 0.66)
+    with pytest.raises(CellError, match="Metal1 of B and VSS"):
+        cell.check_metal1()
+
+
+def test_metal1_check_sees_a_wire_on_a_strap():
+    cell, lower = rail_cell()
+    strap = lower.straps("Y")[0].strap
+    cell.metal1("B", strap[0], 0.5, strap[2] + 0.5, 0.66)
+    with pytest.raises(CellError, match="Metal1 of B and Y touch"):
+        cell.check_metal1()
+
+
+def test_metal1_check_sees_a_wire_across_the_rail():
+    cell, _ = rail_cell()
+    cell.metal1("B", 2.0, -0.1, 2.16, 0.3)
+    with pytest.raises(CellError, match="Metal1 of B and VSS touch"):
+        cell.check_metal1()
+
+
+def test_gate_contact_refuses_a_shift_that_takes_its_pad_off_the_gate():
+    cell, lower = rail_cell()
+    t1 = cell.channel_tracks(0.42, 0.42)[0]
+    limit = RULES.cont_size / 2 + RULES.poly_over_cont - 0.13 / 2
+    cell.gate_contact(lower.gates[0], t1, shift=-limit)
+    with pytest.raises(CellError, match="takes the pad of A off its gate"):
+        cell.gate_contact(lower.gates[0], t1, shift=-limit - RULES.grid)
+
+
+def test_poly_contact_refuses_a_place_closer_to_activ_than_the_gate_contact_space():
+    cell = blank(8)
+    lower = cell.stack("nmos", [("VSS",), ("gate", "A"), ("Y", 0, 1.0)], 0.42, 0.13, 0.5, side="rail")
+    top = lower.activ[3]
+    x = lower.straps("Y")[0].strap[2] + 0.5
+    cell.contact("B", x, top + RULES.cont_poly_to_activ + RULES.cont_size / 2)
+    cell.check_poly()
+    cell.contact("C", x + 0.5, top + RULES.cont_poly_to_activ + RULES.cont_size / 2 - RULES.grid)
+    with pytest.raises(CellError, match="poly contact of C"):
+        cell.check_poly()
+
+
+def test_poly_contact_refuses_a_place_off_the_grid():
+    cell, _ = rail_cell()
+    with pytest.raises(CellError, match="off the 0.005 um grid"):
+        cell.contact("B", 2.5025, 1.34)
+
+
+def test_jumper_refuses_a_track_outside_the_channel():
+    cell, _ = rail_cell()
+    t1 = cell.channel_tracks(0.42, 0.42)[0]
+    with pytest.raises(CellError, match="no channel track"):
+        cell.jumper("B", 2.5, (t1, (3.0, 3.16)))
+
+
+def test_landing_refuses_a_height_off_the_pin_tracks_and_a_place_outside_the_cell():
+    cell = blank()
+    with pytest.raises(CellError, match="on no pin track"):
+        cell.landing("A", 1.56, (0.5, 0.7), (0.0, cell.width))
+    with pytest.raises(CellError, match="no pin track holds a landing"):
+        cell.landing("A", 1.68, (-0.4, -0.2), (-1.0, 0.2))
+
+
+def test_metal1_check_refuses_a_piece_one_grid_step_short_of_the_minimum_area():
+    cell = blank()
+    width = round(RULES.metal1_area / 0.2, 6)
+    cell.metal1("A", 0.5, 1.0, 0.5 + width, 1.2)
+    cell.check_metal1()
+    cell.metal1("B", 1.5, 1.0, 1.5 + width - RULES.grid, 1.2)
+    with pytest.raises(CellError, match="Metal1 of B at .* under the minimum"):
+        cell.check_metal1()
+
+
+def test_dffr_room_beside_its_poly_lines_comes_from_the_rule_table():
+    _, cell = draw_cell(recipe("DFFR_X1"))
+    pad = RULES.cont_size / 2 + RULES.poly_over_cont
+    pitch = RULES.metal1_width + RULES.metal1_space
+    corner = (RULES.poly_space ** 2 - (pitch - 2 * pad) ** 2) ** 0.5
+    room = corner + 2 * pad - RULES.cont_size / 2 - RULES.gate_to_cont - 0.13 / 2
+    clear = RULES.poly_space + pad - RULES.cont_size / 2 - RULES.gate_to_cont
+
+    def first_room(gates):
+        """Extra room of the first contact of the NMOS stack with these gates."""
+        stack = next(s for s in cell.stacks if s.kind == "nmos" and [g.net for g in s.gates] == gates)
+        return stack.log[0].extra
+
+    gate_stage, nand = first_room(["CN"]), first_room(["M", "RESET_B"])
+    print(f"room {room:.4f} and clear {clear:.4f}; drawn {gate_stage} and {nand}")
+    assert gate_stage == pytest.approx(math.ceil(room / RULES.grid - 1e-9) * RULES.grid)
+    assert nand == pytest.approx(math.ceil(clear / RULES.grid - 1e-9) * RULES.grid)

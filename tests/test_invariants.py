@@ -349,3 +349,12 @@ def test_shared_diffusion_length_lines_its_gates_up_with_a_contacted_one():
     assert shared[3].x == pytest.approx(contacted[3].x)
     with pytest.raises(DeviceError, match="extra length"):
         stack("nmos", 0.42, [("VSS",), ("gate", "A"), (None, -0.005), ("gate", "B"), ("Y",)])
+
+
+@pytest.mark.parametrize("item", [("gate", "A", 0.503), ("Y", 0.003), (None, 0.0025)])
+def test_lengths_and_room_off_the_grid_are_refused(item):
+    order = {"gate": [("VSS",), item, ("Y",)],
+             "Y": [("VSS",), ("gate", "A"), item, ("gate", "B"), ("VDD",)],
+             None: [("VSS",), ("gate", "A"), item, ("gate", "B"), ("VDD",)]}[item[0]]
+    with pytest.raises(DeviceError, match="off the 0.005 um grid"):
+        stack("nmos", 0.42, order)

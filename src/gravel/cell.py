@@ -5,7 +5,7 @@ from dataclasses import dataclass
 import klayout.db as kdb
 
 from gravel.device import build_stack, contact_minimum, narrow_offset
-from gravel.geometry import Drawing, grid_floor, new_layout, round_up, to_dbu
+from gravel.geometry import Drawing, grid_floor, new_layout, on_grid, round_up, to_dbu
 from gravel.geometry import box as geometry_box
 from gravel.rules import load_rules
 from gravel.template import via1_landing
@@ -65,6 +65,7 @@ class CellLayout:
         self.metal = {}
         self.gate_pad_ys = {}
         self.channel = []
+        self.poly_contacts = []
 
     def track_x(self, n):
         """x of pin track n, moved by the sites that a wider variant adds on the left."""
@@ -75,8 +76,16 @@ class CellLayout:
         self.poly.setdefault(net, []).append((x1, y1, x2, y2))
 
     def check_poly(self):
-        """Refuse poly of two gate nets that touch or come closer than the poly space."""
+        """Refuse poly of two gate nets that touch or come closer than the poly space, and poly
+        contacts closer to Activ than the gate-contact space."""
         keep_apart(self.name, "poly", self.poly, self.rules.poly_space)
+        activ = kdb.Region(self.cell.begin_shapes_rec(self.draw.layer("Activ"))).merged()
+        for net, box in self.poly_contacts:
+            contact = kdb.Region(geometry_box(*box))
+            if not (contact & activ).is_empty() or \
+                    contact.separation_check(activ, to_dbu(self.rules.cont_poly_to_activ)).count():
+                raise CellError(f"{self.name}: the poly contact of {net} at ({box[0]:.3f}, {box[1]:.3f}) is closer "
+                                f"than {self.rules.cont_poly_to_activ:g} um to Activ")
 
     # Edge clearance for the layers that stay inside the cell
     def edge(self, space):
@@ -91,6 +100,8 @@ class CellLayout:
         half = t.rail_width / 2
         self.draw.rect("Metal1", 0, t.vss_y - half, self.width, t.vss_y + half)
         self.draw.rect("Metal1", 0, t.vdd_y - half, self.width, t.vdd_y + half)
+        self.metal.setdefault("VSS", []).append((0, t.vss_y - half, self.width, t.vss_y + half))
+        self.metal.setdefault("VDD", []).append((0, t.vdd_y - half, self.width, t.vdd_y + half))
         self.pin("VSS", (0, t.vss_y - half, self.width, t.vss_y + half))
         self.pin("VDD", (0, t.vdd_y - half, self.width, t.vdd_y + half))
         self.draw.rect("NWell", 0, t.well_edge, self.width, self.height)
@@ -116,6 +127,8 @@ class CellLayout:
         self.stacks.append(stack)
         for gate in stack.gates:
             self.poly.setdefault(gate.net, []).append(gate.poly)
+        for column in stack.columns:
+            self.metal.setdefault(column.net, []).append(column.strap)
         return stack
 
     def stack_pair(self, nmos_order, pmos_order, wn, wp, l, align="right", line_up=None,
@@ -339,9 +352,11 @@ class CellLayout:
                 x1, y1, x2, y2 = column.strap
                 if column.net == "VSS":
                     self.draw.rect("Metal1", x1, t.vss_y, x2, y1)
+                    self.metal["VSS"].append((x1, t.vss_y, x2, y1))
                     self.pin("VSS", (x1, t.vss_y, x2, y2))
                 elif column.net == "VDD":
                     self.draw.rect("Metal1", x1, y2, x2, t.vdd_y)
+                    self.metal["VDD"].append((x1, y2, x2, t.vdd_y))
                     self.pin("VDD", (x1, y1, x2, t.vdd_y))
 
     def join(self, net, track=None):
@@ -372,15 +387,21 @@ class CellLayout:
     # Channel wiring, for cells whose stacks sit against their rails
 
     def channel_tracks(self, wn, wp):
-        """Metal1 tracks between rail-side NMOS and PMOS straps of widths wn and wp, bottom to top."""
+        """Metal1 tracks between rail-side NMOS and PMOS straps of widths wn and wp, bottom to top.
+
+        The tracks sit at the Metal1 pitch about the well edge, so the middle one is on pin track 4
+        whatever the widths.
+        """
         r, t = self.rules, self.template
         low = t.nmos_band[0] + wn + 2 * narrow_offset(wn, r) + r.metal1_space
         high = t.pmos_band[1] - wp - 2 * narrow_offset(wp, r) - r.metal1_space
         pitch = r.metal1_width + r.metal1_space
+        half = r.metal1_width / 2
         tracks = []
-        while low + r.metal1_width <= high + 1e-9:
-            tracks.append((round(low, 6), round(low + r.metal1_width, 6)))
-            low += pitch
+        for step in range(-round(t.height / pitch), round(t.height / pitch) + 1):
+            middle = t.well_edge + step * pitch
+            if middle - half >= low - 1e-9 and middle + half <= high + 1e-9:
+                tracks.append((round(middle - half, 6), round(middle + half, 6)))
         self.channel = tracks
         return tracks
 
@@ -394,7 +415,10 @@ class CellLayout:
         """A poly contact centred on (x, y) with its poly pad and a Metal1 pad along the track."""
         r = self.rules
         half = r.cont_size / 2
-        box = (x - half, y - half, x + half, y + half)
+        box = (round(x - half, 6), round(y - half, 6), round(x + half, 6), round(y + half, 6))
+        if not all(on_grid(v, r.grid) for v in box):
+            raise CellError(f"{self.name}: contact of {net} at ({x:.4f}, {y:.4f}) is off the {r.grid:g} um grid")
+        self.poly_contacts.append((net, box))
         self.draw.rect("Cont", *box)
         self.poly_rect(net, box[0] - r.poly_over_cont, box[1] - r.poly_over_cont,
                        box[2] + r.poly_over_cont, box[3] + r.poly_over_cont)
@@ -408,8 +432,12 @@ class CellLayout:
         """
         r = self.rules
         y = (track[0] + track[1]) / 2
-        x = round(grid_floor((gate.poly[0] + gate.poly[2]) / 2 + shift, r.grid / 2, r.epsilon), 6)
         pad = r.cont_size / 2 + r.poly_over_cont
+        length = gate.poly[2] - gate.poly[0]
+        if abs(shift) > abs(pad - length / 2) + 1e-9:
+            raise CellError(f"{self.name}: a shift of {shift:g} um takes the pad of {gate.net} off its gate, "
+                            f"which allows {abs(pad - length / 2):.3f} um")
+        x = round(grid_floor((gate.poly[0] + gate.poly[2]) / 2 + shift, r.grid, r.epsilon), 6)
         if self._kind_of(gate) == "nmos":
             self.poly_rect(gate.net, gate.poly[0], gate.poly[3], gate.poly[2], y + pad)
         else:
@@ -433,13 +461,18 @@ class CellLayout:
         half = self.rules.poly_width / 2
         self.poly_rect(lower.net, middle - half, lower.poly[3], middle + half, upper.poly[1])
 
-    def landing(self, net, y, wire, clear):
+    def landing(self, net, y, wire, clear, whole=True):
         """A Via1 landing and pin at height y on the pin track nearest the middle of `wire`.
 
-        Metal1 at the landing's height joins it to the wire's x range, and the whole must stay
-        inside `clear`, the x range that other nets' Metal1 leaves free at that height.
+        Metal1 at the landing's height joins it to the wire's x range, over the whole of it
+        unless `whole` is false, and must stay inside `clear`, the x range that other nets'
+        Metal1 leaves free at that height.
         """
         narrow, long = via1_landing(self.rules)
+        if not any(abs(y - k) < 1e-9 for k in self.template.pin_track_ys):
+            raise CellError(f"{self.name}: a landing for {net} at y {y:.3f} is on no pin track")
+        clear = (max(clear[0], self.edge(self.rules.metal1_space)),
+                 min(clear[1], self.width - self.edge(self.rules.metal1_space)))
         middle = (wire[0] + wire[1]) / 2
         fits = []
         for n in range(-self.track_shift - 1, self.sites + 1):
@@ -449,6 +482,8 @@ class CellLayout:
                 joined = (box[0], min(wire[1], wire[0] + self.rules.metal1_width))
             elif box[0] > wire[1]:
                 joined = (max(wire[0], wire[1] - self.rules.metal1_width), box[2])
+            elif whole:
+                joined = (min(box[0], wire[0]), max(box[2], wire[1]))
             else:
                 joined = (box[0], box[2])
             if joined[0] >= clear[0] - 1e-9 and joined[1] <= clear[1] + 1e-9:
@@ -464,6 +499,9 @@ class CellLayout:
     def jumper(self, net, x, tracks):
         """A poly line at x joining contacts on several tracks, where Metal1 cannot cross."""
         r = self.rules
+        for track in tracks:
+            if tuple(track) not in self.channel:
+                raise CellError(f"{self.name}: the {net} jumper asks for {track}, which is no channel track")
         ys = sorted((t[0] + t[1]) / 2 for t in tracks)
         half = r.poly_width / 2
         self.poly_rect(net, x - half, ys[0], x + half, ys[-1])
@@ -486,8 +524,20 @@ class CellLayout:
         return self.metal1(net, x1, track[0], x2, track[1])
 
     def check_metal1(self):
-        """Refuse Metal1 of two nets that touch or come closer than the Metal1 space."""
+        """Refuse Metal1 of two nets that touch or come closer than the Metal1 space, and a piece
+        of Metal1 smaller than the minimum area."""
         keep_apart(self.name, "Metal1", self.metal, self.rules.metal1_space)
+        least = round(self.rules.metal1_area * 1e6)
+        for net, boxes in self.metal.items():
+            region = kdb.Region()
+            for box in boxes:
+                region.insert(geometry_box(*box))
+            for polygon in region.merged().each():
+                if polygon.area() < least:
+                    corner = polygon.bbox()
+                    raise CellError(f"{self.name}: Metal1 of {net} at ({corner.left / 1000:.3f}, "
+                                    f"{corner.bottom / 1000:.3f}) covers {polygon.area() / 1e6:.4f} um2, "
+                                    f"under the minimum of {self.rules.metal1_area:g}")
 
     def pin(self, net, box):
         self.draw.rect("Metal1.pin", *box)

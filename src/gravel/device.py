@@ -194,6 +194,11 @@ class Builder:
         return self.stack
 
 
+def check_grid(what, value, rules):
+    if not on_grid(value, rules.grid):
+        raise DeviceError(f"{what} um is off the {rules.grid:g} um grid")
+
+
 def build_stack(drawing, rules, kind, w, l, order, x0=0.0, y0=0.0):
     """Draw a stack from its order of diffusions and gates.
 
@@ -217,6 +222,7 @@ def build_stack(drawing, rules, kind, w, l, order, x0=0.0, y0=0.0):
             length = item[2] if len(item) == 3 else None
             if length is not None:
                 check_size(kind, w, length, rules)
+                check_grid(f"gate length {length!r}", length, rules)
             builder.gate(item[1], after_shared, length)
             continue
         if item[0] == "gate":
@@ -229,12 +235,15 @@ def build_stack(drawing, rules, kind, w, l, order, x0=0.0, y0=0.0):
             if len(item) > 2 or not isinstance(after_shared, (int, float)) or after_shared < 0:
                 raise DeviceError(f"item {index} of the stack must be a shared diffusion and its extra "
                                   f"length, not {item!r}")
+            check_grid(f"extra length {after_shared!r}", after_shared, rules)
             builder.shared(after_shared)
             continue
         step = "source" if index == 0 else ("drain" if index == last else "contact")
         room = item[1:] if len(item) > 1 else (0.0,)
         if len(room) > 2 or not all(isinstance(v, (int, float)) and v >= 0 for v in room):
             raise DeviceError(f"item {index} of the stack must be a net and its extra room, not {item!r}")
+        for value in room:
+            check_grid(f"extra room {value!r}", value, rules)
         builder.contact(step, net, (room[0], room[-1]))
         after_shared = False
     return builder.finish()

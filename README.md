@@ -55,21 +55,23 @@ DFFR_X1 is a static master-slave flip-flop with transmission gates and clocked f
 | master NAND | MN3, MN4, MP3, MP4 | 0.42 / 0.42 | MB = !(M & RESET_B) |
 | master feedback | MN5 (CP), MN6, MP5 (CN), MP6 | 0.15 / 0.15 | drives M = !MB while CLK is high |
 | slave gate | MN7 (CP), MP7 (CN) | 0.42 / 0.42 | passes MB to S while CLK is high |
-| slave feedback | MN8 (CN), MN9, MN10, MP8 (CP), MP9 | 0.15 / 0.15 | drives S = !(SB & RESET_B) while CLK is low |
-| slave reset | MP10 | 0.15 | pulls S high while RESET_B is low |
+| slave feedback | MN8 (CN), MN9, MN10, MP8 (CP), MP9 | 0.15 / 0.30 | drives S = !(SB & RESET_B) while CLK is low |
+| slave reset | MP10 | 0.30 | pulls S high while RESET_B is low |
 | slave inverter | MN11, MP11 | 0.15 / 0.15 | SB = !S |
 | output | MN12, MP12 | 0.42 / 0.64 | Q = !S |
 
 Every L is 0.13 um. While RESET_B is low the master NAND holds MB high, the slave gate passes it while CLK is high, and while CLK is low the slave feedback and MP10 hold S high, so Q stays 0 in both clock phases. The recipe states why each feedback and reset device has its width.
 
-Both stacks of every stage sit against their rails, which leaves five Metal1 tracks between the bands. CN runs on the second track and CP on the fourth, from the clock inverters to the slave feedback. Where a net must cross them between its NMOS and PMOS diffusions (D, CP, M, MB and S), a poly line under the clock wires joins its two straps. The internal wiring is GatPoly and Metal1 only, so Metal2 is free for the router.
+Both stacks of every stage sit against their rails, which leaves five Metal1 tracks between the bands, at y = 1.00, 1.34, 1.68, 2.02 and 2.36. The middle track stays on pin track 4 at any device width. CN runs on the second track and CP on the fourth, from the clock inverters to the slave feedback. Where a net must cross them between its NMOS and PMOS diffusions (D, CP, M, MB and S), a poly line under the clock wires joins its two straps. The internal wiring is GatPoly and Metal1 only, so Metal2 is free for the router.
+
+DFFR_X1 takes 27 sites against the 29 of `sg13g2_dfrbp_1`, short of the 20 that the specification aims at. The room beside the poly lines, the offset between gates that reach the two clock wires from opposite bands, and the Activ breaks between stacks of different widths take the difference. It draws at width scales up to 1.0 only, because five tracks need the NMOS and PMOS widths of a stage to add up to 0.84 um at most, and within its kit cell's 29 sites up to L 0.25 um.
 
 | pin | landing (x, y) in um |
 | --- | --- |
 | CLK | (0.24, 1.68) |
 | D | (2.16, 0.84) |
-| RESET_B | (12.24, 1.68) |
-| Q | (12.72, 2.10), and the whole wire at x = 12.65 |
+| RESET_B | (11.76, 1.68) |
+| Q | (12.24, 2.10), and the whole wire at x = 12.285 |
 
 Cells are tapless. You must place a `TAP` within 20 um of every cell along each row, and a `TAP` at both ends of every row, because it is the endcap.
 
@@ -118,4 +120,4 @@ Tests are in `tests/`. Inputs the project writes are in `tests/cases/`, files fr
 | --- | --- | --- |
 | pmos_endcap | the PMOS contact count loses its Metal1 endcap term | `make check-invariants`, which prints W 0.64 |
 | aoi21_swap | AOI21_X1's A1 and B1 pins exchange gate pads, so A1 reaches the B1 devices | `signoff` lvs |
-| dffr_master_cut | DFFR_X1 loses the Metal1 strap that joins the master gate's M diffusion to the master feedback's NMOS drain | `signoff` lvs |
+| dffr_master_cut | DFFR_X1 loses the poly strap that joins M, the master latch's inner node, between the master gate's NMOS side, its PMOS side and the NAND's input | `signoff` lvs |
