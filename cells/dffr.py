@@ -2,7 +2,6 @@
 import math
 
 from gravel.cell import CellError, Device, scaled
-from gravel.device import gate_to_contact
 from gravel.geometry import round_up
 from gravel.template import via1_landing
 
@@ -79,7 +78,6 @@ def circuit(l=L, scale=1.0):
 def draw(cell, l=L, scale=1.0):
     cell.frame()
     r = cell.rules
-    space = r.activ_space
     wn, wp, wq = scaled(WN, scale), scaled(WP, scale), scaled(WQ, scale)
     tracks = cell.channel_tracks(max(wn, WK), max(wp, WK))
     if len(tracks) < 5:
@@ -89,36 +87,8 @@ def draw(cell, l=L, scale=1.0):
     t1, t2, t3, t4, t5 = tracks[centre - 2:centre + 3]
     pad = r.cont_size / 2 + r.poly_over_cont
 
-    def spacing(*widths):
-        """Gate-to-contact distance of stacks side by side, the longer of theirs."""
-        return max(gate_to_contact(w, r) for w in widths)
-
-    def inline(*widths):
-        """Extra length of a shared diffusion that keeps its gates in line with a contacted one."""
-        return round(2 * spacing(*widths) + r.cont_size - r.poly_space, 6)
-
-    def widen(order, more):
-        """Room on the gate side of every contact, for a stack beside one with a longer gate space."""
-        last = len(order) - 1
-        result = []
-        for index, item in enumerate(order):
-            if index % 2 or item[0] is None or more <= 0:
-                result.append(item)
-                continue
-            before, after = (item[1:] + (0.0,) * 2)[:2] if len(item) > 1 else (0.0, 0.0)
-            if len(item) == 2:
-                after = before
-            result.append((item[0], before + (more if index else 0), after + (more if index < last else 0)))
-        return result
-
     def pair(x0, nmos, pmos, offset=0.0):
-        """An NMOS and a PMOS stack from x0, the PMOS moved right by offset; returns both and the next x."""
-        (n_order, w_low), (p_order, w_high) = nmos, pmos
-        n_space, p_space = gate_to_contact(w_low, r), gate_to_contact(w_high, r)
-        n_order, p_order = widen(n_order, p_space - n_space), widen(p_order, n_space - p_space)
-        lower = cell.stack("nmos", n_order, w_low, l, round(x0, 6), side="rail")
-        upper = cell.stack("pmos", p_order, w_high, l, round(x0 + offset, 6), side="rail")
-        return lower, upper, max(lower.activ[2], upper.activ[2]) + space
+        return cell.rail_pair(x0, nmos, pmos, l, offset)
 
     # An NMOS-only gate that reaches a track above a PMOS-only gate's track sits this far from it
     apart = round(pad + r.poly_space + l / 2, 6)
@@ -130,16 +100,16 @@ def draw(cell, l=L, scale=1.0):
     corner = math.sqrt(r.poly_space ** 2 - (pitch - 2 * pad) ** 2)
 
     def room(*widths):
-        return round_up(corner + 2 * pad - r.cont_size / 2 - spacing(*widths) - l / 2, r.grid)
+        return round_up(corner + 2 * pad - r.cont_size / 2 - cell.gate_space(*widths) - l / 2, r.grid)
 
     def clear(*widths):
-        return round_up(r.poly_space + pad - r.cont_size / 2 - spacing(*widths), r.grid)
+        return round_up(r.poly_space + pad - r.cont_size / 2 - cell.gate_space(*widths), r.grid)
 
     # CP's poly line keeps two pads' width and the poly space from the CN gate's pads, which lean
     # away from it, and SB's strap keeps the Metal1 space from the S contact beside it
-    cp_room = round_up(2 * pad + r.poly_space - l / 2 - spacing(wn, wp) - r.cont_size / 2 - lean, r.grid)
+    cp_room = round_up(2 * pad + r.poly_space - l / 2 - cell.gate_space(wn, wp) - r.cont_size / 2 - lean, r.grid)
     sb_room = max(0.0, round_up(r.metal1_space + r.cont_size / 2 + r.metal1_endcap - lean - l / 2
-                                - spacing(WK), r.grid))
+                                - cell.gate_space(WK), r.grid))
 
     # Stacks, left to right: clock phases, master gate, master feedback, NAND, slave gate,
     # slave feedback, slave inverter, output inverter
@@ -155,13 +125,14 @@ def draw(cell, l=L, scale=1.0):
     n2, p2, x = pair(x, ([("M",), ("gate", "CP"), (None, round(feedback + apart, 6)), ("gate", "MB"), ("VSS",)], WK),
                      ([("M",), ("gate", "CN"), (None, round(feedback, 6)), ("gate", "MB"), ("VDD",)], WK),
                      offset=apart)
-    n3, p3, x = pair(x, ([("MB", 0, clear(wn, wp)), ("gate", "M"), (None, inline(wn, wp)), ("gate", "RESET_B"),
+    n3, p3, x = pair(x, ([("MB", 0, clear(wn, wp)), ("gate", "M"), (None, cell.inline_length(wn, wp)),
+                          ("gate", "RESET_B"),
                           ("VSS",)], wn),
                      ([("MB", 0, clear(wn, wp)), ("gate", "M"), ("VDD",), ("gate", "RESET_B"), ("MB",)], wp))
     n4, p4, x = pair(x, ([("MB",), ("gate", "CP"), ("S",)], wn),
                      ([("MB",), ("gate", "CN"), ("S",)], wp), offset=apart)
     n5, p5, x = pair(x, ([("S", 0, room(WK, WR)), ("gate", "CN"), (None, 2 * pad - l), ("gate", "SB"),
-                          (None, inline(WK, WR)), ("gate", "RESET_B"), ("VSS",)], WK),
+                          (None, cell.inline_length(WK, WR)), ("gate", "RESET_B"), ("VSS",)], WK),
                      ([("S", 0, room(WK, WR)), ("gate", "CP"), (None, 2 * pad - l), ("gate", "SB"),
                        ("VDD",), ("gate", "RESET_B"), ("S",)], WR))
     n6, p6, x = pair(x, ([("VSS",), ("gate", "S"), ("SB", sb_room, 0)], WK),
@@ -176,7 +147,7 @@ def draw(cell, l=L, scale=1.0):
         raise CellError(f"{NAME}: no pin track for RESET_B is left right of {sb_edge:.3f} um")
     track = tracks_after[0]
     q_edge = cell.track_x(track) + long / 2 + r.metal1_space
-    to_q = r.activ_over_cont + r.cont_size + 2 * max(gate_to_contact(w, r) for w in (wn, wq)) + l
+    to_q = r.activ_over_cont + r.cont_size + 2 * cell.gate_space(wn, wq) + l
     n7, p7, x = pair(max(x, q_edge - to_q), ([("VSS",), ("gate", "S"), ("Q",)], wn),
                      ([("VDD",), ("gate", "S"), ("Q",)], wq))
     cell.to_rails()
@@ -189,16 +160,6 @@ def draw(cell, l=L, scale=1.0):
 
     def middle(column):
         return (column.strap[0] + column.strap[2]) / 2
-
-    def bridge(lower, upper, kind):
-        """Join two straps of one net at the edge of their band."""
-        a, b = lower.strap, upper.strap
-        y1, y2 = max(a[1], b[1]), min(a[3], b[3])
-        if kind == "nmos":
-            y2 = y1 + r.metal1_width
-        else:
-            y1 = y2 - r.metal1_width
-        return cell.metal1(lower.net, min(a[0], b[0]), y1, max(a[2], b[2]), y2)
 
     # Clock phases: CN through the CN gate's poly, CP through a poly line beside its straps
     k1n, k1p = gate(n0, "CLK"), gate(p0, "CLK")
@@ -231,8 +192,8 @@ def draw(cell, l=L, scale=1.0):
     cell.gate_contact(gate(p1, "CP"), t4)
 
     # Master feedback, its M joined to the gate's M along the band edges
-    bridge(strap(n1, "M"), strap(n2, "M"), "nmos")
-    bridge(strap(p1, "M"), strap(p2, "M"), "pmos")
+    cell.bridge(strap(n1, "M"), strap(n2, "M"))
+    cell.bridge(strap(p1, "M"), strap(p2, "M"))
     cell.gate_contact(gate(n2, "CP"), t4)
     cell.gate_contact(gate(p2, "CN"), t2)
     cell.straight(gate(n2, "MB"), gate(p2, "MB"))
@@ -259,8 +220,8 @@ def draw(cell, l=L, scale=1.0):
     cell.gate_contact(gate(p4, "CN"), t2)
 
     # Slave feedback, S through poly at its left end, where the clock wires end
-    bridge(strap(n4, "S"), strap(n5, "S"), "nmos")
-    bridge(strap(p4, "S"), strap(p5, "S"), "pmos")
+    cell.bridge(strap(n4, "S"), strap(n5, "S"))
+    cell.bridge(strap(p4, "S"), strap(p5, "S"))
     s_column = strap(n5, "S")
     cell.strap_to(s_column, t1)
     cell.strap_to(strap(p5, "S"), t5)

@@ -334,7 +334,7 @@ def test_room_beside_a_contact_goes_only_where_it_is_asked():
     assert (left[2].extra, both[2].extra) == (pytest.approx(0.2), pytest.approx(0.4))
 
 
-@pytest.mark.parametrize("item", [("Y", -0.005), ("Y", 0.1, 0.1, 0.1), ("Y", "wide"), ("Y", None)])
+@pytest.mark.parametrize("item", [("Y", -0.005), ("Y", 0.1, 0.1, 0.1), ("Y", "wide"), ("Y", None), ("Y", True)])
 def test_room_refuses_a_garbled_or_negative_value(item):
     with pytest.raises(DeviceError, match="extra room"):
         stack("nmos", 0.42, [("VSS",), ("gate", "A"), item, ("gate", "B"), ("VDD",)])
@@ -358,3 +358,8 @@ def test_lengths_and_room_off_the_grid_are_refused(item):
              None: [("VSS",), ("gate", "A"), item, ("gate", "B"), ("VDD",)]}[item[0]]
     with pytest.raises(DeviceError, match="off the 0.005 um grid"):
         stack("nmos", 0.42, order)
+
+
+def test_shared_diffusion_refuses_a_flag_for_its_extra_length():
+    with pytest.raises(DeviceError, match="extra length"):
+        stack("nmos", 0.42, [("VSS",), ("gate", "A"), (None, False), ("gate", "B"), ("Y",)])

@@ -4,7 +4,7 @@ from dataclasses import dataclass
 
 import klayout.db as kdb
 
-from gravel.device import build_stack, contact_minimum, narrow_offset
+from gravel.device import build_stack, contact_minimum, gate_to_contact, narrow_offset
 from gravel.geometry import Drawing, grid_floor, new_layout, on_grid, round_up, to_dbu
 from gravel.geometry import box as geometry_box
 from gravel.rules import load_rules
@@ -511,7 +511,40 @@ class CellLayout:
         for low, high in zip(ys, ys[1:]):
             if high - low - 2 * pad < r.poly_space - 1e-9:
                 self.poly_rect(net, x - pad, low, x + pad, high)
-        return [self.contact(net, x, y) for y in sorted((t[0] + t[1]) / 2 for t in tracks)]
+        return [self.contact(net, x, y) for y in ys]
+
+    def gate_space(self, *widths):
+        """Gate-to-contact distance of stacks side by side, the longer of theirs."""
+        return max(gate_to_contact(w, self.rules) for w in widths)
+
+    def inline_length(self, *widths):
+        """Extra length of a shared diffusion that keeps its gates in line with a contacted one."""
+        r = self.rules
+        return round(2 * self.gate_space(*widths) + r.cont_size - r.poly_space, 6)
+
+    def rail_pair(self, x0, nmos, pmos, l, offset=0.0):
+        """An NMOS and a PMOS stack against their rails from x0, the PMOS moved right by offset.
+
+        `nmos` and `pmos` are (order, width). Where one stack has the longer gate-to-contact
+        distance, the other gets that much more room beside each contact, so their gates stay
+        in line. Returns both stacks and the x where the next pair may start.
+        """
+        (n_order, n_width), (p_order, p_width) = nmos, pmos
+        n_space, p_space = gate_to_contact(n_width, self.rules), gate_to_contact(p_width, self.rules)
+        lower = self.stack("nmos", widen(n_order, p_space - n_space), n_width, l, round(x0, 6), side="rail")
+        upper = self.stack("pmos", widen(p_order, n_space - p_space), p_width, l, round(x0 + offset, 6),
+                           side="rail")
+        return lower, upper, max(lower.activ[2], upper.activ[2]) + self.rules.activ_space
+
+    def bridge(self, first, second):
+        """Join two straps of one net along the outer edge of their band."""
+        a, b = first.strap, second.strap
+        y1, y2 = max(a[1], b[1]), min(a[3], b[3])
+        if y2 <= self.template.well_edge:
+            y2 = y1 + self.rules.metal1_width
+        else:
+            y1 = y2 - self.rules.metal1_width
+        return self.metal1(first.net, min(a[0], b[0]), y1, max(a[2], b[2]), y2)
 
     def strap_to(self, column, track):
         """Run a source or drain strap on to a channel track."""
@@ -529,10 +562,7 @@ class CellLayout:
         keep_apart(self.name, "Metal1", self.metal, self.rules.metal1_space)
         least = round(self.rules.metal1_area * 1e6)
         for net, boxes in self.metal.items():
-            region = kdb.Region()
-            for box in boxes:
-                region.insert(geometry_box(*box))
-            for polygon in region.merged().each():
+            for polygon in merged(boxes).each():
                 if polygon.area() < least:
                     corner = polygon.bbox()
                     raise CellError(f"{self.name}: Metal1 of {net} at ({corner.left / 1000:.3f}, "
@@ -546,14 +576,16 @@ class CellLayout:
         self.pins.setdefault(net, []).append(box)
 
 
+def merged(boxes):
+    region = kdb.Region()
+    for box in boxes:
+        region.insert(geometry_box(*box))
+    return region.merged()
+
+
 def keep_apart(name, layer, shapes, space):
     """Raise where the shapes of two nets on one layer touch or come closer than space."""
-    regions = {}
-    for net, boxes in shapes.items():
-        region = kdb.Region()
-        for box in boxes:
-            region.insert(geometry_box(*box))
-        regions[net] = region.merged()
+    regions = {net: merged(boxes) for net, boxes in shapes.items()}
     nets = sorted(regions)
     for index, first in enumerate(nets):
         for second in nets[index + 1:]:
@@ -564,6 +596,22 @@ def keep_apart(name, layer, shapes, space):
                 edge = next(iter(pairs.each())).first
                 raise CellError(f"{name}: {layer} of {first} and {second} is closer than {space:g} um near "
                                 f"({edge.p1.x / 1000:.3f}, {edge.p1.y / 1000:.3f})")
+
+
+def widen(order, more):
+    """A stack order with `more` room on the gate side of every contact."""
+    if more <= 0:
+        return order
+    last = len(order) - 1
+    result = []
+    for index, item in enumerate(order):
+        if index % 2 or item[0] is None:
+            result.append(item)
+            continue
+        room = item[1:] if len(item) > 1 else (0.0,)
+        before, after = room[0], room[-1]
+        result.append((item[0], before + (more if index else 0), after + (more if index < last else 0)))
+    return result
 
 
 def sites_for(width, template):

@@ -172,10 +172,11 @@ class Builder:
         self.x = x + r.cont_size + after
         return strap
 
-    def gate(self, net, after_shared=False, l=None):
+    def gate(self, net, shared=None, l=None):
+        """A gate after a contact, or after a shared diffusion of `shared` extra length."""
         r = self.rules
         l = self.l if l is None else grid_floor(l, r.grid, r.epsilon)
-        x = self.x + (r.poly_space + after_shared if after_shared is not False else self.gate_space)
+        x = self.x + (self.gate_space if shared is None else r.poly_space + shared)
         poly = (x, self.y0 - r.poly_endcap + self.offset, x + l, self.y0 + self.w + r.poly_endcap + self.offset)
         self.drawing.rect("GatPoly", *poly)
         self.stack.log.append(Step("gate", round(x, 6), length=l))
@@ -194,6 +195,10 @@ class Builder:
         return self.stack
 
 
+def is_length(value):
+    return isinstance(value, (int, float)) and not isinstance(value, bool) and value >= 0
+
+
 def check_grid(what, value, rules):
     if not on_grid(value, rules.grid):
         raise DeviceError(f"{what} um is off the {rules.grid:g} um grid")
@@ -206,15 +211,15 @@ def build_stack(drawing, rules, kind, w, l, order, x0=0.0, y0=0.0):
     [("VSS",), ("gate", "A"), (None,), ("gate", "B"), ("Y",)],
     where a diffusion named None is shared and left without contacts. A gate may carry
     its own length, as in ("gate", "A", 0.5); the others take the stack's L. A contacted
-    diffusion may carry extra room, as in ("M", 0.14) on both sides or ("M", 0, 0.14) on its
-    right, for wiring beside it, and a
-    shared one extra length, as in (None, 0.2), to keep its gates in line with another stack.
+    diffusion may carry extra room for wiring beside it, as in ("M", 0.14) on both sides or
+    ("M", 0, 0.14) on its right, and a shared one extra length, as in (None, 0.2), to keep
+    its gates in line with another stack.
     """
     if len(order) < 3 or len(order) % 2 == 0 or not all(isinstance(item, tuple) and item for item in order):
         raise DeviceError(f"stack order {order!r} is not a diffusion followed by gate and diffusion pairs")
     builder = Builder(drawing, rules, kind, w, l, x0, y0)
     last = len(order) - 1
-    after_shared = False
+    shared = None
     for index, item in enumerate(order):
         if index % 2:
             if item[0] != "gate" or len(item) not in (2, 3):
@@ -223,7 +228,7 @@ def build_stack(drawing, rules, kind, w, l, order, x0=0.0, y0=0.0):
             if length is not None:
                 check_size(kind, w, length, rules)
                 check_grid(f"gate length {length!r}", length, rules)
-            builder.gate(item[1], after_shared, length)
+            builder.gate(item[1], shared, length)
             continue
         if item[0] == "gate":
             raise DeviceError(f"item {index} of the stack must be a diffusion, not a gate")
@@ -231,21 +236,21 @@ def build_stack(drawing, rules, kind, w, l, order, x0=0.0, y0=0.0):
         if net is None:
             if index in (0, last):
                 raise DeviceError("a stack must start and end with contacted diffusion")
-            after_shared = item[1] if len(item) == 2 else 0.0
-            if len(item) > 2 or not isinstance(after_shared, (int, float)) or after_shared < 0:
+            shared = item[1] if len(item) == 2 else 0.0
+            if len(item) > 2 or not is_length(shared):
                 raise DeviceError(f"item {index} of the stack must be a shared diffusion and its extra "
                                   f"length, not {item!r}")
-            check_grid(f"extra length {after_shared!r}", after_shared, rules)
-            builder.shared(after_shared)
+            check_grid(f"extra length {shared!r}", shared, rules)
+            builder.shared(shared)
             continue
         step = "source" if index == 0 else ("drain" if index == last else "contact")
         room = item[1:] if len(item) > 1 else (0.0,)
-        if len(room) > 2 or not all(isinstance(v, (int, float)) and v >= 0 for v in room):
+        if len(room) > 2 or not all(is_length(v) for v in room):
             raise DeviceError(f"item {index} of the stack must be a net and its extra room, not {item!r}")
         for value in room:
             check_grid(f"extra room {value!r}", value, rules)
         builder.contact(step, net, (room[0], room[-1]))
-        after_shared = False
+        shared = None
     return builder.finish()
 
 
