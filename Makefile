@@ -4,7 +4,7 @@ VENV := .venv
 PYTHON := $(VENV)/bin/python
 export PYTHONPATH := $(CURDIR)/src
 
-.PHONY: all cells views rules test check-invariants signoff bench-temperature clean
+.PHONY: all cells views rules test check-invariants signoff bench-temperature clean block block-flow block-picture
 
 all: cells
 
@@ -34,6 +34,28 @@ check-invariants: $(VENV)/ready
 
 signoff: cells
 	signoff run signoff/gravel.toml
+
+# The routed block (flow/): synthesis, place and route, checks, stream
+BLOCK := build/block
+BLOCK_THREADS ?= 2
+block: cells
+	$(MAKE) --no-print-directory block-flow
+
+# The same steps on cells already built (the block stage of make test)
+block-flow: $(VENV)/ready
+	rm -rf $(BLOCK)
+	mkdir -p $(BLOCK)
+	$(PYTHON) -m gravel.flow.genlib lib/gravel_typ_1p20V_25C.lib $(BLOCK)/gravel.genlib
+	$(PYTHON) -m gravel.flow.params $(BLOCK)/params.tcl
+	yosys -q -l $(BLOCK)/synth.log flow/synth.ys
+	$(PYTHON) -m gravel.flow.checks synth $(BLOCK)/synth.v
+	openroad -exit -no_init -threads $(BLOCK_THREADS) -log $(BLOCK)/pnr.log flow/pnr.tcl > $(BLOCK)/pnr.out
+	$(PYTHON) -m gravel.flow.checks routed $(BLOCK)
+	$(PYTHON) flow/stream.py $(BLOCK)/6_final.def $(BLOCK)/6_final.gds
+
+# The picture of the routed block in the README
+block-picture: $(VENV)/ready
+	$(PYTHON) flow/picture.py $(BLOCK)/6_final.gds doc/gravel_block.png
 
 test: $(VENV)/ready
 	PYTHON=$(PYTHON) bash tools/stages.sh

@@ -1,0 +1,1 @@
+"""The routed block's flow steps and checks (plan: "Routed block")."""

@@ -1,0 +1,422 @@
+"""Checks of the routed block's flow: the synthesised netlist, the routed DEF's
+masters and rows, and the detailed router's reports.
+
+    python -m gravel.flow.checks synth build/block/synth.v
+    python -m gravel.flow.checks routed build/block
+
+Each check reads its input whole and stops with FlowError on a missing file,
+a line it cannot parse or a figure it cannot find; nothing missing counts as
+zero. `routed` prints the block's figures and writes them to summary.txt.
+"""
+
+import re
+import sys
+from dataclasses import dataclass, field
+from pathlib import Path
+
+from gravel.flow.params import figures as template_figures
+from gravel.library import recipes
+
+FILL_CELL = "FILL1"
+VERILOG_KEYWORDS = {"module", "endmodule", "input", "output", "inout", "wire", "reg", "assign"}
+
+
+class FlowError(ValueError):
+    pass
+
+
+def row_cells():
+    """The library's row cells, as the recipes name them."""
+    return sorted(module.NAME for module in recipes())
+
+
+def read_text(path, what):
+    path = Path(path)
+    try:
+        return path.read_text()
+    except FileNotFoundError:
+        raise FlowError(f"{path}: missing {what}") from None
+    except (OSError, UnicodeDecodeError) as error:
+        raise FlowError(f"{path}: cannot be read as {what}: {error}") from None
+
+
+# Synthesised netlist
+
+# A cell instance's first line: a plain or escaped cell name, an instance name and "("
+INSTANCE = re.compile(r"^\s*(\\\S+|[A-Za-z_][\w$]*)\s+(\\\S+|[A-Za-z_][\w$]*)\s*\($")
+CONSTANT = re.compile(r"\d*'[bBhHdD][0-9a-fA-FxXzZ_]+")
+
+
+def synth_cells(path, library):
+    """Instance count by cell of a yosys netlist; refuses unknown cells and constants."""
+    text = read_text(path, "netlist")
+    modules = re.findall(r"^module\s+(\S+)", text, flags=re.M)
+    if len(modules) != 1:
+        raise FlowError(f"{path}: {len(modules)} modules, not one flat module")
+    if not re.search(r"^endmodule\b", text, flags=re.M):
+        raise FlowError(f"{path}: the module does not end")
+    counts = {}
+    for number, line in enumerate(text.splitlines(), 1):
+        constant = CONSTANT.search(line)
+        if constant:
+            raise FlowError(f"{path}:{number}: constant {constant.group(0)}; the library has no tie cell")
+        match = INSTANCE.match(line)
+        if not match or match.group(1) in VERILOG_KEYWORDS:
+            continue
+        cell = match.group(1).removeprefix("\\")
+        if cell not in library:
+            raise FlowError(f"{path}:{number}: cell {cell} is not a gravel cell")
+        counts[cell] = counts.get(cell, 0) + 1
+    if not counts:
+        raise FlowError(f"{path}: no cell instance")
+    return counts
+
+
+# LEF sizes
+
+def lef_sizes(folder):
+    """(width, height) in um of every MACRO and SITE in the LEF files of a folder."""
+    sizes = {}
+    files = sorted(Path(folder).glob("*.lef"))
+    if not files:
+        raise FlowError(f"{folder}: no LEF file")
+    for path in files:
+        text = read_text(path, "LEF")
+        for kind, name, body in re.findall(r"^(MACRO|SITE)\s+(\S+)(.*?)^END\s+\2\b", text, flags=re.M | re.S):
+            size = re.search(r"^\s*SIZE\s+([\d.]+)\s+BY\s+([\d.]+)\s*;", body, flags=re.M)
+            if not size:
+                raise FlowError(f"{path}: {kind} {name} has no SIZE")
+            sizes[name] = (float(size.group(1)), float(size.group(2)))
+    return sizes
+
+
+# DEF
+
+@dataclass
+class Row:
+    name: str
+    site: str
+    x: int
+    y: int
+    orient: str
+    count: int
+    step: int
+
+
+@dataclass
+class Component:
+    name: str
+    master: str
+    x: int
+    y: int
+    orient: str
+
+
+@dataclass
+class Def:
+    design: str
+    dbu: int
+    rows: list = field(default_factory=list)
+    components: list = field(default_factory=list)
+
+
+ROW = re.compile(r"ROW (\S+) (\S+) (-?\d+) (-?\d+) (\S+) DO (\d+) BY 1 STEP (\d+) 0")
+PLACED = re.compile(r"- (\S+) (\S+) .*\+ (?:PLACED|FIXED) \( (-?\d+) (-?\d+) \) (N|S|FN|FS|E|W|FE|FW)$")
+
+
+def statements(text):
+    """The DEF's statements, each with its first line number, comments removed.
+
+    DEF has no comment inside a string that this flow writes, so # starts a comment.
+    """
+    result = []
+    start = None
+    parts = []
+    for number, line in enumerate(text.splitlines(), 1):
+        line = line.split("#", 1)[0].strip()
+        # A section's END line has no semicolon
+        if start is None and re.fullmatch(r"END [A-Z]+", line):
+            result.append((number, line))
+            continue
+        while line:
+            if start is None:
+                start = number
+            head, semicolon, line = line.partition(";")
+            parts.append(head.strip())
+            if semicolon:
+                result.append((start, " ".join(p for p in parts if p)))
+                start, parts = None, []
+            line = line.strip()
+    if parts and any(parts):
+        raise FlowError(f"line {start}: statement without its semicolon")
+    return result
+
+
+def read_def(path):
+    text = read_text(path, "DEF")
+    design = dbu = None
+    layout = None
+    section = None
+    expected = None
+    ended = False
+    for number, statement in statements(text):
+        words = statement.split()
+        head = words[0]
+        if ended:
+            raise FlowError(f"{path}:{number}: {statement!r} after END DESIGN")
+        if section == "COMPONENTS":
+            if statement == "END COMPONENTS":
+                if len(layout.components) != expected:
+                    raise FlowError(f"{path}: COMPONENTS {expected} lists {len(layout.components)}")
+                section = None
+                continue
+            match = PLACED.match(statement)
+            if not match or words.count("-") != 1:
+                raise FlowError(f"{path}:{number}: unplaced or unparsed component {statement!r}")
+            name, master, x, y, orient = match.groups()
+            layout.components.append(Component(name, master, int(x), int(y), orient))
+            continue
+        if section:
+            if statement == f"END {section}":
+                section = None
+            continue
+        if head == "DESIGN":
+            design = words[1]
+        elif statement.startswith("UNITS DISTANCE MICRONS"):
+            dbu = int(words[3])
+            layout = Def(design, dbu)
+        elif head == "ROW":
+            match = ROW.fullmatch(statement)
+            if not match or layout is None:
+                raise FlowError(f"{path}:{number}: unparsed row {statement!r}")
+            name, site, x, y, orient, count, step = match.groups()
+            layout.rows.append(Row(name, site, int(x), int(y), orient, int(count), int(step)))
+        elif head == "COMPONENTS":
+            if layout is None:
+                raise FlowError(f"{path}:{number}: COMPONENTS before UNITS")
+            section, expected = "COMPONENTS", int(words[1])
+        elif head in ("VIAS", "PINS", "SPECIALNETS", "NETS", "BLOCKAGES", "REGIONS", "GROUPS",
+                      "NONDEFAULTRULES", "PROPERTYDEFINITIONS"):
+            section = head
+        elif head == "END" and words[1:] == ["DESIGN"]:
+            ended = True
+        elif head not in ("VERSION", "DIVIDERCHAR", "BUSBITCHARS", "DIEAREA", "TRACKS", "GCELLGRID"):
+            raise FlowError(f"{path}:{number}: unparsed statement {statement!r}")
+    if not ended:
+        raise FlowError(f"{path}: no END DESIGN")
+    if layout is None or design is None:
+        raise FlowError(f"{path}: no DESIGN or UNITS")
+    if section:
+        raise FlowError(f"{path}: {section} does not end")
+    if not layout.rows or not layout.components:
+        raise FlowError(f"{path}: no rows or no components")
+    return layout
+
+
+def master_counts(layout):
+    counts = {}
+    for component in layout.components:
+        counts[component.master] = counts.get(component.master, 0) + 1
+    return counts
+
+
+def check_masters(layout, library):
+    """Problems with the placed masters: unknown to the library, or a row cell missing."""
+    counts = master_counts(layout)
+    problems = [f"unknown master {m} ({counts[m]} placed)" for m in sorted(set(counts) - set(library))]
+    problems += [f"row cell {m} is not placed" for m in sorted(set(library) - set(counts))]
+    return problems
+
+
+def row_of(layout, component):
+    rows = [row for row in layout.rows if row.y == component.y]
+    if len(rows) != 1:
+        raise FlowError(f"component {component.name} at y {component.y / layout.dbu:g} is in {len(rows)} rows")
+    return rows[0]
+
+
+def tap_reach(point, taps, half):
+    """Distance from a point to the far edge of the nearest tap: its ties lie inside it."""
+    return min(abs(point - centre) + half for centre in taps)
+
+
+def check_rows(layout, sizes, tap_cell, latch_up_um):
+    """Endcaps, gaps and tap distance row by row; returns (problems, worst reach in um)."""
+    dbu = layout.dbu
+    width = {name: round(size[0] * dbu) for name, size in sizes.items()}
+    by_row = {row.name: [] for row in layout.rows}
+    for component in layout.components:
+        if component.master not in width:
+            raise FlowError(f"master {component.master} has no LEF size")
+        by_row[row_of(layout, component).name].append(component)
+
+    problems = []
+    worst = 0.0
+    half = width[tap_cell] / 2
+    for row in layout.rows:
+        placed = sorted(by_row[row.name], key=lambda c: c.x)
+        end = row.x + row.count * row.step
+        if not placed:
+            problems.append(f"{row.name}: empty")
+            continue
+        if placed[0].master != tap_cell or placed[0].x != row.x:
+            problems.append(f"{row.name}: starts with {placed[0].master} at {placed[0].x / dbu:g}, not {tap_cell}")
+        last = placed[-1]
+        if last.master != tap_cell or last.x + width[last.master] != end:
+            problems.append(f"{row.name}: ends with {last.master} at {(last.x + width[last.master]) / dbu:g}, "
+                            f"not {tap_cell} at {end / dbu:g}")
+        edge = row.x
+        for component in placed:
+            if component.x > edge:
+                problems.append(f"{row.name}: gap from {edge / dbu:g} to {component.x / dbu:g}")
+            elif component.x < edge:
+                problems.append(f"{row.name}: {component.name} overlaps at {component.x / dbu:g}")
+            edge = component.x + width[component.master]
+        if edge < end:
+            problems.append(f"{row.name}: gap from {edge / dbu:g} to {end / dbu:g}")
+
+        taps = [c.x + half for c in placed if c.master == tap_cell]
+        if not taps:
+            continue
+        breaks = [(a + b) / 2 for a, b in zip(taps, taps[1:])]
+        for component in placed:
+            if component.master in (tap_cell, FILL_CELL):
+                continue
+            left, right = component.x, component.x + width[component.master]
+            points = [left, right] + [p for p in breaks if left < p < right]
+            reach = max(tap_reach(p, taps, half) for p in points) / dbu
+            worst = max(worst, reach)
+            if reach > latch_up_um:
+                problems.append(f"{row.name}: {component.name} reaches {reach:g} um from a {tap_cell}, "
+                                f"over the latch-up distance {latch_up_um:g} um")
+    return problems, worst
+
+
+def core_area_um2(layout, sizes):
+    height = {name: size[1] for name, size in sizes.items()}
+    return sum(row.count * row.step / layout.dbu * height[row.site] for row in layout.rows)
+
+
+# Detailed router
+
+VIOLATIONS = re.compile(r"\[INFO DRT-0199\]\s+Number of violations = (\d+)\.")
+NO_ACCESS = re.compile(r"^#stdCellPinNoAp\s+= (\d+)$")
+WIRE = re.compile(r"^Total wire length = ([\d.]+) um\.$")
+DONE = "[INFO DRT-0198] Complete detail routing."
+
+
+def read_router_log(path):
+    """The detailed router's final violation count, unreached cell pins and wire length."""
+    lines = read_text(path, "router log").splitlines()
+    errors = [line for line in lines if line.startswith("[ERROR")]
+    if errors:
+        raise FlowError(f"{path}: {errors[0]}")
+    done = [i for i, line in enumerate(lines) if line.strip() == DONE]
+    if len(done) != 1:
+        raise FlowError(f"{path}: {len(done)} lines {DONE!r}, not one")
+    counts = [(i, int(m.group(1))) for i, line in enumerate(lines) if (m := VIOLATIONS.search(line))]
+    before = [count for i, count in counts if i < done[0]]
+    if not before:
+        raise FlowError(f"{path}: no violation count before {DONE!r}")
+    access = [int(m.group(1)) for line in lines if (m := NO_ACCESS.match(line.strip()))]
+    if len(access) != 1:
+        raise FlowError(f"{path}: {len(access)} lines '#stdCellPinNoAp', not one")
+    wires = [float(m.group(1)) for line in lines[done[0]:] if (m := WIRE.match(line.strip()))]
+    if not wires:
+        raise FlowError(f"{path}: no total wire length after {DONE!r}")
+    return {"violations": before[-1], "pins_without_access": access[0], "wire_length_um": wires[0]}
+
+
+NUMBER = r" ?-?[\d.]+"
+DRC_LINE = re.compile(r"^(violation type: .+|srcs: .*|comment: .*|"
+                      rf"bbox = \({NUMBER},{NUMBER} ?\) - \({NUMBER},{NUMBER} ?\) on Layer \S+)$")
+
+
+def read_router_drc(path):
+    """The number of violations in the detailed router's DRC report; an unknown line fails."""
+    count = 0
+    for number, line in enumerate(read_text(path, "router DRC report").splitlines(), 1):
+        text = line.strip()
+        if not text:
+            continue
+        if not DRC_LINE.match(text):
+            raise FlowError(f"{path}:{number}: unparsed line {text!r}")
+        count += text.startswith("violation type:")
+    return count
+
+
+# The whole block
+
+def routed(folder, lef_folder="lef", library=None):
+    """Every check of the routed block; returns (problems, figures)."""
+    folder = Path(folder)
+    library = library or row_cells()
+    params = template_figures()
+    layout = read_def(folder / "6_final.def")
+    sizes = lef_sizes(lef_folder)
+    problems = check_masters(layout, library)
+    row_problems, worst = check_rows(layout, sizes, params["tap_cell"], params["latch_up_um"])
+    problems += row_problems
+    router = read_router_log(folder / "pnr.log")
+    drc = read_router_drc(folder / "route_drc.rpt")
+    if router["violations"]:
+        problems.append(f"the detailed router ends with {router['violations']} violations")
+    if drc != router["violations"]:
+        problems.append(f"the router's DRC report lists {drc} violations and its log {router['violations']}")
+    if router["pins_without_access"]:
+        problems.append(f"{router['pins_without_access']} cell pins without an access point")
+
+    counts = master_counts(layout)
+    core = core_area_um2(layout, sizes)
+    area = {m: n * sizes[m][0] * sizes[m][1] for m, n in counts.items()}
+    figures = {
+        "counts": counts,
+        "core_area_um2": core,
+        "utilisation_pct": 100 * sum(a for m, a in area.items() if m not in (FILL_CELL, params["tap_cell"])) / core,
+        "utilisation_with_taps_pct": 100 * sum(a for m, a in area.items() if m != FILL_CELL) / core,
+        "tap_reach_um": worst,
+        **router,
+        "drc_report_violations": drc,
+    }
+    return problems, figures
+
+
+def summary(figures):
+    lines = ["master      count"]
+    lines += [f"{m:<10} {n:>6}" for m, n in sorted(figures["counts"].items())]
+    lines += [
+        f"core area {figures['core_area_um2']:.1f} um2",
+        f"utilisation {figures['utilisation_pct']:.1f} % (logic), "
+        f"{figures['utilisation_with_taps_pct']:.1f} % with taps",
+        f"wire length {figures['wire_length_um']:g} um",
+        f"router violations {figures['violations']} (DRC report {figures['drc_report_violations']})",
+        f"cell pins without access {figures['pins_without_access']}",
+        f"farthest row cell point from a tap's far edge {figures['tap_reach_um']:.2f} um",
+    ]
+    return "\n".join(lines)
+
+
+def main(argv=None):
+    argv = sys.argv[1:] if argv is None else argv
+    try:
+        if len(argv) == 2 and argv[0] == "synth":
+            counts = synth_cells(argv[1], row_cells())
+            print("synth: " + ", ".join(f"{m} {n}" for m, n in sorted(counts.items())))
+            return 0
+        if len(argv) == 2 and argv[0] == "routed":
+            problems, figures = routed(argv[1])
+            text = summary(figures)
+            print(text)
+            (Path(argv[1]) / "summary.txt").write_text(text + "\n")
+            for problem in problems:
+                print(f"routed: {problem}", file=sys.stderr)
+            return 1 if problems else 0
+    except FlowError as error:
+        print(f"flow: {error}", file=sys.stderr)
+        return 1
+    print("usage: python -m gravel.flow.checks synth NETLIST | routed FOLDER", file=sys.stderr)
+    return 2
+
+
+if __name__ == "__main__":
+    sys.exit(main())

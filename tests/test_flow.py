@@ -1,0 +1,485 @@
+# The routed block's flow steps and checks (src/gravel/flow, flow/)
+import os
+import random
+import shutil
+import subprocess
+from pathlib import Path
+
+import pytest
+
+from conftest import ROOT
+from gravel.flow import checks, genlib
+from gravel.flow.checks import FlowError, Component, Def, Row
+from gravel.writers.liberty import LibertyError
+
+CASES = ROOT / "tests" / "cases" / "flow"
+FIXTURES = ROOT / "tests" / "fixtures" / "flow"
+LIBERTY = ROOT / "lib" / "gravel_typ_1p20V_25C.lib"
+ROW_CELLS = ["AOI21_X1", "DFFR_X1", "FILL1", "INV_X1", "NAND2_X1", "TAP"]
+SIZES = {"TAP": (1.44, 3.36), "INV_X1": (1.44, 3.36), "NAND2_X1": (1.92, 3.36), "AOI21_X1": (2.4, 3.36),
+         "DFFR_X1": (12.96, 3.36), "FILL1": (0.48, 3.36), "GravelSite": (0.48, 3.36)}
+
+
+def tool(name):
+    path = shutil.which(name)
+    if path is None:
+        pytest.fail(f"{name} is not on PATH")
+    return path
+
+
+# The library's row cells
+
+def test_row_cells_are_the_six_recipes():
+    assert checks.row_cells() == ROW_CELLS
+
+
+# Genlib for abc
+
+def test_genlib_holds_each_combinational_cell_with_its_liberty_area(tmp_path):
+    out = tmp_path / "gravel.genlib"
+    genlib.write(LIBERTY, out)
+    gates = [line for line in out.read_text().splitlines() if line.startswith("GATE")]
+    assert gates == ["GATE AOI21_X1 8.064 Y=!((A1 * A2) + B1);",
+                     "GATE INV_X1 4.8384 Y=!A;",
+                     "GATE NAND2_X1 6.4512 Y=!(A * B);"]
+
+
+def test_genlib_leaves_out_flip_flops_and_cells_without_output():
+    library = {"name": "l", "cells": {
+        "FF": {"area": 1.0, "state": {"name": "IQ"}, "pins": {"Q": {"direction": "output", "function": "IQ"}}},
+        "TAP": {"area": 1.0, "state": None, "pins": {}},
+        "INV": {"area": 2.0, "state": None, "pins": {"A": {"direction": "input", "function": None},
+                                                     "Y": {"direction": "output", "function": "!A"}}}}}
+    assert genlib.gates(library) == [("INV", 2.0, "Y", "!A")]
+
+
+def test_genlib_refuses_a_cell_with_two_outputs():
+    library = {"name": "l", "cells": {"HA": {"area": 1.0, "state": None, "pins": {
+        "S": {"direction": "output", "function": "A"}, "C": {"direction": "output", "function": "A"}}}}}
+    with pytest.raises(LibertyError, match="cell HA"):
+        genlib.gates(library)
+
+
+def test_genlib_refuses_a_library_without_a_combinational_cell():
+    with pytest.raises(LibertyError, match="no combinational cell"):
+        genlib.gates({"name": "l", "cells": {"TAP": {"area": 1.0, "state": None, "pins": {}}}})
+
+
+def test_genlib_fails_on_a_missing_liberty(tmp_path, capsys):
+    assert genlib.main([str(tmp_path / "none.lib"), str(tmp_path / "out.genlib")]) == 1
+    assert "cannot be read" in capsys.readouterr().err
+    assert not (tmp_path / "out.genlib").exists()
+
+
+# Synthesised netlist
+
+def test_netlist_counts_each_cell():
+    assert checks.synth_cells(CASES / "synth_small.v", ROW_CELLS) == {"NAND2_X1": 1, "INV_X1": 1, "DFFR_X1": 1}
+
+
+@pytest.mark.parametrize("old, new, says", [
+    ("INV_X1 _3_", "sg13g2_inv_1 _3_", "sg13g2_inv_1 is not a gravel cell"),
+    ("INV_X1 _3_", "\\$_NOT_ _3_", r"\$_NOT_ is not a gravel cell"),
+    ("\\DFFR_X1  _4_", "\\$_DFF_P_  _4_", r"\$_DFF_P_ is not a gravel cell"),
+    (".B(b),", ".B(1'b1),", "constant 1'b1"),
+    ("endmodule", "endmodule\nmodule other();\nendmodule", "2 modules"),
+    ("endmodule", "", "does not end"),
+])
+def test_netlist_refuses(tmp_path, old, new, says):
+    text = (CASES / "synth_small.v").read_text()
+    assert old in text
+    path = tmp_path / "synth.v"
+    path.write_text(text.replace(old, new))
+    with pytest.raises(FlowError, match=says):
+        checks.synth_cells(path, ROW_CELLS)
+
+
+def test_netlist_without_instances_fails(tmp_path):
+    path = tmp_path / "synth.v"
+    path.write_text("module empty(a);\n  input a;\nendmodule\n")
+    with pytest.raises(FlowError, match="no cell instance"):
+        checks.synth_cells(path, ROW_CELLS)
+
+
+def test_missing_netlist_fails(tmp_path):
+    with pytest.raises(FlowError, match="missing netlist"):
+        checks.synth_cells(tmp_path / "synth.v", ROW_CELLS)
+
+
+# DEF
+
+def test_def_case_reads_rows_and_components():
+    layout = checks.read_def(CASES / "two_rows.def")
+    assert layout.design == "two_rows" and layout.dbu == 1000
+    assert [(r.name, r.y, r.orient, r.count) for r in layout.rows] == [("ROW_0", 0, "N", 34), ("ROW_1", 3360, "FS", 34)]
+    assert len(layout.components) == 25
+    assert layout.components[2] == Component("u_nand", "NAND2_X1", 2880, 0, "FN")
+    assert checks.master_counts(layout) == {"TAP": 4, "INV_X1": 1, "NAND2_X1": 1, "AOI21_X1": 1,
+                                            "FILL1": 17, "DFFR_X1": 1}
+
+
+@pytest.mark.parametrize("old, new, says", [
+    ("COMPONENTS 25 ;", "COMPONENTS 26 ;", "COMPONENTS 26 lists 25"),
+    ("+ PLACED ( 1440 0 ) N ;", "+ UNPLACED ;", "unplaced or unparsed component"),
+    ("+ PLACED ( 1440 0 ) N ;", "+ PLACED ( 1440 0 ) N", "unplaced or unparsed component"),
+    ("END DESIGN\n", "", "no END DESIGN"),
+    ("ROW ROW_1 GravelSite 0 3360 FS DO 34 BY 1 STEP 480 0 ;",
+     "ROW ROW_1 GravelSite 0 3360 FS DO 34 BY 2 STEP 480 3360 ;", "unparsed row"),
+    ("TRACKS X", "TRAKS X", "unparsed statement"),
+    ("END COMPONENTS\n", "", "COMPONENTS does not end|unplaced or unparsed"),
+    ("UNITS DISTANCE MICRONS 1000 ;\n", "", "COMPONENTS before UNITS|no DESIGN or UNITS|unparsed row"),
+    ("END DESIGN\n", "END DESIGN\nNETS 0 ;\n", "after END DESIGN"),
+])
+def test_garbled_def_fails(tmp_path, old, new, says):
+    text = (CASES / "two_rows.def").read_text()
+    assert old in text
+    path = tmp_path / "garbled.def"
+    path.write_text(text.replace(old, new, 1))
+    with pytest.raises(FlowError, match=says):
+        checks.read_def(path)
+
+
+def test_missing_def_fails(tmp_path):
+    with pytest.raises(FlowError, match="missing DEF"):
+        checks.read_def(tmp_path / "6_final.def")
+
+
+def test_masters_match_the_library():
+    layout = checks.read_def(CASES / "two_rows.def")
+    assert checks.check_masters(layout, ROW_CELLS) == []
+
+
+def test_a_missing_master_and_an_unknown_master_are_both_named():
+    layout = checks.read_def(CASES / "two_rows.def")
+    layout.components[1].master = "sg13g2_inv_1"
+    problems = checks.check_masters(layout, ROW_CELLS)
+    assert problems == ["unknown master sg13g2_inv_1 (1 placed)", "row cell INV_X1 is not placed"]
+
+
+# Rows: endcaps, gaps and taps
+
+def test_case_rows_pass_with_their_tap_reach():
+    layout = checks.read_def(CASES / "two_rows.def")
+    problems, worst = checks.check_rows(layout, SIZES, "TAP", 20)
+    assert problems == []
+    # DFFR_X1 from 1.44 to 14.40 between taps centred at 0.72 and 15.60: its
+    # farthest point is half-way, 7.44 from both centres, plus half a tap
+    assert worst == pytest.approx(7.44 + 0.72)
+
+
+def row_layout(*rows):
+    """A Def of rows given as lists of masters placed from x = 0 without gaps."""
+    layout = Def("rows", 1000)
+    for index, masters in enumerate(rows):
+        x = 0
+        for n, master in enumerate(masters):
+            layout.components.append(Component(f"c{index}_{n}", master, x, index * 3360, "N"))
+            x += round(SIZES[master][0] * 1000)
+        layout.rows.append(Row(f"ROW_{index}", "GravelSite", 0, index * 3360, "N", x // 480, 480))
+    return layout
+
+
+def test_tap_reach_just_inside_and_just_past_the_latch_up_distance():
+    # INV_X1's right edge is 2.88 from the first tap's far edge; the second tap is far off
+    layout = row_layout(["TAP", "INV_X1"] + ["FILL1"] * 40 + ["TAP"])
+    problems, worst = checks.check_rows(layout, SIZES, "TAP", 2.88)
+    assert problems == [] and worst == pytest.approx(2.88)
+    problems, _ = checks.check_rows(layout, SIZES, "TAP", 2.87)
+    assert len(problems) == 1 and "reaches 2.88 um" in problems[0]
+
+
+@pytest.mark.parametrize("order", [0, 1])
+def test_worst_tap_reach_is_the_greater_in_either_row_order(order):
+    near = ["TAP", "INV_X1"] + ["FILL1"] * 40 + ["TAP"]
+    far = ["TAP"] + ["FILL1"] * 3 + ["INV_X1"] + ["FILL1"] * 37 + ["TAP"]
+    rows = [near, far] if order == 0 else [far, near]
+    _, worst = checks.check_rows(row_layout(*rows), SIZES, "TAP", 20)
+    # INV_X1 from 2.88 to 4.32 in the far row: 4.32 - 0.72 + 0.72
+    assert worst == pytest.approx(4.32)
+
+
+@pytest.mark.parametrize("order", [0, 1])
+def test_nearest_tap_serves_whichever_side_it_is_on(order):
+    masters = ["TAP", "INV_X1"] + ["FILL1"] * 30 + ["TAP"]
+    if order:
+        masters = masters[::-1]
+    _, worst = checks.check_rows(row_layout(masters), SIZES, "TAP", 20)
+    assert worst == pytest.approx(2.88)
+
+
+@pytest.mark.parametrize("masters, says", [
+    (["FILL1", "TAP", "INV_X1", "TAP"], "starts with FILL1"),
+    (["TAP", "INV_X1", "TAP", "FILL1"], "ends with FILL1"),
+    (["TAP", "INV_X1", "FILL1"], "ends with FILL1"),
+])
+def test_row_without_an_endcap_fails(masters, says):
+    problems, _ = checks.check_rows(row_layout(masters), SIZES, "TAP", 20)
+    assert any(says in p for p in problems), problems
+
+
+def test_row_with_a_gap_fails():
+    layout = row_layout(["TAP", "INV_X1", "FILL1", "TAP"])
+    layout.components = [c for c in layout.components if c.master != "FILL1"]
+    problems, _ = checks.check_rows(layout, SIZES, "TAP", 20)
+    assert problems == ["ROW_0: gap from 2.88 to 3.36"]
+
+
+def test_row_with_an_overlap_fails():
+    layout = row_layout(["TAP", "INV_X1", "FILL1", "TAP"])
+    layout.components[2].x -= 480
+    problems, _ = checks.check_rows(layout, SIZES, "TAP", 20)
+    assert problems == ["ROW_0: c0_2 overlaps at 2.4", "ROW_0: gap from 2.88 to 3.36"]
+
+
+def test_component_off_every_row_fails():
+    layout = row_layout(["TAP", "INV_X1", "TAP"])
+    layout.components[1].y = 1000
+    with pytest.raises(FlowError, match="in 0 rows"):
+        checks.check_rows(layout, SIZES, "TAP", 20)
+
+
+def test_master_without_lef_size_fails():
+    layout = row_layout(["TAP", "INV_X1", "TAP"])
+    sizes = {k: v for k, v in SIZES.items() if k != "INV_X1"}
+    with pytest.raises(FlowError, match="INV_X1 has no LEF size"):
+        checks.check_rows(layout, sizes, "TAP", 20)
+
+
+def test_lef_sizes_of_the_committed_views():
+    sizes = checks.lef_sizes(ROOT / "lef")
+    assert sizes == {k: pytest.approx(v) for k, v in SIZES.items()}
+
+
+def test_lef_without_size_fails(tmp_path):
+    (tmp_path / "X.lef").write_text("MACRO X\n  CLASS CORE ;\nEND X\nEND LIBRARY\n")
+    with pytest.raises(FlowError, match="MACRO X has no SIZE"):
+        checks.lef_sizes(tmp_path)
+
+
+def test_folder_without_lef_fails(tmp_path):
+    with pytest.raises(FlowError, match="no LEF file"):
+        checks.lef_sizes(tmp_path)
+
+
+def test_core_area_of_the_case():
+    layout = checks.read_def(CASES / "two_rows.def")
+    assert checks.core_area_um2(layout, SIZES) == pytest.approx(2 * 34 * 0.48 * 3.36)
+
+
+# Router reports
+
+def test_clean_router_log():
+    assert checks.read_router_log(FIXTURES / "pnr_clean.log") == {
+        "violations": 0, "pins_without_access": 0, "wire_length_um": 4256.0}
+
+
+def test_router_log_with_violations():
+    assert checks.read_router_log(FIXTURES / "pnr_29_violations.log")["violations"] == 29
+
+
+def edited_log(tmp_path, old, new, source="pnr_clean.log"):
+    text = (FIXTURES / source).read_text()
+    assert old in text
+    path = tmp_path / "pnr.log"
+    path.write_text(text.replace(old, new))
+    return path
+
+
+@pytest.mark.parametrize("old, new, says", [
+    ("[INFO DRT-0198] Complete detail routing.\n", "", "0 lines"),
+    ("[INFO DRT-0198] Complete detail routing.\n",
+     "[INFO DRT-0198] Complete detail routing.\n[INFO DRT-0198] Complete detail routing.\n", "2 lines"),
+    ("#stdCellPinNoAp        = 0\n", "", "0 lines '#stdCellPinNoAp'"),
+    ("#stdCellPinNoAp        = 0\n", "#stdCellPinNoAp        = none\n", "0 lines '#stdCellPinNoAp'"),
+    ("[INFO DRT-0199]   Number of violations = ", "[INFO DRT-0199]   Number of violation = ", "no violation count"),
+    ("Total wire length = ", "Total wire length: ", "no total wire length"),
+    ("[INFO DRT-0198] Complete detail routing.\n",
+     "[ERROR DRT-0073] No access point for u_x/A.\n[INFO DRT-0198] Complete detail routing.\n", "ERROR DRT-0073"),
+])
+def test_router_log_that_does_not_parse_fails(tmp_path, old, new, says):
+    with pytest.raises(FlowError, match=says.replace("[", r"\[")):
+        checks.read_router_log(edited_log(tmp_path, old, new))
+
+
+def test_router_log_unaccessed_pins_are_read(tmp_path):
+    path = edited_log(tmp_path, "#stdCellPinNoAp        = 0", "#stdCellPinNoAp        = 3")
+    assert checks.read_router_log(path)["pins_without_access"] == 3
+
+
+@pytest.mark.parametrize("counts, final", [((3, 0), 0), ((0, 3), 3)])
+def test_router_log_takes_the_last_count_before_the_end(tmp_path, counts, final):
+    lines = [f"[INFO DRT-0199]   Number of violations = {n}." for n in counts]
+    text = "\n".join(["#stdCellPinNoAp        = 0", *lines, checks.DONE, "Total wire length = 10 um.", ""])
+    path = tmp_path / "pnr.log"
+    path.write_text(text)
+    assert checks.read_router_log(path)["violations"] == final
+
+
+def test_missing_router_log_fails(tmp_path):
+    with pytest.raises(FlowError, match="missing router log"):
+        checks.read_router_log(tmp_path / "pnr.log")
+
+
+def test_router_drc_report_counts_violations(tmp_path):
+    assert checks.read_router_drc(FIXTURES / "route_drc_29.rpt") == 29
+    empty = tmp_path / "route_drc.rpt"
+    empty.write_text("")
+    assert checks.read_router_drc(empty) == 0
+
+
+@pytest.mark.parametrize("old, new", [
+    ("bbox = (11.1750, 11.8600)", "bbox = (11.1750 11.8600)"),
+    ("violation type: Metal Spacing", "violation: Metal Spacing"),
+])
+def test_router_drc_report_line_that_does_not_parse_fails(tmp_path, old, new):
+    text = (FIXTURES / "route_drc_29.rpt").read_text()
+    assert old in text
+    path = tmp_path / "route_drc.rpt"
+    path.write_text(text.replace(old, new, 1))
+    with pytest.raises(FlowError, match="unparsed line"):
+        checks.read_router_drc(path)
+
+
+def test_missing_router_drc_report_fails(tmp_path):
+    with pytest.raises(FlowError, match="missing router DRC report"):
+        checks.read_router_drc(tmp_path / "route_drc.rpt")
+
+
+# The whole routed check on a case folder
+
+def routed_folder(tmp_path, log, report):
+    shutil.copy(CASES / "two_rows.def", tmp_path / "6_final.def")
+    shutil.copy(FIXTURES / log, tmp_path / "pnr.log")
+    if report:
+        shutil.copy(FIXTURES / report, tmp_path / "route_drc.rpt")
+    else:
+        (tmp_path / "route_drc.rpt").write_text("")
+    return tmp_path
+
+
+def test_routed_case_passes_with_its_figures(tmp_path):
+    problems, figures = checks.routed(routed_folder(tmp_path, "pnr_clean.log", None), ROOT / "lef")
+    assert problems == []
+    assert figures["counts"]["FILL1"] == 17
+    core = 2 * 34 * 0.48 * 3.36
+    logic = (1.44 + 1.92 + 2.4 + 12.96) * 3.36
+    assert figures["utilisation_pct"] == pytest.approx(100 * logic / core)
+    assert figures["utilisation_with_taps_pct"] == pytest.approx(100 * (logic + 4 * 1.44 * 3.36) / core)
+    assert "wire length 4256 um" in checks.summary(figures)
+
+
+def test_routed_case_with_violations_fails(tmp_path):
+    problems, _ = checks.routed(routed_folder(tmp_path, "pnr_29_violations.log", "route_drc_29.rpt"), ROOT / "lef")
+    assert problems == ["the detailed router ends with 29 violations"]
+
+
+def test_routed_log_and_report_that_disagree_fail(tmp_path):
+    problems, _ = checks.routed(routed_folder(tmp_path, "pnr_clean.log", "route_drc_29.rpt"), ROOT / "lef")
+    assert problems == ["the router's DRC report lists 29 violations and its log 0"]
+
+
+def test_routed_command_fails_on_a_missing_folder(tmp_path, capsys):
+    assert checks.main(["routed", str(tmp_path / "none")]) == 1
+    assert "missing DEF" in capsys.readouterr().err
+
+
+# Synthesis of the block, and its function against the RTL
+
+def synthesise(tmp_path, design=None):
+    """Run flow/synth.ys as the block stage does, in a folder of its own."""
+    for name in ("lib", "flow"):
+        (tmp_path / name).symlink_to(ROOT / name)
+    block = tmp_path / "build" / "block"
+    block.mkdir(parents=True)
+    genlib.write(LIBERTY, block / "gravel.genlib")
+    script = (ROOT / "flow" / "synth.ys").read_text()
+    if design:
+        script = script.replace("flow/gravel_block.v", str(design))
+    (tmp_path / "synth.ys").write_text(script)
+    result = subprocess.run([tool("yosys"), "-q", "-l", str(block / "synth.log"), "synth.ys"],
+                            cwd=tmp_path, capture_output=True, text=True)
+    return result, block / "synth.v"
+
+
+def test_block_synthesises_to_gravel_cells_with_every_named_cell(tmp_path):
+    result, netlist = synthesise(tmp_path)
+    assert result.returncode == 0, result.stderr
+    counts = checks.synth_cells(netlist, ROW_CELLS)
+    assert set(counts) == {"AOI21_X1", "DFFR_X1", "INV_X1", "NAND2_X1"}
+    assert 200 <= sum(counts.values()) <= 600
+    assert counts["DFFR_X1"] == 34
+    text = netlist.read_text()
+    for instance in ("u_alarm", "u_alarm_inv", "u_carry"):
+        assert f" {instance} (" in text or f"\\{instance} (" in text
+
+
+def test_flip_flop_without_reset_stops_the_block(tmp_path):
+    # yosys maps a flip-flop without reset to DFFR_X1 with RESET_B tied to 1'b1,
+    # and the library has no tie cell yet, so the netlist check stops it
+    design = tmp_path / "no_reset.v"
+    rtl = (ROOT / "flow" / "gravel_block.v").read_text()
+    old = "    always @(posedge clk or negedge rst_n)\n        if (!rst_n)\n            alarm_q <= 1'b0;\n        else\n"
+    assert old in rtl
+    design.write_text(rtl.replace(old, "    always @(posedge clk)\n"))
+    run = tmp_path / "run"
+    run.mkdir()
+    result, netlist = synthesise(run, design)
+    assert result.returncode == 0, result.stderr
+    with pytest.raises(FlowError, match="constant 1'b1; the library has no tie cell"):
+        checks.synth_cells(netlist, ROW_CELLS)
+
+
+BENCH = """`timescale 1ns/1ps
+module bench;
+  reg clk = 0, rst_n = 0, en = 0;
+  reg [7:0] thr = 0;
+  wire [7:0] level_rtl, level_gate;
+  wire wrap_rtl, wrap_gate, alarm_rtl, alarm_gate;
+  rtl  u_rtl  (.clk(clk), .rst_n(rst_n), .en(en), .thr(thr), .level(level_rtl), .wrap(wrap_rtl), .alarm(alarm_rtl));
+  gate u_gate (.clk(clk), .rst_n(rst_n), .en(en), .thr(thr), .level(level_gate), .wrap(wrap_gate), .alarm(alarm_gate));
+  integer seed = %(seed)d, cycle, errors = 0, alarms = 0, wraps = 0;
+  always #5 clk = ~clk;
+  initial begin
+    #12 rst_n = 1;
+    for (cycle = 0; cycle < %(cycles)d; cycle = cycle + 1) begin
+      @(negedge clk);
+      if ({level_rtl, wrap_rtl, alarm_rtl} !== {level_gate, wrap_gate, alarm_gate}) begin
+        errors = errors + 1;
+        if (errors < 5) $display("cycle %%0d: rtl %%h %%b %%b gate %%h %%b %%b", cycle,
+                                 level_rtl, wrap_rtl, alarm_rtl, level_gate, wrap_gate, alarm_gate);
+      end
+      alarms = alarms + alarm_rtl;
+      wraps = wraps + wrap_rtl;
+      en = ($random(seed) %% 8) != 0;
+      if (($random(seed) %% 64) == 0) thr = $random(seed);
+      if (cycle == %(reset_at)d) begin rst_n = 0; #3 rst_n = 1; end
+    end
+    $display("errors %%0d alarms %%0d wraps %%0d", errors, alarms, wraps);
+    $finish;
+  end
+endmodule
+"""
+
+
+def test_synthesised_block_does_what_the_rtl_does(tmp_path):
+    result, netlist = synthesise(tmp_path)
+    assert result.returncode == 0, result.stderr
+    rtl = tmp_path / "rtl.v"
+    rtl.write_text((ROOT / "flow" / "gravel_block.v").read_text().replace("module gravel_block", "module rtl"))
+    gate = tmp_path / "gate.v"
+    gate.write_text(netlist.read_text().replace("module gravel_block", "module gate"))
+    bench = tmp_path / "bench.v"
+    bench.write_text(BENCH % {"seed": 8, "cycles": 3000, "reset_at": 1500})
+    models = sorted(str(p) for p in (ROOT / "verilog").glob("*.v"))
+    simulation = tmp_path / "sim"
+    compiled = subprocess.run([tool("iverilog"), "-g2005", "-o", str(simulation), str(bench), str(rtl), str(gate),
+                               *models], capture_output=True, text=True)
+    assert compiled.returncode == 0, compiled.stderr
+    run = subprocess.run([tool("vvp"), "-n", str(simulation)], capture_output=True, text=True, cwd=tmp_path)
+    print(run.stdout)
+    last = [line for line in run.stdout.splitlines() if line.startswith("errors")]
+    assert len(last) == 1, run.stdout + run.stderr
+    errors, alarms, wraps = (int(word) for word in last[0].split()[1::2])
+    assert errors == 0
+    # The bench reaches both flags, so the comparison is not of constant outputs
+    assert alarms > 0 and wraps > 0
