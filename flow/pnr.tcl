@@ -74,9 +74,14 @@ detailed_placement
 optimize_mirroring
 check_placement -verbose
 
-# FILL1 in every gap
+# FILL1 in every gap, on the supplies like every other cell
 filler_placement FILL1
 check_placement -verbose
+global_connect
+
+# Every instance's VDD and VSS reach the block's supply pins (an error stops the flow)
+check_power_grid -net VDD
+check_power_grid -net VSS
 
 # Routing with no clock tree
 global_route -congestion_report_file $block/congestion.rpt

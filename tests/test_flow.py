@@ -483,3 +483,22 @@ def test_synthesised_block_does_what_the_rtl_does(tmp_path):
     assert errors == 0
     # The bench reaches both flags, so the comparison is not of constant outputs
     assert alarms > 0 and wraps > 0
+
+
+# Supply grid
+
+def test_power_grid_of_the_clean_log():
+    assert checks.read_power_grid(FIXTURES / "pnr_clean.log") == ["VDD", "VSS"]
+
+
+@pytest.mark.parametrize("old, new, says", [
+    ("[INFO PSM-0040] All shapes on net VSS are connected.\n", "", "net VSS whole 0 times"),
+    ("[INFO PSM-0040] All shapes on net VDD are connected.\n", "", "net VDD whole 0 times"),
+    ("[INFO PSM-0040] All shapes on net VDD are connected.\n",
+     "[INFO PSM-0040] All shapes on net VDD are connected.\n" * 2, "net VDD whole 2 times"),
+    ("[INFO PSM-0040] All shapes on net VSS are connected.\n",
+     "[WARNING PSM-0039] Unconnected instance TAP_1/VSS at location (78.000um, 50.400um).\n", "net VSS whole 0"),
+])
+def test_power_grid_not_found_whole_fails(tmp_path, old, new, says):
+    with pytest.raises(FlowError, match=says):
+        checks.read_power_grid(edited_log(tmp_path, old, new))

@@ -328,6 +328,19 @@ def read_router_log(path):
 
 
 NUMBER = r" ?-?[\d.]+"
+GRID = re.compile(r"^\[INFO PSM-0040\] All shapes on net (\S+) are connected\.$")
+
+
+def read_power_grid(path, nets=("VDD", "VSS")):
+    """The supply nets that OpenROAD's check_power_grid found whole; each must be found once."""
+    lines = read_text(path, "router log").splitlines()
+    found = [m.group(1) for line in lines if (m := GRID.match(line.strip()))]
+    for net in nets:
+        if found.count(net) != 1:
+            raise FlowError(f"{path}: check_power_grid found net {net} whole {found.count(net)} times, not once")
+    return sorted(set(found))
+
+
 DRC_LINE = re.compile(r"^(violation type: .+|srcs: .*|comment: .*|"
                       rf"bbox = \({NUMBER},{NUMBER} ?\) - \({NUMBER},{NUMBER} ?\) on Layer \S+)$")
 
@@ -359,6 +372,7 @@ def routed(folder, lef_folder="lef", library=None):
     problems += row_problems
     router = read_router_log(folder / "pnr.log")
     drc = read_router_drc(folder / "route_drc.rpt")
+    supplies = read_power_grid(folder / "pnr.log")
     if router["violations"]:
         problems.append(f"the detailed router ends with {router['violations']} violations")
     if drc != router["violations"]:
@@ -371,12 +385,14 @@ def routed(folder, lef_folder="lef", library=None):
     area = {m: n * sizes[m][0] * sizes[m][1] for m, n in counts.items()}
     figures = {
         "counts": counts,
+        "rows": len(layout.rows),
         "core_area_um2": core,
         "utilisation_pct": 100 * sum(a for m, a in area.items() if m not in (FILL_CELL, params["tap_cell"])) / core,
         "utilisation_with_taps_pct": 100 * sum(a for m, a in area.items() if m != FILL_CELL) / core,
         "tap_reach_um": worst,
         **router,
         "drc_report_violations": drc,
+        "supplies_whole": supplies,
     }
     return problems, figures
 
@@ -385,12 +401,13 @@ def summary(figures):
     lines = ["master      count"]
     lines += [f"{m:<10} {n:>6}" for m, n in sorted(figures["counts"].items())]
     lines += [
-        f"core area {figures['core_area_um2']:.1f} um2",
+        f"rows {figures['rows']}, core area {figures['core_area_um2']:.1f} um2",
         f"utilisation {figures['utilisation_pct']:.1f} % (logic), "
         f"{figures['utilisation_with_taps_pct']:.1f} % with taps",
         f"wire length {figures['wire_length_um']:g} um",
         f"router violations {figures['violations']} (DRC report {figures['drc_report_violations']})",
         f"cell pins without access {figures['pins_without_access']}",
+        f"supplies found whole by check_power_grid: {', '.join(figures['supplies_whole'])}",
         f"farthest row cell point from a tap's far edge {figures['tap_reach_um']:.2f} um",
     ]
     return "\n".join(lines)
