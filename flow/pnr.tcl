@@ -14,6 +14,7 @@ set utilisation 60
 set core_margin_x [expr {10 * $gravel(site_width)}]
 set core_margin_y [expr {2 * $gravel(row_height)}]
 set signal_layers Metal2-Metal5
+set density_addon 0.2
 set strap_width 1.2
 set strap_pitch 24.96
 
@@ -66,7 +67,12 @@ pdngen
 
 # I/O pins on the routing layers, then placement
 set_routing_layers -signal $signal_layers
-set density 0.7
+# Target density a fifth of the way from the cells' uniform density to 1
+# (the uniform density counts the taps and the pins' room, so a fixed target
+# below it would only be raised by the placer)
+set uniform [gpl::get_global_placement_uniform_density]
+set density [format %.3f [expr {$uniform + (1.0 - $uniform) * $density_addon + 0.01}]]
+puts "gravel: placement density $density from the uniform density $uniform"
 global_placement -skip_io -density $density
 place_pins -hor_layers Metal3 -ver_layers Metal2
 global_placement -density $density

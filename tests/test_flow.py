@@ -84,6 +84,12 @@ def test_netlist_counts_each_cell():
     (".B(b),", ".B(1'b1),", "constant 1'b1"),
     ("endmodule", "endmodule\nmodule other();\nendmodule", "2 modules"),
     ("endmodule", "", "does not end"),
+    # Forms yosys 0.69 does not write here, which the check must still read (review K2)
+    ("  INV_X1 _3_ (\n    .A(_0_),\n    .Y(_1_)\n  );", "  sg13g2_inv_1 _3_ (.A(_0_), .Y(_1_));",
+     "sg13g2_inv_1 is not a gravel cell"),
+    ("endmodule", '  \\$scopeinfo #(\n    .TYPE("module")\n  ) _9_ ( );\nendmodule', r"\$scopeinfo is not a gravel cell"),
+    ("endmodule", "  always @(posedge clk) y <= a;\nendmodule", "unparsed statement"),
+    ("endmodule", "endmodule\n  wire stray", "text after the last statement"),
 ])
 def test_netlist_refuses(tmp_path, old, new, says):
     text = (CASES / "synth_small.v").read_text()
@@ -502,3 +508,67 @@ def test_power_grid_of_the_clean_log():
 def test_power_grid_not_found_whole_fails(tmp_path, old, new, says):
     with pytest.raises(FlowError, match=says):
         checks.read_power_grid(edited_log(tmp_path, old, new))
+
+
+# Stream
+
+def load_stream():
+    import importlib.util
+    spec = importlib.util.spec_from_file_location("stream", ROOT / "flow" / "stream.py")
+    module = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(module)
+    return module
+
+
+@pytest.fixture(scope="module")
+def built_cells(tmp_path_factory):
+    from gravel.library import build
+    out = tmp_path_factory.mktemp("cells")
+    build(out=out)
+    return out
+
+
+def test_stream_places_each_cells_own_gds(tmp_path, built_cells):
+    import klayout.db as db
+    stream = load_stream()
+    out = tmp_path / "two_rows.gds"
+    assert stream.stream(CASES / "two_rows.def", out, built_cells / "gds", built_cells / "lef") == "two_rows"
+    layout = db.Layout()
+    layout.read(str(out))
+    top = layout.top_cell()
+    children = {layout.cell(i).name for i in top.each_child_cell()}
+    assert children == set(ROW_CELLS)
+
+    # Each placed master is its own GDS, layer by layer
+    for name in ROW_CELLS:
+        source = db.Layout()
+        source.read(str(built_cells / "gds" / f"{name}.gds"))
+        streamed = layout.cell(name)
+        for info in source.layer_infos():
+            drawn = db.Region(source.top_cell().begin_shapes_rec(source.layer(info)))
+            index = layout.find_layer(info)
+            assert index is not None, f"{name}: layer {info} lost"
+            placed = db.Region(streamed.begin_shapes_rec(index))
+            assert (drawn ^ placed).is_empty(), f"{name}: layer {info} differs"
+
+    # The instances sit where the DEF puts them, in its orientation
+    where = {(layout.cell(i.cell_index).name, i.trans.disp.x, i.trans.disp.y, i.trans.is_mirror())
+             for i in top.each_inst()}
+    assert ("INV_X1", 1440, 0, False) in where
+    assert ("DFFR_X1", 1440, 3360 + 3360, True) in where
+
+
+def test_stream_stops_on_a_master_without_gds(tmp_path, built_cells):
+    stream = load_stream()
+    gds = tmp_path / "gds"
+    shutil.copytree(built_cells / "gds", gds)
+    (gds / "FILL1.gds").unlink()
+    with pytest.raises(stream.StreamError, match="master FILL1 has no GDS"):
+        stream.stream(CASES / "two_rows.def", tmp_path / "out.gds", gds, built_cells / "lef")
+    assert not (tmp_path / "out.gds").exists()
+
+
+def test_stream_stops_on_a_missing_def(tmp_path, built_cells):
+    stream = load_stream()
+    with pytest.raises(stream.StreamError, match="missing"):
+        stream.stream(tmp_path / "none.def", tmp_path / "out.gds", built_cells / "gds", built_cells / "lef")

@@ -42,27 +42,59 @@ def read_text(path, what):
 
 # Synthesised netlist
 
-# A cell instance's first line: a plain or escaped cell name, an instance name and "("
-INSTANCE = re.compile(r"^\s*(\\\S+|[A-Za-z_][\w$]*)\s+(\\\S+|[A-Za-z_][\w$]*)\s*\($")
+NAME = r"(?:\\\S+|[A-Za-z_][\w$]*)"
+# A cell instance: cell name, optional parameters, instance name and its connections
+INSTANCE = re.compile(rf"({NAME})\s*(?:#\s*\(.*\)\s*)?({NAME})\s*\(.*\)", flags=re.S)
+DECLARATION = re.compile(rf"(input|output|inout|wire)\s+(?:\[\d+:\d+\]\s*)?{NAME}(?:\s*,\s*{NAME})*", flags=re.S)
+ASSIGN = re.compile(rf"assign\s+.+=.+", flags=re.S)
 CONSTANT = re.compile(r"\d*'[bBhHdD][0-9a-fA-FxXzZ_]+")
 
 
+def blank(match):
+    """A comment or attribute as spaces, keeping its newlines so line numbers hold."""
+    return re.sub(r"[^\n]", " ", match.group(0))
+
+
+def netlist_statements(text):
+    """(line, statement) for each statement of a one-module netlist, comments removed."""
+    text = re.sub(r"/\*.*?\*/|//[^\n]*|\(\*.*?\*\)", blank, text, flags=re.S)
+    # endmodule ends a statement of its own
+    text = re.sub(r"\bendmodule\b", "endmodule;", text)
+    result = []
+    position = 0
+    for match in re.finditer(r"[^;]*;", text):
+        position = match.end()
+        statement = match.group(0).strip().rstrip(";").strip()
+        offset = match.start() + len(match.group(0)) - len(match.group(0).lstrip())
+        result.append((text.count("\n", 0, offset) + 1, statement))
+    rest = text[position:].strip()
+    return result, rest
+
+
 def synth_cells(path, library):
-    """Instance count by cell of a yosys netlist; refuses unknown cells and constants."""
+    """Instance count by cell of a yosys netlist; refuses unknown cells, constants and
+    any statement that is not a port, wire, assignment or cell instance."""
     text = read_text(path, "netlist")
-    modules = re.findall(r"^module\s+(\S+)", text, flags=re.M)
-    if len(modules) != 1:
-        raise FlowError(f"{path}: {len(modules)} modules, not one flat module")
-    if not re.search(r"^endmodule\b", text, flags=re.M):
+    statements_, rest = netlist_statements(text)
+    if rest:
+        raise FlowError(f"{path}: text after the last statement: {rest[:40]!r}")
+    heads = [s for _, s in statements_ if re.match(r"module\b", s)]
+    if len(heads) != 1:
+        raise FlowError(f"{path}: {len(heads)} modules, not one flat module")
+    if not statements_ or statements_[-1][1] != "endmodule":
         raise FlowError(f"{path}: the module does not end")
     counts = {}
-    for number, line in enumerate(text.splitlines(), 1):
-        constant = CONSTANT.search(line)
+    for number, statement in statements_:
+        constant = CONSTANT.search(statement)
         if constant:
             raise FlowError(f"{path}:{number}: constant {constant.group(0)}; the library has no tie cell")
-        match = INSTANCE.match(line)
-        if not match or match.group(1) in VERILOG_KEYWORDS:
+        if statement == "endmodule" or re.match(r"module\b", statement):
             continue
+        if DECLARATION.fullmatch(statement) or ASSIGN.fullmatch(statement):
+            continue
+        match = INSTANCE.fullmatch(statement)
+        if not match or match.group(1) in VERILOG_KEYWORDS:
+            raise FlowError(f"{path}:{number}: unparsed statement {statement[:60]!r}")
         cell = match.group(1).removeprefix("\\")
         if cell not in library:
             raise FlowError(f"{path}:{number}: cell {cell} is not a gravel cell")
