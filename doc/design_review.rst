@@ -21,12 +21,12 @@ The plan was given, with the library brief, to reviewers who had no part in it, 
      - In a top row, or a cell alone between taps, PMOS Activ at 3.06 sat 0.30 inside the NWell (NW.c needs 0.31), and a logic cell at a row end had its PMOS 0.105 um from the NWell end.
      - serious
      - PMOS band ends at 3.04, 0.32 inside the cell. TAP is the endcap at both ends of every row.
-     - ``tests/test_template.py`` (top-row NWell enclosure); ``signoff run`` drc and abutment; the row-end flow test comes with the routed block (plan step 6)
+     - ``tests/test_template.py`` (top-row NWell enclosure); ``signoff run`` drc and abutment; the routed block in ``make test`` at commit 674f98a (block stage and ``signoff run`` routed): ``check_rows`` in the block stage finds TAP at both ends of all 22 rows, and ``signoff run`` routed finds the block clean in the PDK's DRC deck; ``test_row_without_an_endcap_fails``
    * - R3
      - A Via1 landing of 0.29 by 0.21 um on pin track 1 sat 0.175 um from the rail, and one on the gap track came 0.125 um from a PMOS strap.
      - serious
      - Pin tracks k = 2 to 6, gap Metal1 from 1.55 to 1.81 centred on track 4, so a gate pad and its landing clear both straps by 0.18 um.
-     - ``tests/test_template.py`` (landings on every pin track, tracks 1 and 7 refused); ``test_every_signal_pin_holds_a_via1_landing_on_a_pin_track`` in ``tests/test_cells.py``; ``signoff run`` routed comes with the block (plan step 6)
+     - ``tests/test_template.py`` (landings on every pin track, tracks 1 and 7 refused); ``test_every_signal_pin_holds_a_via1_landing_on_a_pin_track`` in ``tests/test_cells.py``; the routed block in ``make test`` at commit 674f98a (block stage and ``signoff run`` routed): the detailed router found a Via1 access point on every cell pin (``#stdCellPinNoAp = 0``, no planar access point) and ended with zero violations, and ``signoff run`` routed passed DRC and LVS
    * - R4
      - The pmos_endcap fault moves no shape, because each strap covers its Activ and the contact array counts for itself, so a fault that DRC must catch would never be caught. At W 0.64 the count is 1 with the endcap term and 2 without it.
      - serious
@@ -51,7 +51,7 @@ The plan was given, with the library brief, to reviewers who had no part in it, 
      - From the second batch on, synthesis would not use every row cell (abc never emits tie cells), so the routed check would fail its use items.
      - serious
      - The block instantiates every row cell that synthesis is not sure to use, hilomap maps constants to TIEHI and TIELO, and a flow test compares the routed masters with the library's row cells.
-     - not built yet: the routed block (plan step 6)
+     - the routed block in ``make test`` at commit 674f98a (block stage and ``signoff run`` routed): ``flow/gravel_block.v`` instantiates AOI21_X1, NAND2_X1 and INV_X1 by name, ``check_masters`` in the block stage finds all six row cells and no other master, and ``signoff run`` routed passes its use items for all six; ``test_a_missing_master_and_an_unknown_master_are_both_named``. ``hilomap`` waits for TIEHI and TIELO (second batch); until then the netlist check refuses any constant (J2)
    * - R9
      - AOI21_X1's PMOS row is 1.65 + 3 L wide, so L of 0.26 um or more needs 6 sites. At W 0.15 the gate-to-contact distance is 0.14 (Cnt.c + Gat.d), not 0.11.
      - serious
@@ -371,7 +371,7 @@ A reviewer who had no part in the change worked concrete cases against it in a c
      - Yosys maps a flip-flop with asynchronous reset to DFFR_X1 but leaves one without reset unmapped, so until TIEHI exists every flip-flop of the routed block needs RESET_B from a port or from logic.
      - minor
      - The routed block's design resets every flip-flop from its reset port.
-     - not built yet: ``gravel:routed`` (the flow test that synthesis leaves no unmapped flip-flop)
+     - ``test_flip_flop_without_reset_stops_the_block``; the block stage's netlist check. Yosys 0.69 does map a flip-flop without reset, with RESET_B tied to a constant (J2)
    * - F10
      - The tests of the Verilog model need iverilog and yosys, and ``.ci/run`` checked for neither.
      - minor
@@ -382,3 +382,67 @@ A reviewer who had no part in the change worked concrete cases against it in a c
      - minor
      - The README describes the channel style of DFFR_X1, its tracks, poly lines, pins and size limits. The plan lives outside this repository and was not edited.
      - this review
+
+The routed block
+----------------
+
+``flow/`` takes ``flow/gravel_block.v`` through Yosys, OpenROAD and KLayout to a routed block in ``build/block/``, and ``signoff run`` judges it in its routed check. The block stage of ``make test`` runs the flow and its checks (``src/gravel/flow/checks.py``): the synthesised netlist holds gravel cells only and no constant, the routed DEF's masters are the library's row cells, every row starts and ends with TAP and has no gap, every row cell lies within the latch-up distance of a TAP in its row, OpenROAD's ``check_power_grid`` finds VDD and VSS whole, and the detailed router ends with zero violations and no cell pin without an access point.
+
+Found while the block was built:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 8 27 25
+
+   * - label
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - J1
+     - ``abc -liberty lib/gravel_typ_1p20V_25C.lib`` stopped with "ABC failed with status B". ABC's &nf mapper got a library with no timing (the Liberty is function-only) and no buffer, and its reader warned that it could not find a buffer gate. ``abc -genlib`` with Yosys's default script, which also ends in ``&nf``, stopped the same way on a genlib of the same three cells, while ABC's ``map -a`` mapped the block from that genlib.
+     - serious
+     - ``src/gravel/flow/genlib.py`` writes a genlib from the Liberty's areas and functions, with one unit of delay on every pin, and ``flow/synth.ys`` runs abc through it with ``map -a`` (area). Flip-flops still map from the Liberty by ``dfflibmap``. Once the Liberty has timing (characterisation), abc can read it directly.
+     - ``test_genlib_holds_each_combinational_cell_with_its_liberty_area``; ``test_block_synthesises_to_gravel_cells_with_every_named_cell``; ``test_synthesised_block_does_what_the_rtl_does`` (iverilog, 3,000 cycles with a reset at cycle 1,500, RTL against the netlist with the cells' Verilog models)
+   * - J2
+     - F9 expected Yosys to leave a flip-flop without reset unmapped. Yosys 0.69 maps it to DFFR_X1 with RESET_B tied to ``1'b1``. The library has no tie cell, so the constant would reach the cell as an unrouted input.
+     - serious
+     - The netlist check refuses any constant in the synthesised netlist until TIEHI and TIELO exist and ``hilomap`` maps constants to them.
+     - ``test_flip_flop_without_reset_stops_the_block``; ``test_netlist_refuses`` (a constant on a NAND2_X1 input)
+
+Review of the routed block
+--------------------------
+
+The flow at commit e1b3c77 was given, with the issue's requirements and the plan's "Routed block" section, to a reviewer who had no part in it. The reviewer worked in a clone of their own and ran the block stage, ``signoff run`` routed, the flow tests, eleven variants of ``flow/pnr.tcl`` (utilisation 70 to 85 %, aspect ratios 0.5 and 2, other placement densities, a supply grid without the Metal1 to Metal4 connection, ``write_def`` versions 5.3 to 5.7, router verbosity 0 and 2, a stop after one router iteration), a simulation of 20,000 cycles each for five seeds against the RTL, and a Yosys equivalence proof (``equiv_simple -seq 5`` and ``equiv_induct -seq 5``, 51 of 51 points proved). Every variant that reached routing ended with zero violations and no cell pin without an access point, up to 81.2 % logic utilisation (89.4 % with taps); utilisations of 80 % and more with the default settings stopped in placement (``GPL-0301``) or detailed placement (``DPL-0036``) before routing, so they say nothing about pin access. The variant at 81.2 % streamed and passed ``signoff run`` routed. The reviewer did not run the PDK's maximal DRC deck on the block, which holds LU.a, nor a router log that ends in ``DRT-0073``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 8 27 25
+
+   * - label
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - K1
+     - With the nine Via1 to Via3 stacks on ROW_0's VSS rail removed from the GDS, ``signoff run`` routed still passed: extraction joins the floating rail to VSS through the TAP's substrate ties, so LVS sees one VSS net (the same cut on a VDD rail failed LVS). The flow's checks did not read the supply nets.
+     - minor
+     - ``flow/pnr.tcl`` runs OpenROAD's ``check_power_grid`` on VDD and VSS after the fill (an unconnected shape stops OpenROAD with ``PSM-0069``), and the routed check requires its ``PSM-0040`` line for each net once.
+     - ``test_power_grid_not_found_whole_fails`` (a log without either line, with the line twice, and with ``PSM-0039`` in its place); the block stage
+   * - K2
+     - The netlist check read an instance only where the cell name, instance name and "(" ended a line, so a one-line ``sg13g2_inv_1 _3_ (.A(_0_), .Y(_1_));`` and a ``\$scopeinfo #(...) _9_ ( );`` passed. Yosys 0.69 writes neither here, and OpenROAD's ``link_design`` would stop on an unknown master.
+     - minor
+     - The check reads the netlist statement by statement and fails on any statement that is not a port, a wire, an assignment or a cell instance.
+     - ``test_netlist_refuses`` (both forms, an ``always`` block, and text after ``endmodule``)
+   * - K3
+     - ``global_placement -density 0.7`` was always raised by the placer (``GPL-0302``: to 0.76 at 60 % and 0.98 at 75 %), so the setting did nothing.
+     - minor
+     - The target density is the placer's uniform density plus a fifth of the way to 1 (0.818 at 60 %).
+     - the block stage's log (no ``GPL-0302``)
+   * - K4
+     - ``flow/stream.py`` had no test. By hand, a copy of the GDS folder without FILL1 stopped it with "master FILL1 has no GDS", and an XOR of every placed master against its own GDS found no difference.
+     - minor
+     - Tests of the stream.
+     - ``test_stream_places_each_cells_own_gds`` (XOR on every layer of each of the six cells, instance places and mirrors); ``test_stream_stops_on_a_master_without_gds``; ``test_stream_stops_on_a_missing_def``
+
+The reviewer also checked the tap measure against the PDK's rules. LU.a limits the distance from any P+ Activ in NWell to an nSD NWell tie, and LU.b the distance from any N+ Activ in PWell to a pSD PWell tie, both to 20 um. The ties' Activ lies from x = 0.34 to 1.10 um inside the 1.44 um TAP, so measuring to the TAP's far edge overstates the distance to the nearest tie by at least 1.10 um. The vertical offset from a logic cell's NMOS Activ to the substrate tie is at most 0.89 um, which adds less than 0.03 um. In the block, the taps stand 36.0 um apart within a row, and the worst reach is 18.72 um. With ``tapcell -distance 20``, the check stops the stage with "reaches 20.16 um". Every row in every variant started and ended with TAP, with no gap and no overlap.

@@ -4,14 +4,14 @@ gravel is a small low-voltage standard-cell library for the IHP SG13G2 process. 
 
 ## Set-up
 
-You need the machine's PDK in `$PDK_ROOT/ihp-sg13g2` and these tools on `PATH`: `klayout`, `magic`, `netgen`, `ngspice`, `yosys`, `iverilog` and `signoff`. Python 3.11 with `venv` is enough for the rest. On a fresh machine you run two commands:
+You need the machine's PDK in `$PDK_ROOT/ihp-sg13g2` and these tools on `PATH`: `klayout`, `magic`, `netgen`, `ngspice`, `yosys`, `openroad`, `iverilog` and `signoff`. Python 3.11 with `venv` is enough for the rest. On a fresh machine you run two commands:
 
 ```
 make
 make test
 ```
 
-`make` installs the Python packages of `requirements.txt` into `.venv` and builds every cell and view into `build/`. It prints the time of each cell and of the whole build. `make test` is the test command that CI calls. It runs pytest (the device invariants first), rebuilds every cell and view, and runs `signoff run signoff/gravel.toml` whole, stopping at the first stage that fails. It then prints `signoff/pending` and the time of each stage.
+`make` installs the Python packages of `requirements.txt` into `.venv` and builds every cell and view into `build/`. It prints the time of each cell and of the whole build. `make test` is the test command that CI calls. It runs pytest (the device invariants first), rebuilds every cell and view, places and routes the block (see [Routed block](#routed-block)), and runs `signoff run signoff/gravel.toml` whole, stopping at the first stage that fails. It then prints `signoff/pending` and the time of each stage.
 
 ## Sign-off
 
@@ -108,13 +108,63 @@ The Liberty files hold functions, pins and areas only, so that `signoff`'s logic
 
 Committed views must equal the rebuilt ones, which `signoff` checks. After you change a recipe, the template or a writer, run `make views` and commit the views with the change. After a PDK update, run `make rules` and commit the new table.
 
+## Routed block
+
+`make block` builds the cells and takes `flow/gravel_block.v` to a placed, routed and streamed block in `build/block/`. `make test` runs the same steps as its block stage (`make block-flow`), between the cell build and `signoff run`, and `signoff`'s routed check then judges the block in the PDK's DRC and LVS decks.
+
+| step | tool and file | output in `build/block/` |
+| --- | --- | --- |
+| genlib | `python -m gravel.flow.genlib`, from the areas and functions of `lib/gravel_typ_1p20V_25C.lib` | `gravel.genlib` |
+| synthesis | Yosys, `flow/synth.ys`: `dfflibmap` to DFFR_X1, `abc` for area through the genlib | `synth.v` |
+| netlist check | `python -m gravel.flow.checks synth` | stops on a cell that is not a gravel cell, or on any constant |
+| place and route | OpenROAD, `flow/pnr.tcl`, with the template's and rule table's figures from `python -m gravel.flow.params` | `6_final.odb`, `6_final.def`, `pnr.log`, `route_drc.rpt` |
+| routed check | `python -m gravel.flow.checks routed` | `summary.txt` |
+| stream | KLayout, `flow/stream.py`, with the PDK's technology LEF and layer map and the cells' own GDS | `6_final.gds` |
+
+The design is a pseudo-random accumulator: a 16-bit XNOR LFSR draws a sample each enabled cycle, a 16-bit accumulator adds it up, and the block puts out the top byte, a wrap flag and an alarm when the top byte reaches an 8-bit threshold. Every flip-flop has the asynchronous active-low reset. AOI21_X1, NAND2_X1 and INV_X1 are also instantiated by name, so that the block uses every row cell even where abc would not.
+
+Synthesis maps through a genlib because ABC's Liberty mapper needs timing tables, which the function-only Liberty does not have yet (design review J1). The library has no tie cell, so the netlist check refuses a constant (J2).
+
+The floorplan has rows of `GravelSite` at 60 % logic utilisation and tracks at the template's pitches (0.48 um in x from 0.24 um, 0.42 um in y) on Metal1 to Metal5. TAP is the endcap at both ends of every row and the tap cell. OpenROAD's `tapcell` gets the rule table's latch-up distance less TAP's width (18.56 um) as its checkerboard distance, which put the taps 36.0 um apart within a row, and the routed check measures how far every row cell reaches from a TAP. Metal1 followpins run on the rails, and Metal4 and Metal5 straps join them to the block's VDD and VSS pins on Metal5. The I/O pins are on Metal2 and Metal3. Signals route on Metal2 to Metal5, with no clock tree, because the library has no buffer yet, and nothing is timing-driven until the Liberty has timing. FILL1 fills every gap.
+
+The stage fails on any of these:
+- a master in the DEF that is not a row cell, or a row cell that is not placed;
+- a row that does not start and end with TAP, or that has a gap or an overlap;
+- a row cell farther than the latch-up distance from the far edge of the nearest TAP in its row;
+- VDD or VSS not found whole by OpenROAD's `check_power_grid`;
+- a detailed-router violation, a router DRC report that disagrees with the log, or a cell pin without an access point;
+- a placed master that has no GDS of its own when the block is streamed.
+
+A report or log that is missing, or a line that the checks cannot parse, also fails the stage.
+
+The block as the block stage of `make test` built it at commit 674f98a on 2026-12-20 (OpenROAD 26Q2, Yosys 0.69, 2 threads), with `signoff run` routed in the same run:
+
+| figure | value |
+| --- | --- |
+| cells after synthesis | 325: 166 NAND2_X1, 78 INV_X1, 47 AOI21_X1, 34 DFFR_X1 |
+| cells placed | 1,478: the 325, 92 TAP (44 endcaps and 48 taps) and 1,061 FILL1 |
+| rows | 22 of 154 sites |
+| core area | 5,464.2 um2 (73.92 by 73.92 um; die 83.85 by 87.69 um) |
+| utilisation | 60.5 % logic, 68.7 % with the taps |
+| farthest row cell point from the far edge of a TAP | 18.72 um, against the latch-up distance of 20 um |
+| wire length | 4,250 um (Metal2 2,442, Metal3 1,798, Metal4 10) |
+| detailed-router violations | 0 |
+| cell pins without an access point | 0 |
+| supplies | VDD and VSS whole in `check_power_grid` |
+| `signoff` routed | uses all six row cells; LVS 1,986 devices match; no violation in the PDK's KLayout DRC deck (22 s) |
+| stage time | block 33 s (synthesis, place and route, checks and stream), on 2 cores |
+
+![The routed block: Metal1 to Metal5 and their vias](doc/gravel_block.png)
+
+The picture is `doc/gravel_block.png`, drawn from `build/block/6_final.gds` by `flow/picture.py` (`make block-picture`) in the PDK's layer colours. It shows Metal1 to Metal5 and Via1 to Via4 only.
+
 ## PCells
 
 `src/gravel/pcells.py` registers the KLayout PCell library `GRAVEL` with `nmos`, `pmos` and `stack`, and one PCell for each cell recipe, whose parameters are the devices' L and a width scale. To use them in the KLayout editor, run the module as a macro with `src` on `PYTHONPATH`. A recipe PCell whose L or width scale needs more room than its recipe's sites is drawn in up to two more sites, so check its width before you place it. A variant that fits no width leaves an empty cell and KLayout logs the error. AOI21_X1 draws only while its NMOS is at least 0.30 um wide and its PMOS at most 0.71 um, and NAND2_X1 only up to scale 1.57.
 
 ## Tests
 
-Tests are in `tests/`. Inputs the project writes are in `tests/cases/`, files from elsewhere in `tests/fixtures/`, and planted faults in `tests/faults/`. A fault is a patch that `signoff` applies to a copy of the project, never a switch in the product.
+Tests are in `tests/`. `tests/test_flow.py` tests the block flow's checks, its synthesis against the RTL in iverilog, and the stream. Inputs the project writes are in `tests/cases/`, files from elsewhere in `tests/fixtures/`, and planted faults in `tests/faults/`. A fault is a patch that `signoff` applies to a copy of the project, never a switch in the product.
 
 | fault | patch changes | caught by |
 | --- | --- | --- |
