@@ -440,7 +440,7 @@ The flow at commit e1b3c77 was given, with the issue's requirements and the plan
      - The target density is the placer's uniform density plus a fifth of the way to 1 (0.818 at 60 %).
      - the block stage's log (no ``GPL-0302``)
    * - K4
-     - ``flow/stream.py`` had no test. By hand, a copy of the GDS folder without FILL1 stopped it with "master FILL1 has no GDS", and an XOR of every placed master against its own GDS found no difference.
+     - ``flow/stream.py`` had no test. In the reviewer's run, a copy of the GDS folder without FILL1 stopped it with "master FILL1 has no GDS", and an XOR of every placed master against its own GDS found no difference.
      - minor
      - Tests of the stream.
      - ``test_stream_places_each_cells_own_gds`` (XOR on every layer of each of the six cells, instance places and mirrors); ``test_stream_stops_on_a_master_without_gds``; ``test_stream_stops_on_a_missing_def``

@@ -23,6 +23,7 @@ VIA_PREFIX = "VIA_"
 
 
 class StreamError(RuntimeError):
+    """A stream that cannot place every master from its own GDS; KLayout raises RuntimeError too."""
     pass
 
 
@@ -93,7 +94,7 @@ def main(argv=None):
         return 2
     try:
         name = stream(argv[0], argv[1])
-    except (StreamError, RuntimeError) as error:
+    except RuntimeError as error:
         print(f"stream: {error}", file=sys.stderr)
         return 1
     print(f"stream: {argv[1]} holds {name}")

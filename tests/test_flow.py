@@ -27,6 +27,15 @@ def tool(name):
     return path
 
 
+def edited(tmp_path, source, old, new, count=-1):
+    """A copy of a case or fixture file with one text replaced, which must be in it."""
+    text = Path(source).read_text()
+    assert old in text
+    path = tmp_path / Path(source).name
+    path.write_text(text.replace(old, new, count))
+    return path
+
+
 # The library's row cells
 
 def test_row_cells_are_the_six_recipes():
@@ -92,12 +101,8 @@ def test_netlist_counts_each_cell():
     ("endmodule", "endmodule\n  wire stray", "text after the last statement"),
 ])
 def test_netlist_refuses(tmp_path, old, new, says):
-    text = (CASES / "synth_small.v").read_text()
-    assert old in text
-    path = tmp_path / "synth.v"
-    path.write_text(text.replace(old, new))
     with pytest.raises(FlowError, match=says):
-        checks.synth_cells(path, ROW_CELLS)
+        checks.synth_cells(edited(tmp_path, CASES / "synth_small.v", old, new), ROW_CELLS)
 
 
 def test_netlist_without_instances_fails(tmp_path):
@@ -137,12 +142,8 @@ def test_def_case_reads_rows_and_components():
     ("END DESIGN\n", "END DESIGN\nNETS 0 ;\n", "after END DESIGN"),
 ])
 def test_garbled_def_fails(tmp_path, old, new, says):
-    text = (CASES / "two_rows.def").read_text()
-    assert old in text
-    path = tmp_path / "garbled.def"
-    path.write_text(text.replace(old, new, 1))
     with pytest.raises(FlowError, match=says):
-        checks.read_def(path)
+        checks.read_def(edited(tmp_path, CASES / "two_rows.def", old, new, 1))
 
 
 def test_missing_def_fails(tmp_path):
@@ -283,12 +284,8 @@ def test_router_log_with_violations():
     assert checks.read_router_log(FIXTURES / "pnr_29_violations.log")["violations"] == 29
 
 
-def edited_log(tmp_path, old, new, source="pnr_clean.log"):
-    text = (FIXTURES / source).read_text()
-    assert old in text
-    path = tmp_path / "pnr.log"
-    path.write_text(text.replace(old, new))
-    return path
+def edited_log(tmp_path, old, new):
+    return edited(tmp_path, FIXTURES / "pnr_clean.log", old, new)
 
 
 @pytest.mark.parametrize("old, new, says", [
@@ -338,12 +335,8 @@ def test_router_drc_report_counts_violations(tmp_path):
     ("violation type: Metal Spacing", "violation: Metal Spacing"),
 ])
 def test_router_drc_report_line_that_does_not_parse_fails(tmp_path, old, new):
-    text = (FIXTURES / "route_drc_29.rpt").read_text()
-    assert old in text
-    path = tmp_path / "route_drc.rpt"
-    path.write_text(text.replace(old, new, 1))
     with pytest.raises(FlowError, match="unparsed line"):
-        checks.read_router_drc(path)
+        checks.read_router_drc(edited(tmp_path, FIXTURES / "route_drc_29.rpt", old, new, 1))
 
 
 def test_missing_router_drc_report_fails(tmp_path):

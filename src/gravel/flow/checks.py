@@ -75,16 +75,16 @@ def synth_cells(path, library):
     """Instance count by cell of a yosys netlist; refuses unknown cells, constants and
     any statement that is not a port, wire, assignment or cell instance."""
     text = read_text(path, "netlist")
-    statements_, rest = netlist_statements(text)
+    parsed, rest = netlist_statements(text)
     if rest:
         raise FlowError(f"{path}: text after the last statement: {rest[:40]!r}")
-    heads = [s for _, s in statements_ if re.match(r"module\b", s)]
+    heads = [s for _, s in parsed if re.match(r"module\b", s)]
     if len(heads) != 1:
         raise FlowError(f"{path}: {len(heads)} modules, not one flat module")
-    if not statements_ or statements_[-1][1] != "endmodule":
+    if not parsed or parsed[-1][1] != "endmodule":
         raise FlowError(f"{path}: the module does not end")
     counts = {}
-    for number, statement in statements_:
+    for number, statement in parsed:
         constant = CONSTANT.search(statement)
         if constant:
             raise FlowError(f"{path}:{number}: constant {constant.group(0)}; the library has no tie cell")
