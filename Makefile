@@ -4,7 +4,7 @@ VENV := .venv
 PYTHON := $(VENV)/bin/python
 export PYTHONPATH := $(CURDIR)/src
 
-.PHONY: all cells views rules test check-invariants signoff bench-temperature clean block block-flow block-picture
+.PHONY: all cells extract char views rules test check-invariants signoff bench-temperature clean block block-flow block-picture
 
 all: cells
 
@@ -17,13 +17,25 @@ $(VENV)/ready: requirements.txt
 cells: $(VENV)/ready
 	$(PYTHON) -m gravel.library --out build
 
+# Extracted netlists of the cells, which characterisation simulates
+extract: cells
+	signoff extract signoff/gravel.toml
+
+# Characterise every corner and write build/lib; CHAR_WORKERS=N sets the pool size
+CHAR_WORKERS ?=
+char: extract
+	$(PYTHON) -m gravel.char --out build $(if $(CHAR_WORKERS),--workers $(CHAR_WORKERS))
+
 # Copy rebuilt views over the committed ones
-views: cells
+# The Verilog specify delays come from the committed typical Liberty, so the cells are
+# written again once the new Liberty is in place.
+views: char
+	mkdir -p lib
+	cp build/lib/*.lib lib/
+	$(PYTHON) -m gravel.library --out build
 	cp build/lef/*.lef lef/
 	cp build/cdl/*.cdl cdl/
 	cp build/verilog/*.v verilog/
-	mkdir -p lib
-	cp build/lib/*.lib lib/
 
 # Regenerate the rule table from the kit
 rules: $(VENV)/ready

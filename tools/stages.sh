@@ -24,6 +24,8 @@ stage() {
 # Invariant tests run ahead of the rest of pytest
 stage pytest "$python" -m pytest -v tests/test_invariants.py tests \
     && stage cells "$python" -m gravel.library --out build \
+    && stage extract signoff extract signoff/gravel.toml \
+    && stage char "$python" -m gravel.char --out build \
     && stage block make --no-print-directory block-flow \
     && stage signoff signoff run signoff/gravel.toml
 

@@ -70,6 +70,10 @@ def build(out=BUILD, names=None):
     for folder in ("gds", "lef", "cdl", "verilog"):
         (out / folder).mkdir(parents=True, exist_ok=True)
 
+    # Specify delays from the committed typical Liberty, so the model matches the library users get
+    timing = liberty.timing_tables(verilog.TYPICAL_LIBERTY)
+    liberty_name = verilog.TYPICAL_LIBERTY.relative_to(ROOT).as_posix()
+
     built = []
     for module in recipes():
         if names and module.NAME not in names:
@@ -79,14 +83,11 @@ def build(out=BUILD, names=None):
         layout.write(str(out / "gds" / f"{module.NAME}.gds"))
         (out / "lef" / f"{module.NAME}.lef").write_text(lef.macro(module, cell, template))
         (out / "cdl" / f"{module.NAME}.cdl").write_text(cdl.subcircuit(module))
-        (out / "verilog" / f"{module.NAME}.v").write_text(verilog.model(module))
+        arcs = timing.get(module.NAME)
+        (out / "verilog" / f"{module.NAME}.v").write_text(verilog.model(module, arcs, liberty_name))
         print(f"built {module.NAME:8s} {module.SITES} sites in {time.perf_counter() - start:.2f} s")
         built.append(module.NAME)
     (out / "lef" / "gravel_site.lef").write_text(lef.site(template))
-
-    # Write one function-only Liberty file per corner, always for the whole library
-    for path in liberty.write_all(recipes(), out / "lib", template):
-        print(f"wrote {path.relative_to(out)}")
     return built
 
 

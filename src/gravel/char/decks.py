@@ -1,0 +1,178 @@
+# ngspice deck writer
+import os
+import re
+from pathlib import Path
+
+PDK_ROOT = Path(os.environ.get("PDK_ROOT", "/opt/pdk"))
+KIT = "ihp-sg13g2"
+MODELS = Path("libs.tech/ngspice/models")
+PROCESSES = ("tt", "ss", "ff", "sf", "fs")
+RC_CORNERS = ("typ", "bcs", "wcs")
+RUN_OVER = 1.02
+OSDI = ("psp103.osdi", "psp103_nqs.osdi", "r3_cmc.osdi", "mosvar.osdi")
+SUBCKT = re.compile(r"^\.subckt[ \t]+(\S+)((?:[ \t]+\S+)*)[ \t]*$", re.IGNORECASE | re.MULTILINE)
+
+# Transient tolerances as signoff's arcs decks set them, so the tables re-simulate
+TRANSIENT_OPTIONS = "noinit klu method=gear reltol=1e-3 chgtol=1e-16 trtol=0.15"
+
+
+class DeckError(ValueError):
+    pass
+
+
+def model_lines(corner, kit_root=None):
+    """The kit's model sections of a corner: MOS, resistors, capacitors, HBT and diodes."""
+    kit_root = Path(kit_root) if kit_root else PDK_ROOT / KIT
+    process = corner.get("process")
+    if process not in PROCESSES:
+        raise DeckError(f"corner {corner.get('name')}: process {process!r} is not one of {', '.join(PROCESSES)}")
+    sections = {"res": corner.get("res", "typ"), "cap": corner.get("cap", "typ"), "hbt": corner.get("hbt", "typ")}
+    for key, value in sections.items():
+        if value not in RC_CORNERS:
+            raise DeckError(f"corner {corner.get('name')}: {key} {value!r} is not one of {', '.join(RC_CORNERS)}")
+    models = kit_root / MODELS
+    library = models / "cornerMOSlv.lib"
+    if not library.is_file():
+        raise DeckError(f"{library}: the kit's MOS corner library is missing")
+    return [
+        f".lib {models}/cornerMOSlv.lib mos_{process}",
+        f".lib {models}/cornerMOShv.lib mos_{process}",
+        f".lib {models}/cornerRES.lib res_{sections['res']}",
+        f".lib {models}/cornerCAP.lib cap_{sections['cap']}",
+        f".lib {models}/cornerHBT.lib hbt_{sections['hbt']}",
+        f".lib {models}/cornerDIO.lib dio_{process}",
+        f".include {models}/sg13g2_bondpad.lib",
+    ]
+
+
+def spiceinit(kit_root=None):
+    """The run folder's .spiceinit, which loads the kit's compiled PSP and resistor models."""
+    kit_root = Path(kit_root) if kit_root else PDK_ROOT / KIT
+    folder = kit_root / "libs.tech" / "ngspice" / "osdi"
+    lines = []
+    for name in OSDI:
+        path = folder / name
+        if not path.is_file():
+            raise DeckError(f"{path}: the kit's compiled model is missing")
+        lines.append(f"osdi '{path}'")
+    return "\n".join(lines) + "\n"
+
+
+def header(title, corner, netlist, kit_root=None):
+    netlist = Path(netlist)
+    if not netlist.is_file():
+        raise DeckError(f"{netlist}: the extracted netlist is missing; run signoff extract signoff/gravel.toml")
+    return [
+        f"* {title}",
+        *model_lines(corner, kit_root),
+        ".option seed=1",
+        f".temp {corner['temp']}",
+        f".param vdd={corner['vdd']}",
+        f".include \"{netlist.resolve()}\"",
+    ]
+
+
+def ports(netlist, cell):
+    """Port order of a cell's subcircuit in an extracted netlist."""
+    netlist = Path(netlist)
+    try:
+        text = netlist.read_text()
+    except OSError as error:
+        raise DeckError(f"{netlist}: cannot be read: {error.strerror or error}") from error
+    for match in SUBCKT.finditer(text):
+        if match.group(1) == cell:
+            return match.group(2).split()
+    raise DeckError(f"{netlist}: has no subcircuit {cell}")
+
+
+def node(pin):
+    return pin.lower()
+
+
+def instance(cell, port_list):
+    return f"xdut {' '.join(node(port) for port in port_list)} {cell}"
+
+
+def pwl(points):
+    return " ".join(f"{time:.6g} {value:.6g}" for time, value in points)
+
+
+def control(lines):
+    return [".control", "set num_threads=1", *lines, "quit", ".endc", ".end"]
+
+
+def transient(title, corner, netlist, cell, pins, runs, kit_root=None):
+    """One deck of transient runs, each writing its own wrdata file.
+
+    pins maps every input pin to a level or to None for the switching pin, whose
+    waveform each run sets. A run is a dict of points, load, stop, step and data.
+    """
+    port_list = ports(netlist, cell)
+    vdd = corner["vdd"]
+    lines = header(title, corner, netlist, kit_root)
+    lines.append(instance(cell, port_list))
+    lines += [f"vvdd vdd 0 {vdd}", "vvss vss 0 0"]
+
+    # Inputs, the switching one as a PWL that each run replaces
+    switching = [pin for pin, level in pins.items() if level is None]
+    if len(switching) != 1:
+        raise DeckError(f"{title}: {len(switching)} switching inputs, not one")
+    for pin, level in pins.items():
+        if pin not in port_list:
+            raise DeckError(f"{title}: {cell} has no port {pin}")
+        if level is None:
+            lines.append(f"v{node(pin)} {node(pin)} 0 pwl({pwl(runs[0]['points'])})")
+        else:
+            lines.append(f"v{node(pin)} {node(pin)} 0 {level * vdd:.6g}")
+    outputs = [port for port in port_list if port not in pins and port not in ("VDD", "VSS")]
+    for output in outputs:
+        lines.append(f"cload_{node(output)} {node(output)} 0 1f")
+    lines.append(f".option {TRANSIENT_OPTIONS} abstol={vdd * 1e-9:.6g}")
+
+    # Runs
+    pin = node(switching[0])
+    vectors = [f"v({pin})", *(f"v({node(output)})" for output in outputs), f"i(v{pin})", "i(vvdd)"]
+    body = ["set wr_singlescale", "set wr_vecnames", f"save {' '.join(vectors)}"]
+    for run in runs:
+        values = " ".join(f"{value:.6g}" for point in run["points"] for value in point)
+        body.append(f"alter @v{pin}[pwl] = [ {values} ]")
+        for output in outputs:
+            body.append(f"alter cload_{node(output)} = {run['load']:.6g}")
+        # Run a little past the last window, which the deck's rounding must not cut
+        body.append(f"tran {run['step']:.6g} {run['stop'] * RUN_OVER:.6g} 0 {run['step'] * 10:.6g}")
+        body.append(f"wrdata {run['data']} {' '.join(vectors)}")
+        body.append("destroy all")
+    return "\n".join(lines + control(body)) + "\n", vectors
+
+
+def leakage(title, corner, netlist, cell, states, kit_root=None):
+    """One deck of operating points, one for each input state, printing every source's power."""
+    port_list = ports(netlist, cell)
+    vdd = corner["vdd"]
+    if not states:
+        raise DeckError(f"{title}: no input state")
+    inputs = list(states[0])
+    lines = header(title, corner, netlist, kit_root)
+    lines.append(instance(cell, port_list))
+    lines += [f"vvdd vdd 0 {vdd}", "vvss vss 0 0"]
+    for pin in inputs:
+        if pin not in port_list:
+            raise DeckError(f"{title}: {cell} has no port {pin}")
+        lines.append(f"v{node(pin)} {node(pin)} 0 0")
+    outputs = [port for port in port_list if port not in inputs and port not in ("VDD", "VSS")]
+    lines.append(f".option klu abstol=1e-15 vntol=1e-7 gmin=1e-15")
+
+    body = []
+    for index, state in enumerate(states):
+        for pin in inputs:
+            body.append(f"alter v{node(pin)} dc = {state[pin] * vdd:.6g}")
+        body.append("op")
+
+        # Power of every source, positive where it feeds the cell
+        terms = [f"- {vdd:.6g} * i(vvdd)"] + [f"- {state[pin] * vdd:.6g} * i(v{node(pin)})" for pin in inputs]
+        body.append(f"let power_{index} = {' '.join(terms)}")
+        body.append(f"print power_{index}")
+        for output in outputs:
+            body.append(f"let {node(output)}_{index} = v({node(output)})")
+            body.append(f"print {node(output)}_{index}")
+    return "\n".join(lines + control(body)) + "\n", outputs

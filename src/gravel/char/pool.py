@@ -1,0 +1,141 @@
+# ngspice process pool
+import multiprocessing
+import os
+import re
+import resource
+import subprocess
+from dataclasses import dataclass, field
+from pathlib import Path
+
+PRINTED = re.compile(r"^\s*([A-Za-z_][A-Za-z0-9_]*)\s*=\s*(\S+)\s*$")
+FAILURE = re.compile(r"error|aborted|timestep too small|singular matrix|cannot|not found|unknown", re.IGNORECASE)
+
+# Lines that ngspice prints on every healthy run and that the failure pattern would take
+HARMLESS = (
+    "Note: No compatibility mode selected!",
+)
+
+
+class RunError(RuntimeError):
+    pass
+
+
+@dataclass
+class Task:
+    """One deck, and the measurement that reads its output."""
+    name: str
+    deck: str
+    measure: str
+    context: dict = field(default_factory=dict)
+
+
+def worker_count(requested=None):
+    if requested is not None:
+        if requested < 1:
+            raise RunError(f"worker count {requested} is below 1")
+        return requested
+    return len(os.sched_getaffinity(0))
+
+
+def printed(log_text, path):
+    """name = value lines that a deck prints, as numbers; a second value under one name is refused."""
+    values = {}
+    for line in log_text.splitlines():
+        match = PRINTED.match(line)
+        if not match:
+            continue
+        name, text = match.groups()
+        try:
+            value = float(text)
+        except ValueError:
+            raise RunError(f"{path}: cannot parse {line.strip()!r}") from None
+        if name in values:
+            raise RunError(f"{path}: prints {name} twice")
+        values[name] = value
+    return values
+
+
+def check_log(text, path):
+    for line in text.splitlines():
+        if line.strip() in HARMLESS:
+            continue
+        if FAILURE.search(line):
+            raise RunError(f"{path}: ngspice says {line.strip()!r}")
+
+
+def run_deck(folder, name, deck):
+    """Run one deck in folder with one ngspice thread; return its log text and CPU seconds."""
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    path = folder / f"{name}.sp"
+    log = folder / f"{name}.log"
+    path.write_text(deck)
+    before = resource.getrusage(resource.RUSAGE_CHILDREN)
+    environment = {**os.environ, "OMP_NUM_THREADS": "1"}
+    try:
+        result = subprocess.run(["ngspice", "-b", path.name], cwd=folder, env=environment,
+                                capture_output=True, text=True)
+    except OSError as error:
+        raise RunError(f"{path}: ngspice cannot start: {error.strerror or error}") from error
+    after = resource.getrusage(resource.RUSAGE_CHILDREN)
+    cpu = (after.ru_utime - before.ru_utime) + (after.ru_stime - before.ru_stime)
+    text = result.stdout + result.stderr
+    log.write_text(text)
+    if result.returncode != 0:
+        raise RunError(f"{path}: ngspice exits with {result.returncode}; see {log}")
+    check_log(text, path)
+    return text, cpu
+
+
+# Worker state: each process takes one run folder for its whole life
+_folder = None
+_measures = None
+
+
+def _start(root, numbers, measures, init):
+    global _folder, _measures
+    _folder = Path(root) / f"worker{numbers.get()}"
+    _folder.mkdir(parents=True, exist_ok=True)
+    (_folder / ".spiceinit").write_text(init)
+    _measures = measures
+
+
+def _work(task):
+    text, cpu = run_deck(_folder, task.name, task.deck)
+    deck = _folder / f"{task.name}.sp"
+    try:
+        result = _measures[task.measure](deck, text, task.context)
+    except Exception as error:
+        raise RunError(f"{deck}: {error}") from error
+    return task.name, result, cpu
+
+
+def run_all(tasks, root, measures, init, workers=None):
+    """Run every task in a pool; return {name: result}, the run count and the CPU seconds.
+
+    measures maps a task's measure name to a function of (deck path, log text, context),
+    and init is the .spiceinit that every run folder gets.
+    The first failure stops the pool and raises with the deck's path.
+    """
+    workers = min(worker_count(workers), max(1, len(tasks)))
+    root = Path(root)
+    root.mkdir(parents=True, exist_ok=True)
+    names = [task.name for task in tasks]
+    if len(set(names)) != len(names):
+        raise RunError("two tasks share a deck name")
+    for task in tasks:
+        if task.measure not in measures:
+            raise RunError(f"{task.name}: no measurement named {task.measure}")
+
+    manager = multiprocessing.Manager()
+    numbers = manager.Queue()
+    for number in range(workers):
+        numbers.put(number)
+    results, cpu = {}, 0.0
+    context = multiprocessing.get_context("fork")
+    with context.Pool(workers, initializer=_start, initargs=(root, numbers, measures, init)) as pool:
+        for name, result, seconds in pool.imap_unordered(_work, tasks):
+            results[name] = result
+            cpu += seconds
+    manager.shutdown()
+    return results, len(tasks), cpu
