@@ -99,6 +99,37 @@ def when(arc, arcs_of_pin):
     return liberty, sdf
 
 
+def when_coverage(module, output, pin, conditions):
+    """States of the other inputs in which pin decides output, against the arcs' when conditions.
+
+    conditions holds one entry for each arc of the pin pair, None for an arc without when.
+    Returns the decisive states that no arc covers, those that more than one covers, and the
+    states that a condition covers although the pin does not decide the output there.
+    """
+    function = module.FUNCTION.get(output)
+    if function is None:
+        raise CharError(f"{module.NAME}: {output} is not an output with a function")
+    if pin not in inputs_of(module):
+        raise CharError(f"{module.NAME}: {pin} is not an input")
+    evaluate = evaluator(function, f"{module.NAME} pin {output}")
+    tests = [(lambda levels: True) if text is None else evaluator(text, f"{module.NAME} when {text!r}")
+             for text in conditions]
+    others = [other for other in inputs_of(module) if other != pin]
+    missing, doubled, stray = [], [], []
+    for levels in itertools.product((0, 1), repeat=len(others)):
+        side = dict(zip(others, levels))
+        decisive = evaluate({**side, pin: 0}) != evaluate({**side, pin: 1})
+        count = sum(1 for test in tests if test(side))
+        key = "".join(f"{other}={level} " for other, level in side.items()).strip() or "(none)"
+        if decisive and count == 0:
+            missing.append(key)
+        elif decisive and count > 1:
+            doubled.append(key)
+        elif not decisive and count and any(text is not None for text in conditions):
+            stray.append(key)
+    return missing, doubled, stray
+
+
 # Decks
 
 def settle_time(load):

@@ -8,7 +8,8 @@ from dataclasses import dataclass, field
 from pathlib import Path
 
 PRINTED = re.compile(r"^\s*([A-Za-z_][A-Za-z0-9_]*)\s*=\s*(\S+)\s*$")
-FAILURE = re.compile(r"error|aborted|timestep too small|singular matrix|cannot|not found|unknown", re.IGNORECASE)
+FAILURE = re.compile(r"error|warning|aborted|timestep too small|singular matrix|cannot|not found|"
+                     r"not available|unknown", re.IGNORECASE)
 
 # Lines that ngspice prints on every healthy run and that the failure pattern would take
 HARMLESS = (
