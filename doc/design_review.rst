@@ -145,7 +145,7 @@ A second reading of the plan raised five cases. Case 3 was simulated here with `
      - Writing only the slowest side state gives STA a minimum delay that is too slow. B1 to Y rising in an AOI21 is 1.5 R with both A inputs low and 2 R with one, so a hold check can pass that fails in silicon.
      - serious
      - Each side state gets its own arc with ``when``, so STA takes the slowest for setup and the fastest for hold.
-     - not built yet: ``gravel:arcs``
+     - ``signoff run`` arcs at both corners (AOI21_X1's three B1 arcs re-simulated state by state); ``test_aoi21_has_one_arc_for_each_decisive_side_state``; DFFR_X1 waits: ``gravel:arcs:DFFR_X1/*/run``
 
 The fixes above change the plan, so a reviewer who had no part in them worked concrete cases against them. That review ran ngspice on the PDK's schematic netlists and OpenSTA and Yosys on small Liberty files of its own, in a scratch folder that is not part of this repository, so its figures below are quoted from that review and were not run here.
 
@@ -207,12 +207,12 @@ The fixes above change the plan, so a reviewer who had no part in them worked co
      - With one arc per side state and no default arc, a forgotten state leaves the worst delay 5.7 % low (sg13g2_a21oi_1, B1 to Y rising) and nothing fails.
      - minor
      - A project test checks that the ``when`` conditions of each pin pair cover every non-controlling state exactly once.
-     - not built yet: ``gravel:arcs``
+     - ``test_when_conditions_cover_every_side_state_once`` on both committed Liberty files, with a forgotten state, a doubled state and a stray condition as failing cases
    * - D11
      - Without ``sdf_cond``, OpenSTA writes three unconditional IOPATH entries for one pin pair, and an SDF reader keeps one, often the fastest.
      - minor
      - Every ``when`` gets its ``sdf_cond``.
-     - not built yet: ``gravel:arcs``
+     - ``test_when_and_sdf_cond_of_a_side_state``; the Verilog ``specify`` paths carry the same conditions (``test_specify_delays_equal_the_stated_table_entry``)
 
 Review of the shared-diffusion cells
 ------------------------------------

@@ -11,7 +11,7 @@ make
 make test
 ```
 
-`make` installs the Python packages of `requirements.txt` into `.venv` and builds every cell and view into `build/`. It prints the time of each cell and of the whole build. `make test` is the test command that CI calls. It runs pytest (the device invariants first), rebuilds every cell and view, places and routes the block (see [Routed block](#routed-block)), and runs `signoff run signoff/gravel.toml` whole, stopping at the first stage that fails. It then prints `signoff/pending` and the time of each stage.
+`make` installs the Python packages of `requirements.txt` into `.venv` and builds every cell and view into `build/`. It prints the time of each cell and of the whole build. `make test` is the test command that CI calls. It runs pytest (the device invariants first), rebuilds every cell and view, extracts the cells with `signoff extract`, characterises them at both corners (see [Characterisation](#characterisation)), places and routes the block (see [Routed block](#routed-block)), and runs `signoff run signoff/gravel.toml` whole, stopping at the first stage that fails. It then prints `signoff/pending` and the time of each stage.
 
 ## Sign-off
 
@@ -101,12 +101,35 @@ The template loader refuses a height of 3.78 um or more, a value off the 0.005 u
 | cells | recipes in `cells/`, through `src/gravel/cell.py` | `build/gds/CELL.gds` |
 | schematic | each recipe's hand-written circuit | `cdl/CELL.cdl` |
 | abstract | the layout | `lef/CELL.lef`, `lef/gravel_site.lef` |
-| model | each recipe's function | `verilog/CELL.v` |
-| timing and power | each recipe's pins, function and area, and the corners of `signoff/gravel.limits.toml` | `lib/gravel_typ_1p20V_25C.lib`, `lib/gravel_slow_1p08V_125C.lib` |
+| model | each recipe's function, with specify delays from the committed typical Liberty | `verilog/CELL.v` |
+| extraction | the layout and the schematic, through `signoff extract signoff/gravel.toml` | `build/extracted/CELL.spice` |
+| timing and power | the extracted netlists, through `python -m gravel.char` (`src/gravel/char/`) at the corners of `signoff/gravel.limits.toml` | `lib/gravel_typ_1p20V_25C.lib`, `lib/gravel_slow_1p08V_125C.lib` |
 
-The Liberty files hold functions, pins and areas only, so that `signoff`'s logic check runs on the extracted netlists. Pin capacitance, timing arcs and power come with characterisation, and `signoff/pending` lists them.
+Committed views must equal the rebuilt ones, which `signoff` checks (Liberty figures within 1 % or 0.5 ps). After you change a recipe, the template or a writer, run `make views` and commit the views with the change. It characterises the cells again, copies the Liberty into `lib/`, and then writes the Verilog models from the new typical Liberty. After a PDK update, run `make rules` and commit the new table.
 
-Committed views must equal the rebuilt ones, which `signoff` checks. After you change a recipe, the template or a writer, run `make views` and commit the views with the change. After a PDK update, run `make rules` and commit the new table.
+## Characterisation
+
+`make char` extracts the cells and runs `python -m gravel.char --out build`, which measures INV_X1, NAND2_X1 and AOI21_X1 at every corner of `signoff/gravel.limits.toml` and writes `build/char/CORNER.json` and `build/lib/gravel_CORNER.lib`. Each deck starts from `build/extracted/CELL.spice`, with the kit's model sections of the corner (`cornerMOSlv.lib` and the others that `signoff` loads), its temperature, and the transient options of `signoff`'s own arcs decks, so that `signoff` arcs re-simulates the same figures. The decks run in a process pool with one worker for each core (`CHAR_WORKERS=N` sets another count), each worker in its own folder under `build/char/CORNER/`, and one ngspice thread for each run. A failed run, an ngspice error or warning, a failed measurement or an unparsed line stops the characteriser with the deck's path, and no figure is ever written as zero. It prints the run count and CPU time of each corner.
+
+| quantity | definition |
+| --- | --- |
+| delay | 50 % of the input to 50 % of the output |
+| slew | 20 % to 80 % of the output, on a straight input ramp that spans the index slew over 60 % of the swing |
+| index | input slews 0.01, 0.03, 0.08, 0.2, 0.45, 1.0 and 2.0 ns by loads 0.5, 2, 5, 13.5, 30, 60 and 120 fF, at both corners |
+| arcs | one for each input and each state of the other inputs in which that input decides the output, with `when` and `sdf_cond` where a pin has more than one |
+| internal energy | energy from VDD over the edge's window, less the leakage of the two states over the window, less C_load VDD^2 on a rising output |
+| pin capacitance | input charge over the swing, rise and fall apart, at the fastest slew and lightest load, averaged over the pin's arcs, with the range over every table point |
+| leakage | power of every source at each input state, with `when`, and their mean as `cell_leakage_power` |
+
+Each deck holds one arc at one input slew. It starts with the input low, raises it, and lowers it again once the output has settled, for each of the seven loads, so one run gives both output edges. Every edge must settle within 2 % of its rail before the next one starts, or the characteriser stops.
+
+The internal energy follows the plan's definition, which takes the load's energy off the rising output only. When the input rises, its coupling to VDD returns charge to the supply, so `fall_power` is below zero at light loads (INV_X1 about -0.4 fJ at 5 fF and 0.08 ns). The sum of `rise_power` and `fall_power`, which is the cell's energy for a whole cycle less the load's, is above zero at every table point, and the characteriser stops on a point where it is not. The Liberty header states this convention.
+
+AOI21_X1's B1 has three arcs (A1 A2 = 00, 01 and 10), each with its own `when` and `sdf_cond`, so STA takes the slowest for setup and the fastest for hold, and an SDF reader keeps all three. A test checks that the conditions of every pin pair cover each state in which the pin decides the output exactly once.
+
+The Verilog models carry a `specify` block whose delays are the typical Liberty's `cell_rise` and `cell_fall` at an input slew of 0.08 ns and a load of 5 fF (the third row and column), one path for each arc, with the arc's `sdf_cond` as its condition.
+
+DFFR_X1 stays function-only in the Liberty until its arcs, constraints and energy groups are characterised, and `signoff/pending` lists it.
 
 ## Routed block
 
@@ -123,9 +146,9 @@ Committed views must equal the rebuilt ones, which `signoff` checks. After you c
 
 The design is a pseudo-random accumulator: a 16-bit XNOR LFSR draws a sample each enabled cycle, a 16-bit accumulator adds it up, and the block puts out the top byte, a wrap flag and an alarm when the top byte reaches an 8-bit threshold. Every flip-flop has the asynchronous active-low reset. AOI21_X1, NAND2_X1 and INV_X1 are also instantiated by name, so that the block uses every row cell even where abc would not.
 
-Synthesis maps through a genlib because ABC's Liberty mapper needs timing tables, which the function-only Liberty does not have yet (design review J1). The library has no tie cell, so the netlist check refuses a constant (J2).
+Synthesis maps through a genlib because ABC's Liberty mapper stops with "ABC failed with status B" on this library (design review J1). It still stops with the characterised Liberty, which `yosys` showed with `abc -liberty lib/gravel_typ_1p20V_25C.lib` in place of the genlib step. The library has no tie cell, so the netlist check refuses a constant (J2).
 
-The floorplan has rows of `GravelSite` at 60 % logic utilisation and tracks at the template's pitches (0.48 um in x from 0.24 um, 0.42 um in y) on Metal1 to Metal5. TAP is the endcap at both ends of every row and the tap cell. OpenROAD's `tapcell` gets the rule table's latch-up distance less TAP's width (18.56 um) as its checkerboard distance, which put the taps 36.0 um apart within a row, and the routed check measures how far every row cell reaches from a TAP. Metal1 followpins run on the rails, and Metal4 and Metal5 straps join them to the block's VDD and VSS pins on Metal5. The I/O pins are on Metal2 and Metal3. Signals route on Metal2 to Metal5, with no clock tree, because the library has no buffer yet, and nothing is timing-driven until the Liberty has timing. FILL1 fills every gap.
+The floorplan has rows of `GravelSite` at 60 % logic utilisation and tracks at the template's pitches (0.48 um in x from 0.24 um, 0.42 um in y) on Metal1 to Metal5. TAP is the endcap at both ends of every row and the tap cell. OpenROAD's `tapcell` gets the rule table's latch-up distance less TAP's width (18.56 um) as its checkerboard distance, which put the taps 36.0 um apart within a row, and the routed check measures how far every row cell reaches from a TAP. Metal1 followpins run on the rails, and Metal4 and Metal5 straps join them to the block's VDD and VSS pins on Metal5. The I/O pins are on Metal2 and Metal3. Signals route on Metal2 to Metal5, with no clock tree, because the library has no buffer yet, and nothing is timing-driven while DFFR_X1 has no timing in the Liberty. FILL1 fills every gap.
 
 The stage fails on any of these:
 - a master in the DEF that is not a row cell, or a row cell that is not placed;
@@ -171,3 +194,6 @@ Tests are in `tests/`. `tests/test_flow.py` tests the block flow's checks, its s
 | pmos_endcap | the PMOS contact count loses its Metal1 endcap term | `make check-invariants`, which prints W 0.64 |
 | aoi21_swap | AOI21_X1's A1 and B1 pins exchange gate pads, so A1 reaches the B1 devices | `signoff` lvs |
 | dffr_master_cut | DFFR_X1 loses the poly strap that joins M, the master latch's inner node, between the master gate's NMOS side, its PMOS side and the NAND's input | `signoff` lvs |
+| liberty_edge_swap | the Liberty writer files every arc's output-fall delays under `cell_rise` and its output-rise delays under `cell_fall` | `signoff` arcs |
+
+`tests/test_char.py` holds the characteriser's hand checks. An RC of 10 kOhm and 11 fF in ngspice gives a delay of 0.69 RC and a slew of 1.39 RC within 2 %, its source delivers C VDD^2 within 5 % and a charge over swing of 11 fF within 1 % on both edges, and a 1 GOhm resistor across the supplies gives a leakage of VDD^2 / R within 1 %. The same measurements on sampled exponentials, edge names under unequal values in both orders, the settle limit just inside and just past, and missing or garbled input (a missing netlist, a wrong kit, an unparsed line, an ngspice warning, a failed measurement) are tested there too.
