@@ -212,7 +212,7 @@ The fixes above change the plan, so a reviewer who had no part in them worked co
      - Without ``sdf_cond``, OpenSTA writes three unconditional IOPATH entries for one pin pair, and an SDF reader keeps one, often the fastest.
      - minor
      - Every ``when`` gets its ``sdf_cond``.
-     - ``test_when_and_sdf_cond_of_a_side_state``; the Verilog ``specify`` paths carry the same conditions (``test_specify_delays_equal_the_stated_table_entry``)
+     - ``test_when_and_sdf_cond_of_a_side_state``; ``test_opensta_writes_one_conditional_iopath_for_each_b1_state`` reads the typical Liberty into OpenSTA and finds three COND entries for B1 in its SDF; the Verilog ``specify`` paths carry the same conditions (``test_specify_delays_equal_the_stated_table_entry``)
 
 Review of the shared-diffusion cells
 ------------------------------------

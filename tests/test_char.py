@@ -1,7 +1,7 @@
 # Characteriser tests
 import math
 import re
-import shutil
+import subprocess
 from types import SimpleNamespace
 
 import pytest
@@ -21,9 +21,6 @@ LIBS = sorted((ROOT / "lib").glob("gravel_*.lib"))
 TYPICAL = {"name": "typ_1p20V_25C", "process": "tt", "vdd": 1.2, "temp": 25}
 VDD = 1.2
 R, C, LOAD = 10e3, 10e-15, 1e-15
-
-needs_ngspice = pytest.mark.skipif(shutil.which("ngspice") is None, reason="ngspice is not on PATH")
-
 
 def exponential(rc, rising=True, stop_constants=12, points=4000, delay=0.0):
     """A step at time delay into an RC, sampled finely."""
@@ -187,7 +184,6 @@ def rc_deck(tmp_path, slew=1e-12):
     return plan, measure.read_wrdata(tmp_path / "rc.txt", vectors), cpu
 
 
-@needs_ngspice
 def test_ngspice_rc_gives_0_69_rc_delay_and_c_vdd_squared(tmp_path):
     plan, wave, cpu = rc_deck(tmp_path)
     rc = R * (C + LOAD)
@@ -207,7 +203,6 @@ def test_ngspice_rc_gives_0_69_rc_delay_and_c_vdd_squared(tmp_path):
     assert fall_capacitance == pytest.approx(C + LOAD, rel=0.01)
 
 
-@needs_ngspice
 def test_ngspice_ramp_has_the_index_slew(tmp_path):
     plan, wave, _ = rc_deck(tmp_path, slew=0.2e-9)
     slew = measure.slew(wave, "v(a)", VDD, plan["rise"], True)
@@ -215,7 +210,6 @@ def test_ngspice_ramp_has_the_index_slew(tmp_path):
     assert slew == pytest.approx(0.2e-9, rel=0.01)
 
 
-@needs_ngspice
 def test_ngspice_leakage_of_a_resistor_is_v_squared_over_r(tmp_path):
     module = SimpleNamespace(NAME="LEAKY", PINS={"A": "input", "Y": "output"}, FUNCTION={"Y": "A"})
     task = combinational.leakage_task(module, TYPICAL, CASES / "leaky.spice")
@@ -226,7 +220,6 @@ def test_ngspice_leakage_of_a_resistor_is_v_squared_over_r(tmp_path):
     assert result == pytest.approx({"0": VDD ** 2 / 1e9, "1": VDD ** 2 / 1e9}, rel=0.01)
 
 
-@needs_ngspice
 def test_pool_stops_on_a_failing_deck_and_names_it(tmp_path):
     good = Task("good", "* good\nv1 a 0 1\nr1 a 0 1k\n.control\nop\nprint v(a)\nquit\n.endc\n.end\n", "log")
     bad = Task("bad", "* bad\nv1 a 0 1\nr1 a 0 1k\n.control\nop\nprint v(nowhere)\nquit\n.endc\n.end\n", "log")
@@ -428,6 +421,23 @@ def test_specify_entry_is_the_stated_slew_and_load():
     print(f"slew {combinational.SLEWS[row]:g} s, load {combinational.LOADS[column]:g} F")
     assert combinational.SLEWS[row] == pytest.approx(0.08e-9)
     assert combinational.LOADS[column] == pytest.approx(5e-15)
+
+
+def test_opensta_writes_one_conditional_iopath_for_each_b1_state(tmp_path):
+    (tmp_path / "top.v").write_text(
+        "module top (a1, a2, b1, y);\n  input a1, a2, b1;\n  output y;\n"
+        "  AOI21_X1 u0 (.A1(a1), .A2(a2), .B1(b1), .Y(y));\nendmodule\n")
+    (tmp_path / "sdf.tcl").write_text(
+        f"read_liberty {verilog.TYPICAL_LIBERTY}\nread_verilog top.v\nlink_design top\n"
+        "write_sdf top.sdf\nexit\n")
+    result = subprocess.run(["sta", "-no_init", "-exit", "sdf.tcl"], cwd=tmp_path, capture_output=True, text=True)
+    print(result.stdout[-500:], result.stderr[-500:])
+    assert result.returncode == 0
+    sdf = (tmp_path / "top.sdf").read_text()
+    conditions = re.findall(r"\(COND (.*?)\n\s*\(IOPATH B1 Y", sdf)
+    print(conditions)
+    assert sorted(conditions) == ["A1 == 1'b0 && A2 == 1'b0", "A1 == 1'b0 && A2 == 1'b1", "A1 == 1'b1 && A2 == 1'b0"]
+    assert len(re.findall(r"IOPATH B1 Y", sdf)) == 3
 
 
 def test_specify_refuses_a_when_without_sdf_cond():
