@@ -129,6 +129,17 @@ AOI21_X1's B1 has three arcs (A1 A2 = 00, 01 and 10), each with its own `when` a
 
 The Verilog models carry a `specify` block whose delays are the typical Liberty's `cell_rise` and `cell_fall` at an input slew of 0.08 ns and a load of 5 fF (the third row and column), one path for each arc, with the arc's `sdf_cond` as its condition.
 
+These are the committed Liberty's figures, as `make char` wrote them at commit 17dcb3f (and again, byte for byte, at 6dbcf62). Delays are at an input slew of 0.08 ns into 13.5 fF, the least and greatest over a cell's arcs, and capacitance is the mean of rise and fall.
+
+| cell | corner | pin capacitance (fF) | mean leakage (pW) | rising output (ps) | falling output (ps) |
+| --- | --- | --- | --- | --- | --- |
+| INV_X1 | typ_1p20V_25C | A 1.91 | 32.3 | 109.2 | 98.6 |
+| NAND2_X1 | typ_1p20V_25C | A 2.16, B 1.96 | 40.1 | 112.3 to 114.4 | 152.4 to 154.8 |
+| AOI21_X1 | typ_1p20V_25C | A1 2.08, A2 2.01, B1 2.23 | 56.1 | 149.9 to 204.4 | 101.6 to 166.2 |
+| INV_X1 | slow_1p08V_125C | A 1.84 | 165.1 | 153.5 | 143.1 |
+| NAND2_X1 | slow_1p08V_125C | A 2.09, B 1.89 | 169.5 | 158.2 to 161.1 | 237.4 to 243.2 |
+| AOI21_X1 | slow_1p08V_125C | A1 2.00, A2 1.93, B1 2.17 | 236.6 | 220.3 to 309.0 | 148.0 to 262.2 |
+
 DFFR_X1 stays function-only in the Liberty until its arcs, constraints and energy groups are characterised, and `signoff/pending` lists it.
 
 ## Routed block
