@@ -162,6 +162,27 @@ def test_leakage_state_that_breaks_the_function_is_refused():
         combinational.measure_leakage("x.sp", "power_0 = 1e-11\ny_0 = 0.01\n", context)
 
 
+@pytest.mark.parametrize("share, passes", [(0.099, True), (0.101, False)])
+def test_leakage_state_level_at_its_limit(share, passes):
+    context = {"vdd": VDD, "states": [{"A": 0}], "expected": {"y": [True]}, "inputs": ["A"]}
+    log = f"power_0 = 1e-11\ny_0 = {VDD * (1 - share)}\n"
+    if passes:
+        assert combinational.measure_leakage("x.sp", log, context) == {"0": 1e-11}
+    else:
+        with pytest.raises(MeasureError, match="not the function's"):
+            combinational.measure_leakage("x.sp", log, context)
+
+
+@pytest.mark.parametrize("fall, passes", [(-0.999e-15, True), (-1.001e-15, False)])
+def test_cycle_energy_at_its_limit(fall, passes):
+    row = {"rise": {"energy": 1e-15}, "fall": {"energy": fall}}
+    if passes:
+        assert combinational.check_cycle(row, 5e-15) > 0
+    else:
+        with pytest.raises(MeasureError, match="not above zero"):
+            combinational.check_cycle(row, 5e-15)
+
+
 def test_leakage_that_is_not_printed_is_refused():
     context = {"vdd": VDD, "states": [{"A": 0}], "expected": {"y": [False]}, "inputs": ["A"]}
     with pytest.raises(MeasureError, match="prints no power_0"):
@@ -444,3 +465,15 @@ def test_specify_refuses_a_when_without_sdf_cond():
     arc = {"pin": "A", "output": "Y", "when": "B", "sdf_cond": None, "cell_rise": [[1.0]], "cell_fall": [[1.0]]}
     with pytest.raises(verilog.VerilogError, match="when without an sdf_cond"):
         verilog.specify(recipe("NAND2_X1"), [arc], "x.lib", entry=(0, 0))
+
+
+@pytest.mark.parametrize("path", LIBS, ids=lambda path: path.stem)
+def test_tap_and_fill_are_in_the_library_without_logic(path):
+    cells = liberty.read(path)["cells"]
+    text = path.read_text()
+    for name in ("TAP", "FILL1"):
+        body = text[text.index(f"  cell ({name})"):]
+        body = body[:body.index("\n  }\n")]
+        print(f"{path.name} {name}: {cells[name]}")
+        assert cells[name]["pins"] == {} and "dont_use : true;" in body and "dont_touch : true;" in body
+        assert ("is_filler_cell : true;" in body) == (name == "FILL1")

@@ -233,6 +233,14 @@ def measure_edge(wave, context, run, start, input_rising):
     return edge, {"delay": delay, "slew": slew, "energy": energy, "capacitance": capacitance}
 
 
+def check_cycle(row, load):
+    """One edge may return charge to VDD through the input's coupling, but never a whole cycle."""
+    cycle = row["rise"]["energy"] + row["fall"]["energy"]
+    if cycle <= 0:
+        raise MeasureError(f"rise plus fall internal energy {cycle:g} J at load {load:g} F is not above zero")
+    return cycle
+
+
 def measure_arc(deck, log, context):
     folder = Path(deck).parent
     names = context["vectors"]
@@ -244,11 +252,7 @@ def measure_arc(deck, log, context):
             edge, values = measure_edge(wave, context, run, start, input_rising)
             row[edge] = {**values, "input_edge": "rise" if input_rising else "fall"}
 
-        # One edge may return charge to VDD through the input's coupling, but never a whole cycle
-        cycle = row["rise"]["energy"] + row["fall"]["energy"]
-        if cycle <= 0:
-            raise MeasureError(f"rise plus fall internal energy {cycle:g} J at load {run['load']:g} F "
-                               "is not above zero")
+        check_cycle(row, run["load"])
         rows.append(row)
         (folder / run["data"]).unlink()
     return rows

@@ -411,16 +411,31 @@ def cell(module, template, measured=None, index=None):
     return lines
 
 
+def physical_cell(module, template):
+    """A cell without logic: area, supplies, and the marks that keep synthesis and sizing off it."""
+    area = module.SITES * template.site_width * template.height
+    lines = [f"  cell ({module.NAME}) {{", f"    area : {number(area)};", "    dont_touch : true;",
+             "    dont_use : true;"]
+    if module.LEF_CLASS == "CORE SPACER":
+        lines.append("    is_filler_cell : true;")
+    for supply, kind in SUPPLIES.items():
+        lines += [f"    pg_pin ({supply}) {{", f"      pg_type : {kind};", f"      voltage_name : {supply};", "    }"]
+    lines.append("  }")
+    return lines
+
+
 def library(modules, corner, template, characterised=None):
     """Liberty text of one corner; characterised holds that corner's index and measured cells."""
     check_corner(corner, "corner")
-    logic = []
+    logic, physical = [], []
     for module in modules:
         if is_logic(module):
             check_recipe(module)
             logic.append(module)
         elif module.PINS:
             raise LibertyError(f"{module.NAME}: has pins but no FUNCTION, and the writer knows no other kind of cell")
+        elif characterised is not None:
+            physical.append(module)
     if not logic:
         raise LibertyError("no logic cell among the recipes")
     names = [module.NAME for module in logic]
@@ -436,6 +451,8 @@ def library(modules, corner, template, characterised=None):
     lines = header(corner, index)
     for module in sorted(logic, key=lambda module: module.NAME):
         lines += cell(module, template, measured.get(module.NAME), index)
+    for module in sorted(physical, key=lambda module: module.NAME):
+        lines += physical_cell(module, template)
     lines.append("}")
     return "\n".join(lines) + "\n"
 
@@ -579,7 +596,11 @@ def read_cell(group, library, path):
         raise LibertyError(f"{path}: {where} has a pin without a body")
     pin_groups = group.get_groups("pin")
     if not pin_groups:
-        raise LibertyError(f"{path}: {where} has no pin")
+        # Only a cell that synthesis must not use (TAP, FILL1) may go without signal pins
+        marked = [str(plain(value)) for value in group.get_attributes("dont_use")]
+        if marked != ["true"]:
+            raise LibertyError(f"{path}: {where} has no pin and is not marked dont_use")
+        return name, {"area": area, "pins": {}, "state": None}
     pin_names = [single_name(pin, where, path) for pin in pin_groups]
 
     # State variables next, which a function may name as well
