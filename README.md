@@ -140,6 +140,8 @@ These are the committed Liberty's figures, as `make char` wrote them at commit 1
 | NAND2_X1 | slow_1p08V_125C | A 2.09, B 1.89 | 169.5 | 158.2 to 161.1 | 237.4 to 243.2 |
 | AOI21_X1 | slow_1p08V_125C | A1 2.00, A2 1.93, B1 2.17 | 236.6 | 220.3 to 309.0 | 148.0 to 262.2 |
 
+TAP and FILL1 are in the Liberty as cells without logic: area and supply pins, marked `dont_touch` and `dont_use`, and FILL1 also `is_filler_cell`. The characteriser writes them into both corners.
+
 DFFR_X1 stays function-only in the Liberty until its arcs, constraints and energy groups are characterised, and `signoff/pending` lists it.
 
 ## Routed block
