@@ -4,7 +4,8 @@ VENV := .venv
 PYTHON := $(VENV)/bin/python
 export PYTHONPATH := $(CURDIR)/src
 
-.PHONY: all cells views rules test check-invariants signoff bench-temperature clean block block-flow block-picture
+.PHONY: all cells views rules test check-invariants signoff bench-temperature clean block block-flow block-picture \
+	kit-extracted energy
 
 all: cells
 
@@ -34,6 +35,14 @@ check-invariants: $(VENV)/ready
 
 signoff: cells
 	signoff run signoff/gravel.toml
+
+# Extract the kit cells that the energy study compares against into build/extracted/
+kit-extracted:
+	signoff extract signoff/kit.toml
+
+# The energy bench alone, as signoff runs it (signoff/energy.toml)
+energy: cells
+	signoff sim signoff/gravel.toml energy
 
 # The routed block (flow/): synthesis, place and route, checks, stream
 BLOCK := build/block

@@ -24,6 +24,7 @@ stage() {
 # Invariant tests run ahead of the rest of pytest
 stage pytest "$python" -m pytest -v tests/test_invariants.py tests \
     && stage cells "$python" -m gravel.library --out build \
+    && stage kit make --no-print-directory kit-extracted \
     && stage block make --no-print-directory block-flow \
     && stage signoff signoff run signoff/gravel.toml
 
