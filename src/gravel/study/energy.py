@@ -175,7 +175,7 @@ def arc_deck(cell, ports, inputs, function, arc, vdd, slew_ps, load_ff, header, 
         node = f"in_{pin.lower()}"
         if pin == arc.pin:
             points = [(0, 0), (start, 0), (start + ramp, vdd), (middle, vdd), (middle + ramp, 0)]
-            wave = " ".join(f"{number(time)}p {number(level)}" for time, level in points)
+            wave = " ".join(f"{number(moment)}p {number(level)}" for moment, level in points)
             lines.append(f"v_{pin.lower()} {node} 0 pwl({wave})")
         else:
             lines.append(f"v_{pin.lower()} {node} 0 dc {number(vdd * side[pin])}")
