@@ -125,7 +125,7 @@ A second reading of the plan raised five cases. Case 3 was simulated here with `
      - The energy bench loads each cell with four copies of its own input. A cell with every width divided by 4 keeps its delay and cuts its energy by nearly 4, so it passes the 2x delay limit and the energy comparison, and is then about 4 times slower on a wire-dominated net.
      - serious
      - Both the gravel cell and its PDK cell drive the same fixed load from the same input slew, and energy and the delay limit are taken there.
-     - not built yet: ``gravel:spec``, ``release:compare:kit_cells``
+     - the energy bench (``signoff run`` spec, rows half_below_kit_energy and all_below_kit_energy; ``tests/test_energy.py``); the delay limit is not built yet: ``release:study:energy_vs_length``; sg13g2_dfrbp_1 and the input wiring: ``release:compare:kit_cells``
    * - C2
      - Setup bisected to the last time at which Q is right leaves out the CLK-to-Q push-out near the edge (200 ps early, 400 ps at the edge), so STA misses a failure on the next stage.
      - serious
@@ -162,7 +162,7 @@ The fixes above change the plan, so a reviewer who had no part in them worked co
      - With an ideal ramp at the input, the cell's own input energy leaves the figure, and L acts mostly on input capacitance. From L 0.13 to 0.30 um the C1 energy rose 4.4 % while the input energy rose 78 %, so the energy-versus-L curve comes out flat.
      - serious
      - Energy per transition is the cell's supply energy plus its own input energy, measured in the same bench, and sizes are picked on that sum.
-     - not built yet: ``release:study:energy_vs_length``
+     - the sum in the energy bench: ``test_plain_capacitor_energy_is_c_vdd_squared`` and ``test_arc_energy_counts_the_pin_on_its_rise_and_high_side_inputs`` in ``tests/test_energy.py``; the pick is not built yet: ``release:study:energy_vs_length``
    * - D2
      - The 2x delay limit at one light load hides weak drive: a variant at 1.75 times the PDK cell's delay at 13.5 fF was 2.04 times at 40 fF.
      - minor
@@ -172,7 +172,7 @@ The fixes above change the plan, so a reviewer who had no part in them worked co
      - The fixed load was not a number. sg13g2_inv_1's input capacitance is 2.87 fF in the PDK's Liberty and 3.75 fF by charge over swing at 1.2 V, a 26 % difference in the load.
      - minor
      - The load is a fixed 13.47 fF at every supply, and the input slew is the fixed point of sg13g2_inv_1 driving it at each corner.
-     - not built yet: ``gravel:spec``
+     - the energy bench (``signoff run`` spec, 53.69 ps after 3 iterations at typ_1p20V_25C); the fixed-point tests in ``tests/test_energy.py``
    * - D4
      - A passing removal time has no CLK-to-Q edge to measure, so the 10 % push-out rule cannot judge it, and pulse width had no criterion.
      - minor

@@ -11,7 +11,7 @@ make
 make test
 ```
 
-`make` installs the Python packages of `requirements.txt` into `.venv` and builds every cell and view into `build/`. It prints the time of each cell and of the whole build. `make test` is the test command that CI calls. It runs pytest (the device invariants first), rebuilds every cell and view, places and routes the block (see [Routed block](#routed-block)), and runs `signoff run signoff/gravel.toml` whole, stopping at the first stage that fails. It then prints `signoff/pending` and the time of each stage.
+`make` installs the Python packages of `requirements.txt` into `.venv` and builds every cell and view into `build/`. It prints the time of each cell and of the whole build. `make test` is the test command that CI calls. It runs pytest (the device invariants first), rebuilds every cell and view, extracts the PDK cells that the studies compare against (see [Energy against the kit cells](#energy-against-the-kit-cells)), places and routes the block (see [Routed block](#routed-block)), and runs `signoff run signoff/gravel.toml` whole, stopping at the first stage that fails. It then prints `signoff/pending` and the time of each stage.
 
 ## Sign-off
 
@@ -158,13 +158,52 @@ The block as the block stage of `make test` built it at commit 674f98a on 2026-1
 
 The picture is `doc/gravel_block.png`, drawn from `build/block/6_final.gds` by `flow/picture.py` (`make block-picture`) in the PDK's layer colours. It shows Metal1 to Metal5 and Via1 to Via4 only.
 
+## Energy against the kit cells
+
+The energy bench simulates each logic cell beside the PDK cell of the same function, on the netlists that `signoff` extracts from both layouts. A load that scaled with the cell would let a cell with narrower devices keep its delay and cut its energy, so both cells of a pair drive the same fixed load of 13.47 fF from the same input slew. The bench is `src/gravel/study/energy.py`. It shares no code with the characteriser in `src/gravel/char/`, so its figures are a second simulation of the same netlists.
+
+| quantity | definition |
+| --- | --- |
+| load | 13.47 fF from Y to VSS, and three times that (40.41 fF) for the second delay |
+| input slew | 20 to 80 %, the fixed point of sg13g2_inv_1 driving 13.47 fF: the mean of its rising and falling output slews when a ramp of that slew drives it, iterated from 30 ps until two values agree within 0.05 ps, at most 12 times |
+| input edge | a straight ramp over the full swing in slew / 0.6, rising at 0.1 ns and falling 2 ns later |
+| arcs | each input with every side state of the other inputs that lets it switch Y, the same set for both cells of a pair (for AOI21 B1, A1 A2 = 00, 01 and 10) |
+| energy per transition | supply energy from VDD plus input energy, over the 2 ns after the rise and the 2 ns after the fall of the input, halved; the mean over each pin's side states, then over the pins |
+| input energy | every input counts as driven from VDD, which gives VDD times the charge into the switching pin while it rises, nothing while it falls, and VDD times the net charge of a side input held high |
+| own energy | the total less the load's share, C_load VDD^2 / 2 (9.698 fJ at 1.2 V) |
+| leakage | power from VDD and from the drivers of high inputs, the mean over all input states |
+| delay | 50 % of the input to 50 % of Y, the mean and the worst over arcs and both edges |
+
+The input energy is counted as a driver takes it, because an ideal ramp takes back on the falling edge the charge that it gave on the rising one, so the energy it delivers leaves the input capacitance out. The output must settle within 1 % of its rail by the end of each 2 ns window, and a failed run, a failed measure or a line of the log that the bench cannot parse stops it with the deck's path. Every deck and log of a run stays in the folder `energy/` of the bench's run folder, such as `build/signoff/gravel/spec/energy/typ_1p20V_25C/energy/` after `signoff run`.
+
+`signoff/energy.toml` makes the bench the `energy` bench of `signoff/gravel.toml`. It lists the three cells and their PDK cells, so `signoff` extracts all six into the netlist that the bench reads. Its figure `cells_below_kit_pct` is the share of pairs whose cell has less total energy than its PDK cell. The specification judges it at typ_1p20V_25C only, against at least 50 % (`half_below_kit_energy`) and, as a stretch row, 100 % (`all_below_kit_energy`). The bench prints every cell whose energy is not below its PDK cell's as a `miss:` line, which fails nothing by itself. To run the bench alone, which takes about 15 s on 2 cores:
+
+```
+make energy
+```
+
+`make kit-extracted` writes the PDK cells' extracted netlists, `sg13g2_dfrbp_1` included, into `build/extracted/` through `signoff/kit.toml`, for studies that run outside `signoff`. The energy bench takes its own extraction from `signoff` instead.
+
+These figures come from `signoff run signoff/gravel.toml --only spec -v` at commit ed3dc19, at typ_1p20V_25C (tt, 1.2 V, 25 C). The input slew came to 53.69 ps after 3 iterations.
+
+| cell | total (fJ) | own (fJ) | input (fJ) | leakage (pW) | delay at 13.47 fF, mean / worst (ps) | delay at 40.41 fF, mean / worst (ps) |
+| --- | --- | --- | --- | --- | --- | --- |
+| INV_X1 | 12.168 | 2.469 | 1.378 | 32.3 | 92.1 / 97.6 | 210.5 / 226.7 |
+| sg13g2_inv_1 | 13.690 | 3.992 | 2.228 | 58.0 | 65.5 / 69.4 | 132.5 / 144.0 |
+| NAND2_X1 | 12.826 | 3.127 | 1.503 | 40.1 | 122.4 / 144.5 | 287.8 / 346.1 |
+| sg13g2_nand2_1 | 14.733 | 5.035 | 2.349 | 73.7 | 84.4 / 96.8 | 176.7 / 206.7 |
+| AOI21_X1 | 13.447 | 3.749 | 1.536 | 56.1 | 146.6 / 194.2 | 346.4 / 461.9 |
+| sg13g2_a21oi_1 | 15.274 | 5.576 | 2.264 | 104.7 | 99.5 / 133.0 | 213.1 / 288.0 |
+
+Every cell is below its PDK cell, so `cells_below_kit_pct` is 100 % and the bench printed no miss. Against its PDK cell, each cell takes 0.87 to 0.89 times the total energy, 0.62 to 0.67 times the own energy and 0.54 to 0.56 times the leakage. Its worst delay is 1.41 to 1.49 times the PDK cell's at 13.47 fF and 1.58 to 1.68 times at 40.41 fF. The bench does not judge delay.
+
 ## PCells
 
 `src/gravel/pcells.py` registers the KLayout PCell library `GRAVEL` with `nmos`, `pmos` and `stack`, and one PCell for each cell recipe, whose parameters are the devices' L and a width scale. To use them in the KLayout editor, run the module as a macro with `src` on `PYTHONPATH`. A recipe PCell whose L or width scale needs more room than its recipe's sites is drawn in up to two more sites, so check its width before you place it. A variant that fits no width leaves an empty cell and KLayout logs the error. AOI21_X1 draws only while its NMOS is at least 0.30 um wide and its PMOS at most 0.71 um, and NAND2_X1 only up to scale 1.57.
 
 ## Tests
 
-Tests are in `tests/`. `tests/test_flow.py` tests the block flow's checks, its synthesis against the RTL in iverilog, and the stream. Inputs the project writes are in `tests/cases/`, files from elsewhere in `tests/fixtures/`, and planted faults in `tests/faults/`. A fault is a patch that `signoff` applies to a copy of the project, never a switch in the product.
+Tests are in `tests/`. `tests/test_flow.py` tests the block flow's checks, its synthesis against the RTL in iverilog, and the stream. `tests/test_energy.py` runs the energy bench on switch-level cells (`tests/cases/energy/switch_cells.spice`) whose energy, delay, slew and leakage have hand values, such as C VDD^2 for the charge of a capacitor and 0.69 RC for a delay. Inputs the project writes are in `tests/cases/`, files from elsewhere in `tests/fixtures/`, and planted faults in `tests/faults/`. A fault is a patch that `signoff` applies to a copy of the project, never a switch in the product.
 
 | fault | patch changes | caught by |
 | --- | --- | --- |
