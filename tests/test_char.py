@@ -1,7 +1,9 @@
 # Characteriser tests
 import math
+import os
 import re
 import subprocess
+import sys
 from types import SimpleNamespace
 
 import pytest
@@ -477,3 +479,58 @@ def test_tap_and_fill_are_in_the_library_without_logic(path):
         print(f"{path.name} {name}: {cells[name]}")
         assert cells[name]["pins"] == {} and "dont_use : true;" in body and "dont_touch : true;" in body
         assert ("is_filler_cell : true;" in body) == (name == "FILL1")
+
+
+# The characteriser's fixed-load energy against the energy bench, written apart from it
+
+@pytest.fixture(scope="module")
+def inverter_netlist():
+    netlist = ROOT / "build" / "extracted" / "INV_X1.spice"
+    if not netlist.is_file():
+        print("building and extracting INV_X1")
+        for command in ([sys.executable, "-m", "gravel.library", "--out", "build", "INV_X1"],
+                        ["signoff", "extract", "signoff/gravel.toml", "INV_X1"]):
+            result = subprocess.run(command, cwd=ROOT, capture_output=True, text=True,
+                                    env={**os.environ, "PYTHONPATH": str(ROOT / "src")})
+            print(result.stdout[-1000:], result.stderr[-1000:])
+            assert result.returncode == 0
+    return netlist
+
+
+def test_fixed_load_energy_agrees_with_the_energy_bench(tmp_path, inverter_netlist):
+    from gravel.study import energy
+
+    slew, load = 53.69e-12, energy.LOAD_FF * 1e-15
+    (tmp_path / ".spiceinit").write_text(decks.spiceinit())
+
+    # Characteriser: one run at the bench's slew and load, leakage from its own deck
+    module = recipe("INV_X1")
+    leak_task = combinational.leakage_task(module, TYPICAL, inverter_netlist)
+    text, _ = pool.run_deck(tmp_path, leak_task.name, leak_task.deck)
+    leakage = combinational.measure_leakage(tmp_path / f"{leak_task.name}.sp", text, leak_task.context)
+    plan = combinational.run_plan(slew, load, "inv.txt")
+    deck, vectors = decks.transient("inv", TYPICAL, inverter_netlist, "INV_X1", {"A": None},
+                                    [combinational.scaled_points(plan, VDD)])
+    pool.run_deck(tmp_path, "inv", deck)
+    wave = measure.read_wrdata(tmp_path / "inv.txt", vectors)
+    context = {"vdd": VDD, "output": "v(y)", "input": "v(a)", "input_current": "i(va)", "positive": False,
+               "leak_low": leakage["0"], "leak_high": leakage["1"]}
+    edges = dict(combinational.measure_edge(wave, context, plan, start, rising)
+                 for start, rising in ((plan["rise"], True), (plan["fall"], False)))
+    leak = (leakage["0"] + leakage["1"]) / 2 * plan["half"]
+    supply = edges["rise"]["energy"] + edges["fall"]["energy"] + load * VDD ** 2 + 2 * leak
+    own_input = edges["fall"]["capacitance"] * VDD ** 2
+    characteriser = (supply + own_input) / 2
+
+    # Energy bench: its own deck, measures and arithmetic
+    header = tmp_path / "header.spice"
+    header.write_text("\n".join(decks.model_lines(TYPICAL) + [".temp 25"]) + "\n")
+    pair = next(pair for pair in energy.PAIRS if pair.cell == "INV_X1")
+    arc = energy.arcs(pair)[0]
+    ports = energy.subckt_ports([inverter_netlist], ["INV_X1"])["INV_X1"]
+    text, names = energy.arc_deck("INV_X1", ports, pair.inputs, pair.function, arc, VDD, slew * 1e12,
+                                  energy.LOAD_FF, header, [inverter_netlist])
+    values = energy.run_deck(tmp_path / "bench.sp", text, names)
+    bench, _ = energy.arc_energy(values, arc, pair.inputs, VDD)
+    print(f"energy per transition: characteriser {characteriser * 1e15:.4f} fJ, bench {bench * 1e15:.4f} fJ")
+    assert characteriser == pytest.approx(bench, rel=0.03)
