@@ -209,6 +209,7 @@ The energy bench simulates each logic cell beside the PDK cell of the same funct
 | own energy | the total less the load's share, C_load VDD^2 / 2 (9.698 fJ at 1.2 V) |
 | leakage | power from VDD and from the drivers of high inputs, the mean over all input states |
 | delay | 50 % of the input to 50 % of Y, the mean and the worst over arcs and both edges |
+| input wiring | the extracted capacitance from each input pin's net to every other net, the mean over the pins; it is the wiring and overlap part of the input, without the gate's own capacitance |
 
 The input energy is counted as a driver takes it, because an ideal ramp takes back on the falling edge the charge that it gave on the rising one, so the energy it delivers leaves the input capacitance out. The output must settle within 1 % of its rail by the end of each 2 ns window, and a failed run, a failed measure or a line of the log that the bench cannot parse stops it with the deck's path. Every deck and log of a run stays in the folder `energy/` of the bench's run folder, such as `build/signoff/gravel/spec/energy/typ_1p20V_25C/energy/` after `signoff run`.
 
@@ -220,18 +221,20 @@ make energy
 
 `make kit-extracted` writes the PDK cells' extracted netlists, `sg13g2_dfrbp_1` included, into `build/extracted/` through `signoff/kit.toml`, for studies that run outside `signoff`. The energy bench takes its own extraction from `signoff` instead.
 
-These figures come from `signoff run signoff/gravel.toml --only spec -v` at commit ed3dc19, at typ_1p20V_25C (tt, 1.2 V, 25 C). The input slew came to 53.69 ps after 3 iterations.
+These figures come from `signoff run signoff/gravel.toml --only spec -v` at commit ed3dc19, at typ_1p20V_25C (tt, 1.2 V, 25 C), and the input wiring from `make energy` at the merge of the bench into the main line. The input slew came to 53.69 ps after 3 iterations.
 
-| cell | total (fJ) | own (fJ) | input (fJ) | leakage (pW) | delay at 13.47 fF, mean / worst (ps) | delay at 40.41 fF, mean / worst (ps) |
-| --- | --- | --- | --- | --- | --- | --- |
-| INV_X1 | 12.168 | 2.469 | 1.378 | 32.3 | 92.1 / 97.6 | 210.5 / 226.7 |
-| sg13g2_inv_1 | 13.690 | 3.992 | 2.228 | 58.0 | 65.5 / 69.4 | 132.5 / 144.0 |
-| NAND2_X1 | 12.826 | 3.127 | 1.503 | 40.1 | 122.4 / 144.5 | 287.8 / 346.1 |
-| sg13g2_nand2_1 | 14.733 | 5.035 | 2.349 | 73.7 | 84.4 / 96.8 | 176.7 / 206.7 |
-| AOI21_X1 | 13.447 | 3.749 | 1.536 | 56.1 | 146.6 / 194.2 | 346.4 / 461.9 |
-| sg13g2_a21oi_1 | 15.274 | 5.576 | 2.264 | 104.7 | 99.5 / 133.0 | 213.1 / 288.0 |
+| cell | total (fJ) | own (fJ) | input (fJ) | input wiring (fF) | leakage (pW) | delay at 13.47 fF, mean / worst (ps) | delay at 40.41 fF, mean / worst (ps) |
+| --- | --- | --- | --- | --- | --- | --- | --- |
+| INV_X1 | 12.168 | 2.469 | 1.378 | 0.329 | 32.3 | 92.1 / 97.6 | 210.5 / 226.7 |
+| sg13g2_inv_1 | 13.690 | 3.992 | 2.228 | 0.361 | 58.0 | 65.5 / 69.4 | 132.5 / 144.0 |
+| NAND2_X1 | 12.826 | 3.127 | 1.503 | 0.472 | 40.1 | 122.4 / 144.5 | 287.8 / 346.1 |
+| sg13g2_nand2_1 | 14.733 | 5.035 | 2.349 | 0.454 | 73.7 | 84.4 / 96.8 | 176.7 / 206.7 |
+| AOI21_X1 | 13.447 | 3.749 | 1.536 | 0.554 | 56.1 | 146.6 / 194.2 | 346.4 / 461.9 |
+| sg13g2_a21oi_1 | 15.274 | 5.576 | 2.264 | 0.430 | 104.7 | 99.5 / 133.0 | 213.1 / 288.0 |
 
-Every cell is below its PDK cell, so `cells_below_kit_pct` is 100 % and the bench printed no miss. Against its PDK cell, each cell takes 0.87 to 0.89 times the total energy, 0.62 to 0.67 times the own energy and 0.54 to 0.56 times the leakage. Its worst delay is 1.41 to 1.49 times the PDK cell's at 13.47 fF and 1.58 to 1.68 times at 40.41 fF. The bench does not judge delay.
+Every cell is below its PDK cell, so `cells_below_kit_pct` is 100 % and the bench printed no miss. Against its PDK cell, each cell takes 0.87 to 0.89 times the total energy, 0.62 to 0.67 times the own energy and 0.54 to 0.56 times the leakage. Its worst delay is 1.41 to 1.49 times the PDK cell's at 13.47 fF and 1.58 to 1.68 times at 40.41 fF. The bench does not judge delay. NAND2_X1 has 4 % and AOI21_X1 29 % more input wiring than their PDK cells, from the poly runs that join the rail-side gates to their pads (design review E6), while INV_X1 has 9 % less; in every pair the whole input energy is still lower, because the gates are narrower.
+
+`test_fixed_load_energy_agrees_with_the_energy_bench` in `tests/test_char.py` runs INV_X1 at this slew and load through the characteriser's own deck and measurements and through the bench's, and the two energies per transition agree within 3 % (12.139 and 12.168 fJ).
 
 ## PCells
 
