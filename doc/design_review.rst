@@ -125,7 +125,7 @@ A second reading of the plan raised five cases. Case 3 was simulated here with `
      - The energy bench loads each cell with four copies of its own input. A cell with every width divided by 4 keeps its delay and cuts its energy by nearly 4, so it passes the 2x delay limit and the energy comparison, and is then about 4 times slower on a wire-dominated net.
      - serious
      - Both the gravel cell and its PDK cell drive the same fixed load from the same input slew, and energy and the delay limit are taken there.
-     - the energy bench (``signoff run`` spec, rows half_below_kit_energy and all_below_kit_energy; ``tests/test_energy.py``); the delay limit is not built yet: ``release:study:energy_vs_length``; sg13g2_dfrbp_1 and the input wiring: ``release:compare:kit_cells``
+     - the energy bench (``signoff run`` spec, rows half_below_kit_energy and all_below_kit_energy; ``tests/test_energy.py``); the delay limit is not built yet: ``release:study:energy_vs_length``; the input wiring beside the energy since the bench prints it; sg13g2_dfrbp_1: ``release:compare:kit_cells``
    * - C2
      - Setup bisected to the last time at which Q is right leaves out the CLK-to-Q push-out near the edge (200 ps early, 400 ps at the edge), so STA misses a failure on the next stage.
      - serious
@@ -257,7 +257,7 @@ NAND2_X1 and AOI21_X1 changed the cell layer. Stacks may sit against their rail 
      - The rail-side poly runs (0.61 um for each NMOS gate) and the grown pads give more input wiring than the PDK cells. AOI21_X1's B1 has 0.56 fF of wiring against 0.42 fF in sg13g2_a21oi_1, 32 % of its input charge against 18 %.
      - minor
      - None in this step. The kit comparison will report input wiring beside energy, and the ``release:compare:kit_cells`` row says so.
-     - not built yet: ``release:compare:kit_cells``
+     - the energy bench prints each cell's input wiring beside its energy (``make energy``: AOI21_X1 0.554 fF, sg13g2_a21oi_1 0.430 fF as the mean over its three pins); ``test_input_wiring_is_the_mean_of_each_pins_capacitance``
    * - E7
      - A recipe PCell that cannot draw its variant left an empty cell, and ``klayout -zz`` exited 0.
      - minor
