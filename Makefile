@@ -13,7 +13,7 @@ $(VENV)/ready: requirements.txt
 	$(PYTHON) -m pip install --quiet --disable-pip-version-check -r requirements.txt
 	touch $@
 
-# Build every cell and its views into build/
+# Build every cell and its views into build/, and the abutted rows of the tie benches into build/ties/
 cells: $(VENV)/ready
 	$(PYTHON) -m gravel.library --out build
 

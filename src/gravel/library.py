@@ -62,6 +62,7 @@ def draw_variant(module, l=None, scale=1.0, more=WIDER, rules=None, template=Non
 
 
 def build(out=BUILD, names=None):
+    from gravel import abutted
     from gravel.writers import cdl, lef, liberty, verilog
 
     rules = load_rules()
@@ -83,6 +84,9 @@ def build(out=BUILD, names=None):
         print(f"built {module.NAME:8s} {module.SITES} sites in {time.perf_counter() - start:.2f} s")
         built.append(module.NAME)
     (out / "lef" / "gravel_site.lef").write_text(lef.site(template))
+
+    # Build the abutted rows that the tie benches extract
+    abutted.build(out / "ties", rules, template)
 
     # Write one function-only Liberty file per corner, always for the whole library
     for path in liberty.write_all(recipes(), out / "lib", template):

@@ -1,0 +1,10 @@
+* Hand-made row whose NMOS body also reaches ground through 270 kohm, so 98.9 % of its current returns through VSS
+.subckt ROW A Y VDD VSS
+X0 Y A VSS__source VSS__body sg13_lv_nmos w=0.42u l=0.13u
+X1 Y A VDD__source VDD__body sg13_lv_pmos w=0.64u l=0.13u
+Rw0 VSS VSS__source 18
+Rw1 VSS VSS__body 3001
+Rw2 VDD VDD__source 9
+Rw3 VDD VDD__body 5
+Rleak VSS__body 0 270k
+.ends ROW
