@@ -75,6 +75,37 @@ DFFR_X1 takes 27 sites against the 29 of `sg13g2_dfrbp_1`, short of the 20 that 
 
 Cells are tapless. You must place a `TAP` within 20 um of every cell along each row, and a `TAP` at both ends of every row, because it is the endcap.
 
+## TAP and FILL1 benches
+
+TAP and FILL1 have no logic, so `signoff`'s logic and arcs checks find nothing to simulate in them. Two benches of the project stand in for them, configured in `signoff/ties.toml`, which `signoff/gravel.toml` includes. The `bench` and `reason` keys of their `[[cell]]` entries make the logic check run these benches for them. Every row must hold at typ_1p20V_25C and at slow_1p08V_125C, on the netlists that `signoff extract` writes.
+
+`benches/supply_leakage.sp` feeds TAP and FILL1 each from its own supply, through a meter that reads the current delivered to the cell, so a leak reads positive. Beside them it reads four single off transistors of the least width (W 0.15 um at L 0.13 um and 0.30 um, gate on source), which show what one transistor across the supplies would add.
+
+The tie bench measures what a row relies on TAP for. `make cells` builds `TAP_INV_X1_FILL1` into `build/ties/` with `src/gravel/abutted.py`, which places TAP, INV_X1 and FILL1 side by side and writes its schematic from the recipes' circuits. FILL1 closes the row, because INV_X1's PMOS is too near its edge to end the NWell. The row is listed as a block (`row = false`), so `signoff` does not join INV_X1's bodies to the rails as it does in a tapless row cell, and LVS matches only if TAP's ties reach them. It is extracted with `parasitics = "rc"`, which puts each transistor body on a node of its own behind the tie's resistance. The command `gravel.ties` (`src/gravel/ties.py`) lifts each body 1 mV above its rail through a voltage source and reads the current, and the share of that current that comes back through the rail's pin.
+
+| row | figure | bound | reason |
+| --- | --- | --- | --- |
+| tap_leakage | TAP supply current | at most 0.5 pA | under one off transistor of the least width, so such a transistor, or a resistor of less than 2.4 Tohm, across the supplies fails |
+| fill1_leakage | FILL1 supply current | at most 0.5 pA | as for TAP |
+| leakage_resolution | least current of the four off transistors | at least 1.0 pA | keeps the leakage bound at half a transistor or less at every corner |
+| tap_substrate_tie | VSS pin to INV_X1's NMOS body | at most 3000 ohm | the same bench read 3157 ohm on a row built for the comparison with one FILL1 between TAP and INV_X1 |
+| tap_well_tie | VDD pin to INV_X1's PMOS body | at most 10 ohm | the NWell tie holds 6 contacts, and one contact alone is 17 ohm in the extraction rules |
+| tap_substrate_return, tap_well_return | share of the lifted body's current that returns through the pin | 99 % to 101 % | a body with another way to ground returns its current elsewhere |
+
+The figures come from `signoff run signoff/gravel.toml -j 2` at commit e74eda8 on 2026-12-20 (signoff 1.6c), in which every check passed but liberty, arcs and the energy row of spec, which `signoff/pending` lists.
+
+| row | typ_1p20V_25C | slow_1p08V_125C |
+| --- | --- | --- |
+| tap_leakage | 0 pA | 0 pA |
+| fill1_leakage | 0 pA | 0 pA |
+| leakage_resolution | 1.70 pA | 22.9 pA |
+| tap_substrate_tie | 2366 ohm | 2366 ohm |
+| tap_well_tie | 5.80 ohm | 5.80 ohm |
+| tap_substrate_return | 100 % | 100 % |
+| tap_well_return | 100 % | 100 % |
+
+The extracted netlists of TAP and FILL1 hold capacitors only, so their supply current is exactly 0. The junction between the NWell and the substrate is not extracted, and its reverse current is not in the figure. The PDK's Magic extraction rules give the substrate 3 kohm per square, a value that they take from the isolated NMOS well of the SG13G2 Layout Rules (section 6.5), and they give NWell no sheet resistance. The substrate figure is therefore an estimate on that value, and the well figure covers the Metal1 strap and contacts of the tie only, not the NWell between the tie and the PMOS. The same extraction ties an untied substrate to ground through 1 mohm, which reads as a low tie resistance, so the return rows carry that case. The fault `tap_substrate_open` removes TAP's substrate tie, and `tap_substrate_return` catches it. Latch-up itself is not simulated, because the extraction has no parasitic bipolar transistors, and the 20 um tap distance stays with the block flow's checks.
+
 ## Row template
 
 `templates/gravel8t.yaml` sets the row. Values are in um.
@@ -102,6 +133,7 @@ The template loader refuses a height of 3.78 um or more, a value off the 0.005 u
 | schematic | each recipe's hand-written circuit | `cdl/CELL.cdl` |
 | abstract | the layout | `lef/CELL.lef`, `lef/gravel_site.lef` |
 | model | each recipe's function | `verilog/CELL.v` |
+| tie rows | the recipes of TAP, INV_X1 and FILL1, through `src/gravel/abutted.py` | `build/ties/TAP_INV_X1_FILL1.gds` and `.cdl` (not committed) |
 | timing and power | each recipe's pins, function and area, and the corners of `signoff/gravel.limits.toml` | `lib/gravel_typ_1p20V_25C.lib`, `lib/gravel_slow_1p08V_125C.lib` |
 
 The Liberty files hold functions, pins and areas only, so that `signoff`'s logic check runs on the extracted netlists. Pin capacitance, timing arcs and power come with characterisation, and `signoff/pending` lists them.
@@ -171,3 +203,4 @@ Tests are in `tests/`. `tests/test_flow.py` tests the block flow's checks, its s
 | pmos_endcap | the PMOS contact count loses its Metal1 endcap term | `make check-invariants`, which prints W 0.64 |
 | aoi21_swap | AOI21_X1's A1 and B1 pins exchange gate pads, so A1 reaches the B1 devices | `signoff` lvs |
 | dffr_master_cut | DFFR_X1 loses the poly strap that joins M, the master latch's inner node, between the master gate's NMOS side, its PMOS side and the NAND's input | `signoff` lvs |
+| tap_substrate_open | TAP draws no substrate tie, so the substrate under its neighbour reaches VSS through nothing | `signoff` spec, row tap_substrate_return |
