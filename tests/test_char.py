@@ -534,3 +534,9 @@ def test_fixed_load_energy_agrees_with_the_energy_bench(tmp_path, inverter_netli
     bench, _ = energy.arc_energy(values, arc, pair.inputs, VDD)
     print(f"energy per transition: characteriser {characteriser * 1e15:.4f} fJ, bench {bench * 1e15:.4f} fJ")
     assert characteriser == pytest.approx(bench, rel=0.03)
+
+
+def test_ports_read_across_a_continuation_line():
+    ports = decks.ports(CASES / "wrapped.spice", "WRAPPED")
+    print(ports)
+    assert ports == ["A", "B", "Y", "VDD", "VSS"]

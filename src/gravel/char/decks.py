@@ -79,6 +79,9 @@ def ports(netlist, cell):
         text = netlist.read_text()
     except OSError as error:
         raise DeckError(f"{netlist}: cannot be read: {error.strerror or error}") from error
+
+    # Join continuation lines, so a long port list wrapped with + reads whole
+    text = re.sub(r"\n[ \t]*\+", " ", text)
     for match in SUBCKT.finditer(text):
         if match.group(1) == cell:
             return match.group(2).split()

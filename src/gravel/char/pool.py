@@ -11,11 +11,6 @@ PRINTED = re.compile(r"^\s*([A-Za-z_][A-Za-z0-9_]*)\s*=\s*(\S+)\s*$")
 FAILURE = re.compile(r"error|warning|aborted|timestep too small|singular matrix|cannot|not found|"
                      r"not available|unknown", re.IGNORECASE)
 
-# Lines that ngspice prints on every healthy run and that the failure pattern would take
-HARMLESS = (
-    "Note: No compatibility mode selected!",
-)
-
 
 class RunError(RuntimeError):
     pass
@@ -58,8 +53,6 @@ def printed(log_text, path):
 
 def check_log(text, path):
     for line in text.splitlines():
-        if line.strip() in HARMLESS:
-            continue
         if FAILURE.search(line):
             raise RunError(f"{path}: ngspice says {line.strip()!r}")
 
