@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was given, with the library brief, to reviewers who had no part in it, and they worked concrete cases through it with the PDK's rules, PCells, DRC deck and ngspice. Each finding below was fixed in the plan before any cell was drawn. The last column names the test or ``signoff`` run in this repository that covers the finding, or the build step of the plan that will cover it where that part is not built yet.
+The plan was given, with the library brief, to reviewers who had no part in it, and they worked concrete cases through it with the PDK's rules, PCells, DRC deck and ngspice. The findings of this first review and of the second review and its own review below were fixed in the plan before any cell was drawn. The later reviews came with the cells, and some of their findings (E3, E6, F2 and G6, for example) are still open, which their fix column says. The last column names the test or ``signoff`` run in this repository that covers the finding, or, where that part is not built yet, the part of the plan that will cover it and the row of ``signoff/pending`` that holds it open.
 
 .. list-table:: First review
    :header-rows: 1
@@ -36,17 +36,17 @@ The plan was given, with the library brief, to reviewers who had no part in it, 
      - 1,321 runs a corner at 0.17 s for a gate and 0.70 s for the flip-flop came to 717 s, over the 10 minutes planned, and a 1 ps step made it 53 minutes.
      - serious
      - Each constraint point is bracketed from its neighbour's result, and the transient step follows the bench length. Budget about 7 CPU minutes a nominal corner.
-     - not built yet: characterisation (plan step 4) prints its run count and CPU time per corner
+     - the char stage of ``make test`` prints each corner's run count and CPU time (59 runs and about 25 s of CPU at each nominal corner in the ``.ci/run`` of commit 0a1684b); the bracketed constraint search waits for the flip-flop's characterisation (``gravel:arcs:DFFR_X1/*/run``)
    * - R6
      - Four corners with a 300 ns flip-flop bench at ss, 125 C and 0.54 V came to 130 CPU minutes, 65 minutes on 2 cores before the rest of CI.
      - serious
      - 5 by 5 tables at the reduced corners, bracketed constraints, step scaled to bench length, and a budget per CI stage.
-     - not built yet: CI stage times after the reduced corners land (plan step 8)
+     - not built yet: CI stage times with the reduced corners, which come with the supply sweep (the plan's "Corners" section; ``release:liberty:reduced_supply``)
    * - R7
      - A supply sweep that starts at 0.40 V stops above the minimum-energy point, and a slow corner at 90 % of a 0.35 V pick would fail logic.
      - serious
      - The sweep runs from 0.20 V and fails when its minimum is on an end step. The reduced supply is the step with the least energy-delay product among those where every central cell passes logic at ss, 125 C and 90 % of the step.
-     - not built yet: the supply sweep (plan step 7)
+     - not built yet: the supply sweep (``release:study:supply_sweep``)
    * - R8
      - From the second batch on, synthesis would not use every row cell (abc never emits tie cells), so the routed check would fail its use items.
      - serious
@@ -56,12 +56,12 @@ The plan was given, with the library brief, to reviewers who had no part in it, 
      - AOI21_X1's PMOS row is 1.65 + 3 L wide, so L of 0.26 um or more needs 6 sites. At W 0.15 the gate-to-contact distance is 0.14 (Cnt.c + Gat.d), not 0.11.
      - serious
      - The size pick keeps every cell within its PDK cell's width in sites and shows the whole curve with wider variants marked. The rule table and the invariants carry the narrow gate-to-contact distance.
-     - ``test_narrow_width_offset_and_gate_distance`` at W 0.15, 0.29, 0.30 and 0.31; ``test_aoi21_needs_a_sixth_site_from_l_026``; the size-pick test comes with the study (plan step 7)
+     - ``test_narrow_width_offset_and_gate_distance`` at W 0.15, 0.29, 0.30 and 0.31; ``test_aoi21_needs_a_sixth_site_from_l_026``; the size-pick test comes with the sizing study (``release:study:energy_vs_length``)
    * - R10
      - ``signoff extract`` matches the layout against the committed CDL first, so an L variant stops the sweep.
      - minor
      - Each variant has its own CDL and layout folder and is extracted with a study configuration through ``-D`` and ``--to``.
-     - not built yet: the L sweep (plan step 7)
+     - not built yet: the L sweep of the sizing study (``release:study:energy_vs_length``)
    * - R11
      - A TAP of 2 sites cannot hold an NWell tie with pSD on both sides. Without pSD along its side edges a neighbour's P+ Activ loses pSD.c, and two TAPs in rows that share a rail make a pSD notch under 0.31 um (pSD.b).
      - serious
@@ -140,7 +140,7 @@ A second reading of the plan raised five cases. Case 3 was simulated here with `
      - Energy is measured only on timing arcs, so the 19 of 20 clock edges that leave Q unchanged at an activity of 0.1 cost nothing in a power report.
      - serious
      - DFFR_X1's Liberty gets CLK energy for both edges with Q unchanged, by state, and D energy for its own edges.
-     - not built yet: ``release:cell:DFFR_X1``
+     - not built yet: ``gravel:liberty:DFFR_X1/*/complete``
    * - C5
      - Writing only the slowest side state gives STA a minimum delay that is too slow. B1 to Y rising in an AOI21 is 1.5 R with both A inputs low and 2 R with one, so a hold check can pass that fails in silicon.
      - serious
@@ -197,12 +197,12 @@ The fixes above change the plan, so a reviewer who had no part in them worked co
      - When the CLK energy with Q unchanged is taken off the CLK-to-Q arc, a cycle that changes Q loses it, 36 % of that event with the PDK flip-flop's figures.
      - minor
      - The Q arc keeps the whole energy of a Q change, and the CLK groups cover only the states in which Q stays.
-     - not built yet: ``release:cell:DFFR_X1``
+     - not built yet: ``gravel:liberty:DFFR_X1/*/complete``
    * - D9
      - RESET_B has no energy group, though the PDK flip-flop spends 14.1 fJ on a RESET_B rise and 29.9 fJ on a fall with Q already low.
      - minor
      - RESET_B gets energy groups by state.
-     - not built yet: ``release:cell:DFFR_X1``
+     - not built yet: ``gravel:liberty:DFFR_X1/*/complete``
    * - D10
      - With one arc per side state and no default arc, a forgotten state leaves the worst delay 5.7 % low (sg13g2_a21oi_1, B1 to Y rising) and nothing fails.
      - minor
@@ -288,7 +288,7 @@ Found while the cell was built:
    * - G1
      - The first circuit held both latches with unclocked weak keepers (0.15 um wide, L 0.13 to 0.50 um). In a schematic sweep of 600 runs (the keeper's L by five corners, eight supplies from 1.20 to 0.35 V and three temperatures, D through a 0.42/0.64 um inverter, Q loaded with 5 fF), no keeper length passed every corner below 1.08 V, and none passed at 0.45 or 0.40 V. Below about 0.6 V a longer NMOS carries more current in this PDK, 5 times more at L 0.5 than at L 0.13 at tt, 0.4 V and -40 C, so a longer keeper is stronger there. At 0.40 V the master gate lost to the keeper even with a data driver 64 times wider.
      - serious
-     - Both latches hold through clocked feedback, which is off while its gate writes, so no write is ratioed. The same bench on the committed CDL passed 40 of 40 runs at 0.60, 0.50, 0.45 and 0.40 V at all five corners at -40 and 125 C (periods 2, 10, 40 and 100 us, edges 10 % of the half period), 8 of 8 at 1.20 and 1.08 V at tt and ss at 25 and 125 C, and a 1 us hold with CLK stopped low and high and D toggling at ss, 1.08 V, 125 C and at ff, 1.32 V, 125 C. These runs were made before F3 widened the slave feedback's PMOS. After it, the bench passed 30 of 30 runs at 1.20, 0.45 and 0.40 V at all five corners at -40 and 125 C. The bench and its runs are outside this repository.
+     - Both latches hold through clocked feedback, which is off while its gate writes, so no write is ratioed outside the overlap of CN and CP at each clock edge (G6). The same bench on the committed CDL passed 40 of 40 runs at 0.60, 0.50, 0.45 and 0.40 V at all five corners at -40 and 125 C (periods 2, 10, 40 and 100 us, edges 10 % of the half period), 8 of 8 at 1.20 and 1.08 V at tt and ss at 25 and 125 C, and a 1 us hold with CLK stopped low and high and D toggling at ss, 1.08 V, 125 C and at ff, 1.32 V, 125 C. These runs were made before F3 widened the slave feedback's PMOS. After it, the bench passed 30 of 30 runs at 1.20, 0.45 and 0.40 V at all five corners at -40 and 125 C. The bench and its runs are outside this repository.
      - ``signoff run`` logic at typ_1p20V_25C and slow_1p08V_125C on the extracted netlist; logic at the reduced corners once the supply sweep locks them (``release:study:supply_sweep``)
    * - G2
      - A gate with contacts on two neighbouring tracks (the CN gate of the clock inverter, on the first and second) and a poly line with contacts on neighbouring tracks left a notch between their pads, and the PDK deck reported Gat.b at 4 places in a scratch ``signoff`` run.
@@ -314,7 +314,7 @@ Found while the cell was built:
      - CN and CP overlap for one inverter delay at each clock edge. In a schematic copy with clocked feedback (all devices at 0.15 um), a D change during a slow falling CLK edge passed through both latches at 0.35 and 0.40 V and 125 C with edges of 10 % of the half period, and not with edges of 2 %. The reviewer found no such disturbance in 216 runs of the committed circuit (CLK slew 0.2, 1 and 3 times CLK to Q).
      - minor
      - None in this step. The Liberty will bound the CLK slew, and the constraint tables will give the hold time.
-     - not built yet: ``gravel:liberty:*/complete`` and ``gravel:arcs:*/run``
+     - not built yet: ``gravel:liberty:DFFR_X1/*/complete`` and ``gravel:arcs:DFFR_X1/*/run``
 
 A reviewer who had no part in the change worked concrete cases against it in a clone of this repository, at commit 281b67d. The reviewer ran about 1,500 ngspice runs on the netlist from ``signoff extract``, a sweep of 2,340 variants over L and width scale, 14 variants through ``signoff`` drc, lvs and lef with a scratch configuration, and probes of the new cell-layer and device-layer calls. Those runs are not part of this repository, so their figures are quoted from the review. The reviewer found no functional failure of the circuit down to 0.30 V: capture, reset in both clock phases, reset release near an edge, a two-flop shift register, holding for 2 us in each phase and hold time all behaved, and the fault was caught for the right reason.
 
@@ -341,7 +341,7 @@ A reviewer who had no part in the change worked concrete cases against it in a c
      - The recipe stated no reason for the feedback and reset sizes at commit 281b67d. MP10 alone pulls S up while CLK is low, and at 0.15 um RESET_B to Q with CLK low was 2.85 times CLK to Q at fs, 0.40 V, -40 C (1219 against 581 ns with CLK high) and 3.5 times at fs, 0.30 V, -40 C.
      - serious
      - The recipe gives the reason for every feedback and reset width. MP10 and the slave feedback's PMOS are 0.30 um, and the review's bench on the new extracted netlist gave RESET_B to Q with CLK low of 506 ns against 431 ns CLK to Q at fs, 0.40 V, -40 C, and 625 against 751 ns at ss, 0.45 V, -40 C.
-     - the recipe's notes; the RESET_B arcs and pulse width come with the flip-flop's characterisation (``gravel:arcs:*/run``)
+     - the recipe's notes; the RESET_B arcs and pulse width come with the flip-flop's characterisation (``gravel:arcs:DFFR_X1/*/run``)
    * - F4
      - ``check_metal1`` saw only Metal1 drawn through ``metal1``, so a wire 0.02 um from a VSS strap, a wire on a strap and a wire across the VSS rail passed.
      - minor
@@ -413,7 +413,7 @@ Found while the block was built:
 Review of the routed block
 --------------------------
 
-The flow at commit e1b3c77 was given, with the issue's requirements and the plan's "Routed block" section, to a reviewer who had no part in it. The reviewer worked in a clone of their own and ran the block stage, ``signoff run`` routed, the flow tests, eleven variants of ``flow/pnr.tcl`` (utilisation 70 to 85 %, aspect ratios 0.5 and 2, other placement densities, a supply grid without the Metal1 to Metal4 connection, ``write_def`` versions 5.3 to 5.7, router verbosity 0 and 2, a stop after one router iteration), a simulation of 20,000 cycles each for five seeds against the RTL, and a Yosys equivalence proof (``equiv_simple -seq 5`` and ``equiv_induct -seq 5``, 51 of 51 points proved). Every variant that reached routing ended with zero violations and no cell pin without an access point, up to 81.2 % logic utilisation (89.4 % with taps); utilisations of 80 % and more with the default settings stopped in placement (``GPL-0301``) or detailed placement (``DPL-0036``) before routing, so they say nothing about pin access. The variant at 81.2 % streamed and passed ``signoff run`` routed. The reviewer did not run the PDK's maximal DRC deck on the block, which holds LU.a, nor a router log that ends in ``DRT-0073``.
+The flow at commit e1b3c77 was given, with the requirements for the routed block and the plan's "Routed block" section, to a reviewer who had no part in it. The reviewer worked in a clone of their own and ran the block stage, ``signoff run`` routed, the flow tests, eleven variants of ``flow/pnr.tcl`` (utilisation 70 to 85 %, aspect ratios 0.5 and 2, other placement densities, a supply grid without the Metal1 to Metal4 connection, ``write_def`` versions 5.3 to 5.7, router verbosity 0 and 2, a stop after one router iteration), a simulation of 20,000 cycles each for five seeds against the RTL, and a Yosys equivalence proof (``equiv_simple -seq 5`` and ``equiv_induct -seq 5``, 51 of 51 points proved). Every variant that reached routing ended with zero violations and no cell pin without an access point, up to 81.2 % logic utilisation (89.4 % with taps); utilisations of 80 % and more with the default settings stopped in placement (``GPL-0301``) or detailed placement (``DPL-0036``) before routing, so they say nothing about pin access. The variant at 81.2 % streamed and passed ``signoff run`` routed. The reviewer did not run the PDK's maximal DRC deck on the block, which holds LU.a, nor a router log that ends in ``DRT-0073``.
 
 .. list-table::
    :header-rows: 1
@@ -446,3 +446,53 @@ The flow at commit e1b3c77 was given, with the issue's requirements and the plan
      - ``test_stream_places_each_cells_own_gds`` (XOR on every layer of each of the six cells, instance places and mirrors); ``test_stream_stops_on_a_master_without_gds``; ``test_stream_stops_on_a_missing_def``
 
 The reviewer also checked the tap measure against the PDK's rules. LU.a limits the distance from any P+ Activ in NWell to an nSD NWell tie, and LU.b the distance from any N+ Activ in PWell to a pSD PWell tie, both to 20 um. The ties' Activ lies from x = 0.34 to 1.10 um inside the 1.44 um TAP, so measuring to the TAP's far edge overstates the distance to the nearest tie by at least 1.10 um. The vertical offset from a logic cell's NMOS Activ to the substrate tie is at most 0.89 um, which adds less than 0.03 um. In the block, the taps stand 36.0 um apart within a row, and the worst reach is 18.72 um. With ``tapcell -distance 20``, the check stops the stage with "reaches 20.16 um". Every row in every variant started and ended with TAP, with no gap and no overlap.
+
+Review of the plan change after the routed block
+------------------------------------------------
+
+The review of NAND2_X1, AOI21_X1, DFFR_X1 and the routed block (L1 to L12 below) changed the plan. It gained a step of repairs, a width sweep in the sizing study, a compaction of DFFR_X1 and a new build order, in which the supply sweep comes before the sizing study. A reviewer who had no part in the change read it against the library brief and worked the cases below. Its figures are quoted from that review and were not run here. The last column names the test or run that covers each finding, or the step of the plan's "Build order" that will build it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 8 27 25
+
+   * - label
+     - failing case
+     - severity
+     - fix in the plan
+     - covered by
+   * - H1
+     - Every flip-flop of the block is reset from ``rst_n``, and the netlist check refuses constants, so no constant survives synthesis and ``hilomap`` has nothing to map. TIEHI and TIELO would never be placed, and ``signoff`` routed would fail their use items from the second batch on.
+     - serious
+     - The block's RTL drives a constant output of each polarity once the tie cells exist, and NOR2_X1 and ANTENNA_X1 join the cells instantiated by name.
+     - not built yet: ``signoff run`` routed in the step of the second-batch cells (``release:cell:TIEHI``, ``release:cell:TIELO``)
+   * - H2
+     - The sizes and the compacted DFFR_X1 were fixed before the reduced supply existed, so sizing at the reduced supply fed no decision. At 1.2 V the least-energy L is 0.13 um (D1), while at a low supply a longer NMOS carries more current (G1), and a width scale of 0.5 brings MP10 back to the 0.15 um of F3.
+     - serious
+     - The supply sweep comes first, on the cells as they stand. The sizing study then runs at both supplies and picks the least reduced-supply energy per operation within the 1.2 V delay limit and with ``logic`` passing at all four corners, and DFFR_X1 is compacted at the picked sizes.
+     - not built yet: the pick test of the supply sweep (``release:study:supply_sweep``), the pick test of the sizing study (``release:study:energy_vs_length``) and ``signoff run`` logic at four corners (``release:liberty:reduced_supply``)
+   * - H3
+     - The idle clock energy that the compacted DFFR_X1 must not exceed had no definition, and the 27-site cell would no longer be built. Gating MP2, MN5, MN7 and MP8 straight from CLK would move about 2 to 2.6 fF onto the CLK pin, 3 to 3.7 fJ a cycle paid by the clock driver, and pass a figure that counts only the cell's supply.
+     - serious
+     - Idle clock energy is the supply energy of a CLK rise and fall plus CLK's own input energy, with D equal to Q, averaged over Q = 0 and 1, RESET_B high, at each supply's typical corner. The 27-site layout stays as a study variant at the same sizes and is measured in the same run.
+     - not built yet: the bench of the DFFR_X1 compaction step; the energy bench's DFFR_X1 row comes with the flip-flop's characterisation (``release:compare:kit_cells``)
+   * - H4
+     - LEF antenna data without a diode cell lets OpenROAD check antennas but never repair them, and ``signoff`` does not read ANTENNADIFFAREA. INV_X1's Y has 0.36 um2 of drain diffusion, falling to 0.144 um2 at width scale 0.4, near the 0.16 um2 step of the technology LEF's Metal1 ratio, so a wrong diffusion figure would move the allowed wire length 16 times unnoticed.
+     - serious
+     - ANTENNA_X1 joins the second batch, and both antenna figures of INV_X1 are compared once with a hand calculation.
+     - L8 below; the diode waits for the second batch (``release:cell:ANTENNA_X1``)
+   * - H5
+     - The repair step could delete ``check_power_grid`` as a repeat of the routed LVS. With nine Via1 to Via3 stacks removed from one row's VSS rail, ``signoff`` routed still passed, because extraction joins the rail to VSS through TAP's substrate ties.
+     - serious
+     - The plan names the flow checks that stay (``check_power_grid``, the netlist check with the floating-input case and the router's violation count) and the one that goes (the DEF's masters against the row cells).
+     - L1 and L2 below; ``test_power_grid_not_found_whole_fails`` and the block stage
+   * - H6
+     - The layout fault patches carry context lines of the recipes' ``jumper``, ``gate_pads`` and ``pin`` calls, so the wiring split and the compaction of DFFR_X1 would stop ``patch`` and fail ``signoff``'s faults check.
+     - minor
+     - A step that rewrites a recipe or the cell layer's calls re-bases the patches in the same commit.
+     - ``signoff run`` faults after the wiring split (L10)
+   * - H7
+     - The plan's own figures give 2 x 7 + 2 x 15 = 44 CPU minutes of characterisation, 22 minutes on 2 cores, against a stage of 20 minutes.
+     - minor
+     - The stage budget is 22 minutes within the 60, and the second batch must fit by a cheaper constraint search, not by dropping a corner.
+     - the stage times that ``.ci/run`` prints; the reduced corners come with the supply sweep (``release:liberty:reduced_supply``)
