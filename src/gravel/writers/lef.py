@@ -6,6 +6,10 @@ from gravel.geometry import DBU, LAYERS
 DIRECTIONS = {"input": "INPUT", "output": "OUTPUT"}
 
 
+class AntennaError(ValueError):
+    pass
+
+
 def number(value):
     text = f"{value:.3f}".rstrip("0").rstrip(".")
     return "0" if text in ("-0", "") else text
@@ -17,6 +21,12 @@ def rects(region):
         for piece in polygon.decompose_trapezoids():
             boxes.append(piece.bbox())
     return sorted(boxes, key=lambda b: (b.bottom, b.left, b.top, b.right))
+
+
+def area(value):
+    """An area in square database units, written in um2 without rounding."""
+    text = f"{value * DBU * DBU:.6f}".rstrip("0").rstrip(".")
+    return "0" if text in ("-0", "") else text
 
 
 def rect_line(b):
@@ -38,6 +48,76 @@ def site(template):
     ]) + "\n"
 
 
+def antenna_areas(top, pins):
+    """Gate and diffusion area, in square database units, of the net under each pin.
+
+    `pins` maps a pin name to its Metal1 boxes in um. The nets come from the cell's own
+    Activ, GatPoly, Cont and Metal1, so a gate or a contact missing from the layout shows.
+    """
+    layout = top.layout()
+
+    def shapes(name):
+        index = layout.find_layer(*LAYERS[name])
+        return kdb.Region() if index is None else kdb.Region(top.begin_shapes_rec(index))
+
+    # Gates are GatPoly over Activ, and the rest of Activ is source and drain
+    activ, poly = shapes("Activ"), shapes("GatPoly")
+    layers = {
+        "gate": activ & poly,
+        "diffusion": activ - poly,
+        "poly": poly,
+        "contact": shapes("Cont"),
+        "metal": shapes("Metal1"),
+    }
+
+    # Connect the layers and extract the nets
+    extractor = kdb.LayoutToNetlist(top.name, layout.dbu)
+    for name, region in layers.items():
+        extractor.register(region, name)
+        extractor.connect(region)
+    for lower, upper in (("gate", "poly"), ("poly", "contact"), ("diffusion", "contact"), ("contact", "metal")):
+        extractor.connect(layers[lower], layers[upper])
+    extractor.extract_netlist()
+    nets = list(extractor.netlist().circuit_by_name(top.name).each_net())
+
+    # Find the one net under each pin and sum its gates and diffusion
+    areas = {}
+    for pin, boxes in pins.items():
+        region = kdb.Region()
+        for x1, y1, x2, y2 in boxes:
+            region.insert(kdb.Box(round(x1 / DBU), round(y1 / DBU), round(x2 / DBU), round(y2 / DBU)))
+        under = [net for net in nets
+                 if not (extractor.shapes_of_net(net, layers["metal"], True) & region).is_empty()]
+        if region.is_empty() or not under:
+            raise AntennaError(f"{top.name}: pin {pin} lies on no Metal1")
+        if len(under) > 1:
+            raise AntennaError(f"{top.name}: pin {pin} spans {len(under)} Metal1 nets")
+        areas[pin] = tuple(extractor.shapes_of_net(under[0], layers[name], True).merged().area()
+                           for name in ("gate", "diffusion"))
+    return areas
+
+
+def antenna_lines(module, cell):
+    areas = antenna_areas(cell.cell, {net: cell.pins.get(net, []) for net in module.PINS})
+    lines = {}
+    for net, direction in module.PINS.items():
+        gate, diffusion = areas[net]
+
+        # Refuse a pin that no device protects or loads rather than write a zero
+        if direction == "input" and not gate and not diffusion:
+            raise AntennaError(f"{module.NAME}: input {net} reaches no gate and no diffusion")
+        if direction == "output" and not diffusion:
+            raise AntennaError(f"{module.NAME}: output {net} reaches no diffusion")
+
+        lines[net] = []
+        if diffusion:
+            lines[net].append(f"    ANTENNADIFFAREA {area(diffusion)} LAYER Metal1 ;")
+        if gate:
+            lines[net].append("    ANTENNAMODEL OXIDE1 ;")
+            lines[net].append(f"      ANTENNAGATEAREA {area(gate)} LAYER Metal1 ;")
+    return lines
+
+
 def macro(module, cell, template):
     layout = cell.cell.layout()
     metal = kdb.Region(cell.cell.begin_shapes_rec(layout.layer(*LAYERS["Metal1"])))
@@ -57,6 +137,7 @@ def macro(module, cell, template):
     ]
 
     # Pins in recipe order, then the supplies
+    antennas = antenna_lines(module, cell)
     covered = kdb.Region()
     for net in list(module.PINS) + ["VDD", "VSS"]:
         region = kdb.Region()
@@ -67,6 +148,7 @@ def macro(module, cell, template):
         if net in module.PINS:
             lines.append(f"    DIRECTION {DIRECTIONS[module.PINS[net]]} ;")
             lines.append("    USE SIGNAL ;")
+            lines.extend(antennas[net])
         else:
             lines.append("    DIRECTION INOUT ;")
             lines.append(f"    USE {'POWER' if net == 'VDD' else 'GROUND'} ;")

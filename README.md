@@ -44,6 +44,8 @@ Every transistor of the logic cells is 0.42 um (NMOS) or 0.64 um (PMOS) wide wit
 
 In NAND2_X1 and AOI21_X1 the series NMOS pair sits against the VSS rail, so that the output wire runs between the NMOS straps and the gate pads. AOI21_X1's PMOS sits against the VDD rail for the same reason, with its inner node wired below it.
 
+Each LEF abstract carries the antenna figures of its signal pins, in the PDK's form. An input has `ANTENNAGATEAREA`, the W times L of every gate on its net, and an output has `ANTENNADIFFAREA`, the source and drain Activ on its net. The LEF writer extracts both from the cell's own Activ, GatPoly, Cont and Metal1, not from the recipe, and it refuses an input that reaches no gate and no diffusion, or an output that reaches no diffusion, rather than write a zero. DFFR_X1's D drives only the sources of the master transmission gate, so it carries `ANTENNADIFFAREA` and no gate area. Supply pins, TAP and FILL1 carry none. With these figures a flow can check antennas (OpenROAD's `check_antennas`), but it cannot repair them yet, because the library has no diode cell. `tests/test_lef.py` compares INV_X1's figures with a hand calculation from the rule table: A is (0.42 + 0.64) x 0.13 um2 of gate, and Y is (0.42 + 0.64) x 0.34 um2 of drain, where 0.34 um is the gate-to-contact distance, the contact and the Activ enclosure of the contact.
+
 ### DFFR_X1
 
 DFFR_X1 is a static master-slave flip-flop with transmission gates and clocked feedback, 26 transistors against the 34 of `sg13g2_dfrbp_1`, which also drives Q_N. Q takes D on the rising edge of CLK, and Q is 0 while RESET_B is low, whatever CLK does.
