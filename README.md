@@ -284,6 +284,6 @@ Tests are in `tests/`. `tests/test_flow.py` tests the block flow's checks, its s
 | aoi21_swap | AOI21_X1's A1 and B1 pins exchange gate pads, so A1 reaches the B1 devices | `signoff` lvs |
 | dffr_master_cut | DFFR_X1 loses the poly strap that joins M, the master latch's inner node, between the master gate's NMOS side, its PMOS side and the NAND's input | `signoff` lvs |
 | liberty_edge_swap | the Liberty writer files every arc's output-fall delays under `cell_rise` and its output-rise delays under `cell_fall` | `signoff` arcs |
+| tap_substrate_open | TAP draws no substrate tie, so the substrate under its neighbour reaches VSS through nothing | `signoff` spec, row tap_substrate_return |
 
 `tests/test_char.py` holds the characteriser's hand checks. An RC of 10 kOhm and 11 fF in ngspice gives a delay of 0.69 RC and a slew of 1.39 RC within 2 %, its source delivers C VDD^2 within 5 % and a charge over swing of 11 fF within 1 % on both edges, and a 1 GOhm resistor across the supplies gives a leakage of VDD^2 / R within 1 %. The same measurements on sampled exponentials, edge names under unequal values in both orders, the settle limit just inside and just past, and missing or garbled input (a missing netlist, a wrong kit, an unparsed line, an ngspice warning, a failed measurement) are tested there too.
-| tap_substrate_open | TAP draws no substrate tie, so the substrate under its neighbour reaches VSS through nothing | `signoff` spec, row tap_substrate_return |
