@@ -57,8 +57,10 @@ energy: cells
 	signoff sim signoff/gravel.toml energy
 
 # The routed block (flow/): synthesis, place and route, checks, stream
+# UTILISATION=N sets the logic utilisation of the floorplan in percent
 BLOCK := build/block
 BLOCK_THREADS ?= 2
+UTILISATION ?= 60
 block: cells
 	$(MAKE) --no-print-directory block-flow
 
@@ -70,7 +72,9 @@ block-flow: $(VENV)/ready
 	$(PYTHON) -m gravel.flow.params $(BLOCK)/params.tcl
 	yosys -q -l $(BLOCK)/synth.log flow/synth.ys
 	$(PYTHON) -m gravel.flow.checks synth $(BLOCK)/synth.v
-	openroad -exit -no_init -threads $(BLOCK_THREADS) -log $(BLOCK)/pnr.log flow/pnr.tcl > $(BLOCK)/pnr.out
+	UTILISATION=$(UTILISATION) openroad -exit -no_init -threads $(BLOCK_THREADS) -log $(BLOCK)/pnr.log flow/pnr.tcl \
+	    > $(BLOCK)/pnr.out
+	openroad -exit -no_init -threads $(BLOCK_THREADS) -log $(BLOCK)/antenna.log flow/antenna.tcl > $(BLOCK)/antenna.out
 	$(PYTHON) -m gravel.flow.checks routed $(BLOCK)
 	$(PYTHON) flow/stream.py $(BLOCK)/6_final.def $(BLOCK)/6_final.gds
 

@@ -1,5 +1,5 @@
 # Place and route gravel_block with OpenROAD; run from the project's root:
-#   openroad -exit -no_init -threads N -log build/block/pnr.log flow/pnr.tcl
+#   UTILISATION=60 openroad -exit -no_init -threads N -log build/block/pnr.log flow/pnr.tcl
 # It reads build/block/synth.v (flow/synth.ys) and build/block/params.tcl
 # (src/gravel/flow/params.py), and writes build/block/6_final.odb and .def.
 # The Liberty is function-only, so nothing here is timing-driven, and the
@@ -9,8 +9,12 @@ set block build/block
 set kit_lef $::env(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/lef/sg13g2_tech.lef
 source $block/params.tcl
 
-# Flow settings
-set utilisation 60
+# Flow settings; the Makefile sets the utilisation (UTILISATION, 60 by default)
+set utilisation [expr {[info exists ::env(UTILISATION)] ? $::env(UTILISATION) : ""}]
+if {![string is double -strict $utilisation] || $utilisation <= 0 || $utilisation >= 100} {
+    error "gravel: UTILISATION '$utilisation' is not a percentage between 0 and 100"
+}
+puts "gravel: logic utilisation $utilisation %"
 set core_margin_x [expr {10 * $gravel(site_width)}]
 set core_margin_y [expr {2 * $gravel(row_height)}]
 set signal_layers Metal2-Metal5

@@ -16,6 +16,7 @@ CASES = ROOT / "tests" / "cases" / "flow"
 FIXTURES = ROOT / "tests" / "fixtures" / "flow"
 LIBERTY = ROOT / "lib" / "gravel_typ_1p20V_25C.lib"
 ROW_CELLS = ["AOI21_X1", "DFFR_X1", "FILL1", "INV_X1", "NAND2_X1", "TAP"]
+PINS = checks.row_pins()
 SIZES = {"TAP": (1.44, 3.36), "INV_X1": (1.44, 3.36), "NAND2_X1": (1.92, 3.36), "AOI21_X1": (2.4, 3.36),
          "DFFR_X1": (12.96, 3.36), "FILL1": (0.48, 3.36), "GravelSite": (0.48, 3.36)}
 
@@ -40,6 +41,15 @@ def edited(tmp_path, source, old, new, count=-1):
 
 def test_row_cells_are_the_six_recipes():
     assert checks.row_cells() == ROW_CELLS
+
+
+def test_row_pins_are_the_recipes_pins():
+    from gravel.library import recipes
+    assert sorted(PINS) == ROW_CELLS
+    for module in recipes():
+        print(f"{module.NAME}: {PINS[module.NAME]}")
+        assert PINS[module.NAME] == module.PINS
+    assert PINS["NAND2_X1"] == {"A": "input", "B": "input", "Y": "output"}
 
 
 # Genlib for abc
@@ -83,7 +93,19 @@ def test_genlib_fails_on_a_missing_liberty(tmp_path, capsys):
 # Synthesised netlist
 
 def test_netlist_counts_each_cell():
-    assert checks.synth_cells(CASES / "synth_small.v", ROW_CELLS) == {"NAND2_X1": 1, "INV_X1": 1, "DFFR_X1": 1}
+    assert checks.synth_cells(CASES / "synth_small.v", PINS) == {"NAND2_X1": 1, "INV_X1": 1, "DFFR_X1": 1}
+
+
+def test_netlist_reads_an_escaped_net_with_a_comma(tmp_path):
+    assert checks.connections(".A(\\n,1 ),\n    .Y(y)") == {"A": "\\n,1", "Y": "y"}
+    path = edited(tmp_path, CASES / "synth_small.v", ".A(_0_)", ".A(\\n,1 )")
+    assert checks.synth_cells(path, PINS)["INV_X1"] == 1
+
+
+def test_netlist_takes_a_left_out_output(tmp_path):
+    # An output that nothing reads may be left out; only an input floats
+    path = edited(tmp_path, CASES / "synth_small.v", "    .B(b),\n    .Y(_0_)\n", "    .B(b)\n")
+    assert checks.synth_cells(path, PINS)["NAND2_X1"] == 1
 
 
 @pytest.mark.parametrize("old, new, says", [
@@ -99,22 +121,31 @@ def test_netlist_counts_each_cell():
     ("endmodule", '  \\$scopeinfo #(\n    .TYPE("module")\n  ) _9_ ( );\nendmodule', r"\$scopeinfo is not a gravel cell"),
     ("endmodule", "  always @(posedge clk) y <= a;\nendmodule", "unparsed statement"),
     ("endmodule", "endmodule\n  wire stray", "text after the last statement"),
+    # An input pin left out or left empty floats (review L1)
+    ("    .B(b),\n", "", "synth_small.v:16: input B of NAND2_X1 _2_ is left out"),
+    (".B(b)", ".B()", "input B of NAND2_X1 _2_ is empty"),
+    (".B(b)", ".B(  )", "input B of NAND2_X1 _2_ is empty"),
+    (".RESET_B(rst_n)", ".RESET_B()", "input RESET_B of DFFR_X1 _4_ is empty"),
+    ("    .A(_0_),\n", "", "input A of INV_X1 _3_ is left out"),
+    (".B(b)", ".C(b)", "NAND2_X1 _2_ has no pin C"),
+    (".B(b)", ".A(b)", "pin A connected twice"),
+    ("    .A(a),\n    .B(b),\n    .Y(_0_)\n", "a, b, _0_", "unparsed connection 'a'"),
 ])
 def test_netlist_refuses(tmp_path, old, new, says):
     with pytest.raises(FlowError, match=says):
-        checks.synth_cells(edited(tmp_path, CASES / "synth_small.v", old, new), ROW_CELLS)
+        checks.synth_cells(edited(tmp_path, CASES / "synth_small.v", old, new), PINS)
 
 
 def test_netlist_without_instances_fails(tmp_path):
     path = tmp_path / "synth.v"
     path.write_text("module empty(a);\n  input a;\nendmodule\n")
     with pytest.raises(FlowError, match="no cell instance"):
-        checks.synth_cells(path, ROW_CELLS)
+        checks.synth_cells(path, PINS)
 
 
 def test_missing_netlist_fails(tmp_path):
     with pytest.raises(FlowError, match="missing netlist"):
-        checks.synth_cells(tmp_path / "synth.v", ROW_CELLS)
+        checks.synth_cells(tmp_path / "synth.v", PINS)
 
 
 # DEF
@@ -156,11 +187,12 @@ def test_masters_match_the_library():
     assert checks.check_masters(layout, ROW_CELLS) == []
 
 
-def test_a_missing_master_and_an_unknown_master_are_both_named():
+def test_an_unknown_master_is_named():
+    # Whether the block uses every row cell is signoff's routed check, not this one
     layout = checks.read_def(CASES / "two_rows.def")
     layout.components[1].master = "sg13g2_inv_1"
     problems = checks.check_masters(layout, ROW_CELLS)
-    assert problems == ["unknown master sg13g2_inv_1 (1 placed)", "row cell INV_X1 is not placed"]
+    assert problems == ["unknown master sg13g2_inv_1 (1 placed)"]
 
 
 # Rows: endcaps, gaps and taps
@@ -344,21 +376,130 @@ def test_missing_router_drc_report_fails(tmp_path):
         checks.read_router_drc(tmp_path / "route_drc.rpt")
 
 
+# Antennas
+
+def test_antenna_report_without_a_violation():
+    report = checks.read_antenna_report(FIXTURES / "antenna_clean.rpt")
+    assert report == {"nets": ["_100_"], "pins": ["_473_/A2 (AOI21_X1)", "_517_/B (NAND2_X1)", "_522_/B (NAND2_X1)"],
+                      "violated_nets": [], "violated_pins": []}
+    counts = checks.read_antenna_log(FIXTURES / "antenna_clean.log")
+    assert counts == {"nets": 0, "pins": 0}
+    assert checks.check_antennas(report, counts, 3) == []
+
+
+def test_antenna_report_with_a_violation():
+    report = checks.read_antenna_report(FIXTURES / "antenna_violation.rpt")
+    assert report["violated_nets"] == ["_100_"] and len(report["violated_pins"]) == 3
+    counts = checks.read_antenna_log(FIXTURES / "antenna_violation.log")
+    assert counts == {"nets": 1, "pins": 3}
+    assert checks.check_antennas(report, counts, 3) == ["check_antennas finds a violation on 1 nets (_100_)"]
+
+
+def test_antenna_report_of_a_lef_without_gate_area():
+    report = checks.read_antenna_report(FIXTURES / "antenna_no_gate_area.rpt")
+    assert report == {"nets": ["_100_"], "pins": [], "violated_nets": [], "violated_pins": []}
+    counts = checks.read_antenna_log(FIXTURES / "antenna_no_gate_area.log")
+    assert checks.check_antennas(report, counts, 0) == []
+
+
+@pytest.mark.parametrize("judged", [2, 4])
+def test_antenna_gate_pins_one_short_or_one_over_fail(judged):
+    report = checks.read_antenna_report(FIXTURES / "antenna_clean.rpt")
+    problems = checks.check_antennas(report, {"nets": 0, "pins": 0}, judged)
+    assert problems == [f"check_antennas judges 3 gate pins, but the LEF gives {judged} placed input pins a gate area"]
+
+
+@pytest.mark.parametrize("counts", [{"nets": 0, "pins": 3}, {"nets": 1, "pins": 2}])
+def test_antenna_log_that_disagrees_with_the_report_fails(counts):
+    report = checks.read_antenna_report(FIXTURES / "antenna_violation.rpt")
+    problems = checks.check_antennas(report, counts, 3)
+    assert problems[0].startswith("the antenna report has 1 nets and 3 pins with a violation, and its log")
+
+
+@pytest.mark.parametrize("old, new, count", [
+    ("      Required ratio:   20.00 (Gate area) (VIOLATED)", "      Required ratio:   20.00 (Gate area) (VIOLATE)", 1),
+    ("    Layer: Via1", "    Layr: Via1", 1),
+    ("Partial area ratio:   90.25", "Partial area ratio:   9O.25", 1),
+    ("(Cumulative area)", "(Cumulative)", 1),
+    ("Net: _100_\n", "", 1),
+    ("  Pin:   _473_/A2 (AOI21_X1)\n", "", 1),
+])
+def test_garbled_antenna_report_fails(tmp_path, old, new, count):
+    with pytest.raises(FlowError, match="unparsed line"):
+        checks.read_antenna_report(edited(tmp_path, FIXTURES / "antenna_violation.rpt", old, new, count))
+
+
+def test_empty_antenna_report_fails(tmp_path):
+    path = tmp_path / "antenna.rpt"
+    path.write_text("\n")
+    with pytest.raises(FlowError, match="no net"):
+        checks.read_antenna_report(path)
+
+
+@pytest.mark.parametrize("old, new, says", [
+    ("[INFO ANT-0002] Found 1 net violations.\n", "", "0 counts of nets"),
+    ("[INFO ANT-0001] Found 3 pin violations.\n", "", "0 counts of pins"),
+    ("Found 3 pin violations.", "Found three pin violations.", "0 counts of pins"),
+    ("[INFO ANT-0002] Found 1 net violations.\n", "[INFO ANT-0002] Found 1 net violations.\n" * 2, "2 counts of nets"),
+    ("[INFO ANT-0002]", "[ERROR ANT-0011] No antenna rule.\n[INFO ANT-0002]", "ERROR ANT-0011"),
+])
+def test_antenna_log_that_does_not_parse_fails(tmp_path, old, new, says):
+    with pytest.raises(FlowError, match=says.replace("[", r"\[")):
+        checks.read_antenna_log(edited(tmp_path, FIXTURES / "antenna_violation.log", old, new))
+
+
+def test_missing_antenna_report_and_log_fail(tmp_path):
+    with pytest.raises(FlowError, match="missing antenna report"):
+        checks.read_antenna_report(tmp_path / "antenna.rpt")
+    with pytest.raises(FlowError, match="missing antenna log"):
+        checks.read_antenna_log(tmp_path / "antenna.log")
+
+
+def test_lef_gate_pins_are_those_with_a_gate_area(tmp_path):
+    (tmp_path / "X.lef").write_text(
+        "MACRO X\n  SIZE 1 BY 1 ;\n"
+        "  PIN A\n    DIRECTION INPUT ;\n    ANTENNAGATEAREA 0.1 LAYER Metal1 ;\n    PORT\n    END\n  END A\n"
+        "  PIN B\n    DIRECTION INPUT ;\n    PORT\n    END\n  END B\n"
+        "  PIN Y\n    DIRECTION OUTPUT ;\n    ANTENNADIFFAREA 0.3 LAYER Metal1 ;\n    PORT\n    END\n  END Y\n"
+        "END X\nEND LIBRARY\n")
+    assert checks.lef_gate_pins(tmp_path) == {"X": ["A"]}
+    layout = row_layout(["TAP", "INV_X1", "TAP"])
+    layout.components[1].master = "X"
+    assert checks.placed_gate_pins(layout, {"X": ["A"], "TAP": []}) == 1
+
+
+def test_lef_gate_pins_name_every_committed_macro():
+    assert sorted(checks.lef_gate_pins(ROOT / "lef")) == ROW_CELLS
+
+
 # The whole routed check on a case folder
 
-def routed_folder(tmp_path, log, report):
+def routed_folder(tmp_path, log, report, antenna="antenna_no_gate_area"):
     shutil.copy(CASES / "two_rows.def", tmp_path / "6_final.def")
     shutil.copy(FIXTURES / log, tmp_path / "pnr.log")
     if report:
         shutil.copy(FIXTURES / report, tmp_path / "route_drc.rpt")
     else:
         (tmp_path / "route_drc.rpt").write_text("")
+    shutil.copy(FIXTURES / f"{antenna}.rpt", tmp_path / "antenna.rpt")
+    shutil.copy(FIXTURES / f"{antenna}.log", tmp_path / "antenna.log")
     return tmp_path
 
 
+def lef_without_gate_area(tmp_path):
+    """The committed LEF less any ANTENNAGATEAREA, as the antenna fixtures were made."""
+    folder = tmp_path / "lef"
+    folder.mkdir()
+    for path in (ROOT / "lef").glob("*.lef"):
+        lines = [line for line in path.read_text().splitlines(True) if "ANTENNAGATEAREA" not in line]
+        (folder / path.name).write_text("".join(lines))
+    return folder
+
+
 def test_routed_case_passes_with_its_figures(tmp_path):
-    problems, figures = checks.routed(routed_folder(tmp_path, "pnr_clean.log", None), ROOT / "lef")
+    problems, figures = checks.routed(routed_folder(tmp_path, "pnr_clean.log", None), lef_without_gate_area(tmp_path))
     assert problems == []
+    assert (figures["antenna_nets"], figures["antenna_gate_pins"], figures["antenna_violations"]) == (1, 0, 0)
     assert figures["counts"]["FILL1"] == 17
     core = 2 * 34 * 0.48 * 3.36
     logic = (1.44 + 1.92 + 2.4 + 12.96) * 3.36
@@ -368,13 +509,32 @@ def test_routed_case_passes_with_its_figures(tmp_path):
 
 
 def test_routed_case_with_violations_fails(tmp_path):
-    problems, _ = checks.routed(routed_folder(tmp_path, "pnr_29_violations.log", "route_drc_29.rpt"), ROOT / "lef")
+    folder = routed_folder(tmp_path, "pnr_29_violations.log", "route_drc_29.rpt")
+    problems, _ = checks.routed(folder, lef_without_gate_area(tmp_path))
     assert problems == ["the detailed router ends with 29 violations"]
 
 
 def test_routed_log_and_report_that_disagree_fail(tmp_path):
-    problems, _ = checks.routed(routed_folder(tmp_path, "pnr_clean.log", "route_drc_29.rpt"), ROOT / "lef")
+    problems, _ = checks.routed(routed_folder(tmp_path, "pnr_clean.log", "route_drc_29.rpt"),
+                                lef_without_gate_area(tmp_path))
     assert problems == ["the router's DRC report lists 29 violations and its log 0"]
+
+
+def test_routed_case_with_an_antenna_violation_fails(tmp_path):
+    # The case's DEF has none of the fixture's three gate pins, so the count differs too
+    folder = routed_folder(tmp_path, "pnr_clean.log", None, antenna="antenna_violation")
+    problems, figures = checks.routed(folder, lef_without_gate_area(tmp_path))
+    assert problems == ["check_antennas finds a violation on 1 nets (_100_)",
+                        "check_antennas judges 3 gate pins, but the LEF gives 0 placed input pins a gate area"]
+    assert "antenna violations 1 on 1 nets, 3 gate pins judged" in checks.summary(figures)
+
+
+@pytest.mark.parametrize("name", ["antenna.rpt", "antenna.log"])
+def test_routed_case_without_its_antenna_files_fails(tmp_path, name):
+    folder = routed_folder(tmp_path, "pnr_clean.log", None)
+    (folder / name).unlink()
+    with pytest.raises(FlowError, match=f"missing antenna {'report' if name.endswith('rpt') else 'log'}"):
+        checks.routed(folder, lef_without_gate_area(tmp_path))
 
 
 def test_routed_command_fails_on_a_missing_folder(tmp_path, capsys):
@@ -403,7 +563,7 @@ def synthesise(tmp_path, design=None):
 def test_block_synthesises_to_gravel_cells_with_every_named_cell(tmp_path):
     result, netlist = synthesise(tmp_path)
     assert result.returncode == 0, result.stderr
-    counts = checks.synth_cells(netlist, ROW_CELLS)
+    counts = checks.synth_cells(netlist, PINS)
     assert set(counts) == {"AOI21_X1", "DFFR_X1", "INV_X1", "NAND2_X1"}
     assert 200 <= sum(counts.values()) <= 600
     assert counts["DFFR_X1"] == 34
@@ -425,7 +585,7 @@ def test_flip_flop_without_reset_stops_the_block(tmp_path):
     result, netlist = synthesise(run, design)
     assert result.returncode == 0, result.stderr
     with pytest.raises(FlowError, match="constant 1'b1; the library has no tie cell"):
-        checks.synth_cells(netlist, ROW_CELLS)
+        checks.synth_cells(netlist, PINS)
 
 
 BENCH = """`timescale 1ns/1ps
@@ -442,13 +602,16 @@ module bench;
     #12 rst_n = 1;
     for (cycle = 0; cycle < %(cycles)d; cycle = cycle + 1) begin
       @(negedge clk);
-      if ({level_rtl, wrap_rtl, alarm_rtl} !== {level_gate, wrap_gate, alarm_gate}) begin
+      // An x or z on a netlist output is an error even where the RTL has the same,
+      // because !== takes two x as equal
+      if ({level_rtl, wrap_rtl, alarm_rtl} !== {level_gate, wrap_gate, alarm_gate}
+          || ^{level_gate, wrap_gate, alarm_gate} === 1'bx) begin
         errors = errors + 1;
         if (errors < 5) $display("cycle %%0d: rtl %%h %%b %%b gate %%h %%b %%b", cycle,
                                  level_rtl, wrap_rtl, alarm_rtl, level_gate, wrap_gate, alarm_gate);
       end
-      alarms = alarms + alarm_rtl;
-      wraps = wraps + wrap_rtl;
+      alarms = alarms + (alarm_rtl === 1'b1);
+      wraps = wraps + (wrap_rtl === 1'b1);
       en = ($random(seed) %% 8) != 0;
       if (($random(seed) %% 64) == 0) thr = $random(seed);
       if (cycle == %(reset_at)d) begin rst_n = 0; #3 rst_n = 1; end
@@ -460,18 +623,17 @@ endmodule
 """
 
 
-def test_synthesised_block_does_what_the_rtl_does(tmp_path):
-    result, netlist = synthesise(tmp_path)
-    assert result.returncode == 0, result.stderr
+def bench(tmp_path, rtl_text, gate_text, cycles=3000):
+    """Run the bench on two models of the block; returns its errors, alarms and wraps."""
     rtl = tmp_path / "rtl.v"
-    rtl.write_text((ROOT / "flow" / "gravel_block.v").read_text().replace("module gravel_block", "module rtl"))
+    rtl.write_text(rtl_text.replace("module gravel_block", "module rtl"))
     gate = tmp_path / "gate.v"
-    gate.write_text(netlist.read_text().replace("module gravel_block", "module gate"))
-    bench = tmp_path / "bench.v"
-    bench.write_text(BENCH % {"seed": 8, "cycles": 3000, "reset_at": 1500})
+    gate.write_text(gate_text.replace("module gravel_block", "module gate"))
+    source = tmp_path / "bench.v"
+    source.write_text(BENCH % {"seed": 8, "cycles": cycles, "reset_at": cycles // 2})
     models = sorted(str(p) for p in (ROOT / "verilog").glob("*.v"))
     simulation = tmp_path / "sim"
-    compiled = subprocess.run([tool("iverilog"), "-g2005", "-o", str(simulation), str(bench), str(rtl), str(gate),
+    compiled = subprocess.run([tool("iverilog"), "-g2005", "-o", str(simulation), str(source), str(rtl), str(gate),
                                *models], capture_output=True, text=True)
     assert compiled.returncode == 0, compiled.stderr
     run = subprocess.run([tool("vvp"), "-n", str(simulation)], capture_output=True, text=True, cwd=tmp_path)
@@ -479,9 +641,50 @@ def test_synthesised_block_does_what_the_rtl_does(tmp_path):
     last = [line for line in run.stdout.splitlines() if line.startswith("errors")]
     assert len(last) == 1, run.stdout + run.stderr
     errors, alarms, wraps = (int(word) for word in last[0].split()[1::2])
+    return errors, alarms, wraps
+
+
+def test_synthesised_block_does_what_the_rtl_does(tmp_path):
+    result, netlist = synthesise(tmp_path)
+    assert result.returncode == 0, result.stderr
+    errors, alarms, wraps = bench(tmp_path, (ROOT / "flow" / "gravel_block.v").read_text(), netlist.read_text())
     assert errors == 0
     # The bench reaches both flags, so the comparison is not of constant outputs
     assert alarms > 0 and wraps > 0
+
+
+STUB = """module gravel_block (input clk, input rst_n, input en, input [7:0] thr,
+                    output [7:0] level, output wrap, output alarm);
+  assign level = thr;
+  assign wrap = %s;
+  assign alarm = en;
+endmodule
+"""
+
+
+@pytest.mark.parametrize("value", ["1'bx", "1'bz"])
+def test_bench_counts_an_unknown_output_that_both_models_share(tmp_path, value):
+    errors, _, wraps = bench(tmp_path, STUB % value, STUB % value, cycles=100)
+    assert errors == 100 and wraps == 0
+
+
+def test_bench_passes_stubs_that_agree_on_known_values(tmp_path):
+    errors, alarms, _ = bench(tmp_path, STUB % "1'b0", STUB % "1'b0", cycles=100)
+    assert errors == 0 and alarms > 0
+
+
+def test_floating_gate_input_is_refused_by_the_netlist_check_and_the_bench(tmp_path):
+    # u_carry without its B input: yosys check -assert passes it, and the RTL
+    # and the netlist both put an x on wrap (review L1)
+    design = edited(tmp_path, ROOT / "flow" / "gravel_block.v", ".B(en), ", "")
+    run = tmp_path / "run"
+    run.mkdir()
+    result, netlist = synthesise(run, design)
+    assert result.returncode == 0, result.stderr
+    with pytest.raises(FlowError, match="input B of NAND2_X1 u_carry is left out"):
+        checks.synth_cells(netlist, PINS)
+    errors, _, _ = bench(run, design.read_text(), netlist.read_text())
+    assert errors > 0
 
 
 # Supply grid
@@ -501,6 +704,30 @@ def test_power_grid_of_the_clean_log():
 def test_power_grid_not_found_whole_fails(tmp_path, old, new, says):
     with pytest.raises(FlowError, match=says):
         checks.read_power_grid(edited_log(tmp_path, old, new))
+
+
+# Utilisation of the floorplan
+
+@pytest.mark.parametrize("value", [None, "", "sixty", "0", "100", "-5"])
+def test_place_and_route_refuses_a_missing_or_wrong_utilisation(tmp_path, value):
+    from gravel.flow import params
+    params.write(tmp_path / "build" / "block" / "params.tcl")
+    environment = {key: text for key, text in os.environ.items() if key != "UTILISATION"}
+    if value is not None:
+        environment["UTILISATION"] = value
+    result = subprocess.run([tool("openroad"), "-exit", "-no_init", str(ROOT / "flow" / "pnr.tcl")],
+                            cwd=tmp_path, env=environment, capture_output=True, text=True)
+    print(result.stdout[-400:], result.stderr[-400:])
+    assert result.returncode != 0
+    assert f"UTILISATION '{value or ''}' is not a percentage between 0 and 100" in result.stdout + result.stderr
+
+
+def test_makefile_passes_the_utilisation_to_place_and_route():
+    result = subprocess.run(["make", "-n", "block-flow", "UTILISATION=72"], cwd=ROOT, capture_output=True, text=True)
+    assert result.returncode == 0, result.stderr
+    assert "UTILISATION=72 openroad" in result.stdout
+    default = subprocess.run(["make", "-n", "block-flow"], cwd=ROOT, capture_output=True, text=True)
+    assert "UTILISATION=60 openroad" in default.stdout
 
 
 # Stream
@@ -577,14 +804,64 @@ def test_flow_takes_the_shorter_latch_up_distance_in_either_order(ntap, ptap):
     assert values["latch_up_um"] == 18.0
 
 
-def test_flow_parameters_follow_the_template(tmp_path):
+def expected_parameters(template, rules):
+    """The Tcl lines that params.py must write, read straight from a template and a rule table."""
+    site_width = template.get("site.width")
+    values = [
+        ("site", template.get("site.name")),
+        ("site_width", site_width),
+        ("row_height", template.get("height")),
+        ("track_pitch", template.get("track_pitch")),
+        ("track_x_offset", template.get("pin_tracks.x_offset")),
+        ("rail_layer", template.get("rails.layer")),
+        ("rail_width", template.get("rails.width")),
+        ("tap_cell", template.get("tap.cell")),
+        ("tap_width", template.get("tap.sites") * site_width),
+        ("latch_up_um", min(rules.values["latch_up_ntap"], rules.values["latch_up_ptap"])),
+    ]
+    return [f"set gravel({key}) {value:g}" if isinstance(value, float) else f"set gravel({key}) {value}"
+            for key, value in values]
+
+
+def written_parameters(tmp_path, template=None, rules=None):
     from gravel.flow import params
     out = tmp_path / "params.tcl"
-    params.write(out)
+    params.write(out, params.figures(template, rules))
     lines = out.read_text().splitlines()
+    print("\n".join(lines))
     assert lines[0].startswith("# generated by src/gravel/flow/params.py")
-    assert "set gravel(site) GravelSite" in lines
-    assert "set gravel(track_pitch) 0.42" in lines
-    assert "set gravel(track_x_offset) 0.24" in lines
-    assert "set gravel(tap_width) 1.44" in lines
-    assert "set gravel(latch_up_um) 20" in lines
+    return lines[1:]
+
+
+def test_flow_parameters_follow_the_template(tmp_path):
+    from gravel.rules import load_rules
+    from gravel.template import load_template
+    rules = load_rules()
+    assert written_parameters(tmp_path) == expected_parameters(load_template(rules=rules), rules)
+
+
+def test_flow_parameters_follow_a_changed_template_and_rule_table(tmp_path):
+    # Every figure differs from the committed files', so a copied figure fails here
+    import copy
+    from types import MappingProxyType
+    from gravel.rules import Rules, load_rules
+    from gravel.template import Template, load_template
+    template = load_template()
+    rules = load_rules()
+    data = copy.deepcopy(template.data)
+    data["site"].update(name="OtherSite", width=data["site"]["width"] + 0.05)
+    data["height"] += 0.35
+    data["track_pitch"] += 0.05
+    data["pin_tracks"]["x_offset"] += 0.01
+    data["rails"].update(layer="Metal2", width=data["rails"]["width"] + 0.02)
+    data["tap"].update(cell="OTHER_TAP", sites=data["tap"]["sites"] + 1)
+    values = dict(rules.values)
+    values.update(latch_up_ntap=values["latch_up_ntap"] + 5, latch_up_ptap=values["latch_up_ntap"] + 3)
+    changed = Template(data), Rules(MappingProxyType(values))
+
+    lines = written_parameters(tmp_path, *changed)
+    assert lines == expected_parameters(*changed)
+    committed = expected_parameters(template, rules)
+    assert len(lines) == len(committed)
+    for line, old in zip(lines, committed):
+        assert line != old

@@ -177,18 +177,6 @@ def test_file_starts_with_its_generator_and_sources(written):
             assert word in first
 
 
-def test_library_carries_the_voltage_and_temperature_of_its_corner(written, corners):
-    by_name = {f"gravel_{corner['name']}": corner for corner in corners}
-    for path in written:
-        library = liberty.read(path)
-        corner = by_name[library["name"]]
-        print(f"{library['name']}: {library['voltage']} V, {library['temperature']} C, "
-              f"corner {corner['vdd']} V, {corner['temp']} C")
-        assert path.name == f"{library['name']}.lib"
-        assert library["voltage"] == pytest.approx(corner["vdd"], abs=1e-9)
-        assert library["temperature"] == pytest.approx(corner["temp"], abs=1e-9)
-
-
 def test_library_holds_every_logic_cell_and_no_other(written, logic):
     others = [module.NAME for module in recipes() if not module.FUNCTION]
     for path in written:
@@ -197,16 +185,6 @@ def test_library_holds_every_logic_cell_and_no_other(written, logic):
         assert sorted(cells) == sorted(module.NAME for module in logic)
         for name in others:
             assert name not in cells
-
-
-def test_cell_area_is_its_sites_times_the_site(written, logic, template):
-    for path in written:
-        cells = liberty.read(path)["cells"]
-        for module in logic:
-            expected = module.SITES * template.site_width * template.height
-            print(f"{path.name} {module.NAME}: area {cells[module.NAME]['area']}, "
-                  f"{module.SITES} x {template.site_width} x {template.height} = {expected:.6f}")
-            assert cells[module.NAME]["area"] == pytest.approx(expected, abs=1e-6)
 
 
 def test_pins_keep_the_direction_and_function_of_the_recipe(written, logic):

@@ -1,5 +1,5 @@
 """Checks of the routed block's flow: the synthesised netlist, the routed DEF's
-masters and rows, and the detailed router's reports.
+masters and rows, the detailed router's reports and the antenna report.
 
     python -m gravel.flow.checks synth build/block/synth.v
     python -m gravel.flow.checks routed build/block
@@ -30,6 +30,11 @@ def row_cells():
     return sorted(module.NAME for module in recipes())
 
 
+def row_pins():
+    """Each row cell's signal pins and their directions, from its recipe."""
+    return {module.NAME: dict(module.PINS) for module in recipes()}
+
+
 def read_text(path, what):
     path = Path(path)
     try:
@@ -44,7 +49,8 @@ def read_text(path, what):
 
 NAME = r"(?:\\\S+|[A-Za-z_][\w$]*)"
 # A cell instance: cell name, optional parameters, instance name and its connections
-INSTANCE = re.compile(rf"({NAME})\s*(?:#\s*\(.*\)\s*)?({NAME})\s*\(.*\)", flags=re.S)
+INSTANCE = re.compile(rf"({NAME})\s*(?:#\s*\(.*\)\s*)?({NAME})\s*\((.*)\)", flags=re.S)
+CONNECTION = re.compile(rf"\.({NAME})\s*\((.*)\)", flags=re.S)
 DECLARATION = re.compile(rf"(input|output|inout|wire)\s+(?:\[\d+:\d+\]\s*)?{NAME}(?:\s*,\s*{NAME})*", flags=re.S)
 ASSIGN = re.compile(rf"assign\s+.+=.+", flags=re.S)
 CONSTANT = re.compile(r"\d*'[bBhHdD][0-9a-fA-FxXzZ_]+")
@@ -71,9 +77,64 @@ def netlist_statements(text):
     return result, rest
 
 
+def split_connections(body):
+    """The comma-separated parts of an instance's connection list."""
+    parts = []
+    depth = start = index = 0
+    while index < len(body):
+        character = body[index]
+        # An escaped name runs to the next white space and may hold commas
+        if character == "\\":
+            while index < len(body) and not body[index].isspace():
+                index += 1
+            continue
+        if character in "({":
+            depth += 1
+        elif character in ")}":
+            depth -= 1
+        elif character == "," and depth == 0:
+            parts.append(body[start:index])
+            start = index + 1
+        index += 1
+    parts.append(body[start:])
+    return [part.strip() for part in parts]
+
+
+def connections(body):
+    """Pin to net text of an instance's named connections; refuses a positional one."""
+    wired = {}
+    parts = split_connections(body)
+    if parts == [""]:
+        return wired
+    for part in parts:
+        match = CONNECTION.fullmatch(part)
+        if not match:
+            raise FlowError(f"unparsed connection {part[:40]!r}")
+        pin = match.group(1).removeprefix("\\").strip()
+        if pin in wired:
+            raise FlowError(f"pin {pin} connected twice")
+        wired[pin] = match.group(2).strip()
+    return wired
+
+
+def check_pins(cell, instance, wired, pins):
+    """Refuse a pin the cell lacks, and an input pin left out or left empty."""
+    for pin in wired:
+        if pin not in pins:
+            raise FlowError(f"{cell} {instance} has no pin {pin}")
+    for pin, direction in pins.items():
+        if direction == "input" and pin not in wired:
+            raise FlowError(f"input {pin} of {cell} {instance} is left out")
+        if direction == "input" and not wired[pin]:
+            raise FlowError(f"input {pin} of {cell} {instance} is empty")
+
+
 def synth_cells(path, library):
-    """Instance count by cell of a yosys netlist; refuses unknown cells, constants and
-    any statement that is not a port, wire, assignment or cell instance."""
+    """Instance count by cell of a yosys netlist, given each library cell's pins.
+
+    Refuses unknown cells, constants, an input pin that is left out or empty, and
+    any statement that is not a port, wire, assignment or cell instance.
+    """
     text = read_text(path, "netlist")
     parsed, rest = netlist_statements(text)
     if rest:
@@ -98,6 +159,11 @@ def synth_cells(path, library):
         cell = match.group(1).removeprefix("\\")
         if cell not in library:
             raise FlowError(f"{path}:{number}: cell {cell} is not a gravel cell")
+        instance = match.group(2).removeprefix("\\")
+        try:
+            check_pins(cell, instance, connections(match.group(3)), library[cell])
+        except FlowError as error:
+            raise FlowError(f"{path}:{number}: {error}") from None
         counts[cell] = counts.get(cell, 0) + 1
     if not counts:
         raise FlowError(f"{path}: no cell instance")
@@ -120,6 +186,21 @@ def lef_sizes(folder):
                 raise FlowError(f"{path}: {kind} {name} has no SIZE")
             sizes[name] = (float(size.group(1)), float(size.group(2)))
     return sizes
+
+
+def lef_gate_pins(folder):
+    """The pins of every MACRO in the LEF files of a folder that carry an ANTENNAGATEAREA."""
+    pins = {}
+    files = sorted(Path(folder).glob("*.lef"))
+    if not files:
+        raise FlowError(f"{folder}: no LEF file")
+    for path in files:
+        text = read_text(path, "LEF")
+        for name, body in re.findall(r"^MACRO\s+(\S+)(.*?)^END\s+\1\b", text, flags=re.M | re.S):
+            pins[name] = sorted(pin for pin, pin_body in
+                                re.findall(r"^\s*PIN\s+(\S+)(.*?)^\s*END\s+\1\b", body, flags=re.M | re.S)
+                                if re.search(r"^\s*ANTENNAGATEAREA\s", pin_body, flags=re.M))
+    return pins
 
 
 # DEF
@@ -253,11 +334,9 @@ def master_counts(layout):
 
 
 def check_masters(layout, library):
-    """Problems with the placed masters: unknown to the library, or a row cell missing."""
+    """Placed masters that are not row cells of the library."""
     counts = master_counts(layout)
-    problems = [f"unknown master {m} ({counts[m]} placed)" for m in sorted(set(counts) - set(library))]
-    problems += [f"row cell {m} is not placed" for m in sorted(set(library) - set(counts))]
-    return problems
+    return [f"unknown master {m} ({counts[m]} placed)" for m in sorted(set(counts) - set(library))]
 
 
 def row_of(layout, component):
@@ -390,6 +469,88 @@ def read_router_drc(path):
     return count
 
 
+# Antennas
+
+ANTENNA_COUNTS = {
+    "nets": re.compile(r"^\[INFO ANT-0002\] Found (\d+) net violations\.$"),
+    "pins": re.compile(r"^\[INFO ANT-0001\] Found (\d+) pin violations\.$"),
+}
+ANTENNA_NET = re.compile(r"Net: (\S+)")
+ANTENNA_PIN = re.compile(r"  Pin: +(\S+) \((\S+)\)")
+ANTENNA_LAYER = re.compile(r"    Layer: (\S+)")
+ANTENNA_RATIO = re.compile(r"      (?:Partial|Cumulative) area ratio: +(\d+\.\d+)")
+ANTENNA_REQUIRED = re.compile(r"      Required ratio: +(\d+\.\d+) \((Gate|Side|Cumulative|Cumulative side) area\)"
+                              r"( \(VIOLATED\))?")
+
+
+def read_antenna_log(path):
+    """check_antennas's counts of nets and pins with a violation; each must be in the log once."""
+    lines = [line.strip() for line in read_text(path, "antenna log").splitlines()]
+    errors = [line for line in lines if line.startswith("[ERROR")]
+    if errors:
+        raise FlowError(f"{path}: {errors[0]}")
+    counts = {}
+    for key, pattern in ANTENNA_COUNTS.items():
+        found = [int(m.group(1)) for line in lines if (m := pattern.match(line))]
+        if len(found) != 1:
+            raise FlowError(f"{path}: {len(found)} counts of {key} with an antenna violation, not one")
+        counts[key] = found[0]
+    return counts
+
+
+def read_antenna_report(path):
+    """Nets, gate pins and violations in a check_antennas -verbose report; an unknown line fails."""
+    nets, pins, violated_nets, violated_pins = [], [], [], []
+    net = pin = layer = None
+    for number, line in enumerate(read_text(path, "antenna report").splitlines(), 1):
+        line = line.rstrip()
+        if not line:
+            continue
+        if match := ANTENNA_NET.fullmatch(line):
+            net, pin, layer = match.group(1), None, None
+            nets.append(net)
+        elif (match := ANTENNA_PIN.fullmatch(line)) and net:
+            pin, layer = f"{match.group(1)} ({match.group(2)})", None
+            pins.append(pin)
+        elif (match := ANTENNA_LAYER.fullmatch(line)) and pin:
+            layer = match.group(1)
+        elif ANTENNA_RATIO.fullmatch(line) and layer:
+            pass
+        elif (match := ANTENNA_REQUIRED.fullmatch(line)) and layer:
+            if match.group(3):
+                if net not in violated_nets:
+                    violated_nets.append(net)
+                if pin not in violated_pins:
+                    violated_pins.append(pin)
+        else:
+            raise FlowError(f"{path}:{number}: unparsed line {line.strip()!r}")
+    if not nets:
+        raise FlowError(f"{path}: no net")
+    return {"nets": nets, "pins": pins, "violated_nets": violated_nets, "violated_pins": violated_pins}
+
+
+def check_antennas(report, counts, expected_pins):
+    """Problems of the antenna check: a violation, a log that disagrees with the report, or a
+    gate pin count other than the placed input pins that the LEF gives a gate area."""
+    problems = []
+    found = (len(report["violated_nets"]), len(report["violated_pins"]))
+    if found != (counts["nets"], counts["pins"]):
+        problems.append(f"the antenna report has {found[0]} nets and {found[1]} pins with a violation, "
+                        f"and its log {counts['nets']} and {counts['pins']}")
+    if report["violated_nets"]:
+        problems.append(f"check_antennas finds a violation on {len(report['violated_nets'])} nets "
+                        f"({', '.join(report['violated_nets'][:3])})")
+    if len(report["pins"]) != expected_pins:
+        problems.append(f"check_antennas judges {len(report['pins'])} gate pins, but the LEF gives "
+                        f"{expected_pins} placed input pins a gate area")
+    return problems
+
+
+def placed_gate_pins(layout, gate_pins):
+    """The number of placed pins that carry a gate area, by the LEF's pins of each master."""
+    return sum(len(gate_pins.get(component.master, ())) for component in layout.components)
+
+
 # The whole block
 
 def routed(folder, lef_folder="lef", library=None):
@@ -411,6 +572,9 @@ def routed(folder, lef_folder="lef", library=None):
         problems.append(f"the router's DRC report lists {drc} violations and its log {router['violations']}")
     if router["pins_without_access"]:
         problems.append(f"{router['pins_without_access']} cell pins without an access point")
+    antenna = read_antenna_report(folder / "antenna.rpt")
+    expected_pins = placed_gate_pins(layout, lef_gate_pins(lef_folder))
+    problems += check_antennas(antenna, read_antenna_log(folder / "antenna.log"), expected_pins)
 
     counts = master_counts(layout)
     core = core_area_um2(layout, sizes)
@@ -425,6 +589,9 @@ def routed(folder, lef_folder="lef", library=None):
         **router,
         "drc_report_violations": drc,
         "supplies_whole": supplies,
+        "antenna_nets": len(antenna["nets"]),
+        "antenna_gate_pins": len(antenna["pins"]),
+        "antenna_violations": len(antenna["violated_nets"]),
     }
     return problems, figures
 
@@ -440,6 +607,8 @@ def summary(figures):
         f"router violations {figures['violations']} (DRC report {figures['drc_report_violations']})",
         f"cell pins without access {figures['pins_without_access']}",
         f"supplies found whole by check_power_grid: {', '.join(figures['supplies_whole'])}",
+        f"antenna violations {figures['antenna_violations']} on {figures['antenna_nets']} nets, "
+        f"{figures['antenna_gate_pins']} gate pins judged",
         f"farthest row cell point from a tap's far edge {figures['tap_reach_um']:.2f} um",
     ]
     return "\n".join(lines)
@@ -449,7 +618,7 @@ def main(argv=None):
     argv = sys.argv[1:] if argv is None else argv
     try:
         if len(argv) == 2 and argv[0] == "synth":
-            counts = synth_cells(argv[1], row_cells())
+            counts = synth_cells(argv[1], row_pins())
             print("synth: " + ", ".join(f"{m} {n}" for m, n in sorted(counts.items())))
             return 0
         if len(argv) == 2 and argv[0] == "routed":
