@@ -178,14 +178,15 @@ DFFR_X1 stays function-only in the Liberty until its arcs, constraints and energ
 
 ## Routed block
 
-`make block` builds the cells and takes `flow/gravel_block.v` to a placed, routed and streamed block in `build/block/`. `make test` runs the same steps as its block stage (`make block-flow`), between the cell build and `signoff run`, and `signoff`'s routed check then judges the block in the PDK's DRC and LVS decks.
+`make block` builds the cells and takes `flow/gravel_block.v` to a placed, routed and streamed block in `build/block/`. `UTILISATION` sets the floorplan's logic utilisation in percent (60 by default, which CI uses), for example `make block UTILISATION=70`. `make test` runs the same steps as its block stage (`make block-flow`), between the cell build and `signoff run`, and `signoff`'s routed check then judges the block in the PDK's DRC and LVS decks.
 
 | step | tool and file | output in `build/block/` |
 | --- | --- | --- |
 | genlib | `python -m gravel.flow.genlib`, from the areas and functions of `lib/gravel_typ_1p20V_25C.lib` | `gravel.genlib` |
 | synthesis | Yosys, `flow/synth.ys`: `dfflibmap` to DFFR_X1, `abc` for area through the genlib | `synth.v` |
-| netlist check | `python -m gravel.flow.checks synth` | stops on a cell that is not a gravel cell, or on any constant |
+| netlist check | `python -m gravel.flow.checks synth` | stops on a cell that is not a gravel cell, on any constant, or on an input pin that is left out or empty |
 | place and route | OpenROAD, `flow/pnr.tcl`, with the template's and rule table's figures from `python -m gravel.flow.params` | `6_final.odb`, `6_final.def`, `pnr.log`, `route_drc.rpt` |
+| antenna check | OpenROAD, `flow/antenna.tcl`: `check_antennas -verbose` on `6_final.odb` | `antenna.rpt`, `antenna.log` |
 | routed check | `python -m gravel.flow.checks routed` | `summary.txt` |
 | stream | KLayout, `flow/stream.py`, with the PDK's technology LEF and layer map and the cells' own GDS | `6_final.gds` |
 
@@ -193,17 +194,24 @@ The design is a pseudo-random accumulator: a 16-bit XNOR LFSR draws a sample eac
 
 Synthesis maps through a genlib because ABC's Liberty mapper stops with "ABC failed with status B" on this library (design review J1). It still stops with the characterised Liberty, which `yosys` showed with `abc -liberty lib/gravel_typ_1p20V_25C.lib` in place of the genlib step. The library has no tie cell, so the netlist check refuses a constant (J2).
 
-The floorplan has rows of `GravelSite` at 60 % logic utilisation and tracks at the template's pitches (0.48 um in x from 0.24 um, 0.42 um in y) on Metal1 to Metal5. TAP is the endcap at both ends of every row and the tap cell. OpenROAD's `tapcell` gets the rule table's latch-up distance less TAP's width (18.56 um) as its checkerboard distance, which put the taps 36.0 um apart within a row, and the routed check measures how far every row cell reaches from a TAP. Metal1 followpins run on the rails, and Metal4 and Metal5 straps join them to the block's VDD and VSS pins on Metal5. The I/O pins are on Metal2 and Metal3. Signals route on Metal2 to Metal5, with no clock tree, because the library has no buffer yet, and nothing is timing-driven while DFFR_X1 has no timing in the Liberty. FILL1 fills every gap.
+The netlist check also takes each instance's pins from its cell's recipe in `cells/` and refuses an instance whose input pin is left out of it or connected to nothing (`.B()`). Nothing else in the flow stops a floating gate. With `.B(en)` removed from `u_carry` in a copy of `flow/gravel_block.v`, Yosys `check -assert`, the netlist check without this test, OpenROAD, the stream and `signoff` routed all passed at commit 0a1684b, because the floating gate is in the netlist and in the layout alike. The testbench of `tests/test_flow.py` that compares the netlist with the RTL counts any x or z on a netlist output as an error, because Verilog's `!==` takes an x in both models as a match.
+
+The floorplan has rows of `GravelSite` at the logic utilisation that `UTILISATION` sets, and tracks at the template's pitches (0.48 um in x from 0.24 um, 0.42 um in y) on Metal1 to Metal5. TAP is the endcap at both ends of every row and the tap cell. OpenROAD's `tapcell` gets the rule table's latch-up distance less TAP's width (18.56 um) as its checkerboard distance, which put the taps 36.0 um apart within a row, and the routed check measures how far every row cell reaches from a TAP. Metal1 followpins run on the rails, and Metal4 and Metal5 straps join them to the block's VDD and VSS pins on Metal5. The I/O pins are on Metal2 and Metal3. Signals route on Metal2 to Metal5, with no clock tree, because the library has no buffer yet, and nothing is timing-driven while DFFR_X1 has no timing in the Liberty. FILL1 fills every gap.
 
 The stage fails on any of these:
-- a master in the DEF that is not a row cell, or a row cell that is not placed;
+- a master in the DEF that is not a row cell;
 - a row that does not start and end with TAP, or that has a gap or an overlap;
 - a row cell farther than the latch-up distance from the far edge of the nearest TAP in its row;
 - VDD or VSS not found whole by OpenROAD's `check_power_grid`;
 - a detailed-router violation, a router DRC report that disagrees with the log, or a cell pin without an access point;
+- an antenna violation, an antenna report that disagrees with its log, or a number of gate pins judged other than the number of placed input pins that the LEF gives a gate area;
 - a placed master that has no GDS of its own when the block is streamed.
 
-A report or log that is missing, or a line that the checks cannot parse, also fails the stage.
+A report or log that is missing, or a line that the checks cannot parse, also fails the stage. Whether the block uses every row cell is left to `signoff` routed, which judges it.
+
+`check_power_grid` stays in the flow although `signoff` routed runs LVS on the block. With nine Via1 to Via3 stacks removed from one row's VSS rail, `signoff` routed still passed, because extraction joins the rail to VSS through TAP's substrate ties (design review H5). `check_power_grid` follows the supply's metal and vias only.
+
+`check_antennas` compares the routed wires of each net with the gate area on it, by the technology LEF's antenna ratios, and judges only the input pins to which the cells' LEF gives an `ANTENNAGATEAREA`. The LEF lets a flow check antennas, not yet repair them, because repair needs the diode cell of the second batch (ANTENNA_X1), so a violation stops the flow. At commit a88db78 the cells' LEF has no antenna data, and `check_antennas` judged 0 gate pins on the block's 336 nets in `make block`.
 
 The block as the block stage of `make test` built it at commit 674f98a on 2026-12-20 (OpenROAD 26Q2, Yosys 0.69, 2 threads), with `signoff run` routed in the same run:
 
@@ -225,6 +233,19 @@ The block as the block stage of `make test` built it at commit 674f98a on 2026-1
 ![The routed block: Metal1 to Metal5 and their vias](doc/gravel_block.png)
 
 The picture is `doc/gravel_block.png`, drawn from `build/block/6_final.gds` by `flow/picture.py` (`make block-picture`) in the PDK's layer colours. It shows Metal1 to Metal5 and Via1 to Via4 only.
+
+### Utilisation sweep
+
+The sweep ran `make block UTILISATION=N` and then `signoff run signoff/gravel.toml --only routed -j 2` at commit a88db78 (OpenROAD 26Q2, Yosys 0.69, 2 threads), one value after another in `build/block/`. The cell count is 325 after synthesis in every run. Logic utilisation is that of the routed check, with the taps in parentheses, and the times are those of `make block` and of `signoff`.
+
+| `UTILISATION` | logic utilisation (%) | core area (um2) | rows | wire length (um) | router violations | routed check | `signoff` routed | time (s) |
+| --- | --- | --- | --- | --- | --- | --- | --- | --- |
+| 60 | 60.5 (68.7) | 5,464.2 | 22 | 4,250 | 0 | pass | pass, LVS 1,986 devices match, no DRC violation | 17, 16 |
+| 70 | 71.7 (79.4) | 4,612.6 | 20 | 4,044 | 0 | pass | pass, LVS 1,986 devices match, no DRC violation | 17, 17 |
+| 75 | 78.2 (86.1) | 4,228.8 | 19 | 4,317 | 0 | pass | pass, LVS 1,986 devices match, no DRC violation | 23, 18 |
+| 80 | 81.2 in the floorplan | 4,075.5 | 19 | not routed | not routed | not reached | fails, no `6_final.odb` | 3, 1 |
+
+At 80 % global placement stops with `[ERROR GPL-0301] Utilization 101.597 % exceeds 100%`. Its pin-density padding adds 493.6 um2 to the 3,307.9 um2 of the movable cells, which is more than the 3,741.7 um2 that the fixed TAP cells leave of the core. At 75 % the same padding takes the placer's utilisation to 97.6 %, and the block routes clean at 78.2 % logic utilisation.
 
 ## Energy against the kit cells
 
@@ -274,7 +295,7 @@ Every cell is below its PDK cell, so `cells_below_kit_pct` is 100 % and the benc
 
 ## Tests
 
-Tests are in `tests/`. `tests/test_flow.py` tests the block flow's checks, its synthesis against the RTL in iverilog, and the stream. `tests/test_energy.py` runs the energy bench on switch-level cells (`tests/cases/energy/switch_cells.spice`) whose energy, delay, slew and leakage have hand values, such as C VDD^2 for the charge of a capacitor and 0.69 RC for a delay. Inputs the project writes are in `tests/cases/`, files from elsewhere in `tests/fixtures/`, and planted faults in `tests/faults/`. A fault is a patch that `signoff` applies to a copy of the project, never a switch in the product.
+Tests are in `tests/`. `tests/test_flow.py` tests the block flow's checks, its synthesis against the RTL in iverilog, and the stream. Its test of the flow parameters reads every expected figure from the template and the rule table, and also gives `gravel.flow.params` a template and a rule table in which every figure is changed. `tests/test_energy.py` runs the energy bench on switch-level cells (`tests/cases/energy/switch_cells.spice`) whose energy, delay, slew and leakage have hand values, such as C VDD^2 for the charge of a capacitor and 0.69 RC for a delay. Inputs the project writes are in `tests/cases/`, files from elsewhere in `tests/fixtures/`, and planted faults in `tests/faults/`. A fault is a patch that `signoff` applies to a copy of the project, never a switch in the product.
 
 | fault | patch changes | caught by |
 | --- | --- | --- |
