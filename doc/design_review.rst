@@ -51,7 +51,7 @@ The plan was given, with the library brief, to reviewers who had no part in it, 
      - From the second batch on, synthesis would not use every row cell (abc never emits tie cells), so the routed check would fail its use items.
      - serious
      - The block instantiates every row cell that synthesis is not sure to use, hilomap maps constants to TIEHI and TIELO, and a flow test compares the routed masters with the library's row cells.
-     - the routed block in ``make test`` at commit 674f98a (block stage and ``signoff run`` routed): ``flow/gravel_block.v`` instantiates AOI21_X1, NAND2_X1 and INV_X1 by name, ``check_masters`` in the block stage finds all six row cells and no other master, and ``signoff run`` routed passes its use items for all six; ``test_a_missing_master_and_an_unknown_master_are_both_named``. ``hilomap`` waits for TIEHI and TIELO (second batch); until then the netlist check refuses any constant (J2)
+     - the routed block in ``make test`` at commit 674f98a (block stage and ``signoff run`` routed): ``flow/gravel_block.v`` instantiates AOI21_X1, NAND2_X1 and INV_X1 by name, and ``signoff run`` routed passes its use items for all six. The block stage's own comparison of the placed masters with the row cells was dropped as a repeat of that check (L2). ``hilomap`` waits for TIEHI and TIELO (second batch); until then the netlist check refuses any constant (J2)
    * - R9
      - AOI21_X1's PMOS row is 1.65 + 3 L wide, so L of 0.26 um or more needs 6 sites. At W 0.15 the gate-to-contact distance is 0.14 (Cnt.c + Gat.d), not 0.11.
      - serious
@@ -386,7 +386,7 @@ A reviewer who had no part in the change worked concrete cases against it in a c
 The routed block
 ----------------
 
-``flow/`` takes ``flow/gravel_block.v`` through Yosys, OpenROAD and KLayout to a routed block in ``build/block/``, and ``signoff run`` judges it in its routed check. The block stage of ``make test`` runs the flow and its checks (``src/gravel/flow/checks.py``): the synthesised netlist holds gravel cells only and no constant, the routed DEF's masters are the library's row cells, every row starts and ends with TAP and has no gap, every row cell lies within the latch-up distance of a TAP in its row, OpenROAD's ``check_power_grid`` finds VDD and VSS whole, and the detailed router ends with zero violations and no cell pin without an access point.
+``flow/`` takes ``flow/gravel_block.v`` through Yosys, OpenROAD and KLayout to a routed block in ``build/block/``, and ``signoff run`` judges it in its routed check. The block stage of ``make test`` runs the flow and its checks (``src/gravel/flow/checks.py``): the synthesised netlist holds gravel cells only and no constant, every row starts and ends with TAP and has no gap, every row cell lies within the latch-up distance of a TAP in its row, OpenROAD's ``check_power_grid`` finds VDD and VSS whole, and the detailed router ends with zero violations and no cell pin without an access point.
 
 Found while the block was built:
 

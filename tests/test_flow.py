@@ -182,19 +182,6 @@ def test_missing_def_fails(tmp_path):
         checks.read_def(tmp_path / "6_final.def")
 
 
-def test_masters_match_the_library():
-    layout = checks.read_def(CASES / "two_rows.def")
-    assert checks.check_masters(layout, ROW_CELLS) == []
-
-
-def test_an_unknown_master_is_named():
-    # Whether the block uses every row cell is signoff's routed check, not this one
-    layout = checks.read_def(CASES / "two_rows.def")
-    layout.components[1].master = "sg13g2_inv_1"
-    problems = checks.check_masters(layout, ROW_CELLS)
-    assert problems == ["unknown master sg13g2_inv_1 (1 placed)"]
-
-
 # Rows: endcaps, gaps and taps
 
 def test_case_rows_pass_with_their_tap_reach():

@@ -333,12 +333,6 @@ def master_counts(layout):
     return counts
 
 
-def check_masters(layout, library):
-    """Placed masters that are not row cells of the library."""
-    counts = master_counts(layout)
-    return [f"unknown master {m} ({counts[m]} placed)" for m in sorted(set(counts) - set(library))]
-
-
 def row_of(layout, component):
     rows = [row for row in layout.rows if row.y == component.y]
     if len(rows) != 1:
@@ -553,16 +547,13 @@ def placed_gate_pins(layout, gate_pins):
 
 # The whole block
 
-def routed(folder, lef_folder="lef", library=None):
+def routed(folder, lef_folder="lef"):
     """Every check of the routed block; returns (problems, figures)."""
     folder = Path(folder)
-    library = library or row_cells()
     params = template_figures()
     layout = read_def(folder / "6_final.def")
     sizes = lef_sizes(lef_folder)
-    problems = check_masters(layout, library)
-    row_problems, worst = check_rows(layout, sizes, params["tap_cell"], params["latch_up_um"])
-    problems += row_problems
+    problems, worst = check_rows(layout, sizes, params["tap_cell"], params["latch_up_um"])
     router = read_router_log(folder / "pnr.log")
     drc = read_router_drc(folder / "route_drc.rpt")
     supplies = read_power_grid(folder / "pnr.log")

@@ -201,15 +201,14 @@ The netlist check also takes each instance's pins from its cell's recipe in `cel
 The floorplan has rows of `GravelSite` at the logic utilisation that `UTILISATION` sets, and tracks at the template's pitches (0.48 um in x from 0.24 um, 0.42 um in y) on Metal1 to Metal5. TAP is the endcap at both ends of every row and the tap cell. OpenROAD's `tapcell` gets the rule table's latch-up distance less TAP's width (18.56 um) as its checkerboard distance, which put the taps 36.0 um apart within a row, and the routed check measures how far every row cell reaches from a TAP. Metal1 followpins run on the rails, and Metal4 and Metal5 straps join them to the block's VDD and VSS pins on Metal5. The I/O pins are on Metal2 and Metal3. Signals route on Metal2 to Metal5, with no clock tree, because the library has no buffer yet, and nothing is timing-driven while DFFR_X1 has no timing in the Liberty. FILL1 fills every gap.
 
 The stage fails on any of these:
-- a master in the DEF that is not a row cell;
 - a row that does not start and end with TAP, or that has a gap or an overlap;
 - a row cell farther than the latch-up distance from the far edge of the nearest TAP in its row;
 - VDD or VSS not found whole by OpenROAD's `check_power_grid`;
 - a detailed-router violation, a router DRC report that disagrees with the log, or a cell pin without an access point;
 - an antenna violation, an antenna report that disagrees with its log, or a number of gate pins judged other than the number of placed input pins that the LEF gives a gate area;
-- a placed master that has no GDS of its own when the block is streamed.
+- a placed master that has no LEF size in the row check, or no GDS of its own when the block is streamed.
 
-A report or log that is missing, or a line that the checks cannot parse, also fails the stage. Whether the block uses every row cell is left to `signoff` routed, which judges it.
+A report or log that is missing, or a line that the checks cannot parse, also fails the stage. Whether the block uses every row cell, and only row cells, is left to `signoff` routed, which judges it.
 
 `check_power_grid` stays in the flow although `signoff` routed runs LVS on the block. With nine Via1 to Via3 stacks removed from one row's VSS rail, `signoff` routed still passed, because extraction joins the rail to VSS through TAP's substrate ties (design review H5). `check_power_grid` follows the supply's metal and vias only.
 
