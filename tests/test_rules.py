@@ -1,6 +1,8 @@
 # Rule table tests
+import ast
 import json
 import os
+import re
 import shutil
 import subprocess
 import sys
@@ -9,13 +11,16 @@ from pathlib import Path
 import pytest
 import yaml
 
-from gravel import ROOT
-from gravel import rules
+from gravel import ROOT, library, rules
+from gravel.device import build_device, build_stack
+from gravel.flow import params
+from gravel.geometry import Drawing, new_layout
 
 READER = ROOT / "tools" / "read_rules.py"
 COMMITTED = ROOT / "rules" / "sg13g2_rules.yaml"
 TECH_FILE = Path("libs.tech/klayout/python/sg13g2_pycell_lib/sg13g2_tech.json")
 RULE_DOCS = Path("libs.tech/klayout/tech/drc/docs")
+READERS = ["src", "cells", "tools", "flow", "benches", "tests"]
 
 # Rule table of the architecture, key: (kit key, value in um)
 ARCHITECTURE_TABLE = {
@@ -225,8 +230,17 @@ def test_load_rules_on_missing_file_raises(tmp_path):
 def test_load_rules_on_garbled_yaml_raises(tmp_path):
     path = tmp_path / "garbled.yaml"
     path.write_text("rules:\n  cont_size: {kit: \"Cnt_a\", value: 0.16\n  grid: [\n")
-    with pytest.raises(rules.RulesError):
+    with pytest.raises(rules.RulesError, match=re.escape(str(path))) as error:
         rules.load_rules(path)
+    print(error.value)
+
+
+def test_load_rules_on_truncated_table_raises(tmp_path):
+    path = tmp_path / "truncated.yaml"
+    path.write_text(COMMITTED.read_text()[:1200])
+    with pytest.raises(rules.RulesError, match=re.escape(str(path))) as error:
+        rules.load_rules(path)
+    print(error.value)
 
 
 @pytest.mark.parametrize("value", ["abc", True, None, [0.16]])
@@ -253,3 +267,93 @@ def test_load_rules_on_file_without_rules_mapping_raises(tmp_path):
     path.write_text("- cont_size\n- grid\n")
     with pytest.raises(rules.RulesError):
         rules.load_rules(path)
+
+
+# Required keys
+
+def table_without(tmp_path, key):
+    data = yaml.safe_load(COMMITTED.read_text())
+    del data["rules"][key]
+    path = tmp_path / f"without_{key}.yaml"
+    path.write_text(yaml.safe_dump(data, sort_keys=False))
+    return path
+
+
+@pytest.mark.parametrize("key", rules.REQUIRED)
+def test_table_without_a_required_key_is_refused(tmp_path, key):
+    path = table_without(tmp_path, key)
+    with pytest.raises(rules.RulesError) as error:
+        rules.load_rules(path)
+    print(error.value)
+    assert re.search(rf"\b{key}\b", str(error.value)), f"{key} not named in: {error.value}"
+    assert str(path) in str(error.value)
+
+
+def test_table_without_two_required_keys_names_both(tmp_path):
+    data = yaml.safe_load(COMMITTED.read_text())
+    del data["rules"]["latch_up_ntap"], data["rules"]["poly_space"]
+    path = tmp_path / "without_two.yaml"
+    path.write_text(yaml.safe_dump(data, sort_keys=False))
+    with pytest.raises(rules.RulesError, match="poly_space, latch_up_ntap") as error:
+        rules.load_rules(path)
+    print(error.value)
+
+
+@pytest.mark.parametrize("key", sorted(set(committed_rows()) - set(rules.REQUIRED)))
+def test_table_without_an_unread_key_loads(tmp_path, key):
+    table = rules.load_rules(table_without(tmp_path, key))
+    assert key not in table.values
+    print(f"{key}: read by no stage, so the table loads without it")
+
+
+def attribute_names(folder):
+    assert (ROOT / folder).is_dir(), f"no folder {folder} to read"
+    names = {}
+    for path in sorted((ROOT / folder).rglob("*.py")):
+        for node in ast.walk(ast.parse(path.read_text(), str(path))):
+            if isinstance(node, ast.Attribute):
+                names.setdefault(node.attr, set()).add(path.relative_to(ROOT).as_posix())
+    return names
+
+
+def test_required_keys_are_the_keys_the_code_reads():
+    # Take every attribute named like a rule, and the architecture's keys that a test reads by name
+    known = set(committed_rows()) | set(rules.REQUIRED)
+    readers = {}
+    for folder in READERS:
+        for name, paths in attribute_names(folder).items():
+            if name in known:
+                readers.setdefault(name, set()).update(paths)
+    for key in ARCHITECTURE_TABLE:
+        readers.setdefault(key, set()).add("tests/test_rules.py")
+    for key in sorted(readers):
+        print(f"{key}: {', '.join(sorted(readers[key]))}")
+
+    assert len(set(rules.REQUIRED)) == len(rules.REQUIRED), "a key is listed twice"
+    unlisted = sorted(set(readers) - set(rules.REQUIRED))
+    unread = sorted(set(rules.REQUIRED) - set(readers))
+    assert not unlisted, f"read but not in rules.REQUIRED: {unlisted}"
+    assert not unread, f"in rules.REQUIRED but read nowhere: {unread}"
+
+
+def test_build_reads_only_required_keys(tmp_path, monkeypatch):
+    # Record every key read through the loader while the library, the flow figures and the devices build
+    read = set()
+    lookup = rules.Rules.__getattr__
+
+    def recording(table, name):
+        read.add(name)
+        return lookup(table, name)
+
+    monkeypatch.setattr(rules.Rules, "__getattr__", recording)
+    library.build(tmp_path)
+    params.figures()
+    table = rules.load_rules()
+    layout = new_layout()
+    for kind in ("nmos", "pmos"):
+        build_device(Drawing(layout, layout.create_cell(kind)), table, kind, 0.64, 0.13, 2)
+        build_stack(Drawing(layout, layout.create_cell(f"{kind}_stack")), table, kind, 0.15, 0.13,
+                    [("S",), ("gate", "A"), (None,), ("gate", "B"), ("D",)])
+    print(f"read {len(read)} keys: {', '.join(sorted(read))}")
+    assert read, "the recording wrapper saw no read"
+    assert read <= set(rules.REQUIRED), f"read but not required: {sorted(read - set(rules.REQUIRED))}"
