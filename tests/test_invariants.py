@@ -1,6 +1,7 @@
 # Device layer invariants
 import math
 import os
+import re
 import subprocess
 
 import klayout.db as kdb
@@ -23,9 +24,9 @@ def table():
     return {name: row["value"] for name, row in rows.items()}
 
 
-def device(kind, w, l=0.13):
+def device(kind, w, l=0.13, ng=1):
     layout = new_layout()
-    return build_device(Drawing(layout, layout.create_cell(kind)), RULES, kind, w, l)
+    return build_device(Drawing(layout, layout.create_cell(kind)), RULES, kind, w, l, ng)
 
 
 def stack(kind, w, order, l=0.13):
@@ -305,6 +306,38 @@ def test_scaled_narrow_widths_land_on_the_double_grid_step(scale):
         assert width <= w * scale + 1e-9
         if width < minimum:
             assert round(width / (2 * t["grid"]), 6) == round(width / (2 * t["grid"]))
+
+
+@pytest.mark.parametrize("kind", ["nmos", "pmos"])
+def test_device_refusal_names_w_ng_and_the_finger_width(kind):
+    with pytest.raises(DeviceError) as error:
+        device(kind, 0.35, ng=4)
+    print(error.value)
+    for text in ("W 0.35 um", "ng 4", "finger width of 0.085 um", "minimum 0.15 um"):
+        assert text in str(error.value)
+
+
+@pytest.mark.parametrize("kind", ["nmos", "pmos"])
+def test_finger_at_the_minimum_width_draws_and_one_grid_step_under_is_refused(kind):
+    t = table()
+    drawn = device(kind, 4 * t["activ_width"], ng=4)
+    print(f"{kind} W {4 * t['activ_width']:g} ng 4: fingers {drawn.w:g} um")
+    assert drawn.w == pytest.approx(t["activ_width"])
+    assert len(drawn.gates) == 4
+
+    w = round(4 * t["activ_width"] - t["grid"], 6)
+    refusal = f"W {w:g} um with ng 4 gives a finger width of 0.145 um"
+    with pytest.raises(DeviceError, match=re.escape(refusal)) as error:
+        device(kind, w, ng=4)
+    print(error.value)
+
+
+def test_narrow_finger_off_the_double_grid_step_names_w_and_ng():
+    with pytest.raises(DeviceError) as error:
+        device("pmos", 0.66, ng=4)
+    print(error.value)
+    for text in ("W 0.66 um", "ng 4", "finger width of 0.165 um", "off the 0.01 um step"):
+        assert text in str(error.value)
 
 
 def test_gate_of_its_own_length_moves_the_next_column_by_that_length():

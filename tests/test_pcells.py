@@ -102,6 +102,7 @@ def test_nmos_pcell_matches_build_device():
 @pytest.mark.parametrize("name, parameters, value", [
     ("stack", {"kind": "xmos"}, "'xmos'"),
     ("nmos", {"w": 0.1}, "W 0.1 um"),
+    ("pmos", {"w": 0.35, "ng": 4}, "W 0.35 um with ng 4 gives a finger width of 0.085 um"),
     ("stack", {"order": "VSS A -"}, "'VSS A -'"),
 ])
 def test_bad_parameter_names_the_value(name, parameters, value):

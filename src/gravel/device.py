@@ -77,6 +77,16 @@ def contact_array(xl, yl, xh, yh, ox, oy, size, space, rules):
     return boxes
 
 
+def width_fault(w, rules):
+    """Why a channel w wide cannot be drawn, or None."""
+    if w < rules.activ_width - rules.epsilon:
+        return f"below the minimum {rules.activ_width:g} um"
+    if w < contact_minimum(rules) - rules.epsilon and not on_grid(w, 2 * rules.grid):
+        return (f"below {contact_minimum(rules):g} um and off the {2 * rules.grid:g} um step, "
+                "so its diffusion would hold no contact")
+    return None
+
+
 def check_size(kind, w, l, rules):
     if kind not in KINDS:
         raise DeviceError(f"device kind {kind!r} is not one of {', '.join(KINDS)}")
@@ -128,9 +138,9 @@ class Builder:
 
         # A narrow channel centres in the contact Activ, which only works on a double grid step.
         # The kit's PCell draws such a device without contacts.
-        if self.w < contact_minimum(rules) - rules.epsilon and not on_grid(self.w, 2 * rules.grid):
-            raise DeviceError(f"W {self.w:g} um is below {contact_minimum(rules):g} um and off the "
-                              f"{2 * rules.grid:g} um step, so its diffusion would hold no contact")
+        fault = width_fault(self.w, rules)
+        if fault:
+            raise DeviceError(f"W {self.w:g} um is {fault}")
         self.x0 = x0
         self.y0 = y0
         self.offset = narrow_offset(self.w, rules)
@@ -261,6 +271,9 @@ def build_device(drawing, rules, kind, w, l, ng=1):
         raise DeviceError(f"ng {ng} must be at least 1")
     r = rules
     finger = grid_floor(w / ng, r.grid, r.epsilon)
+    fault = width_fault(finger, r)
+    if fault:
+        raise DeviceError(f"W {w:g} um with ng {ng} gives a finger width of {finger:g} um, {fault}")
     nets = ["S"] + ["D" if index % 2 else "S" for index in range(1, ng + 1)]
     order = [(nets[0],)]
     for index in range(1, ng + 1):
