@@ -99,6 +99,37 @@ def test_nmos_pcell_matches_build_device():
         assert (ours ^ theirs).is_empty(), f"nmos PCell differs from build_device on {name}"
 
 
+def drawn_layers(layout, cell):
+    return {name for name in LAYERS if not region(layout, cell, name).is_empty()}
+
+
+@pytest.mark.parametrize("kind", ["pmos", "nmos"])
+@pytest.mark.parametrize("w, l", [(0.15, 0.13), (0.16, 0.13), (0.3, 0.13), (0.5, 0.2), (1.0, 0.13)])
+def test_one_device_stack_matches_the_device_on_every_shared_layer(kind, w, l):
+    stack_layout, stack_cell = instantiate("stack", {"kind": kind, "w": w, "l": l, "order": "S G D"})
+    device_layout, device_cell = instantiate(kind, {"w": w, "l": l, "ng": 1})
+
+    # Compare every layer that both draw
+    shared = drawn_layers(stack_layout, stack_cell) & drawn_layers(device_layout, device_cell)
+    print(f"{kind} W {w} L {l}: shared layers {', '.join(sorted(shared))}")
+    wells = {"pSD", "NWell"} if kind == "pmos" else set()
+    assert shared == {"Activ", "GatPoly", "Cont", "Metal1"} | wells
+    assert drawn_layers(stack_layout, stack_cell) == shared
+    for name in sorted(shared):
+        difference = region(stack_layout, stack_cell, name) ^ region(device_layout, device_cell, name)
+        assert difference.is_empty(), f"{kind} stack differs from the {kind} device on {name}: {difference}"
+
+
+def test_pmos_stack_of_two_gates_sits_in_its_implant_and_well():
+    rules = load_rules()
+    layout, cell = instantiate("stack", {"kind": "pmos", "w": 0.64, "order": "VDD A - B Y"})
+    activ = region(layout, cell, "Activ")
+    for name, enclosure in (("pSD", rules.psd_over_pactiv), ("NWell", rules.nwell_over_pactiv)):
+        grown = activ.sized(round(enclosure / layout.dbu))
+        print(f"{name}: {region(layout, cell, name).bbox()} over Activ {activ.bbox()}")
+        assert (grown - region(layout, cell, name)).is_empty(), f"{name} encloses Activ by less than {enclosure}"
+
+
 @pytest.mark.parametrize("name, parameters, value", [
     ("stack", {"kind": "xmos"}, "'xmos'"),
     ("nmos", {"w": 0.1}, "W 0.1 um"),

@@ -264,6 +264,22 @@ def build_stack(drawing, rules, kind, w, l, order, x0=0.0, y0=0.0):
     return builder.finish()
 
 
+def draw_implant_and_well(drawing, rules, stack):
+    """pSD and NWell over a lone PMOS stack, as the kit's PCell draws them; nothing for an NMOS."""
+    if stack.kind != "pmos":
+        return
+    r = rules
+    x1, y1, x2, y2 = stack.activ
+    poly = stack.gates[-1].poly
+    drawing.rect("pSD", x1 - r.psd_over_pactiv, poly[1] - r.psd_over_pgate + r.poly_endcap,
+                 x2 + r.psd_over_pactiv, poly[3] + r.psd_over_pgate - r.poly_endcap)
+
+    # Widen the well by the narrow offset, so it still encloses the taller contact Activ
+    well = max(0.0, grid_floor((contact_minimum(r) - stack.w) / 2, r.grid, r.epsilon))
+    drawing.rect("NWell", x1 - r.nwell_over_pactiv, y1 - r.nwell_over_pactiv - well,
+                 x2 + r.nwell_over_pactiv, y2 + r.nwell_over_pactiv + well)
+
+
 def build_device(drawing, rules, kind, w, l, ng=1):
     """One device as the kit's PCell draws it, pins and markers included."""
     check_size(kind, w, l, rules)
@@ -288,14 +304,8 @@ def build_device(drawing, rules, kind, w, l, ng=1):
     drawing.rect(pin_layer, *stack.columns[1].strap)
     drawing.rect("GatPoly.pin" if kind == "nmos" else "GatPoly", *stack.gates[0].poly)
 
+    draw_implant_and_well(drawing, rules, stack)
     if kind == "pmos":
-        x1, y1, x2, y2 = stack.activ
-        poly = stack.gates[-1].poly
-        drawing.rect("pSD", x1 - r.psd_over_pactiv, poly[1] - r.psd_over_pgate + r.poly_endcap,
-                     x2 + r.psd_over_pactiv, poly[3] + r.psd_over_pgate - r.poly_endcap)
-        well = max(0.0, grid_floor((contact_minimum(r) - finger) / 2, r.grid, r.epsilon))
-        drawing.rect("NWell", x1 - r.nwell_over_pactiv, y1 - r.nwell_over_pactiv - well,
-                     x2 + r.nwell_over_pactiv, y2 + r.nwell_over_pactiv + well)
         last = stack.columns[-1].x
         drawing.rect("Substrate", last - r.activ_over_cont, 0, last + r.cont_size + r.activ_over_cont,
                      r.cont_size + 2 * r.activ_over_cont)

@@ -11,7 +11,7 @@ except ImportError:
 if __name__ == "__main__":
     sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 
-from gravel.device import KINDS, DeviceError, build_device, build_stack
+from gravel.device import KINDS, DeviceError, build_device, build_stack, draw_implant_and_well
 from gravel.geometry import DBU, Drawing
 from gravel.library import draw_cell, draw_variant, recipes
 from gravel.rules import load_rules
@@ -61,8 +61,12 @@ class StackCell(db.PCellDeclarationHelper):
         return f"{self.kind} stack {self.order}"
 
     def produce_impl(self):
+        # Draw the implant and well here, because the cell layer draws its own over each row
         order = parse_order(self.order)
-        build_stack(Drawing(self.layout, self.cell), load_rules(), self.kind, self.w, self.l, order)
+        drawing = Drawing(self.layout, self.cell)
+        rules = load_rules()
+        stack = build_stack(drawing, rules, self.kind, self.w, self.l, order)
+        draw_implant_and_well(drawing, rules, stack)
 
 
 class RecipeCell(db.PCellDeclarationHelper):

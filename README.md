@@ -270,7 +270,7 @@ Every cell is below its PDK cell, so `cells_below_kit_pct` is 100 % and the benc
 
 ## PCells
 
-`src/gravel/pcells.py` registers the KLayout PCell library `GRAVEL` with `nmos`, `pmos` and `stack`, and one PCell for each cell recipe, whose parameters are the devices' L and a width scale. To use them in the KLayout editor, run the module as a macro with `src` on `PYTHONPATH`. A recipe PCell whose L or width scale needs more room than its recipe's sites is drawn in up to two more sites, so check its width before you place it. A variant that fits no width leaves an empty cell and KLayout logs the error. AOI21_X1 draws only while its NMOS is at least 0.30 um wide and its PMOS at most 0.71 um, and NAND2_X1 only up to scale 1.57.
+`src/gravel/pcells.py` registers the KLayout PCell library `GRAVEL` with `nmos`, `pmos` and `stack`, and one PCell for each cell recipe, whose parameters are the devices' L and a width scale. To use them in the KLayout editor, run the module as a macro with `src` on `PYTHONPATH`. A `stack` of kind pmos draws its pSD and NWell with the rule table's enclosures, as `pmos` does, so a one-gate stack equals `pmos` on every layer that both draw. Neither draws a well tie, so place an NWell tie within the latch-up distance of the device. `nmos` and `pmos` split W into ng fingers on the grid, and a W whose fingers are too narrow to draw is refused with a message that gives the W, the ng and the finger width. A recipe PCell whose L or width scale needs more room than its recipe's sites is drawn in up to two more sites, so check its width before you place it. A variant that fits no width leaves an empty cell and KLayout logs the error. AOI21_X1 draws only while its NMOS is at least 0.30 um wide and its PMOS at most 0.71 um, and NAND2_X1 only up to scale 1.57.
 
 ## Tests
 
