@@ -1,5 +1,6 @@
 # AOI21_X1
-from gravel.cell import Device, Pad, scaled
+from gravel.cell import Device, scaled
+from gravel.wiring import Pad
 
 NAME = "AOI21_X1"
 SITES = 5
@@ -40,10 +41,11 @@ def draw(cell, l=L, scale=1.0):
         scaled(WN, scale), scaled(WP, scale), l, line_up="B1", nmos_side="rail", pmos_side="rail")
 
     # Wiring
-    cell.to_rails()
-    cell.route("P1", "pmos")
-    y = cell.route("Y", "nmos", track=3)
-    pads = cell.gate_pads(Pad("A2", track=0, jog="nmos"), Pad("A1", track=2), Pad("B1", track=3))
+    wires = cell.wiring
+    wires.to_rails()
+    wires.route("P1", "pmos")
+    y = wires.route("Y", "nmos", track=3)
+    pads = wires.gate_pads(Pad("A2", track=0, jog="nmos"), Pad("A1", track=2), Pad("B1", track=3))
 
     # Pins
     for net in ("A1", "A2", "B1"):

@@ -1,9 +1,6 @@
 # DFFR_X1
-import math
-
-from gravel.cell import CellError, Device, scaled
-from gravel.geometry import round_up
-from gravel.template import via1_landing
+from gravel.cell import Device, scaled
+from gravel.wiring import track_middle
 
 NAME = "DFFR_X1"
 SITES = 27
@@ -77,80 +74,66 @@ def circuit(l=L, scale=1.0):
 
 def draw(cell, l=L, scale=1.0):
     cell.frame()
-    r = cell.rules
+    wires = cell.wiring
     wn, wp, wq = scaled(WN, scale), scaled(WP, scale), scaled(WQ, scale)
-    tracks = cell.channel_tracks(max(wn, WK), max(wp, WK))
-    if len(tracks) < 5:
-        raise CellError(f"{NAME}: NMOS W {wn} and PMOS W {wp} leave {len(tracks)} channel tracks of the five "
-                        "that the wiring needs")
-    centre = min(range(len(tracks)), key=lambda i: abs(sum(tracks[i]) / 2 - cell.template.well_edge))
-    t1, t2, t3, t4, t5 = tracks[centre - 2:centre + 3]
-    pad = r.cont_size / 2 + r.poly_over_cont
+    nmos_track, cn_track, middle_track, cp_track, pmos_track = wires.middle_tracks(5, max(wn, WK), max(wp, WK))
 
     def pair(x0, nmos, pmos, offset=0.0):
         return cell.rail_pair(x0, nmos, pmos, l, offset)
 
     # An NMOS-only gate that reaches a track above a PMOS-only gate's track sits this far from it
-    apart = round(pad + r.poly_space + l / 2, 6)
+    apart = cell.offset_past_pad(l)
 
-    # Room beside a poly line's contacts: a pad on the neighbouring track of a gate beside it
-    # must clear it corner to corner, a gate without one only by the poly space
-    lean = round(pad - l / 2, 6)
-    pitch = r.metal1_width + r.metal1_space
-    corner = math.sqrt(r.poly_space ** 2 - (pitch - 2 * pad) ** 2)
+    # A gate contact that leans by this much keeps its pad within the gate on one side
+    lean = cell.pad_overhang(l)
 
-    def room(*widths):
-        return round_up(corner + 2 * pad - r.cont_size / 2 - cell.gate_space(*widths) - l / 2, r.grid)
-
-    def clear(*widths):
-        return round_up(r.poly_space + pad - r.cont_size / 2 - cell.gate_space(*widths), r.grid)
-
-    # CP's poly line keeps two pads' width and the poly space from the CN gate's pads, which lean
-    # away from it, and SB's strap keeps the Metal1 space from the S contact beside it
-    cp_room = round_up(2 * pad + r.poly_space - l / 2 - cell.gate_space(wn, wp) - r.cont_size / 2 - lean, r.grid)
-    sb_room = max(0.0, round_up(r.metal1_space + r.cont_size / 2 + r.metal1_endcap - lean - l / 2
-                                - cell.gate_space(WK), r.grid))
+    # Room beside a poly line's contacts: a gate with a pad on the neighbouring track must clear
+    # it corner to corner, a gate without one only by the poly space. CP's line has the CN gate
+    # beside it, whose pads lean away, flush with the gate.
+    to_padded_gate = cell.room_to_gate_with_pad(l, wn, wp)
+    to_gate = cell.room_to_gate(wn, wp)
 
     # Stacks, left to right: clock phases, master gate, master feedback, NAND, slave gate,
     # slave feedback, slave inverter, output inverter
-    x = cell.activ_edge
-    n0, p0, x = pair(x, ([("CN",), ("gate", "CLK"), ("VSS",), ("gate", "CN"), ("CP", cp_room, 0)], wn),
-                     ([("CN",), ("gate", "CLK"), ("VDD",), ("gate", "CN"), ("CP", cp_room, 0)], wp))
-    n1, p1, x = pair(x, ([("D", 0, room(wn, wp)), ("gate", "CN"), ("M", room(wn, wp), 0)], wn),
-                     ([("D", 0, room(wn, wp)), ("gate", "CP"), ("M", room(wn, wp), 0)], wp))
+    clock = pair(cell.activ_edge, ([("CN",), ("gate", "CLK"), ("VSS",), ("gate", "CN"), ("CP", to_gate, 0)], wn),
+                 ([("CN",), ("gate", "CLK"), ("VDD",), ("gate", "CN"), ("CP", to_gate, 0)], wp))
+    master = pair(clock.after, ([("D", 0, to_padded_gate), ("gate", "CN"), ("M", to_padded_gate, 0)], wn),
+                  ([("D", 0, to_padded_gate), ("gate", "CP"), ("M", to_padded_gate, 0)], wp))
 
     # The feedback's CP gate rises past the track where the CN gate above it ends, so the PMOS
     # stack moves right and the MB gates meet again in one column
-    feedback = apart - l - r.poly_space
-    n2, p2, x = pair(x, ([("M",), ("gate", "CP"), (None, round(feedback + apart, 6)), ("gate", "MB"), ("VSS",)], WK),
-                     ([("M",), ("gate", "CN"), (None, round(feedback, 6)), ("gate", "MB"), ("VDD",)], WK),
-                     offset=apart)
-    n3, p3, x = pair(x, ([("MB", 0, clear(wn, wp)), ("gate", "M"), (None, cell.inline_length(wn, wp)),
-                          ("gate", "RESET_B"),
-                          ("VSS",)], wn),
-                     ([("MB", 0, clear(wn, wp)), ("gate", "M"), ("VDD",), ("gate", "RESET_B"), ("MB",)], wp))
-    n4, p4, x = pair(x, ([("MB",), ("gate", "CP"), ("S",)], wn),
-                     ([("MB",), ("gate", "CN"), ("S",)], wp), offset=apart)
-    n5, p5, x = pair(x, ([("S", 0, room(WK, WR)), ("gate", "CN"), (None, 2 * pad - l), ("gate", "SB"),
-                          (None, cell.inline_length(WK, WR)), ("gate", "RESET_B"), ("VSS",)], WK),
-                     ([("S", 0, room(WK, WR)), ("gate", "CP"), (None, 2 * pad - l), ("gate", "SB"),
-                       ("VDD",), ("gate", "RESET_B"), ("S",)], WR))
-    n6, p6, x = pair(x, ([("VSS",), ("gate", "S"), ("SB", sb_room, 0)], WK),
-                     ([("VDD",), ("gate", "S"), ("SB", sb_room, 0)], WK))
+    feedback = cell.shared_past_pad(l)
+    master_hold = pair(master.after,
+                       ([("M",), ("gate", "CP"), (None, round(feedback + apart, 6)), ("gate", "MB"), ("VSS",)], WK),
+                       ([("M",), ("gate", "CN"), (None, feedback), ("gate", "MB"), ("VDD",)], WK), offset=apart)
+    nand = pair(master_hold.after,
+                ([("MB", 0, to_gate), ("gate", "M"), (None, cell.inline_length(wn, wp)), ("gate", "RESET_B"),
+                  ("VSS",)], wn),
+                ([("MB", 0, to_gate), ("gate", "M"), ("VDD",), ("gate", "RESET_B"), ("MB",)], wp))
+    slave = pair(nand.after, ([("MB",), ("gate", "CP"), ("S",)], wn),
+                 ([("MB",), ("gate", "CN"), ("S",)], wp), offset=apart)
+    slave_room = cell.room_to_gate_with_pad(l, WK, WR)
+    between_pads = cell.shared_between_pads(l)
+    slave_hold = pair(slave.after,
+                      ([("S", 0, slave_room), ("gate", "CN"), (None, between_pads), ("gate", "SB"),
+                        (None, cell.inline_length(WK, WR)), ("gate", "RESET_B"), ("VSS",)], WK),
+                      ([("S", 0, slave_room), ("gate", "CP"), (None, between_pads), ("gate", "SB"),
+                        ("VDD",), ("gate", "RESET_B"), ("S",)], WR))
+
+    # SB's strap keeps the Metal1 space from the S contact beside it
+    sb_room = cell.room_to_leaning_contact(l, WK)
+    inverter = pair(slave_hold.after, ([("VSS",), ("gate", "S"), ("SB", sb_room, 0)], WK),
+                    ([("VDD",), ("gate", "S"), ("SB", sb_room, 0)], WK))
 
     # The RESET_B pin lands between the slave inverter's SB and the Q wire, on the first pin
-    # track with room for it
-    narrow, long = via1_landing(r)
-    sb_edge = p6.straps("SB")[0].strap[2] + r.metal1_space
-    tracks_after = [n for n in range(-cell.track_shift, cell.sites) if cell.track_x(n) - long / 2 >= sb_edge]
-    if not tracks_after:
-        raise CellError(f"{NAME}: no pin track for RESET_B is left right of {sb_edge:.3f} um")
-    track = tracks_after[0]
-    q_edge = cell.track_x(track) + long / 2 + r.metal1_space
-    to_q = r.activ_over_cont + r.cont_size + 2 * cell.gate_space(wn, wq) + l
-    n7, p7, x = pair(max(x, q_edge - to_q), ([("VSS",), ("gate", "S"), ("Q",)], wn),
-                     ([("VDD",), ("gate", "S"), ("Q",)], wq))
-    cell.to_rails()
+    # track with room for it, and the output inverter's Q contact starts past it
+    sb_strap = inverter.pmos.straps("SB")[0].strap
+    reset_landing = wires.first_landing_after("RESET_B", wires.clear_between(left=sb_strap[2])[0])
+    q_start = wires.clear_between(left=reset_landing[1])[0]
+    output = pair(max(inverter.after, cell.start_for_far_contact(q_start, l, wn, wq)),
+                  ([("VSS",), ("gate", "S"), ("Q",)], wn),
+                  ([("VDD",), ("gate", "S"), ("Q",)], wq))
+    wires.to_rails()
 
     def strap(stack, net, index=0):
         return stack.straps(net)[index]
@@ -158,113 +141,111 @@ def draw(cell, l=L, scale=1.0):
     def gate(stack, net, index=0):
         return [g for g in stack.gates if g.net == net][index]
 
-    def middle(column):
+    def centre(column):
         return (column.strap[0] + column.strap[2]) / 2
 
     # Clock phases: CN through the CN gate's poly, CP through a poly line beside its straps
-    k1n, k1p = gate(n0, "CLK"), gate(p0, "CLK")
-    k2n, k2p = gate(n0, "CN"), gate(p0, "CN")
-    cell.straight(k1n, k1p)
-    cell.straight(k2n, k2p)
-    clk = cell.gate_contact(k1p, t3, shift=-lean)
-    for column, track in ((strap(n0, "CN"), t1), (strap(p0, "CN"), t5)):
-        cell.strap_to(column, track)
-        cell.wire("CN", track, column.strap[0], middle(column))
-        end = cell.gate_contact(k2n if track is t1 else k2p, track, shift=-lean)
-        cell.wire("CN", track, middle(column), end[2])
-    cn_start = cell.gate_contact(k2n, t2, shift=-lean)
-    cp_column = strap(n0, "CP")
-    cell.strap_to(cp_column, t1)
-    cell.strap_to(strap(p0, "CP"), t5)
-    cp_pads = cell.jumper("CP", middle(cp_column), (t1, t4, t5))
+    clk_nmos, clk_pmos = gate(clock.nmos, "CLK"), gate(clock.pmos, "CLK")
+    cn_nmos, cn_pmos = gate(clock.nmos, "CN"), gate(clock.pmos, "CN")
+    wires.straight(clk_nmos, clk_pmos)
+    wires.straight(cn_nmos, cn_pmos)
+    clk = wires.gate_contact(clk_pmos, middle_track, shift=-lean)
+    for column, track, cn_gate in ((strap(clock.nmos, "CN"), nmos_track, cn_nmos),
+                                   (strap(clock.pmos, "CN"), pmos_track, cn_pmos)):
+        wires.strap_to(column, track)
+        wires.wire("CN", track, column.strap[0], centre(column))
+        end = wires.gate_contact(cn_gate, track, shift=-lean)
+        wires.wire("CN", track, centre(column), end[2])
+    cn_start = wires.gate_contact(cn_nmos, cn_track, shift=-lean)
+    cp_column = strap(clock.nmos, "CP")
+    wires.strap_to(cp_column, nmos_track)
+    wires.strap_to(strap(clock.pmos, "CP"), pmos_track)
+    cp_pads = wires.jumper("CP", centre(cp_column), (nmos_track, cp_track, pmos_track))
     cp_start = cp_pads[1]
 
     # Master transmission gate, with D and M through poly under the clock wires
-    d_column, m_column = strap(n1, "D"), strap(n1, "M")
-    for column, upper in ((d_column, strap(p1, "D")), (m_column, strap(p1, "M"))):
-        cell.strap_to(column, t1)
-        cell.strap_to(upper, t5)
-    cell.jumper("D", middle(d_column), (t1, t5))
+    d_column, m_column = strap(master.nmos, "D"), strap(master.nmos, "M")
+    for column, upper in ((d_column, strap(master.pmos, "D")), (m_column, strap(master.pmos, "M"))):
+        wires.strap_to(column, nmos_track)
+        wires.strap_to(upper, pmos_track)
+    wires.jumper("D", centre(d_column), (nmos_track, pmos_track))
 
     # M, the master latch's inner node, joins its NMOS and PMOS sides and the NAND's input in poly
-    m_start = cell.jumper("M", middle(m_column), (t1, t3, t5))[1]
-    cell.gate_contact(gate(n1, "CN"), t2)
-    cell.gate_contact(gate(p1, "CP"), t4)
+    m_start = wires.jumper("M", centre(m_column), (nmos_track, middle_track, pmos_track))[1]
+    wires.gate_contact(gate(master.nmos, "CN"), cn_track)
+    wires.gate_contact(gate(master.pmos, "CP"), cp_track)
 
     # Master feedback, its M joined to the gate's M along the band edges
-    cell.bridge(strap(n1, "M"), strap(n2, "M"))
-    cell.bridge(strap(p1, "M"), strap(p2, "M"))
-    cell.gate_contact(gate(n2, "CP"), t4)
-    cell.gate_contact(gate(p2, "CN"), t2)
-    cell.straight(gate(n2, "MB"), gate(p2, "MB"))
-    mb_feedback = cell.gate_contact(gate(p2, "MB"), t5)
+    wires.bridge(strap(master.nmos, "M"), strap(master_hold.nmos, "M"))
+    wires.bridge(strap(master.pmos, "M"), strap(master_hold.pmos, "M"))
+    wires.gate_contact(gate(master_hold.nmos, "CP"), cp_track)
+    wires.gate_contact(gate(master_hold.pmos, "CN"), cn_track)
+    wires.straight(gate(master_hold.nmos, "MB"), gate(master_hold.pmos, "MB"))
+    mb_feedback = wires.gate_contact(gate(master_hold.pmos, "MB"), pmos_track)
 
     # NAND, MB through poly at its left end
-    mb_column = strap(n3, "MB")
-    cell.strap_to(mb_column, t1)
-    cell.strap_to(strap(p3, "MB"), t5)
-    mb_pads = cell.jumper("MB", middle(mb_column), (t1, t5))
-    cell.straight(gate(n3, "M"), gate(p3, "M"))
-    cell.straight(gate(n3, "RESET_B"), gate(p3, "RESET_B"))
-    m_end = cell.gate_contact(gate(n3, "M"), t3)
-    cell.wire("M", t3, m_start[0], m_end[2])
-    rb_start = cell.gate_contact(gate(n3, "RESET_B"), t3)
-    cell.strap_to(strap(p3, "MB", 1), t5)
+    mb_column = strap(nand.nmos, "MB")
+    wires.strap_to(mb_column, nmos_track)
+    wires.strap_to(strap(nand.pmos, "MB"), pmos_track)
+    mb_pads = wires.jumper("MB", centre(mb_column), (nmos_track, pmos_track))
+    wires.straight(gate(nand.nmos, "M"), gate(nand.pmos, "M"))
+    wires.straight(gate(nand.nmos, "RESET_B"), gate(nand.pmos, "RESET_B"))
+    m_end = wires.gate_contact(gate(nand.nmos, "M"), middle_track)
+    wires.wire("M", middle_track, m_start[0], m_end[2])
+    rb_start = wires.gate_contact(gate(nand.nmos, "RESET_B"), middle_track)
+    wires.strap_to(strap(nand.pmos, "MB", 1), pmos_track)
 
     # Slave transmission gate
-    cell.strap_to(strap(n4, "MB"), t1)
-    cell.wire("MB", t1, mb_pads[0][0], strap(n4, "MB").strap[2])
-    cell.strap_to(strap(p4, "MB"), t5)
-    cell.wire("MB", t5, mb_feedback[0], strap(p4, "MB").strap[2])
-    cell.gate_contact(gate(n4, "CP"), t4)
-    cell.gate_contact(gate(p4, "CN"), t2)
+    wires.strap_to(strap(slave.nmos, "MB"), nmos_track)
+    wires.wire("MB", nmos_track, mb_pads[0][0], strap(slave.nmos, "MB").strap[2])
+    wires.strap_to(strap(slave.pmos, "MB"), pmos_track)
+    wires.wire("MB", pmos_track, mb_feedback[0], strap(slave.pmos, "MB").strap[2])
+    wires.gate_contact(gate(slave.nmos, "CP"), cp_track)
+    wires.gate_contact(gate(slave.pmos, "CN"), cn_track)
 
     # Slave feedback, S through poly at its left end, where the clock wires end
-    cell.bridge(strap(n4, "S"), strap(n5, "S"))
-    cell.bridge(strap(p4, "S"), strap(p5, "S"))
-    s_column = strap(n5, "S")
-    cell.strap_to(s_column, t1)
-    cell.strap_to(strap(p5, "S"), t5)
-    s_pads = cell.jumper("S", middle(s_column), (t1, t5))
-    cp_end = cell.gate_contact(gate(p5, "CP"), t4)
-    cn_end = cell.gate_contact(gate(n5, "CN"), t2)
-    cell.wire("CP", t4, cp_start[0], cp_end[2])
-    cell.wire("CN", t2, cn_start[0], cn_end[2])
-    cell.straight(gate(n5, "SB"), gate(p5, "SB"))
-    cell.straight(gate(n5, "RESET_B"), gate(p5, "RESET_B"))
-    sb_low = cell.gate_contact(gate(n5, "SB"), t1)
-    sb_high = cell.gate_contact(gate(p5, "SB"), t4)
-    cell.gate_contact(gate(n5, "RESET_B"), t3)
-    s_right = strap(p5, "S", 1)
-    cell.strap_to(s_right, t5)
+    wires.bridge(strap(slave.nmos, "S"), strap(slave_hold.nmos, "S"))
+    wires.bridge(strap(slave.pmos, "S"), strap(slave_hold.pmos, "S"))
+    s_column = strap(slave_hold.nmos, "S")
+    wires.strap_to(s_column, nmos_track)
+    wires.strap_to(strap(slave_hold.pmos, "S"), pmos_track)
+    s_pads = wires.jumper("S", centre(s_column), (nmos_track, pmos_track))
+    cp_end = wires.gate_contact(gate(slave_hold.pmos, "CP"), cp_track)
+    cn_end = wires.gate_contact(gate(slave_hold.nmos, "CN"), cn_track)
+    wires.wire("CP", cp_track, cp_start[0], cp_end[2])
+    wires.wire("CN", cn_track, cn_start[0], cn_end[2])
+    wires.straight(gate(slave_hold.nmos, "SB"), gate(slave_hold.pmos, "SB"))
+    wires.straight(gate(slave_hold.nmos, "RESET_B"), gate(slave_hold.pmos, "RESET_B"))
+    sb_low = wires.gate_contact(gate(slave_hold.nmos, "SB"), nmos_track)
+    sb_high = wires.gate_contact(gate(slave_hold.pmos, "SB"), cp_track)
+    wires.gate_contact(gate(slave_hold.nmos, "RESET_B"), middle_track)
+    wires.strap_to(strap(slave_hold.pmos, "S", 1), pmos_track)
 
     # Slave inverter, S along the PMOS side and SB back to the feedback
-    cell.straight(gate(n6, "S"), gate(p6, "S"))
-    s_end = cell.gate_contact(gate(p6, "S"), t5, shift=-lean)
-    cell.wire("S", t5, s_pads[1][0], s_end[2])
-    for column, track, end in ((strap(n6, "SB"), t1, sb_low), (strap(p6, "SB"), t4, sb_high)):
-        cell.strap_to(column, track)
-        cell.wire("SB", track, end[0], column.strap[2])
+    wires.straight(gate(inverter.nmos, "S"), gate(inverter.pmos, "S"))
+    s_end = wires.gate_contact(gate(inverter.pmos, "S"), pmos_track, shift=-lean)
+    wires.wire("S", pmos_track, s_pads[1][0], s_end[2])
+    for column, track, end in ((strap(inverter.nmos, "SB"), nmos_track, sb_low),
+                               (strap(inverter.pmos, "SB"), cp_track, sb_high)):
+        wires.strap_to(column, track)
+        wires.wire("SB", track, end[0], column.strap[2])
 
     # Output inverter, S over from the slave inverter's gate in poly, Q at the right edge
-    cell.straight(gate(n7, "S"), gate(p7, "S"))
-    inner, outer = gate(n6, "S"), gate(n7, "S")
-    cell.poly_rect("S", inner.poly[0], t3[0], outer.poly[2], t3[0] + r.poly_width)
-    q_low, q_high = strap(n7, "Q"), strap(p7, "Q")
-    q = cell.metal1("Q", q_low.strap[0], q_low.strap[1], q_low.strap[2], q_high.strap[3])
+    wires.straight(gate(output.nmos, "S"), gate(output.pmos, "S"))
+    wires.gate_bridge(gate(inverter.nmos, "S"), gate(output.nmos, "S"), middle_track)
+    q_low, q_high = strap(output.nmos, "Q"), strap(output.pmos, "Q")
+    q = wires.metal1("Q", q_low.strap[0], q_low.strap[1], q_low.strap[2], q_high.strap[3])
     cell.pin("Q", q)
 
     # Pins, each a Via1 landing on a pin track, clear of the other nets' Metal1 beside it
-    gap = r.metal1_space
-    mid = (t3[0] + t3[1]) / 2
-    cell.landing("CLK", mid, clk[::2], (cell.edge(gap), cn_start[0] - gap))
-    cell.landing("D", cell.template.pin_track_y(2), strap(n1, "D").strap[::2],
-                 (cp_pads[0][2] + gap, strap(n1, "M").strap[0] - gap))
-    sb_strap = strap(p6, "SB").strap
-    window = (sb_strap[2] + gap, q[0] - gap)
-    rb = cell.landing("RESET_B", mid, window, window, whole=False)
-    cell.wire("RESET_B", t3, rb_start[0], rb[2])
-    cell.landing("Q", cell.template.pin_track_y(5), q[::2], (rb[2] + gap, cell.width - cell.edge(gap)))
+    middle_y = track_middle(middle_track)
+    wires.landing("CLK", middle_y, clk[::2], wires.clear_between(right=cn_start[0]))
+    wires.landing("D", cell.template.pin_track_y(2), strap(master.nmos, "D").strap[::2],
+                  wires.clear_between(cp_pads[0][2], strap(master.nmos, "M").strap[0]))
+    window = wires.clear_between(sb_strap[2], q[0])
+    rb = wires.landing("RESET_B", middle_y, window, window, whole=False)
+    wires.wire("RESET_B", middle_track, rb_start[0], rb[2])
+    wires.landing("Q", cell.template.pin_track_y(5), q[::2], wires.clear_between(left=rb[2]))
 
-    cell.check_poly()
-    cell.check_metal1()
+    wires.check_poly()
+    wires.check_metal1()

@@ -1,5 +1,6 @@
 # INV_X1
-from gravel.cell import Device, Pad, scaled
+from gravel.cell import Device, scaled
+from gravel.wiring import Pad
 
 NAME = "INV_X1"
 SITES = 3
@@ -36,9 +37,10 @@ def draw(cell, l=L, scale=1.0):
         scaled(WN, scale), scaled(WP, scale), l, line_up=("Y",))
 
     # Wiring
-    cell.to_rails()
-    y = cell.join("Y", track=2)
-    pads = cell.gate_pads(Pad("A", track=1))
+    wires = cell.wiring
+    wires.to_rails()
+    y = wires.join("Y", track=2)
+    pads = wires.gate_pads(Pad("A", track=1))
 
     # Pins
     cell.pin("A", pads["A"])

@@ -1,5 +1,6 @@
 # NAND2_X1
-from gravel.cell import Device, Pad, scaled
+from gravel.cell import Device, scaled
+from gravel.wiring import Pad
 
 NAME = "NAND2_X1"
 SITES = 4
@@ -38,9 +39,10 @@ def draw(cell, l=L, scale=1.0):
         scaled(WN, scale), scaled(WP, scale), l, line_up="B", nmos_side="rail")
 
     # Wiring
-    cell.to_rails()
-    y = cell.route("Y", "nmos", track=2)
-    pads = cell.gate_pads(Pad("A", track=0), Pad("B", track=3))
+    wires = cell.wiring
+    wires.to_rails()
+    y = wires.route("Y", "nmos", track=2)
+    pads = wires.gate_pads(Pad("A", track=0), Pad("B", track=3))
 
     # Pins
     for net in ("A", "B"):

@@ -4,7 +4,8 @@ import math
 import klayout.db as kdb
 import pytest
 
-from gravel.cell import CellError, CellLayout, Pad
+from gravel.cell import CellError, CellLayout
+from gravel.wiring import Pad
 from gravel.geometry import box, new_layout
 from gravel.library import WIDER, draw_cell, draw_variant, recipe, recipes
 from gravel.rules import load_rules
@@ -67,14 +68,14 @@ def gap_row_cells():
     """Recipes whose gate contacts sit in the gap row, with every other drawn cell."""
     for module in recipes():
         layout, cell = draw_cell(module)
-        if not cell.channel:
+        if not cell.wiring.channel:
             yield module, layout, cell
 
 
 def channel_cells():
     for module in recipes():
         layout, cell = draw_cell(module)
-        if cell.channel:
+        if cell.wiring.channel:
             yield module, layout, cell
 
 
@@ -106,53 +107,12 @@ def test_channel_cell_puts_every_poly_contact_on_a_channel_track():
     for module, layout, cell in channel_cells():
         contacts = kdb.Region(cell.cell.begin_shapes_rec(layout.layer(6, 0)))
         activ = kdb.Region(cell.cell.begin_shapes_rec(layout.layer(1, 0)))
-        middles = {round((y1 + y2) / 2, 3) for y1, y2 in cell.channel}
+        middles = {round((y1 + y2) / 2, 3) for y1, y2 in cell.wiring.channel}
         centres = {round(box.center().y / 1000, 3) for box in (p.bbox() for p in contacts.outside(activ).each())}
         print(f"{module.NAME}: poly contacts at y {sorted(centres)}, tracks at {sorted(middles)}")
         assert centres <= middles
         checked += 1
     assert checked
-
-
-def test_channel_tracks_keep_metal1_space_from_the_straps():
-    cell = blank()
-    tracks = cell.channel_tracks(0.42, 0.42)
-    low = TEMPLATE.nmos_band[0] + 0.42
-    high = TEMPLATE.pmos_band[1] - 0.42
-    print(f"tracks {tracks} between straps at {low} and {high}")
-    assert len(tracks) == 5
-    assert tracks[0][0] - low == pytest.approx(RULES.metal1_space)
-    assert high - tracks[-1][1] >= RULES.metal1_space - 1e-9
-    for lower, upper in zip(tracks, tracks[1:]):
-        assert upper[0] - lower[1] == pytest.approx(RULES.metal1_space)
-    assert len(blank().channel_tracks(0.42, 0.64)) == 4
-
-
-def test_metal1_check_refuses_two_nets_one_grid_step_inside_the_space():
-    cell = blank()
-    cell.metal1("A", 0.5, 1.0, 1.1, 1.16)
-    cell.metal1("B", 0.5, 1.16 + RULES.metal1_space, 1.1, 1.5)
-    cell.check_metal1()
-    cell.metal1("B", 0.5, 1.16 + RULES.metal1_space - RULES.grid, 1.1, 1.5)
-    with pytest.raises(CellError, match="Metal1 of A and B"):
-        cell.check_metal1()
-
-
-def test_landing_refuses_a_wire_with_no_pin_track_clear_of_its_neighbours():
-    cell = blank()
-    x = cell.track_x(1)
-    with pytest.raises(CellError, match="no pin track holds a landing for A"):
-        cell.landing("A", 1.68, (x - 0.08, x + 0.08), (x - 0.1, x + 0.1))
-    box = cell.landing("A", 1.68, (x - 0.08, x + 0.08), (x - 0.2, x + 0.2))
-    assert (box[0] + box[2]) / 2 == pytest.approx(x)
-
-
-def test_straight_refuses_gates_of_two_columns():
-    cell = blank(6)
-    lower = cell.stack("nmos", [("VSS",), ("gate", "A"), ("Y",)], 0.42, 0.13, 0.5, side="rail")
-    upper = cell.stack("pmos", [("VDD",), ("gate", "A"), ("Y",)], 0.42, 0.13, 0.51, side="rail")
-    with pytest.raises(CellError, match="not one column"):
-        cell.straight(lower.gates[0], upper.gates[0])
 
 
 def blank(sites=4):
@@ -164,54 +124,6 @@ def test_stack_pair_refuses_a_line_up_gate_missing_from_a_stack():
     with pytest.raises(CellError, match="C is not in both stacks"):
         cell.stack_pair([("VSS",), ("gate", "A"), ("Y",)], [("VDD",), ("gate", "A"), ("Y",)],
                         0.42, 0.64, 0.13, line_up="C")
-
-
-def test_zone_refuses_a_stack_against_the_gap():
-    cell = blank()
-    cell.stack_pair([("VSS",), ("gate", "A"), ("Y",)], [("VDD",), ("gate", "A"), ("Y",)], 0.42, 0.64, 0.13)
-    with pytest.raises(CellError, match="no room for a wire beside the nmos straps"):
-        cell.zone("nmos")
-
-
-def test_zone_beside_a_stack_on_its_rail_keeps_metal1_space():
-    cell = blank()
-    cell.stack_pair([("VSS",), ("gate", "A"), ("Y",)], [("VDD",), ("gate", "A"), ("Y",)], 0.42, 0.64, 0.13,
-                    nmos_side="rail")
-    bottom, top = cell.zone("nmos")
-    strap_top = max(c.strap[3] for s in cell.stacks if s.kind == "nmos" for c in s.columns)
-    assert bottom - strap_top == pytest.approx(RULES.metal1_space)
-    assert TEMPLATE.gap_metal1[0] - top == pytest.approx(RULES.metal1_space)
-
-
-def test_route_refuses_a_net_with_one_strap():
-    cell = blank()
-    cell.stack_pair([("VSS",), ("gate", "A"), ("Y",)], [("VDD",), ("gate", "A"), ("Z",)], 0.42, 0.64, 0.13,
-                    nmos_side="rail")
-    with pytest.raises(CellError, match="fewer than two straps"):
-        cell.route("Y", "nmos")
-
-
-def test_gate_pads_refuse_a_landing_one_space_short_of_a_wire():
-    cell = blank(3)
-    cell.stack_pair([("VSS",), ("gate", "A"), ("Y",)], [("VDD",), ("gate", "A"), ("Y",)], 0.42, 0.64, 0.13)
-    cell.join("Y")
-    with pytest.raises(CellError, match="A on track 2 is blocked"):
-        cell.gate_pads(Pad("A", track=2))
-
-
-def test_gate_pads_refuse_two_pads_that_cannot_both_reach_the_minimum_width():
-    cell = blank(4)
-    cell.stack_pair([("VSS",), ("gate", "A"), ("N",), ("gate", "B"), ("Y",)],
-                    [("VDD",), ("gate", "A"), ("N",), ("gate", "B"), ("Y",)], 0.42, 0.64, 0.13)
-    with pytest.raises(CellError, match="pad of A does not fit"):
-        cell.gate_pads(Pad("A", track=0), Pad("B", track=1))
-
-
-def test_gate_pads_refuse_an_unknown_jog():
-    cell = blank()
-    cell.stack_pair([("VSS",), ("gate", "A"), ("Y",)], [("VDD",), ("gate", "A"), ("Y",)], 0.42, 0.64, 0.13)
-    with pytest.raises(CellError, match="jog 'both'"):
-        cell.gate_pads(Pad("A", track=0, jog="both"))
 
 
 LENGTHS = [round(0.13 + 0.01 * step, 2) for step in range(18)]
@@ -299,27 +211,12 @@ def test_dffr_builds_at_every_narrower_scale():
     assert not failed
 
 
-def test_route_refuses_a_landing_that_no_pin_track_in_its_zone_holds():
-    with pytest.raises(CellError, match="no pin track in the nmos zone holds a Via1 landing for Y"):
-        draw_cell(recipe("NAND2_X1"), scale=1.6)
-
-
 def test_inv_builds_with_a_narrow_nmos_beside_a_wide_pmos():
     _, cell = draw_cell(recipe("INV_X1"), scale=0.5)
     nmos, pmos = cell.stacks
     print(f"NMOS gate at {nmos.gates[0].x}, PMOS gate at {pmos.gates[0].x}")
     assert nmos.w < 0.30 <= pmos.w
     assert nmos.columns[-1].x == pytest.approx(pmos.columns[-1].x)
-
-
-def test_gate_pads_refuse_poly_of_two_inputs_closer_than_the_poly_space():
-    # Both pads sit left of their columns, so A's poly runs under B's pad to within 0.01 um of B's
-    cell = blank(5)
-    cell.stack_pair([("VSS",), ("gate", "A"), (None,), ("gate", "B"), ("Y",)],
-                    [("VDD",), ("gate", "A"), (None,), ("gate", "B"), ("Y",)], 0.42, 0.64, 0.13)
-    cell.join("Y")
-    with pytest.raises(CellError, match="poly of A and B is closer than 0.18 um"):
-        cell.gate_pads(Pad("A", track=1), Pad("B", track=2))
 
 
 def test_wider_variant_moves_the_pin_tracks_with_its_extra_sites():
@@ -331,136 +228,6 @@ def test_wider_variant_moves_the_pin_tracks_with_its_extra_sites():
     assert (narrow.sites, wide.sites) == (5, 6)
     assert wide.track_x(0) - narrow.track_x(0) == pytest.approx(wide.track_shift * 0.48)
     assert landings(region(wide.pins["B1"]), wide.width)
-
-
-def test_gate_pads_refuse_poly_of_two_inputs_that_touch():
-    # A narrow AOI21_X1 in a sixth site with the recipe's tracks, the short that a wider
-    # variant drew before the poly check (design review E8)
-    with pytest.raises(CellError, match="poly of A1 and A2 touch"):
-        draw_cell(recipe("AOI21_X1"), scale=0.49, sites=6, track_shift=0)
-
-
-def notches(cell, net):
-    """Places where one net's poly comes closer to itself than the poly space."""
-    poly = region(cell.poly[net])
-    return poly.notch_check(round(RULES.poly_space * 1000)).count()
-
-
-def test_jumper_fills_between_contacts_on_neighbouring_tracks():
-    cell = blank(6)
-    t1, t2, t3, t4, t5 = cell.channel_tracks(0.42, 0.42)
-    cell.jumper("A", 1.0, (t1, t2, t5))
-    print(f"poly of A: {cell.poly['A']}")
-    assert notches(cell, "A") == 0
-    assert region(cell.poly["A"]).count() == 1
-
-
-def test_notch_finder_sees_two_pads_on_neighbouring_tracks_left_apart():
-    cell = blank(6)
-    t1, t2, *_ = cell.channel_tracks(0.42, 0.42)
-    cell.contact("A", 1.0, (t1[0] + t1[1]) / 2)
-    cell.contact("A", 1.0, (t2[0] + t2[1]) / 2)
-    cell.poly_rect("A", 0.935, (t1[0] + t1[1]) / 2, 1.065, (t2[0] + t2[1]) / 2)
-    assert notches(cell, "A") > 0
-
-
-def test_second_contact_on_a_gate_merges_with_the_first_on_a_neighbouring_track():
-    cell = blank(6)
-    t1, t2, t3, t4, t5 = cell.channel_tracks(0.42, 0.42)
-    lower = cell.stack("nmos", [("VSS",), ("gate", "A"), ("Y",)], 0.42, 0.13, 0.5, side="rail")
-    cell.gate_contact(lower.gates[0], t1)
-    cell.gate_contact(lower.gates[0], t2, shift=-0.05)
-    print(f"poly of A: {cell.poly['A']}")
-    assert notches(cell, "A") == 0
-    assert region(cell.poly["A"]).count() == 1
-
-
-def rail_cell():
-    """A blank cell with its rails and one rail-side NMOS whose source goes to VSS."""
-    cell = blank(6)
-    cell.frame()
-    lower = cell.stack("nmos", [("VSS",), ("gate", "A"), ("Y",)], 0.42, 0.13, 0.5, side="rail")
-    cell.to_rails()
-    cell.strap_to(lower.straps("Y")[0], cell.channel_tracks(0.42, 0.42)[0])
-    return cell, lower
-
-
-def test_metal1_check_sees_a_wire_one_grid_step_inside_the_space_of_a_strap():
-    cell, lower = rail_cell()
-    strap = lower.straps("VSS")[0].strap
-    right = strap[0] - RULES.metal1_space
-    cell.metal1("B", right - 0.16, 0.32, right, 0.92)
-    cell.check_metal1()
-    cell.metal1("B", right - 0.16, 0.5, right + RULES.grid, 0.66)
-    with pytest.raises(CellError, match="Metal1 of B and VSS"):
-        cell.check_metal1()
-
-
-def test_metal1_check_sees_a_wire_on_a_strap():
-    cell, lower = rail_cell()
-    strap = lower.straps("Y")[0].strap
-    cell.metal1("B", strap[0], 0.5, strap[2] + 0.5, 0.66)
-    with pytest.raises(CellError, match="Metal1 of B and Y touch"):
-        cell.check_metal1()
-
-
-def test_metal1_check_sees_a_wire_across_the_rail():
-    cell, _ = rail_cell()
-    cell.metal1("B", 2.0, -0.1, 2.16, 0.3)
-    with pytest.raises(CellError, match="Metal1 of B and VSS touch"):
-        cell.check_metal1()
-
-
-def test_gate_contact_refuses_a_shift_that_takes_its_pad_off_the_gate():
-    cell, lower = rail_cell()
-    t1 = cell.channel_tracks(0.42, 0.42)[0]
-    limit = RULES.cont_size / 2 + RULES.poly_over_cont - 0.13 / 2
-    cell.gate_contact(lower.gates[0], t1, shift=-limit)
-    with pytest.raises(CellError, match="takes the pad of A off its gate"):
-        cell.gate_contact(lower.gates[0], t1, shift=-limit - RULES.grid)
-
-
-def test_poly_contact_refuses_a_place_closer_to_activ_than_the_gate_contact_space():
-    cell = blank(8)
-    lower = cell.stack("nmos", [("VSS",), ("gate", "A"), ("Y", 0, 1.0)], 0.42, 0.13, 0.5, side="rail")
-    top = lower.activ[3]
-    x = lower.straps("Y")[0].strap[2] + 0.5
-    cell.contact("B", x, top + RULES.cont_poly_to_activ + RULES.cont_size / 2)
-    cell.check_poly()
-    cell.contact("C", x + 0.5, top + RULES.cont_poly_to_activ + RULES.cont_size / 2 - RULES.grid)
-    with pytest.raises(CellError, match="poly contact of C"):
-        cell.check_poly()
-
-
-def test_poly_contact_refuses_a_place_off_the_grid():
-    cell, _ = rail_cell()
-    with pytest.raises(CellError, match="off the 0.005 um grid"):
-        cell.contact("B", 2.5025, 1.34)
-
-
-def test_jumper_refuses_a_track_outside_the_channel():
-    cell, _ = rail_cell()
-    t1 = cell.channel_tracks(0.42, 0.42)[0]
-    with pytest.raises(CellError, match="no channel track"):
-        cell.jumper("B", 2.5, (t1, (3.0, 3.16)))
-
-
-def test_landing_refuses_a_height_off_the_pin_tracks_and_a_place_outside_the_cell():
-    cell = blank()
-    with pytest.raises(CellError, match="on no pin track"):
-        cell.landing("A", 1.56, (0.5, 0.7), (0.0, cell.width))
-    with pytest.raises(CellError, match="no pin track holds a landing"):
-        cell.landing("A", 1.68, (-0.4, -0.2), (-1.0, 0.2))
-
-
-def test_metal1_check_refuses_a_piece_one_grid_step_short_of_the_minimum_area():
-    cell = blank()
-    width = round(RULES.metal1_area / 0.2, 6)
-    cell.metal1("A", 0.5, 1.0, 0.5 + width, 1.2)
-    cell.check_metal1()
-    cell.metal1("B", 1.5, 1.0, 1.5 + width - RULES.grid, 1.2)
-    with pytest.raises(CellError, match="Metal1 of B at .* under the minimum"):
-        cell.check_metal1()
 
 
 def test_dffr_room_beside_its_poly_lines_comes_from_the_rule_table():

@@ -129,7 +129,7 @@ The template loader refuses a height of 3.78 um or more, a value off the 0.005 u
 | --- | --- | --- |
 | rule table | PDK PyCell `techParams` and DRC rule documentation, through `tools/read_rules.py` | `rules/sg13g2_rules.yaml` (generated, committed) |
 | devices | `src/gravel/device.py` | MOS devices and stacks, with a construction log |
-| cells | recipes in `cells/`, through `src/gravel/cell.py` | `build/gds/CELL.gds` |
+| cells | recipes in `cells/`, placed through `src/gravel/cell.py` and wired through `src/gravel/wiring.py` | `build/gds/CELL.gds` |
 | schematic | each recipe's hand-written circuit | `cdl/CELL.cdl` |
 | abstract | the layout | `lef/CELL.lef`, `lef/gravel_site.lef` |
 | model | each recipe's function, with specify delays from the committed typical Liberty | `verilog/CELL.v` |
