@@ -160,6 +160,14 @@ def test_dffr_builds_at_the_longest_lengths_of_the_sweep():
         draw_variant(recipe("DFFR_X1"), l=l)
 
 
+@pytest.mark.xfail(reason="listed miss: DFFR_X1 at L 0.25 um and width scale 0.5 needs more than its kit cell's 29 "
+                          "sites (nmos stack leaves the cell), as do scales 0.40 to 0.71 from L 0.23 um",
+                   raises=CellError, strict=True)
+def test_dffr_builds_at_l_025_and_scale_05():
+    _, cell = draw_variant(recipe("DFFR_X1"), l=0.25, scale=0.5)
+    print(f"DFFR_X1 at L 0.25 and scale 0.5: {cell.sites} sites")
+
+
 @pytest.mark.parametrize("l,scale", [(0.13, 0.4), (0.13, 0.55), (0.13, 0.72), (0.13, 0.85), (0.13, 0.99),
                                      (0.19, 0.6), (0.25, 1.0)])
 def test_dffr_variant_puts_every_pin_on_a_via1_landing_on_a_pin_track(l, scale):
