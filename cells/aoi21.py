@@ -38,7 +38,7 @@ def draw(cell, l=L, scale=1.0):
     cell.stack_pair(
         [("VSS",), ("gate", "A2"), (None,), ("gate", "A1"), ("Y",), ("gate", "B1"), ("VSS",)],
         [("P1",), ("gate", "A2"), ("VDD",), ("gate", "A1"), ("P1",), ("gate", "B1"), ("Y",)],
-        scaled(WN, scale), scaled(WP, scale), l, line_up="B1", nmos_side="rail", pmos_side="rail")
+        scaled(WN, scale), scaled(WP, scale), l, line_up="B1", nmos_side="rail", pmos_side="rail", in_line=True)
 
     # Wiring
     wires = cell.wiring

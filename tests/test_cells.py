@@ -184,13 +184,12 @@ def test_aoi21_needs_a_sixth_site_from_l_026():
     assert draw_variant(module, l=0.26)[1].sites == 6
 
 
-# Listed misses: AOI21_X1's inner PMOS wire needs the band below PMOS W 0.71, and NAND2_X1's
-# Y wire has no landing from scale 1.58 (design review E3 and E4)
+# Listed misses: AOI21_X1's inner PMOS wire needs the band below PMOS W 0.71, and DFFR_X1's
+# five channel tracks need narrow stacks (design review E3 and F2)
 BAND_LIMIT = {"INV_X1": 1.64, "NAND2_X1": 1.64, "AOI21_X1": 1.64, "DFFR_X1": 2.5}
-SHORT_OF_BAND = {"NAND2_X1": "listed miss E4: no landing for Y from scale 1.58",
-                 "DFFR_X1": "listed miss F2: five channel tracks need the NMOS and PMOS widths to add up to "
+SHORT_OF_BAND = {"DFFR_X1": "listed miss F2: five channel tracks need the NMOS and PMOS widths to add up to "
                             "0.84 um at most, so no scale above 1.0 draws",
-                 "AOI21_X1": "listed miss E3: the P1 wire caps PMOS W at 0.71 um (scale 1.11), and scales 0.47 to 0.71 do not draw"}
+                 "AOI21_X1": "listed miss E3: the P1 wire caps PMOS W at 0.71 um, so no scale above 1.11 draws"}
 
 
 @pytest.mark.parametrize("name", [
@@ -206,6 +205,41 @@ def test_logic_cell_builds_at_every_scale_up_to_its_band(name):
             failed.append((step / 100, str(error)))
     print(f"{name}: {len(failed)} scales fail, first {failed[:1]}")
     assert not failed
+
+
+def test_aoi21_builds_at_every_scale_up_to_its_p1_wire_limit_in_five_sites():
+    failed, sites = [], set()
+    for step in range(40, 112):
+        try:
+            sites.add(draw_variant(recipe("AOI21_X1"), scale=step / 100)[1].sites)
+        except CellError as error:
+            failed.append((step / 100, str(error)))
+    print(f"AOI21_X1: {len(failed)} scales from 0.40 to 1.11 fail, first {failed[:1]}, sites {sites}")
+    assert not failed
+    assert sites == {5}
+
+
+@pytest.mark.parametrize("scale", [0.46, 0.47, 0.71, 0.72])
+def test_aoi21_keeps_its_a1_gates_in_one_column_on_both_sides_of_the_narrow_nmos_limit(scale):
+    _, cell = draw_cell(recipe("AOI21_X1"), scale=scale)
+    nmos, pmos = cell.stacks
+    columns = [[g.x for g in stack.gates if g.net == net] for net in ("A1", "B1") for stack in (nmos, pmos)]
+    print(f"scale {scale}: NMOS W {nmos.w}, PMOS W {pmos.w}, A1 and B1 gates at {columns}")
+    assert columns[0] == pytest.approx(columns[1])
+    assert columns[2] == pytest.approx(columns[3])
+
+
+def test_nand2_lands_y_on_its_pmos_strap_once_the_nmos_zone_holds_no_landing():
+    module = recipe("NAND2_X1")
+    narrow, long = via1_landing(RULES)
+    _, inside = draw_cell(module, scale=1.57)
+    _, past = draw_cell(module, scale=1.58)
+    upright = [b for b in past.pins["Y"] if (b[2] - b[0], b[3] - b[1]) == pytest.approx((narrow, long))]
+    print(f"scale 1.57: Y pins {inside.pins['Y']}; scale 1.58: upright landings {upright}")
+    assert landings(region(inside.pins["Y"]), inside.width) == [(TEMPLATE.pin_x(2), TEMPLATE.pin_track_y(3))]
+    assert upright == [pytest.approx((TEMPLATE.pin_x(2) - narrow / 2, 2.52 - long / 2,
+                                      TEMPLATE.pin_x(2) + narrow / 2, 2.52 + long / 2))]
+    assert (TEMPLATE.pin_x(2), 2.52) in landings(region(past.pins["Y"]), past.width)
 
 
 def test_dffr_builds_at_every_narrower_scale():

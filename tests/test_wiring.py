@@ -114,8 +114,42 @@ def test_gate_pads_refuse_an_unknown_jog():
 
 
 def test_route_refuses_a_landing_that_no_pin_track_in_its_zone_holds():
+    # At L 0.27 in five sites the PMOS Y strap ends where pin track 2's landing would start
     with pytest.raises(CellError, match="no pin track in the nmos zone holds a Via1 landing for Y"):
-        draw_cell(recipe("NAND2_X1"), scale=1.6)
+        draw_cell(recipe("NAND2_X1"), l=0.27, scale=1.6, sites=5, track_shift=1)
+
+
+def strap_cell(other_x):
+    """A gap-side PMOS whose Y strap sits under pin track 2, and Metal1 of net B from other_x rightwards."""
+    cell = blank()
+    upper = cell.stack("pmos", [("VDD",), ("gate", "A"), ("Y",)], 1.0, 0.13, 0.5)
+    cell.wiring.metal1("B", other_x, 2.3, other_x + 0.3, 2.8)
+    return cell, upper.straps("Y")[0]
+
+
+def test_strap_landing_keeps_the_metal1_space_and_refuses_one_grid_step_less():
+    narrow, long = via1_landing(RULES)
+    edge = round(TEMPLATE.pin_x(2) + narrow / 2 + RULES.metal1_space, 6)
+    cell, strap = strap_cell(edge)
+    print(f"Y strap {strap.strap}, B from {edge}")
+    assert strap.strap[0] < TEMPLATE.pin_x(2) < strap.strap[2]
+    box = cell.wiring.strap_landing("Y", 2, [strap])
+    assert box is not None and box[2] - box[0] == pytest.approx(narrow)
+    cell, strap = strap_cell(edge - RULES.grid)
+    assert cell.wiring.strap_landing("Y", 2, [strap]) is None
+
+
+def test_strap_landing_takes_the_first_column_that_holds_one():
+    cell = blank(6)
+    lower = cell.stack("nmos", [("Y",), ("gate", "A"), ("VSS",)], 1.0, 0.13, 1.05, side="rail")
+    upper = cell.stack("pmos", [("VDD",), ("gate", "A"), ("Y",)], 1.0, 0.13, 0.5)
+    columns = [lower.straps("Y")[0], upper.straps("Y")[0]]
+    print(f"Y straps {[c.strap for c in columns]}")
+    first = cell.wiring.strap_landing("Y", 2, columns)
+    second = cell.wiring.strap_landing("Y", 2, columns[::-1])
+    print(f"landings {first} and {second}")
+    assert (first[1] + first[3]) / 2 == pytest.approx(TEMPLATE.pin_track_y(2))
+    assert (second[1] + second[3]) / 2 == pytest.approx(TEMPLATE.pin_track_y(6))
 
 
 def test_gate_pads_refuse_poly_of_two_inputs_closer_than_the_poly_space():

@@ -103,12 +103,17 @@ class CellLayout:
         return stack
 
     def stack_pair(self, nmos_order, pmos_order, wn, wp, l, align="right", line_up=None,
-                   nmos_side="gap", pmos_side="gap"):
+                   nmos_side="gap", pmos_side="gap", in_line=False):
         """NMOS and PMOS stacks with the gate `line_up` (the last gate by default) in one column.
 
         A one-item tuple such as ("Y",) lines up that net's first diffusion column instead.
+        `in_line` gives the stack with the shorter gate-to-contact distance the difference beside
+        each contact, as rail_pair does, so gates that face each other across contacts stay in line.
         gate_pads joins every gate to its net's contact.
         """
+        if in_line:
+            n_space, p_space = gate_to_contact(wn, self.rules), gate_to_contact(wp, self.rules)
+            nmos_order, pmos_order = widen(nmos_order, p_space - n_space), widen(pmos_order, n_space - p_space)
         nmos_probe = self._probe(nmos_order, wn, l)
         pmos_probe = self._probe(pmos_order, wp, l)
         line_up = line_up or nmos_order[-2][1]

@@ -198,7 +198,9 @@ class Wiring:
 
         Straps of the zone's own stack reach the wire directly; straps of the other
         stack cross the gap row in their own column. `track` adds a Via1 landing on
-        that pin track's x. Returns every Metal1 box of the net, straps included.
+        that pin track's x, in the wire where a pin track inside the zone holds one,
+        else upright on one of the net's straps, clear of other nets' straps and rails.
+        Returns every Metal1 box of the net, straps included.
         """
         r, t = self.rules, self.template
         bottom, top = self.zone(zone)
@@ -206,8 +208,13 @@ class Wiring:
         # A wire a landing tall on a pin track inside the zone, else as high as the zone allows
         narrow, long = via1_landing(r)
         rows = [y for y in t.pin_track_ys if bottom <= y - narrow / 2 + 1e-9 and y + narrow / 2 <= top + 1e-9]
+        columns = [(s.kind, c) for s in self.cell.stacks for c in s.straps(net)]
+        strap_landing = None
         if track is not None and not rows:
-            raise CellError(f"{self.name}: no pin track in the {zone} zone holds a Via1 landing for {net}")
+            strap_landing = self.strap_landing(net, track, [c for _, c in columns])
+            if strap_landing is None:
+                raise CellError(f"{self.name}: no pin track in the {zone} zone holds a Via1 landing for {net}, "
+                                f"and no {net} strap holds one on pin track {track}")
         if rows:
             y = rows[-1] if zone == "nmos" else rows[0]
             y1, y2 = y - narrow / 2, y + narrow / 2
@@ -217,12 +224,11 @@ class Wiring:
             y1, y2 = bottom, bottom + r.metal1_width
         y1, y2 = round(y1, 6), round(y2, 6)
 
-        columns = [(s.kind, c) for s in self.cell.stacks for c in s.straps(net)]
         if len(columns) < 2:
             raise CellError(f"{self.name}: net {net} has fewer than two straps to route")
         x1 = min(c.strap[0] for _, c in columns)
         x2 = max(c.strap[2] for _, c in columns)
-        if track is not None:
+        if track is not None and strap_landing is None:
             x = self.cell.track_x(track)
             x1, x2 = min(x1, round(x - long / 2, 6)), max(x2, round(x + long / 2, 6))
         shapes = [(x1, y1, x2, y2)]
@@ -231,9 +237,30 @@ class Wiring:
             shapes.append((sx1, min(sy2, y1), sx2, max(sy1, y2)))
             if kind != zone:
                 self.gap_wires.append((sx1, sx2))
+        if strap_landing is not None:
+            shapes.append(strap_landing)
         for box in shapes:
             self.draw.rect("Metal1", *box)
         return shapes + [column.strap for _, column in columns]
+
+    def strap_landing(self, net, track, columns):
+        """An upright Via1 landing on pin track `track`'s x inside a strap of the first column that
+        holds one clear of other nets' Metal1, or None."""
+        narrow, long = via1_landing(self.rules)
+        x = self.cell.track_x(track)
+        others = merged([b for n, boxes in self.cell.metal.items() if n != net for b in boxes])
+        for column in columns:
+            sx1, sy1, sx2, sy2 = column.strap
+            for y in self.template.pin_track_ys:
+                box = (round(x - narrow / 2, 6), round(y - long / 2, 6), round(x + narrow / 2, 6),
+                       round(y + long / 2, 6))
+                if box[2] <= sx1 or box[0] >= sx2 or box[1] < sy1 - 1e-9 or box[3] > sy2 + 1e-9:
+                    continue
+                landing = merged([box])
+                if (landing & others).is_empty() and \
+                        not landing.separation_check(others, to_dbu(self.rules.metal1_space)).count():
+                    return box
+        return None
 
     def to_rails(self):
         """Run every supply strap to its rail."""

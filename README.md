@@ -270,7 +270,7 @@ Every cell is below its PDK cell, so `cells_below_kit_pct` is 100 % and the benc
 
 ## PCells
 
-`src/gravel/pcells.py` registers the KLayout PCell library `GRAVEL` with `nmos`, `pmos` and `stack`, and one PCell for each cell recipe, whose parameters are the devices' L and a width scale. To use them in the KLayout editor, run the module as a macro with `src` on `PYTHONPATH`. A recipe PCell whose L or width scale needs more room than its recipe's sites is drawn in up to two more sites, so check its width before you place it. A variant that fits no width leaves an empty cell and KLayout logs the error. AOI21_X1 draws only while its NMOS is at least 0.30 um wide and its PMOS at most 0.71 um, and NAND2_X1 only up to scale 1.57.
+`src/gravel/pcells.py` registers the KLayout PCell library `GRAVEL` with `nmos`, `pmos` and `stack`, and one PCell for each cell recipe, whose parameters are the devices' L and a width scale. To use them in the KLayout editor, run the module as a macro with `src` on `PYTHONPATH`. A recipe PCell whose L or width scale needs more room than its recipe's sites is drawn in up to two more sites, so check its width before you place it. A variant that fits no width leaves an empty cell and KLayout logs the error. AOI21_X1 draws only while its PMOS is at most 0.71 um wide (width scale 1.11), and DFFR_X1 only up to width scale 1.0. From width scale 1.58, where the wire below NAND2_X1's NMOS holds no landing, its Y pin lands on the PMOS Y strap at (1.20, 2.52).
 
 ## Tests
 
