@@ -38,13 +38,15 @@ def draw(cell, l=L, scale=1.0):
     cell.stack_pair(
         [("VSS",), ("gate", "A2"), (None,), ("gate", "A1"), ("Y",), ("gate", "B1"), ("VSS",)],
         [("P1",), ("gate", "A2"), ("VDD",), ("gate", "A1"), ("P1",), ("gate", "B1"), ("Y",)],
-        scaled(WN, scale), scaled(WP, scale), l, line_up="B1", nmos_side="rail", pmos_side="rail", in_line=True)
+        scaled(WN, scale), scaled(WP, scale), l, line_up="B1", nmos_side="rail", pmos_side="rail",
+        in_line=True)
 
     # Wiring
     wires = cell.wiring
     wires.to_rails()
     wires.route("P1", "pmos")
-    y = wires.route("Y", "nmos", track=3)
+    # Y lands on pin track 4, a column of its own, beside B1's pad on track 3
+    y = wires.route("Y", "nmos", track=4)
     pads = wires.gate_pads(Pad("A2", track=0, jog="nmos"), Pad("A1", track=2), Pad("B1", track=3))
 
     # Pins

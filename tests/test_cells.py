@@ -56,6 +56,39 @@ def test_every_signal_pin_holds_a_via1_landing_on_a_pin_track(module):
         assert points, f"{module.NAME}: pin {net} holds no Via1 landing on a pin track"
 
 
+def shared_only_columns(points):
+    """Columns that are the only landing column of two pins or more, from each pin's landing points."""
+    only = {}
+    for pin, landed in points.items():
+        if not landed:
+            raise ValueError(f"pin {pin} has no landing")
+        columns = {round(x, 3) for x, _ in landed}
+        if len(columns) == 1:
+            only.setdefault(columns.pop(), []).append(pin)
+    return {x: sorted(pins) for x, pins in only.items() if len(pins) > 1}
+
+
+def test_shared_column_finder_sees_two_pins_landing_only_in_one_column():
+    # AOI21_X1's landings before Y took pin track 4
+    old_aoi21 = {"A2": [(0.24, 1.68)], "A1": [(1.20, 1.68)], "B1": [(1.68, 1.68)], "Y": [(1.68, 1.26)]}
+    assert shared_only_columns(old_aoi21) == {1.68: ["B1", "Y"]}
+    assert shared_only_columns({**old_aoi21, "Y": [(1.68, 1.26), (2.16, 1.26)]}) == {}
+    assert shared_only_columns({**old_aoi21, "Y": [(2.16, 1.26)]}) == {}
+
+
+def test_shared_column_finder_refuses_a_pin_without_a_landing():
+    with pytest.raises(ValueError, match="pin Y has no landing"):
+        shared_only_columns({"A": [(0.24, 1.68)], "Y": []})
+
+
+@pytest.mark.parametrize("module", [m for m in recipes() if m.PINS], ids=lambda m: m.NAME)
+def test_no_two_pins_share_their_only_landing_column(module):
+    _, cell = draw_cell(module)
+    points = {net: landings(region(cell.pins[net]), cell.width) for net in module.PINS}
+    print(f"{module.NAME}: landings {points}")
+    assert shared_only_columns(points) == {}
+
+
 @pytest.mark.parametrize("name", sorted(KIT_SITES))
 def test_logic_cell_is_no_wider_than_its_kit_cell(name):
     module = recipe(name)

@@ -40,7 +40,7 @@ Every transistor of the logic cells is 0.42 um (NMOS) or 0.64 um (PMOS) wide wit
 | --- | --- | --- |
 | INV_X1 | A, Y | (0.72, 1.68), (1.20, 1.68) |
 | NAND2_X1 | A, B, Y | (0.24, 1.68) and (0.72, 1.68), (1.68, 1.68), (1.20, 1.26) |
-| AOI21_X1 | A2, A1, B1, Y | (0.24, 1.68), (1.20, 1.68), (1.68, 1.68), (1.68, 1.26) |
+| AOI21_X1 | A2, A1, B1, Y | (0.24, 1.68), (1.20, 1.68), (1.68, 1.68), (2.16, 1.26) |
 
 In NAND2_X1 and AOI21_X1 the series NMOS pair sits against the VSS rail, so that the output wire runs between the NMOS straps and the gate pads. AOI21_X1's PMOS sits against the VDD rail for the same reason, with its inner node wired below it.
 
