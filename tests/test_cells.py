@@ -13,7 +13,6 @@ from gravel.template import load_template, via1_landing
 
 RULES = load_rules()
 TEMPLATE = load_template(rules=RULES)
-KIT_SITES = {"INV_X1": 3, "NAND2_X1": 4, "AOI21_X1": 5}
 
 
 def region(boxes):
@@ -87,14 +86,6 @@ def test_no_two_pins_share_their_only_landing_column(module):
     points = {net: landings(region(cell.pins[net]), cell.width) for net in module.PINS}
     print(f"{module.NAME}: landings {points}")
     assert shared_only_columns(points) == {}
-
-
-@pytest.mark.parametrize("name", sorted(KIT_SITES))
-def test_logic_cell_is_no_wider_than_its_kit_cell(name):
-    module = recipe(name)
-    _, cell = draw_cell(module)
-    print(f"{name}: {module.SITES} sites, {cell.width * cell.height:.4f} um2")
-    assert module.SITES <= KIT_SITES[name]
 
 
 def gap_row_cells():

@@ -274,7 +274,7 @@ Every cell is below its PDK cell, so `cells_below_kit_pct` is 100 % and the benc
 
 ## Tests
 
-Tests are in `tests/`. `tests/test_flow.py` tests the block flow's checks, its synthesis against the RTL in iverilog, and the stream. `tests/test_energy.py` runs the energy bench on switch-level cells (`tests/cases/energy/switch_cells.spice`) whose energy, delay, slew and leakage have hand values, such as C VDD^2 for the charge of a capacitor and 0.69 RC for a delay. Inputs the project writes are in `tests/cases/`, files from elsewhere in `tests/fixtures/`, and planted faults in `tests/faults/`. A fault is a patch that `signoff` applies to a copy of the project, never a switch in the product.
+Tests are in `tests/`. `tests/test_flow.py` tests the block flow's checks, its synthesis against the RTL in iverilog, and the stream. `tests/test_energy.py` runs the energy bench on switch-level cells (`tests/cases/energy/switch_cells.spice`) whose energy, delay, slew and leakage have hand values, such as C VDD^2 for the charge of a capacitor and 0.69 RC for a delay. Inputs the project writes are in `tests/cases/`, files from elsewhere in `tests/fixtures/`, and planted faults in `tests/faults/`. A fault is a patch that `signoff` applies to a copy of the project, never a switch in the product. For a change that must leave every layout as it was, copy `build/gds` and `build/ties` into one folder before the change and into another after it and `make cells`, then run `.venv/bin/python tools/xor_layouts.py BEFORE AFTER`. It XORs every layer of every GDS in the two folders, compares the labels, and exits with 1 on any difference and with 2 on a file that is missing on one side or cannot be read.
 
 | fault | patch changes | caught by |
 | --- | --- | --- |
