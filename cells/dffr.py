@@ -17,21 +17,26 @@ STATE = {"name": "IQ", "inverted": "IQN", "clocked_on": "CLK", "next_state": "D"
 # INV_X1's 0.64 um.
 #
 # Feedback: both latches hold through clocked feedback (MN5, MN6, MP5, MP6 in the master,
-# MN8, MN9, MP8, MP9 in the slave), which is off while its transmission gate writes. No
-# write is ratioed against a keeper, so the write margin does not shrink with the supply.
-# The feedback only has to beat the leakage of a transmission gate that is off, so it
-# takes the minimum width of 0.15 um, which keeps the load on CN and CP
-# least. An earlier draft with unclocked weak keepers (0.15 um wide, 0.2 to 0.5 um long)
-# failed to capture at 0.8 V and below at -40 C in a schematic sweep, so it was dropped.
+# MN8, MN9, MP8, MP9 in the slave). Outside the overlap of CN and CP, the feedback is off
+# while its transmission gate writes, so the write meets no opposing driver and its margin
+# does not shrink with the supply. For about one inverter delay at each clock edge, longer
+# at a slow CLK edge, CN and CP overlap and a transmission gate and the feedback behind it
+# conduct together, so that write is ratioed (design review G6). The feedback only has to
+# beat the leakage of a transmission gate that is off, so it takes the minimum width of
+# 0.15 um, which keeps the load on CN and CP least. The slave feedback's PMOS are the
+# exception, given under Reset. An earlier circuit held both latches with unclocked weak
+# keepers instead (0.15 um wide, L 0.13 to 0.50 um), and in the design review's run (G1)
+# no keeper length passed every corner below 1.08 V and none passed at 0.45 or 0.40 V, so
+# it was dropped.
 #
 # Reset: MN4 and MP4 take the logic width, because MB drives the slave gate and with it S.
 # While RESET_B is low, MN10 cuts the slave feedback's pull-down and MP10 pulls S high, and
 # no driver opposes either: the slave gate is off or passes the high MB that the master
 # NAND holds. MN10 only has to cut, so it takes 0.15 um. MP10 alone raises S while CLK is
-# low, and at 0.15 um RESET_B to Q with CLK low took 2.85 times CLK to Q at fs, 0.40 V and
-# -40 C (design review F3). At 0.30 um it takes 1.18 times (506 against 431 ns on the
-# extracted netlist). The slave feedback's PMOS share its stack and width. The slave
-# inverter drives only the feedback, so it is 0.15 um.
+# low. In the design review's run (F3), at 0.15 um RESET_B to Q with CLK low took 2.85
+# times CLK to Q at fs, 0.40 V and -40 C, and at 0.30 um on the extracted netlist it took
+# 506 against 431 ns, 1.17 times. The slave feedback's PMOS share MP10's stack and its
+# 0.30 um. The slave inverter drives only the feedback, so it is 0.15 um.
 L = 0.13
 WN = 0.42
 WP = 0.42
