@@ -1,5 +1,6 @@
 # AOI21_X1
-from gravel.cell import Device, Pad, scaled
+from gravel.cell import Device, scaled
+from gravel.wiring import Pad
 
 NAME = "AOI21_X1"
 SITES = 5
@@ -37,13 +38,16 @@ def draw(cell, l=L, scale=1.0):
     cell.stack_pair(
         [("VSS",), ("gate", "A2"), (None,), ("gate", "A1"), ("Y",), ("gate", "B1"), ("VSS",)],
         [("P1",), ("gate", "A2"), ("VDD",), ("gate", "A1"), ("P1",), ("gate", "B1"), ("Y",)],
-        scaled(WN, scale), scaled(WP, scale), l, line_up="B1", nmos_side="rail", pmos_side="rail")
+        scaled(WN, scale), scaled(WP, scale), l, line_up="B1", nmos_side="rail", pmos_side="rail",
+        in_line=True)
 
     # Wiring
-    cell.to_rails()
-    cell.route("P1", "pmos")
-    y = cell.route("Y", "nmos", track=3)
-    pads = cell.gate_pads(Pad("A2", track=0, jog="nmos"), Pad("A1", track=2), Pad("B1", track=3))
+    wires = cell.wiring
+    wires.to_rails()
+    wires.route("P1", "pmos")
+    # Y lands on pin track 4, a column of its own, beside B1's pad on track 3
+    y = wires.route("Y", "nmos", track=4)
+    pads = wires.gate_pads(Pad("A2", track=0, jog="nmos"), Pad("A1", track=2), Pad("B1", track=3))
 
     # Pins
     for net in ("A1", "A2", "B1"):

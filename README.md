@@ -40,7 +40,7 @@ Every transistor of the logic cells is 0.42 um (NMOS) or 0.64 um (PMOS) wide wit
 | --- | --- | --- |
 | INV_X1 | A, Y | (0.72, 1.68), (1.20, 1.68) |
 | NAND2_X1 | A, B, Y | (0.24, 1.68) and (0.72, 1.68), (1.68, 1.68), (1.20, 1.26) |
-| AOI21_X1 | A2, A1, B1, Y | (0.24, 1.68), (1.20, 1.68), (1.68, 1.68), (1.68, 1.26) |
+| AOI21_X1 | A2, A1, B1, Y | (0.24, 1.68), (1.20, 1.68), (1.68, 1.68), (2.16, 1.26) |
 
 In NAND2_X1 and AOI21_X1 the series NMOS pair sits against the VSS rail, so that the output wire runs between the NMOS straps and the gate pads. AOI21_X1's PMOS sits against the VDD rail for the same reason, with its inner node wired below it.
 
@@ -131,7 +131,7 @@ The template loader refuses a height of 3.78 um or more, a value off the 0.005 u
 | --- | --- | --- |
 | rule table | PDK PyCell `techParams` and DRC rule documentation, through `tools/read_rules.py` | `rules/sg13g2_rules.yaml` (generated, committed) |
 | devices | `src/gravel/device.py` | MOS devices and stacks, with a construction log |
-| cells | recipes in `cells/`, through `src/gravel/cell.py` | `build/gds/CELL.gds` |
+| cells | recipes in `cells/`, placed through `src/gravel/cell.py` and wired through `src/gravel/wiring.py` | `build/gds/CELL.gds` |
 | schematic | each recipe's hand-written circuit | `cdl/CELL.cdl` |
 | abstract | the layout | `lef/CELL.lef`, `lef/gravel_site.lef` |
 | model | each recipe's function, with specify delays from the committed typical Liberty | `verilog/CELL.v` |
@@ -292,11 +292,11 @@ Every cell is below its PDK cell, so `cells_below_kit_pct` is 100 % and the benc
 
 ## PCells
 
-`src/gravel/pcells.py` registers the KLayout PCell library `GRAVEL` with `nmos`, `pmos` and `stack`, and one PCell for each cell recipe, whose parameters are the devices' L and a width scale. To use them in the KLayout editor, run the module as a macro with `src` on `PYTHONPATH`. A `stack` of kind pmos draws its pSD and NWell with the rule table's enclosures, as `pmos` does, so a one-gate stack equals `pmos` on every layer that both draw. Neither draws a well tie, so place an NWell tie within the latch-up distance of the device. `nmos` and `pmos` split W into ng fingers on the grid, and a W whose fingers are too narrow to draw is refused with a message that gives the W, the ng and the finger width. A recipe PCell whose L or width scale needs more room than its recipe's sites is drawn in up to two more sites, so check its width before you place it. A variant that fits no width leaves an empty cell and KLayout logs the error. AOI21_X1 draws only while its NMOS is at least 0.30 um wide and its PMOS at most 0.71 um, and NAND2_X1 only up to scale 1.57.
+`src/gravel/pcells.py` registers the KLayout PCell library `GRAVEL` with `nmos`, `pmos` and `stack`, and one PCell for each cell recipe, whose parameters are the devices' L and a width scale. To use them in the KLayout editor, run the module as a macro with `src` on `PYTHONPATH`. A `stack` of kind pmos draws its pSD and NWell with the rule table's enclosures, as `pmos` does, so a one-gate stack equals `pmos` on every layer that both draw. Neither draws a well tie, so place an NWell tie within the latch-up distance of the device. `nmos` and `pmos` split W into ng fingers on the grid, and a W whose fingers are too narrow to draw is refused with a message that gives the W, the ng and the finger width. A recipe PCell whose L or width scale needs more room than its recipe's sites is drawn in up to two more sites, so check its width before you place it. A variant that fits no width leaves an empty cell and KLayout logs the error. AOI21_X1 draws only while its PMOS is at most 0.71 um wide (width scale 1.11), and DFFR_X1 only up to width scale 1.0. From width scale 1.58, where the wire below NAND2_X1's NMOS holds no landing, its Y pin lands on the PMOS Y strap at (1.20, 2.52).
 
 ## Tests
 
-Tests are in `tests/`. `tests/test_flow.py` tests the block flow's checks, its synthesis against the RTL in iverilog, and the stream. Its test of the flow parameters reads every expected figure from the template and the rule table, and also gives `gravel.flow.params` a template and a rule table in which every figure is changed. `tests/test_energy.py` runs the energy bench on switch-level cells (`tests/cases/energy/switch_cells.spice`) whose energy, delay, slew and leakage have hand values, such as C VDD^2 for the charge of a capacitor and 0.69 RC for a delay. Inputs the project writes are in `tests/cases/`, files from elsewhere in `tests/fixtures/`, and planted faults in `tests/faults/`. A fault is a patch that `signoff` applies to a copy of the project, never a switch in the product.
+Tests are in `tests/`. `tests/test_flow.py` tests the block flow's checks, its synthesis against the RTL in iverilog, and the stream. Its test of the flow parameters reads every expected figure from the template and the rule table, and also gives `gravel.flow.params` a template and a rule table in which every figure is changed. `tests/test_energy.py` runs the energy bench on switch-level cells (`tests/cases/energy/switch_cells.spice`) whose energy, delay, slew and leakage have hand values, such as C VDD^2 for the charge of a capacitor and 0.69 RC for a delay. Inputs the project writes are in `tests/cases/`, files from elsewhere in `tests/fixtures/`, and planted faults in `tests/faults/`. A fault is a patch that `signoff` applies to a copy of the project, never a switch in the product. For a change that must leave every layout as it was, copy `build/gds` and `build/ties` into one folder before the change and into another after it and `make cells`, then run `.venv/bin/python tools/xor_layouts.py BEFORE AFTER`. It XORs every layer of every GDS in the two folders, compares the labels, and exits with 1 on any difference and with 2 on a file that is missing on one side or cannot be read.
 
 | fault | patch changes | caught by |
 | --- | --- | --- |
