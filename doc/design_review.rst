@@ -241,13 +241,13 @@ NAND2_X1 and AOI21_X1 changed the cell layer. Stacks may sit against their rail 
    * - E3
      - AOI21_X1's P1 wire below the PMOS needs the PMOS straps to start at y = 2.33, so the PMOS can be no wider than 0.71 um (scale 1.11) although the band holds 1.05. From L 0.20 no AOI21_X1 that builds met twice sg13g2_a21oi_1's delay in the reviewer's bench (284.7 ps against 271.8 ps at L 0.20, worst arc A2 to Y rising).
      - serious
-     - None in this step. The P1 wire needs another route before the study can size AOI21_X1's PMOS past 0.71 um, and the ``release:study:energy_vs_length`` row says so. AOI21_X1 at scales 0.47 to 0.71 (NMOS narrower than 0.30 um) does not draw either, because its pads and poly no longer fit beside the shifted NMOS gates (see E8).
+     - None in this step. The P1 wire needs another route before the study can size AOI21_X1's PMOS past 0.71 um, and the ``release:study:energy_vs_length`` row says so. AOI21_X1 at scales 0.47 to 0.71 (NMOS narrower than 0.30 um) did not draw either, because its pads and poly no longer fit beside the shifted NMOS gates (see E8). It draws there since L11.
      - listed miss: ``test_logic_cell_builds_at_every_scale_up_to_its_band[AOI21_X1]`` (expected to fail)
    * - E4
      - NAND2_X1's NMOS wire zone is less than a landing tall from NMOS W 0.66 (scale 1.58), and the Y wire silently left the pin tracks.
      - minor
-     - ``route`` raises when it is asked for a landing that no pin track in its zone holds.
-     - ``test_route_refuses_a_landing_that_no_pin_track_in_its_zone_holds``; listed miss: ``test_logic_cell_builds_at_every_scale_up_to_its_band[NAND2_X1]``
+     - ``route`` raises when it is asked for a landing that no pin track in its zone holds. Since L11, NAND2_X1 lands Y on its PMOS strap there instead.
+     - ``test_route_refuses_a_landing_that_no_pin_track_in_its_zone_holds`` (now on NAND2_X1 at L 0.27 um and scale 1.6); ``test_logic_cell_builds_at_every_scale_up_to_its_band[NAND2_X1]``, a listed miss until L11
    * - E5
      - INV_X1 could not be drawn at scales 0.47 to 0.71, because a narrow NMOS moves its Y contact 0.03 um from the PMOS's when the gates line up.
      - minor
@@ -446,6 +446,81 @@ The flow at commit e1b3c77 was given, with the requirements for the routed block
      - ``test_stream_places_each_cells_own_gds`` (XOR on every layer of each of the six cells, instance places and mirrors); ``test_stream_stops_on_a_master_without_gds``; ``test_stream_stops_on_a_missing_def``
 
 The reviewer also checked the tap measure against the PDK's rules. LU.a limits the distance from any P+ Activ in NWell to an nSD NWell tie, and LU.b the distance from any N+ Activ in PWell to a pSD PWell tie, both to 20 um. The ties' Activ lies from x = 0.34 to 1.10 um inside the 1.44 um TAP, so measuring to the TAP's far edge overstates the distance to the nearest tie by at least 1.10 um. The vertical offset from a logic cell's NMOS Activ to the substrate tie is at most 0.89 um, which adds less than 0.03 um. In the block, the taps stand 36.0 um apart within a row, and the worst reach is 18.72 um. With ``tapcell -distance 20``, the check stops the stage with "reaches 20.16 um". Every row in every variant started and ended with TAP, with no gap and no overlap.
+
+Review of NAND2_X1, AOI21_X1, DFFR_X1 and the routed block
+----------------------------------------------------------
+
+A review of the three landings before the repairs, with probes run as a new user would run them, found the cases below. Each one is a test or a run here, with its result before and after the fix.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 8 27 25
+
+   * - label
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - L1
+     - With ``.B(en)`` removed from ``u_carry`` in a copy of ``flow/gravel_block.v``, Yosys ``check -assert``, the netlist check, OpenROAD, the stream and ``signoff run --only routed`` all passed at commit 0a1684b, and the RTL testbench printed ``errors 0 alarms x wraps x``, because ``!==`` takes an x in both models as a match.
+     - serious
+     - The netlist check takes each instance's pins from its recipe and refuses an input that is left out or empty, a pin the cell does not have, a pin connected twice and a positional connection. The testbench counts any x or z on a netlist output as an error.
+     - ``test_netlist_refuses`` (an input left out and ``.B()``, among others); ``test_bench_counts_an_unknown_output_that_both_models_share``; ``test_floating_gate_input_is_refused_by_the_netlist_check_and_the_bench``, which synthesises the edited design: Yosys passes it, the netlist check stops with "input B of NAND2_X1 u_carry is left out", and the testbench counts 1,844 errors
+   * - L2
+     - The block flow judged that every row cell is placed and that the placed masters are row cells, the Liberty tests compared voltage, temperature and area, and ``tests/test_cells.py`` compared each recipe's site count with a table of kit sites. ``signoff`` routed, liberty and goals judge each of these.
+     - minor
+     - The repeats are gone, with the README's lines on them. The generator's own refusals stay, because they keep it from writing shapes that it knows to be wrong, and ``check_power_grid`` stays for H5.
+     - ``signoff run`` routed, liberty and goals; ``test_power_grid_not_found_whole_fails``
+   * - L3
+     - ``test_flow_parameters_follow_the_template`` asserted literals (0.42, 0.24, 1.44, 20), so a ``params.py`` with hard-coded values passed it.
+     - minor
+     - The test takes every expected value from the template and the rule table, and a second test feeds the parameters a template and a rule table in which every figure differs.
+     - ``test_flow_parameters_follow_the_template``; ``test_flow_parameters_follow_a_changed_template_and_rule_table``, which fails on a ``params.py`` with the track pitch written in
+   * - L4
+     - With ``latch_up_ntap`` removed from the rule table, ``make`` built every cell and only ``python -m gravel.flow.params`` failed, with an AttributeError.
+     - serious
+     - The loader holds the 36 keys that any stage reads and refuses a table without one, naming the key and the file, before anything is built. ``make`` now stops with "rule table has no latch_up_ntap".
+     - ``tests/test_rules.py``: each listed key removed in turn, two keys removed, the unread keys removed, a scan of the sources that must find exactly the listed keys, and a recording of every key that a library build reads
+   * - L5
+     - The device builder refused ``W 0.35, ng 4`` as "W 0.085 um is below the minimum".
+     - minor
+     - The message gives the W and ng asked for and the finger width that breaks the rule.
+     - the finger-width tests in ``tests/test_invariants.py`` (W 0.60 with 4 gates drawn, W 0.595 refused, the message of W 0.35); the ``pmos`` PCell's error layer in ``tests/test_pcells.py``
+   * - L6
+     - The ``stack`` PCell of kind pmos drew no pSD and no NWell, so the PDK's DRC deck read a user's PMOS stack as N+ Activ in the substrate (LU.b).
+     - serious
+     - The stack PCell draws pSD and NWell as the single device does. The cells draw their own wells and did not change.
+     - the XOR of a one-gate stack against the ``pmos`` and ``nmos`` PCells on every shared layer at five sizes, and the enclosure test of a two-gate pmos stack, in ``tests/test_pcells.py``
+   * - L7
+     - AOI21_X1's B1 (1.68, 1.68) and Y (1.68, 1.26) could be reached from one Metal2 column only.
+     - minor
+     - Y lands at (2.16, 1.26), on pin track 4 at the end of its wire, a column that no other pin uses. A cell layer function lists the columns in which each pin can land, and a test refuses any cell in which two pins can land in one column only, the same one.
+     - ``test_no_two_pins_share_their_only_landing_column`` on every cell; ``test_shared_column_finder_sees_two_pins_landing_only_in_one_column`` with the old AOI21_X1 landings as its failing case; ``signoff run`` drc, lvs, lef and abutment on the new layout
+   * - L8
+     - No gravel LEF held antenna data, so no flow could check antennas on a block of gravel cells.
+     - serious
+     - The LEF writer extracts each pin's net from the layout and writes ANTENNAGATEAREA on inputs and ANTENNADIFFAREA on outputs. The block flow runs ``check_antennas`` and fails on a violation. ANTENNA_X1, which repair needs, waits for the second batch (H4). DFFR_X1's D reaches the master gate's diffusion and no gate, so it carries a diffusion area only.
+     - ``test_inv_gate_area_of_a_matches_the_hand_calculation`` (0.1378 um2) and ``test_inv_diffusion_area_of_y_matches_the_hand_calculation`` (0.3604 um2) in ``tests/test_lef.py``; the antenna report tests in ``tests/test_flow.py``; the block stage (no violation, 619 gate pins judged); listed miss ``test_every_input_of_a_logic_cell_has_a_gate_area[DFFR_X1-D]``
+   * - L9
+     - The fault entry of dffr_master_cut named a keeper that the cell does not have, the flip-flop's recipe gave keeper lengths and failing corners that disagreed with G1 and a ratio of 1.18 for 506 over 431 ns, and said that no write is ratioed. This review cited the plan by step number, pointed C4, D8 and D9 at a dropped row and said that every finding was fixed before any cell was drawn.
+     - minor
+     - Each statement is corrected or dropped. The recipe cites its figures as this review's (G1, F3), and G1 now says that writes are not ratioed outside the overlap of CN and CP.
+     - the text itself
+   * - L10
+     - The class CellLayout held 529 of ``cell.py``'s 627 lines, and DFFR_X1's clearance arithmetic lived in its recipe under names such as ``k1n``, ``n0`` to ``n7`` and ``t1`` to ``t5``.
+     - minor
+     - ``src/gravel/wiring.py`` holds the tracks, straps, landings, jumpers, bridges and both spacing refusals, and ``cell.py`` keeps placement and the shapes by net (248 lines). DFFR_X1's clearances are named methods of the cell layer (``room_to_gate_with_pad``, ``room_to_leaning_contact``, ``start_for_far_contact``, ``first_landing_after`` and others), its stages and tracks have names (``master_hold``, ``cp_track`` and so on), and ``sites_for`` is gone. The aoi21_swap and dffr_master_cut patches were re-based in the same commits (H6).
+     - ``tools/xor_layouts.py`` between the layouts of commit 0a1684b and the split found no difference on any layer of the six cells and the tie row, and none over 246 PCell variants; ``tests/test_xor_layouts.py``; ``tests/test_wiring.py`` (the moved tests with unchanged assertions, and tests of the new methods); ``signoff run`` faults, 5 of 5 caught
+   * - L11
+     - AOI21_X1 did not draw at width scales 0.47 to 0.71 or above 1.11, NAND2_X1 above 1.57 and DFFR_X1 above 1.0, and DFFR_X1 at L 0.25 with scale 0.5 stopped with "nmos stack leaves the cell", which no test covered.
+     - serious
+     - AOI21_X1 widens the stack with the shorter gate-to-contact distance beside each contact, as the rail pair does, so it draws at width scales 0.47 to 0.71 in 5 sites. NAND2_X1 lands Y on its PMOS strap where the wire below the NMOS holds no landing, so it draws up to scale 1.64 at L 0.13 um. AOI21_X1 above scale 1.11 (E3) and DFFR_X1 above 1.0 (F2) still do not draw, nor DFFR_X1 at L 0.25 with scale 0.5, nor at any scale from 0.40 to 0.71 from L 0.23 um, and the ``release:study:energy_vs_length`` row says so.
+     - ``test_aoi21_builds_at_every_scale_up_to_its_p1_wire_limit_in_five_sites``; ``test_nand2_lands_y_on_its_pmos_strap_once_the_nmos_zone_holds_no_landing``; a scratch ``signoff run`` of 13 mended variants (drc, lvs, lef and abutment), not part of CI; listed misses ``test_dffr_builds_at_l_025_and_scale_05``, ``test_logic_cell_builds_at_every_scale_up_to_its_band[AOI21_X1]`` and ``[DFFR_X1]``
+   * - L12
+     - The flow's utilisation was fixed at 60 %, and the claim that the block routes clean up to 80 % named no run.
+     - minor
+     - ``make block UTILISATION=N`` sets it, 60 % in CI. The sweep at commit a88db78 routed clean at 60, 70 and 75 % (78.2 % logic) and passed ``signoff`` routed each time. At 80 % global placement stopped with GPL-0301, because its pin-density padding took the cells to 101.6 % of the free area.
+     - the README's utilisation table; ``test_place_and_route_refuses_a_missing_or_wrong_utilisation``; ``test_makefile_passes_the_utilisation_to_place_and_route``
 
 Review of the plan change after the routed block
 ------------------------------------------------
