@@ -163,7 +163,7 @@ AOI21_X1's B1 has three arcs (A1 A2 = 00, 01 and 10), each with its own `when` a
 
 The Verilog models carry a `specify` block whose delays are the typical Liberty's `cell_rise` and `cell_fall` at an input slew of 0.08 ns and a load of 5 fF (the third row and column), one path for each arc, with the arc's `sdf_cond` as its condition.
 
-These are the committed Liberty's figures, as `make char` wrote them at commit 17dcb3f (and again, byte for byte, at 6dbcf62). Delays are at an input slew of 0.08 ns into 13.5 fF, the least and greatest over a cell's arcs, and capacitance is the mean of rise and fall.
+These are the committed Liberty's figures, as `make views` wrote them at commit ec5f592, after AOI21_X1's Y landing moved (and again, byte for byte, in `make views` at commit 89e9129). Delays are at an input slew of 0.08 ns into 13.5 fF, the least and greatest over a cell's arcs, and capacitance is the mean of rise and fall.
 
 | cell | corner | pin capacitance (fF) | mean leakage (pW) | rising output (ps) | falling output (ps) |
 | --- | --- | --- | --- | --- | --- |
@@ -172,7 +172,7 @@ These are the committed Liberty's figures, as `make char` wrote them at commit 1
 | AOI21_X1 | typ_1p20V_25C | A1 2.08, A2 2.01, B1 2.23 | 56.1 | 149.9 to 204.4 | 101.6 to 166.2 |
 | INV_X1 | slow_1p08V_125C | A 1.84 | 165.1 | 153.5 | 143.1 |
 | NAND2_X1 | slow_1p08V_125C | A 2.09, B 1.89 | 169.5 | 158.2 to 161.1 | 237.4 to 243.2 |
-| AOI21_X1 | slow_1p08V_125C | A1 2.00, A2 1.93, B1 2.17 | 236.6 | 220.3 to 309.0 | 148.0 to 262.2 |
+| AOI21_X1 | slow_1p08V_125C | A1 2.00, A2 1.93, B1 2.16 | 236.6 | 220.3 to 309.0 | 147.9 to 262.2 |
 
 TAP and FILL1 are in the Liberty as cells without logic: area and supply pins, marked `dont_touch` and `dont_use`, and FILL1 also `is_filler_cell`. The characteriser writes them into both corners.
 
@@ -275,7 +275,7 @@ make energy
 
 `make kit-extracted` writes the PDK cells' extracted netlists, `sg13g2_dfrbp_1` included, into `build/extracted/` through `signoff/kit.toml`, for studies that run outside `signoff`. The energy bench takes its own extraction from `signoff` instead.
 
-These figures come from `signoff run signoff/gravel.toml --only spec -v` at commit ed3dc19, at typ_1p20V_25C (tt, 1.2 V, 25 C), and the input wiring from `make energy` at the merge of the bench into the main line. The input slew came to 53.69 ps after 3 iterations.
+These figures come from the energy bench in the `signoff run` of `make test` at commit ca80722, at typ_1p20V_25C (tt, 1.2 V, 25 C). The input slew came to 53.69 ps after 3 iterations.
 
 | cell | total (fJ) | own (fJ) | input (fJ) | input wiring (fF) | leakage (pW) | delay at 13.47 fF, mean / worst (ps) | delay at 40.41 fF, mean / worst (ps) |
 | --- | --- | --- | --- | --- | --- | --- | --- |
@@ -283,7 +283,7 @@ These figures come from `signoff run signoff/gravel.toml --only spec -v` at comm
 | sg13g2_inv_1 | 13.690 | 3.992 | 2.228 | 0.361 | 58.0 | 65.5 / 69.4 | 132.5 / 144.0 |
 | NAND2_X1 | 12.826 | 3.127 | 1.503 | 0.472 | 40.1 | 122.4 / 144.5 | 287.8 / 346.1 |
 | sg13g2_nand2_1 | 14.733 | 5.035 | 2.349 | 0.454 | 73.7 | 84.4 / 96.8 | 176.7 / 206.7 |
-| AOI21_X1 | 13.447 | 3.749 | 1.536 | 0.554 | 56.1 | 146.6 / 194.2 | 346.4 / 461.9 |
+| AOI21_X1 | 13.446 | 3.748 | 1.534 | 0.553 | 56.1 | 146.6 / 194.2 | 346.4 / 461.9 |
 | sg13g2_a21oi_1 | 15.274 | 5.576 | 2.264 | 0.430 | 104.7 | 99.5 / 133.0 | 213.1 / 288.0 |
 
 Every cell is below its PDK cell, so `cells_below_kit_pct` is 100 % and the bench printed no miss. Against its PDK cell, each cell takes 0.87 to 0.89 times the total energy, 0.62 to 0.67 times the own energy and 0.54 to 0.56 times the leakage. Its worst delay is 1.41 to 1.49 times the PDK cell's at 13.47 fF and 1.58 to 1.68 times at 40.41 fF. The bench does not judge delay. NAND2_X1 has 4 % and AOI21_X1 29 % more input wiring than their PDK cells, from the poly runs that join the rail-side gates to their pads (design review E6), while INV_X1 has 9 % less; in every pair the whole input energy is still lower, because the gates are narrower.
