@@ -6,7 +6,7 @@ import pytest
 
 from gravel.cell import CellError, CellLayout
 from gravel.wiring import Pad
-from gravel.geometry import box, new_layout
+from gravel.geometry import boxes_region, new_layout
 from gravel.library import WIDER, draw_cell, draw_variant, recipe, recipes
 from gravel.rules import load_rules
 from gravel.template import load_template, via1_landing
@@ -16,10 +16,7 @@ TEMPLATE = load_template(rules=RULES)
 
 
 def region(boxes):
-    result = kdb.Region()
-    for x1, y1, x2, y2 in boxes:
-        result.insert(box(x1, y1, x2, y2))
-    return result.merged()
+    return boxes_region(boxes).merged()
 
 
 def landings(pin, width):

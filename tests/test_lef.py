@@ -4,7 +4,7 @@ import re
 import klayout.db as kdb
 import pytest
 
-from gravel.geometry import LAYERS, box
+from gravel.geometry import LAYERS, box, boxes_region
 from gravel.library import draw_cell, recipe, recipes
 from gravel.rules import load_rules
 from gravel.template import load_template
@@ -49,10 +49,7 @@ def replace(cell, name, region):
 
 
 def pin_region(cell, net):
-    result = kdb.Region()
-    for x1, y1, x2, y2 in cell.pins[net]:
-        result.insert(box(x1, y1, x2, y2))
-    return result
+    return boxes_region(cell.pins[net])
 
 
 # Hand calculation from the rule table

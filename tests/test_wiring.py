@@ -1,9 +1,8 @@
 # Cell wiring
-import klayout.db as kdb
 import pytest
 
 from gravel.cell import CellError, CellLayout
-from gravel.geometry import box, new_layout
+from gravel.geometry import boxes_region, new_layout
 from gravel.library import draw_cell, recipe
 from gravel.rules import load_rules
 from gravel.template import load_template, via1_landing
@@ -14,10 +13,7 @@ TEMPLATE = load_template(rules=RULES)
 
 
 def region(boxes):
-    result = kdb.Region()
-    for x1, y1, x2, y2 in boxes:
-        result.insert(box(x1, y1, x2, y2))
-    return result.merged()
+    return boxes_region(boxes).merged()
 
 
 def blank(sites=4):

@@ -50,6 +50,14 @@ def box(x1, y1, x2, y2):
     return kdb.Box(to_dbu(min(x1, x2)), to_dbu(min(y1, y2)), to_dbu(max(x1, x2)), to_dbu(max(y1, y2)))
 
 
+def boxes_region(boxes):
+    """A region of boxes given in um, unmerged."""
+    result = kdb.Region()
+    for x1, y1, x2, y2 in boxes:
+        result.insert(box(x1, y1, x2, y2))
+    return result
+
+
 class Drawing:
     """A cell with named kit layers, drawn in um."""
 

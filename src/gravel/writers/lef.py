@@ -1,7 +1,7 @@
 # LEF writer
 import klayout.db as kdb
 
-from gravel.geometry import DBU, LAYERS
+from gravel.geometry import DBU, LAYERS, boxes_region
 
 DIRECTIONS = {"input": "INPUT", "output": "OUTPUT"}
 
@@ -83,9 +83,7 @@ def antenna_areas(top, pins):
     # Find the one net under each pin and sum its gates and diffusion
     areas = {}
     for pin, boxes in pins.items():
-        region = kdb.Region()
-        for x1, y1, x2, y2 in boxes:
-            region.insert(kdb.Box(round(x1 / DBU), round(y1 / DBU), round(x2 / DBU), round(y2 / DBU)))
+        region = boxes_region(boxes)
         under = [net for net in nets
                  if not (extractor.shapes_of_net(net, layers["metal"], True) & region).is_empty()]
         if region.is_empty() or not under:
@@ -140,9 +138,7 @@ def macro(module, cell, template):
     antennas = antenna_lines(module, cell)
     covered = kdb.Region()
     for net in list(module.PINS) + ["VDD", "VSS"]:
-        region = kdb.Region()
-        for x1, y1, x2, y2 in cell.pins.get(net, []):
-            region.insert(kdb.Box(round(x1 / DBU), round(y1 / DBU), round(x2 / DBU), round(y2 / DBU)))
+        region = boxes_region(cell.pins.get(net, []))
         covered += region
         lines.append(f"  PIN {net}")
         if net in module.PINS:
