@@ -519,7 +519,7 @@ A review of the three landings before the repairs, with probes run as a new user
    * - L12
      - The flow's utilisation was fixed at 60 %, and the claim that the block routes clean up to 80 % named no run.
      - minor
-     - ``make block UTILISATION=N`` sets it, 60 % in CI. The sweep at commit a88db78 routed clean at 60, 70 and 75 % (78.2 % logic) and passed ``signoff`` routed each time. At 80 % global placement stopped with GPL-0301, because its pin-density padding took the cells to 101.6 % of the free area.
+     - ``make block UTILISATION=N`` sets it, 60 % in CI. The sweep at commit 2cc2a4f (and before it at a88db78) routed clean at 60, 70 and 75 % (78.2 % logic) and passed ``signoff`` routed each time. At 80 % global placement stopped with GPL-0301, because its pin-density padding took the cells to 101.6 % of the free area.
      - the README's utilisation table; ``test_place_and_route_refuses_a_missing_or_wrong_utilisation``; ``test_makefile_passes_the_utilisation_to_place_and_route``
 
 Review of the plan change after the routed block

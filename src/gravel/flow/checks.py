@@ -172,34 +172,37 @@ def synth_cells(path, library):
 
 # LEF sizes
 
-def lef_sizes(folder):
-    """(width, height) in um of every MACRO and SITE in the LEF files of a folder."""
-    sizes = {}
+def lef_groups(folder):
+    """(path, kind, name, body) of every MACRO and SITE in the LEF files of a folder."""
     files = sorted(Path(folder).glob("*.lef"))
     if not files:
         raise FlowError(f"{folder}: no LEF file")
     for path in files:
         text = read_text(path, "LEF")
         for kind, name, body in re.findall(r"^(MACRO|SITE)\s+(\S+)(.*?)^END\s+\2\b", text, flags=re.M | re.S):
-            size = re.search(r"^\s*SIZE\s+([\d.]+)\s+BY\s+([\d.]+)\s*;", body, flags=re.M)
-            if not size:
-                raise FlowError(f"{path}: {kind} {name} has no SIZE")
-            sizes[name] = (float(size.group(1)), float(size.group(2)))
+            yield path, kind, name, body
+
+
+def lef_sizes(folder):
+    """(width, height) in um of every MACRO and SITE in the LEF files of a folder."""
+    sizes = {}
+    for path, kind, name, body in lef_groups(folder):
+        size = re.search(r"^\s*SIZE\s+([\d.]+)\s+BY\s+([\d.]+)\s*;", body, flags=re.M)
+        if not size:
+            raise FlowError(f"{path}: {kind} {name} has no SIZE")
+        sizes[name] = (float(size.group(1)), float(size.group(2)))
     return sizes
 
 
 def lef_gate_pins(folder):
     """The pins of every MACRO in the LEF files of a folder that carry an ANTENNAGATEAREA."""
     pins = {}
-    files = sorted(Path(folder).glob("*.lef"))
-    if not files:
-        raise FlowError(f"{folder}: no LEF file")
-    for path in files:
-        text = read_text(path, "LEF")
-        for name, body in re.findall(r"^MACRO\s+(\S+)(.*?)^END\s+\1\b", text, flags=re.M | re.S):
-            pins[name] = sorted(pin for pin, pin_body in
-                                re.findall(r"^\s*PIN\s+(\S+)(.*?)^\s*END\s+\1\b", body, flags=re.M | re.S)
-                                if re.search(r"^\s*ANTENNAGATEAREA\s", pin_body, flags=re.M))
+    for _, kind, name, body in lef_groups(folder):
+        if kind != "MACRO":
+            continue
+        pins[name] = sorted(pin for pin, pin_body in
+                            re.findall(r"^\s*PIN\s+(\S+)(.*?)^\s*END\s+\1\b", body, flags=re.M | re.S)
+                            if re.search(r"^\s*ANTENNAGATEAREA\s", pin_body, flags=re.M))
     return pins
 
 

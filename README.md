@@ -212,9 +212,9 @@ A report or log that is missing, or a line that the checks cannot parse, also fa
 
 `check_power_grid` stays in the flow although `signoff` routed runs LVS on the block. With nine Via1 to Via3 stacks removed from one row's VSS rail, `signoff` routed still passed, because extraction joins the rail to VSS through TAP's substrate ties (design review H5). `check_power_grid` follows the supply's metal and vias only.
 
-`check_antennas` compares the routed wires of each net with the gate area on it, by the technology LEF's antenna ratios, and judges only the input pins to which the cells' LEF gives an `ANTENNAGATEAREA`. The LEF lets a flow check antennas, not yet repair them, because repair needs the diode cell of the second batch (ANTENNA_X1), so a violation stops the flow. At commit a88db78 the cells' LEF has no antenna data, and `check_antennas` judged 0 gate pins on the block's 336 nets in `make block`.
+`check_antennas` compares the routed wires of each net with the gate area on it, by the technology LEF's antenna ratios, and judges only the input pins to which the cells' LEF gives an `ANTENNAGATEAREA`. The LEF lets a flow check antennas, not yet repair them, because repair needs the diode cell of the second batch (ANTENNA_X1), so a violation stops the flow. With the cells' antenna data, `check_antennas` judges 619 gate pins on the block's 336 nets and finds no violation (table below).
 
-The block as the block stage of `make test` built it at commit 674f98a on 2026-12-20 (OpenROAD 26Q2, Yosys 0.69, 2 threads), with `signoff run` routed in the same run:
+The block as `make block-flow` built it at commit 2cc2a4f on 2026-12-20 (OpenROAD 26Q2, Yosys 0.69, 2 threads), with `signoff run signoff/gravel.toml --only routed -j 2 -v` after it:
 
 | figure | value |
 | --- | --- |
@@ -224,12 +224,13 @@ The block as the block stage of `make test` built it at commit 674f98a on 2026-1
 | core area | 5,464.2 um2 (73.92 by 73.92 um; die 83.85 by 87.69 um) |
 | utilisation | 60.5 % logic, 68.7 % with the taps |
 | farthest row cell point from the far edge of a TAP | 18.72 um, against the latch-up distance of 20 um |
-| wire length | 4,250 um (Metal2 2,442, Metal3 1,798, Metal4 10) |
+| wire length | 4,266 um (Metal2 2,396, Metal3 1,829, Metal4 39) |
 | detailed-router violations | 0 |
 | cell pins without an access point | 0 |
 | supplies | VDD and VSS whole in `check_power_grid` |
-| `signoff` routed | uses all six row cells; LVS 1,986 devices match; no violation in the PDK's KLayout DRC deck (22 s) |
-| stage time | block 33 s (synthesis, place and route, checks and stream), on 2 cores |
+| antennas | no violation in `check_antennas`, 619 gate pins judged on 336 nets |
+| `signoff` routed | uses all six row cells; LVS 1,986 devices match; no violation in the PDK's KLayout DRC deck (15 s) |
+| stage time | 19 s (synthesis, place and route, checks and stream), on 2 cores |
 
 ![The routed block: Metal1 to Metal5 and their vias](doc/gravel_block.png)
 
@@ -237,14 +238,14 @@ The picture is `doc/gravel_block.png`, drawn from `build/block/6_final.gds` by `
 
 ### Utilisation sweep
 
-The sweep ran `make block UTILISATION=N` and then `signoff run signoff/gravel.toml --only routed -j 2` at commit a88db78 (OpenROAD 26Q2, Yosys 0.69, 2 threads), one value after another in `build/block/`. The cell count is 325 after synthesis in every run. Logic utilisation is that of the routed check, with the taps in parentheses, and the times are those of `make block` and of `signoff`.
+The sweep ran `make block-flow UTILISATION=N` and then `signoff run signoff/gravel.toml --only routed -j 2` at commit 2cc2a4f (OpenROAD 26Q2, Yosys 0.69, 2 threads), one value after another in `build/block/`, with the cells already built. The cell count is 325 after synthesis in every run. Logic utilisation is that of the routed check, with the taps in parentheses, and the times are those of `make block` and of `signoff`.
 
 | `UTILISATION` | logic utilisation (%) | core area (um2) | rows | wire length (um) | router violations | routed check | `signoff` routed | time (s) |
 | --- | --- | --- | --- | --- | --- | --- | --- | --- |
-| 60 | 60.5 (68.7) | 5,464.2 | 22 | 4,250 | 0 | pass | pass, LVS 1,986 devices match, no DRC violation | 17, 16 |
-| 70 | 71.7 (79.4) | 4,612.6 | 20 | 4,044 | 0 | pass | pass, LVS 1,986 devices match, no DRC violation | 17, 17 |
-| 75 | 78.2 (86.1) | 4,228.8 | 19 | 4,317 | 0 | pass | pass, LVS 1,986 devices match, no DRC violation | 23, 18 |
-| 80 | 81.2 in the floorplan | 4,075.5 | 19 | not routed | not routed | not reached | fails, no `6_final.odb` | 3, 1 |
+| 60 | 60.5 (68.7) | 5,464.2 | 22 | 4,266 | 0 | pass | pass, 8 of 8 items | 17, 15 |
+| 70 | 71.7 (79.4) | 4,612.6 | 20 | 4,173 | 0 | pass | pass, 8 of 8 items | 17, 14 |
+| 75 | 78.2 (86.1) | 4,228.8 | 19 | 4,243 | 0 | pass | pass, 8 of 8 items | 18, 15 |
+| 80 | 81.2 in the floorplan | 4,075.5 | 19 | not routed | not routed | not reached | fails, no `6_final.odb` | 2, 1 |
 
 At 80 % global placement stops with `[ERROR GPL-0301] Utilization 101.597 % exceeds 100%`. Its pin-density padding adds 493.6 um2 to the 3,307.9 um2 of the movable cells, which is more than the 3,741.7 um2 that the fixed TAP cells leave of the core. At 75 % the same padding takes the placer's utilisation to 97.6 %, and the block routes clean at 78.2 % logic utilisation.
 
