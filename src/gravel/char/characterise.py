@@ -6,7 +6,7 @@ import time
 from pathlib import Path
 
 from gravel import ROOT
-from gravel.char import combinational, decks
+from gravel.char import combinational, decks, sequential
 from gravel.char.combinational import CharError
 from gravel.char.decks import DeckError
 from gravel.char.pool import RunError, run_all
@@ -17,42 +17,112 @@ EXTRACTED = BUILD / "extracted"
 
 
 def characterised(module):
-    """Cells that this characteriser measures: logic without state."""
-    return bool(module.FUNCTION) and getattr(module, "STATE", None) is None
+    """Cells that this characteriser measures: logic, with or without state."""
+    return bool(module.FUNCTION)
 
 
-def corner_results(modules, corner, netlists, out, workers=None):
-    """Leakage, then every arc's tables, of each module at one corner."""
+def is_sequential(module):
+    return getattr(module, "STATE", None) is not None
+
+
+def corner_results(modules, corner, netlists, out, workers=None, clock_bound=None):
+    """Leakage, then every arc's tables, of each module at one corner.
+
+    clock_bound is the CLK slew bound of the flip-flops, which holds their CLK index.
+    """
     folder = Path(out) / "char" / corner["name"]
     init = decks.spiceinit()
+    measures = {**combinational.MEASURES, **{f"ff_{name}": function for name, function in sequential.MEASURES.items()}}
     netlist = {module.NAME: Path(netlists) / f"{module.NAME}.spice" for module in modules}
+    logic = [module for module in modules if not is_sequential(module)]
+    flops = [module for module in modules if is_sequential(module)]
+    if flops and clock_bound is None:
+        raise CharError("the flip-flops need the CLK slew bound, which was not given")
 
-    # Leakage first, because each arc's energy leaves out the leakage of its two states
-    leak_tasks = [combinational.leakage_task(module, corner, netlist[module.NAME]) for module in modules]
-    leakage, runs, cpu = run_all(leak_tasks, folder, combinational.MEASURES, init, workers)
+    # Leakage first, because each combinational arc's energy leaves out the leakage of its
+    # two states, and the flip-flops' CLK-to-Q, which sets the time their benches settle
+    first = [combinational.leakage_task(module, corner, netlist[module.NAME]) for module in logic]
+    first += [ff(sequential.calibration_task(module, corner, netlist[module.NAME])) for module in flops]
+    found, runs, cpu = run_all(first, folder, measures, init, workers)
 
-    arc_tasks, owners = [], {}
-    for module in modules:
+    tasks, owners = [], {}
+    for module in logic:
         for arc in combinational.arcs(module):
-            found = leakage[f"{module.NAME}_leakage"]
-            for task in combinational.arc_tasks(module, arc, corner, netlist[module.NAME], found):
-                arc_tasks.append(task)
+            leakage = found[f"{module.NAME}_leakage"]
+            for task in combinational.arc_tasks(module, arc, corner, netlist[module.NAME], leakage):
+                tasks.append(task)
                 owners[task.name] = (module.NAME, arc, int(task.name.rsplit("_s", 1)[1]))
-    rows, arc_runs, arc_cpu = run_all(arc_tasks, folder, combinational.MEASURES, init, workers)
+    settles = {}
+    for module in flops:
+        settle = sequential.settle_of(found[f"{module.NAME}_calibration"]["clock_to_q"])
+        settles[module.NAME] = settle
+        tasks += [ff(task) for task in flop_tasks(module, corner, netlist[module.NAME], settle, clock_bound)]
+    rows, more_runs, more_cpu = run_all(tasks, folder, measures, init, workers)
 
     results = {}
-    for module in modules:
+    for module in logic:
         arc_list = combinational.arcs(module)
         by_arc = {arc: [None] * len(combinational.SLEWS) for arc in arc_list}
         for name, (cell, arc, slew) in owners.items():
             if cell == module.NAME:
                 by_arc[arc][slew] = rows[name]
-        results[module.NAME] = combinational.assemble(module, arc_list, leakage[f"{module.NAME}_leakage"], by_arc)
-    return results, runs + arc_runs, cpu + arc_cpu
+        results[module.NAME] = combinational.assemble(module, arc_list, found[f"{module.NAME}_leakage"], by_arc)
+    for module in flops:
+        results[module.NAME] = flop_results(module, corner, rows, found, clock_bound, settles[module.NAME])
+    return results, runs + more_runs, cpu + more_cpu
 
 
-def index():
-    return {"slews": list(combinational.SLEWS), "loads": list(combinational.LOADS)}
+def ff(task):
+    """A flip-flop task under the pool's name for its measurement."""
+    task.measure = f"ff_{task.measure}"
+    return task
+
+
+def flop_tasks(module, corner, netlist, settle, clock_bound):
+    clocks = clock_slews(clock_bound)
+    pins = sequential.pins_of(module)
+    slews_by_pin = {pins.clock: clocks, pins.data: list(combinational.SLEWS), pins.clear: list(combinational.SLEWS)}
+    return [
+        sequential.leakage_task(module, corner, netlist, settle),
+        *sequential.arc_tasks(module, corner, netlist, settle, clocks),
+        *sequential.walk_tasks(module, corner, netlist, settle, slews_by_pin),
+        *sequential.constraint_tasks(module, corner, netlist, settle,
+                                     sequential.table_slews(combinational.SLEWS), sequential.table_slews(clocks)),
+    ]
+
+
+def flop_results(module, corner, rows, found, clock_bound, settle):
+    name = module.NAME
+    clocks = clock_slews(clock_bound)
+    clock_rows = [rows[f"{name}_clock_s{index}"] for index in range(len(clocks))]
+    clear_rows = {(clock, data): [rows[f"{name}_clear_c{clock}_d{data}_s{index}"]
+                                  for index in range(len(combinational.SLEWS))]
+                  for clock in (0, 1) for data in (0, 1)}
+    walks = [rows[f"{name}_walk_s{index}"] for index in range(len(clocks))]
+    searches = {task_name: result for task_name, result in rows.items()
+                if task_name.startswith(f"{name}_") and isinstance(result, dict) and "values" in result}
+    calibration = {**found[f"{name}_calibration"], "settle": settle}
+    return sequential.assemble(module, corner, rows[f"{name}_leakage"], clock_rows, clear_rows, walks, searches,
+                               clocks, calibration, clock_bound)
+
+
+def clock_slews(bound):
+    """The CLK slew index: the data index where the bound allows it, else 7 steps up to the bound."""
+    slews = list(combinational.SLEWS)
+    if bound >= slews[-1]:
+        return slews
+    ratio = (bound / slews[0]) ** (1 / (len(slews) - 1))
+    return [slews[0] * ratio ** index for index in range(len(slews))]
+
+
+def index(clock_bound=None):
+    """The corner's table indexes; with a CLK slew bound, the flip-flops' too."""
+    found = {"slews": list(combinational.SLEWS), "loads": list(combinational.LOADS)}
+    if clock_bound is not None:
+        clocks = clock_slews(clock_bound)
+        found.update(clock_slews=clocks, constraint_slews=sequential.table_slews(combinational.SLEWS),
+                     constraint_clock_slews=sequential.table_slews(clocks))
+    return found
 
 
 def main(argv=None):

@@ -148,6 +148,122 @@ def transient(title, corner, netlist, cell, pins, runs, kit_root=None):
     return "\n".join(lines + control(body)) + "\n", vectors
 
 
+def sequence_circuit(title, corner, netlist, cell, inputs, first, options="", kit_root=None):
+    """The circuit of a sequence deck, each input a PWL source starting as the first run's, and
+    the vectors that every run writes."""
+    port_list = ports(netlist, cell)
+    vdd = corner["vdd"]
+    lines = header(title, corner, netlist, kit_root)
+    lines.append(instance(cell, port_list))
+    lines += [f"vvdd vdd 0 {vdd}", "vvss vss 0 0"]
+    for pin in inputs:
+        if pin not in port_list:
+            raise DeckError(f"{title}: {cell} has no port {pin}")
+        if pin not in first["waves"]:
+            raise DeckError(f"{title}: the first run gives no wave for {pin}")
+        lines.append(f"v{node(pin)} {node(pin)} 0 pwl({pwl(first['waves'][pin])})")
+    outputs = [port for port in port_list if port not in inputs and port not in ("VDD", "VSS")]
+    for output in outputs:
+        lines.append(f"cload_{node(output)} {node(output)} 0 1f")
+    lines.append(f".option {TRANSIENT_OPTIONS} abstol={vdd * 1e-9:.6g} {options}".rstrip())
+    vectors = [*(f"v({node(pin)})" for pin in inputs), *(f"v({node(output)})" for output in outputs),
+               *(f"i(v{node(pin)})" for pin in inputs), "i(vvdd)"]
+    return lines, vectors, outputs
+
+
+def sequence_commands(run, inputs, outputs, vectors):
+    """The commands of one run: its waves and load, the transient, and its wrdata file."""
+    body = []
+    for pin in inputs:
+        values = " ".join(f"{value:.6g}" for point in run["waves"][pin] for value in point)
+        body.append(f"alter @v{node(pin)}[pwl] = [ {values} ]")
+    for output in outputs:
+        body.append(f"alter cload_{node(output)} = {run['load']:.6g}")
+    body.append(f"tran {run['step']:.6g} {run['stop'] * RUN_OVER:.6g} 0 {run['step'] * 10:.6g}")
+    body.append(f"wrdata {run['data']} {' '.join(vectors)}")
+    if run.get("nodes"):
+        body.append(f"wrnodev {run['nodes']}")
+    body.append("destroy all")
+    return body
+
+
+def vector_setup(vectors):
+    return ["set wr_singlescale", "set wr_vecnames", f"save {' '.join(vectors)}"]
+
+
+def sequence(title, corner, netlist, cell, inputs, runs, options="", kit_root=None):
+    """One deck of transient runs in which every input follows its own PWL.
+
+    inputs lists the input pins; a run is a dict of waves (pin to PWL points in volts),
+    load, stop, step and data, and each run writes its own wrdata file.
+    """
+    if not runs:
+        raise DeckError(f"{title}: no run")
+    lines, vectors, outputs = sequence_circuit(title, corner, netlist, cell, inputs, runs[0], options, kit_root)
+    body = vector_setup(vectors)
+    for run in runs:
+        body += sequence_commands(run, inputs, outputs, vectors)
+    return "\n".join(lines + control(body)) + "\n", vectors
+
+
+def held_states(title, corner, netlist, cell, states, kit_root=None):
+    """One deck of operating points of a cell with state: a copy of the cell for each state,
+    with its inputs at their levels and its nodes set near the voltages that a transient
+    left, so that each copy settles in its own state. A state is a dict of input levels and
+    the path of the node file (wrnodev) of a transient that ended in it. Prints each copy's
+    power from every source and the voltage of each output."""
+    port_list = ports(netlist, cell)
+    vdd = corner["vdd"]
+    if not states:
+        raise DeckError(f"{title}: no state")
+    lines = header(title, corner, netlist, kit_root)
+    body = []
+    for index, state in enumerate(states):
+        inputs = state["levels"]
+        outputs = [port for port in port_list if port not in inputs and port not in ("VDD", "VSS")]
+        lines += [f".subckt state{index}", instance(cell, port_list), f"vvdd vdd 0 {vdd}", "vvss vss 0 0"]
+        for pin, level in inputs.items():
+            if pin not in port_list:
+                raise DeckError(f"{title}: {cell} has no port {pin}")
+            lines.append(f"v{node(pin)} {node(pin)} 0 {level * vdd:.6g}")
+        lines += [".ends", f"x{index} state{index}"]
+        lines += [f".nodeset v(x{index}.{name})={value}" for name, value in node_voltages(state["nodes"], title)
+                  if name.startswith("xdut.") or name in map(node, outputs)]
+        terms = [f"- {vdd:.6g} * i(v.x{index}.vvdd)"]
+        terms += [f"- {level * vdd:.6g} * i(v.x{index}.v{node(pin)})" for pin, level in inputs.items() if level]
+        body += [f"let power_{index} = {' '.join(terms)}", f"print power_{index}"]
+        body += [line for output in outputs for line in (f"let {node(output)}_{index} = v(x{index}.{node(output)})",
+                                                         f"print {node(output)}_{index}")]
+    lines.append(".option klu abstol=1e-15 vntol=1e-7 gmin=1e-15")
+    return "\n".join(lines + control(["op", *body])) + "\n"
+
+
+NODE_VOLTAGE = re.compile(r"^\.ic\s+v\(([^)]+)\)\s*=\s*(\S+)\s*$", re.IGNORECASE)
+
+
+def node_voltages(path, title="deck"):
+    """(node, volts) of a wrnodev file; a line that is not a comment or an .ic line is refused."""
+    path = Path(path)
+    try:
+        text = path.read_text()
+    except OSError as error:
+        raise DeckError(f"{title}: node file {path} cannot be read: {error.strerror or error}") from error
+    found = []
+    for number, line in enumerate(text.splitlines(), 1):
+        if not line.strip() or line.startswith("*"):
+            continue
+        match = NODE_VOLTAGE.match(line.strip())
+        if not match:
+            raise DeckError(f"{path}:{number}: cannot parse {line.strip()!r}")
+        try:
+            found.append((match.group(1), float(match.group(2))))
+        except ValueError:
+            raise DeckError(f"{path}:{number}: {match.group(2)!r} is not a number") from None
+    if not found:
+        raise DeckError(f"{path}: holds no node voltage")
+    return found
+
+
 def leakage(title, corner, netlist, cell, states, kit_root=None):
     """One deck of operating points, one for each input state, printing every source's power."""
     port_list = ports(netlist, cell)

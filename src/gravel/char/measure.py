@@ -146,3 +146,26 @@ def settled(wave, name, level, at, tolerance):
                                    f"not within {tolerance:g} V of {level:g} V, so the edge did not settle")
             return value
     raise MeasureError(f"{wave.source}: ends at {time[-1]:g} s, before {at:g} s")
+
+
+def value_at(wave, name, at):
+    """A vector's value at a time inside the run, interpolated."""
+    time, values = wave.time, wave[name]
+    if not time[0] <= at <= time[-1]:
+        raise MeasureError(f"{wave.source}: {at:g} s is outside the run ({time[0]:g} to {time[-1]:g} s)")
+    for index in range(1, len(time)):
+        if time[index] >= at:
+            t0, t1 = time[index - 1], time[index]
+            return values[index - 1] + (values[index] - values[index - 1]) * (at - t0) / (t1 - t0)
+    return values[-1]
+
+
+def excursion(wave, name, level, start, stop):
+    """The furthest that a vector strays from a level between two times inside the run."""
+    time, values = wave.time, wave[name]
+    if start < time[0] or stop > time[-1] or stop <= start:
+        raise MeasureError(f"{wave.source}: window {start:g} to {stop:g} s is not inside the run "
+                           f"({time[0]:g} to {time[-1]:g} s)")
+    inside = [abs(value - level) for t, value in zip(time, values) if start <= t <= stop]
+    ends = [abs(value_at(wave, name, at) - level) for at in (start, stop)]
+    return max(inside + ends)

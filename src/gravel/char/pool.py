@@ -25,6 +25,14 @@ class Task:
     context: dict = field(default_factory=dict)
 
 
+@dataclass
+class Further:
+    """A measurement's result, with the runs that it made itself and their CPU seconds."""
+    result: object
+    runs: int
+    cpu: float
+
+
 def worker_count(requested=None):
     if requested is not None:
         if requested < 1:
@@ -81,6 +89,79 @@ def run_deck(folder, name, deck):
     return text, cpu
 
 
+class Session:
+    """One ngspice process reading commands through a pipe, so that a search of many runs
+    loads the models once. Every command's output goes to the session's log and is checked
+    as a batch run's log is."""
+
+    MARK = "SESSION_COMMAND_DONE"
+
+    def __init__(self, folder, name, deck):
+        self.folder = Path(folder)
+        self.folder.mkdir(parents=True, exist_ok=True)
+        self.path = self.folder / f"{name}.sp"
+        self.log = self.folder / f"{name}.log"
+        self.path.write_text(deck)
+        self.before = resource.getrusage(resource.RUSAGE_CHILDREN)
+        self.commands = 0
+        environment = {**os.environ, "OMP_NUM_THREADS": "1"}
+        try:
+            self.process = subprocess.Popen(["ngspice", "-p", self.path.name], cwd=self.folder, env=environment,
+                                            stdin=subprocess.PIPE, stdout=subprocess.PIPE, stderr=subprocess.STDOUT,
+                                            text=True, bufsize=1)
+        except OSError as error:
+            raise RunError(f"{self.path}: ngspice cannot start: {error.strerror or error}") from error
+        self.transcript = open(self.log, "w")
+        self.command("set num_threads=1")
+
+    def command(self, text):
+        """Send lines to ngspice and return what it printed for them."""
+        self.commands += 1
+        try:
+            self.process.stdin.write(f"{text}\necho {self.MARK}\n")
+            self.process.stdin.flush()
+        except OSError as error:
+            raise RunError(f"{self.path}: ngspice stopped: {error}; see {self.log}") from error
+        lines = []
+        while True:
+            line = self.process.stdout.readline()
+            if not line:
+                self.transcript.write("".join(lines))
+                self.transcript.close()
+                raise RunError(f"{self.path}: ngspice ended during command {self.commands}; see {self.log}")
+            if line.strip() == self.MARK:
+                break
+            lines.append(line)
+        output = "".join(lines)
+        self.transcript.write(output)
+        self.transcript.flush()
+        check_log(output, self.path)
+        return output
+
+    def __enter__(self):
+        return self
+
+    def __exit__(self, kind, error, trace):
+        if kind is not None and self.process.poll() is None:
+            self.process.kill()
+            self.process.wait()
+            self.transcript.close()
+
+    def close(self):
+        """Quit ngspice; return its CPU seconds."""
+        try:
+            self.process.stdin.write("quit\n")
+            self.process.stdin.close()
+        except OSError:
+            pass
+        code = self.process.wait()
+        self.transcript.close()
+        after = resource.getrusage(resource.RUSAGE_CHILDREN)
+        if code != 0:
+            raise RunError(f"{self.path}: ngspice exits with {code}; see {self.log}")
+        return (after.ru_utime - self.before.ru_utime) + (after.ru_stime - self.before.ru_stime)
+
+
 # Worker state: each process takes one run folder for its whole life
 _folder = None
 _measures = None
@@ -101,11 +182,14 @@ def _work(task):
         result = _measures[task.measure](deck, text, task.context)
     except Exception as error:
         raise RunError(f"{deck}: {error}") from error
-    return task.name, result, cpu
+    runs = 1
+    if isinstance(result, Further):
+        result, runs, cpu = result.result, runs + result.runs, cpu + result.cpu
+    return task.name, result, runs, cpu
 
 
 def run_all(tasks, root, measures, init, workers=None):
-    """Run every task in a pool; return {name: result}, the run count and the CPU seconds.
+    """Run every task in a pool; return {name: result}, the ngspice run count and the CPU seconds.
 
     measures maps a task's measure name to a function of (deck path, log text, context),
     and init is the .spiceinit that every run folder gets.
@@ -125,11 +209,12 @@ def run_all(tasks, root, measures, init, workers=None):
     numbers = manager.Queue()
     for number in range(workers):
         numbers.put(number)
-    results, cpu = {}, 0.0
+    results, runs, cpu = {}, 0, 0.0
     context = multiprocessing.get_context("fork")
     with context.Pool(workers, initializer=_start, initargs=(root, numbers, measures, init)) as pool:
-        for name, result, seconds in pool.imap_unordered(_work, tasks):
+        for name, result, count, seconds in pool.imap_unordered(_work, tasks):
             results[name] = result
+            runs += count
             cpu += seconds
     manager.shutdown()
-    return results, len(tasks), cpu
+    return results, runs, cpu

@@ -22,6 +22,15 @@ FF_KEYS = ("clocked_on", "next_state", "clear", "preset")
 # Table templates and the scale from SI units to the library's ns, pF, pJ and pW
 DELAY_TEMPLATE = "delay_7x7"
 ENERGY_TEMPLATE = "energy_7x7"
+CLOCK_DELAY_TEMPLATE = "delay_clock_7x7"
+CLOCK_ENERGY_TEMPLATE = "energy_clock_7x7"
+CONSTRAINT_TEMPLATE = "constraint_3x3"
+PULSE_TEMPLATE = "pulse_3"
+CLOCK_PULSE_TEMPLATE = "pulse_clock_3"
+PASSIVE_TEMPLATE = "passive_7"
+CLOCK_PASSIVE_TEMPLATE = "passive_clock_7"
+CONSTRAINT_TYPES = (("setup", "setup_rising"), ("hold", "hold_rising"), ("recovery", "recovery_rising"),
+                    ("removal", "removal_rising"))
 TIME = 1e9
 CAPACITANCE = 1e12
 ENERGY = 1e12
@@ -276,8 +285,6 @@ def header(corner, index=None):
 def templates(index):
     if index is None:
         return []
-    slews = ", ".join(significant(value * TIME) for value in index["slews"])
-    loads = ", ".join(significant(value * CAPACITANCE) for value in index["loads"])
     lines = [
         f"  default_max_transition : {significant(index['slews'][-1] * TIME)};",
 
@@ -290,14 +297,34 @@ def templates(index):
     ]
     for kind, group, first in (("lu_table_template", DELAY_TEMPLATE, "input_net_transition"),
                                ("power_lut_template", ENERGY_TEMPLATE, "input_transition_time")):
-        lines += [
-            f"  {kind} ({group}) {{",
-            f"    variable_1 : {first};",
-            "    variable_2 : total_output_net_capacitance;",
-            f"    index_1 (\"{slews}\");",
-            f"    index_2 (\"{loads}\");",
-            "  }",
-        ]
+        lines += template(kind, group, [(first, index["slews"], TIME),
+                                        ("total_output_net_capacitance", index["loads"], CAPACITANCE)])
+    if "clock_slews" not in index:
+        return lines
+
+    # Flip-flops: CLK's own index within its slew bound, constraint and pulse tables, and
+    # input-pin energy over the slew alone
+    clocks, own, clock_table = index["clock_slews"], index["constraint_slews"], index["constraint_clock_slews"]
+    loads = ("total_output_net_capacitance", index["loads"], CAPACITANCE)
+    lines += template("lu_table_template", CLOCK_DELAY_TEMPLATE, [("input_net_transition", clocks, TIME), loads])
+    lines += template("power_lut_template", CLOCK_ENERGY_TEMPLATE, [("input_transition_time", clocks, TIME), loads])
+    lines += template("lu_table_template", CONSTRAINT_TEMPLATE, [("constrained_pin_transition", own, TIME),
+                                                                 ("related_pin_transition", clock_table, TIME)])
+    lines += template("lu_table_template", PULSE_TEMPLATE, [("constrained_pin_transition", own, TIME)])
+    lines += template("lu_table_template", CLOCK_PULSE_TEMPLATE, [("constrained_pin_transition", clock_table, TIME)])
+    lines += template("power_lut_template", PASSIVE_TEMPLATE, [("input_transition_time", index["slews"], TIME)])
+    lines += template("power_lut_template", CLOCK_PASSIVE_TEMPLATE, [("input_transition_time", clocks, TIME)])
+    return lines
+
+
+def template(kind, name, axes):
+    """A table template over (variable, index, scale) axes."""
+    lines = [f"  {kind} ({name}) {{"]
+    for number_, (variable, values, scale) in enumerate(axes, 1):
+        lines.append(f"    variable_{number_} : {variable};")
+    for number_, (variable, values, scale) in enumerate(axes, 1):
+        lines.append(f"    index_{number_} (\"{', '.join(significant(value * scale) for value in values)}\");")
+    lines.append("  }")
     return lines
 
 
@@ -320,29 +347,90 @@ def timing_groups(arcs, output):
     for arc in arcs:
         if arc["output"] != output:
             continue
+        kind = arc.get("timing_type", "combinational")
+        clocked = "slews" in arc
         condition = []
         if arc["when"] is not None:
             condition = [f"        when : \"{arc['when'][0]}\";", f"        sdf_cond : \"{arc['when'][1]}\";"]
-        sense = "positive_unate" if arc["positive"] else "negative_unate"
+        if kind == "rising_edge":
+            sense = "non_unate"
+        else:
+            sense = "positive_unate" if arc["positive"] else "negative_unate"
         lines += ["      timing () {", f"        related_pin : \"{arc['pin']}\";",
-                  f"        timing_sense : {sense};", "        timing_type : combinational;", *condition]
+                  f"        timing_sense : {sense};", f"        timing_type : {kind};", *condition]
+        delay_template = CLOCK_DELAY_TEMPLATE if clocked else DELAY_TEMPLATE
         for edge in ("rise", "fall"):
-            lines += table(f"cell_{edge}", DELAY_TEMPLATE, arc[edge]["delay"], TIME)
-            lines += table(f"{edge}_transition", DELAY_TEMPLATE, arc[edge]["slew"], TIME)
+            if edge in arc:
+                lines += table(f"cell_{edge}", delay_template, arc[edge]["delay"], TIME)
+                lines += table(f"{edge}_transition", delay_template, arc[edge]["slew"], TIME)
         lines.append("      }")
     for arc in arcs:
         if arc["output"] != output:
             continue
         condition = [] if arc["when"] is None else [f"        when : \"{arc['when'][0]}\";"]
         lines += ["      internal_power () {", f"        related_pin : \"{arc['pin']}\";", *condition]
+        energy_template = CLOCK_ENERGY_TEMPLATE if "slews" in arc else ENERGY_TEMPLATE
         for edge in ("rise", "fall"):
-            lines += table(f"{edge}_power", ENERGY_TEMPLATE, arc[edge]["energy"], ENERGY)
+            if edge in arc:
+                lines += table(f"{edge}_power", energy_template, arc[edge]["energy"], ENERGY)
         lines.append("      }")
     return lines
 
 
+def constraint_groups(measured, pin, clock):
+    """Setup, hold, recovery and removal of one pin against the rising clock; rows are the
+    pin's slew, columns the clock's, and a rise_constraint is the pin's own rising edge."""
+    lines = []
+    for kind, timing_type in CONSTRAINT_TYPES:
+        tables = measured["constraints"].get(kind, {})
+        if pin not in measured["constraint_pins"].get(kind, ()):
+            continue
+        lines += ["      timing () {", f"        related_pin : \"{clock}\";", f"        timing_type : {timing_type};"]
+        for edge in ("rise", "fall"):
+            if edge in tables:
+                lines += table(f"{edge}_constraint", CONSTRAINT_TEMPLATE, tables[edge], TIME)
+        lines.append("      }")
+    return lines
+
+
+def pulse_group(pin, high, low, template_name):
+    """The least pulse width of a pin: rise_constraint for a high pulse, fall_constraint for a low one."""
+    lines = ["      timing () {", f"        related_pin : \"{pin}\";", "        timing_type : min_pulse_width;"]
+    for edge, widths in (("rise", high), ("fall", low)):
+        if widths is not None:
+            lines += table(f"{edge}_constraint", template_name, [widths], TIME)
+    return lines + ["      }"]
+
+
+def pin_energy_groups(groups, template_name):
+    """Energy of an input pin's own edges that leave the output unchanged, by state."""
+    lines = []
+    for group in groups:
+        condition = [] if group["when"] is None else [f"        when : \"{group['when']}\";"]
+        lines += ["      internal_power () {", *condition]
+        for edge in ("rise", "fall"):
+            if edge in group:
+                lines += table(f"{edge}_power", template_name, [group[edge]], ENERGY)
+        lines.append("      }")
+    return lines
+
+
+def flop_pin_lines(module, pin, measured):
+    """Constraints, pulse widths and pin energy of one input of a flip-flop."""
+    state = module.STATE
+    clock, clear = state["clocked_on"], state["clear"].lstrip("!")
+    lines = constraint_groups(measured, pin, clock)
+    pulses = measured["pulses"]
+    if pin == clock:
+        lines += pulse_group(pin, pulses["clock_high"], pulses["clock_low"], CLOCK_PULSE_TEMPLATE)
+    elif pin == clear:
+        lines += pulse_group(pin, None, pulses["reset_low"], PULSE_TEMPLATE)
+    template_name = CLOCK_PASSIVE_TEMPLATE if pin == clock else PASSIVE_TEMPLATE
+    return lines + pin_energy_groups(measured["pin_energy"].get(pin, []), template_name)
+
+
 def leakage_groups(measured):
-    inputs = measured["inputs"]
+    inputs = measured.get("leakage_pins", measured["inputs"])
     lines = [f"    cell_leakage_power : {significant(measured['leakage_mean'] * POWER)};"]
     for key, value in sorted(measured["leakage"].items()):
         condition = "&".join(pin if level == "1" else f"!{pin}" for pin, level in zip(inputs, key))
@@ -353,7 +441,14 @@ def leakage_groups(measured):
 
 def input_pin_lines(measured, index):
     rise, fall = measured["rise"], measured["fall"]
-    return [
+    bound = measured.get("max_transition", index["slews"][-1])
+    phases = []
+    if "by_clock" in measured:
+        # A pin whose load changes with the clock: the figures are the larger phase's
+        low, high = (measured["by_clock"][level] for level in ("0", "1"))
+        phases = [f"      /* {significant((low['rise'] + low['fall']) / 2 * CAPACITANCE)} pF while the clock is low, "
+                  f"{significant((high['rise'] + high['fall']) / 2 * CAPACITANCE)} pF while it is high */"]
+    return [*phases,
         f"      capacitance : {significant((rise + fall) / 2 * CAPACITANCE)};",
         f"      rise_capacitance : {significant(rise * CAPACITANCE)};",
         f"      fall_capacitance : {significant(fall * CAPACITANCE)};",
@@ -361,7 +456,7 @@ def input_pin_lines(measured, index):
         f"{', '.join(significant(value * CAPACITANCE) for value in measured['rise_range'])});",
         "      fall_capacitance_range ("
         f"{', '.join(significant(value * CAPACITANCE) for value in measured['fall_range'])});",
-        f"      max_transition : {significant(index['slews'][-1] * TIME)};",
+        f"      max_transition : {significant(bound * TIME)};",
     ]
 
 
@@ -403,6 +498,8 @@ def cell(module, template, measured=None, index=None):
         lines.append("      related_ground_pin : VSS;")
         if measured is not None and direction == "input":
             lines += input_pin_lines(measured["pins"][pin], index)
+            if state is not None:
+                lines += flop_pin_lines(module, pin, measured)
         if measured is not None and direction == "output":
             lines.append(f"      max_capacitance : {significant(index['loads'][-1] * CAPACITANCE)};")
             lines += timing_groups(measured["arcs"], pin)
