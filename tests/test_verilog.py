@@ -1,13 +1,21 @@
 # Verilog model writer tests
+import copy
 import re
 import shutil
 import subprocess
 from types import SimpleNamespace
 
 import pytest
+from liberty.parser import parse_liberty
 
-from gravel.writers import verilog
+from conftest import ROOT
+from gravel.library import recipe
+from gravel.writers import liberty, verilog
+from gravel.writers.liberty import LibertyError
 from gravel.writers.verilog import VerilogError
+
+CASE = ROOT / "tests" / "cases" / "verilog" / "typical.lib"
+CASE_NAME = "tests/cases/verilog/typical.lib"
 
 # Flip-flop polarities: the clear pin, its STATE text, and the level that asserts it
 CLEARS = {
@@ -212,3 +220,283 @@ def test_model_synthesises_to_one_flip_flop_with_asynchronous_clear(tmp_path, po
     assert parameters["CLK_POLARITY"] == "1"
     assert parameters["ARST_POLARITY"] == level
     assert parameters["ARST_VALUE"] == "0"
+
+
+# Specify block of the flip-flop from a typical Liberty
+
+NUMBER = r"(-?[0-9.]+(?:e-?[0-9]+)?)"
+
+# Each statement, and the Liberty entries of its values: pin, timing_type, related pin, when, table
+STATEMENTS = {
+    rf"\(posedge CLK => \(Q \+: D\)\) = \({NUMBER}, {NUMBER}\);": [
+        ("Q", "rising_edge", "CLK", None, "cell_rise"), ("Q", "rising_edge", "CLK", None, "cell_fall")],
+    rf"if \(CLK == 1'b0\) \(negedge RESET_B => \(Q \+: 1'b0\)\) = {NUMBER};": [
+        ("Q", "clear", "RESET_B", "!CLK", "cell_fall")],
+    rf"if \(CLK == 1'b1\) \(negedge RESET_B => \(Q \+: 1'b0\)\) = {NUMBER};": [
+        ("Q", "clear", "RESET_B", "CLK", "cell_fall")],
+    rf"\$setuphold\(posedge CLK, posedge D, {NUMBER}, {NUMBER}\);": [
+        ("D", "setup_rising", "CLK", None, "rise_constraint"), ("D", "hold_rising", "CLK", None, "rise_constraint")],
+    rf"\$setuphold\(posedge CLK, negedge D, {NUMBER}, {NUMBER}\);": [
+        ("D", "setup_rising", "CLK", None, "fall_constraint"), ("D", "hold_rising", "CLK", None, "fall_constraint")],
+    rf"\$recrem\(posedge RESET_B, posedge CLK, {NUMBER}, {NUMBER}\);": [
+        ("RESET_B", "recovery_rising", "CLK", None, "rise_constraint"),
+        ("RESET_B", "removal_rising", "CLK", None, "rise_constraint")],
+    rf"\$width\(posedge CLK, {NUMBER}\);": [("CLK", "min_pulse_width", "CLK", None, "rise_constraint")],
+    rf"\$width\(negedge CLK, {NUMBER}\);": [("CLK", "min_pulse_width", "CLK", None, "fall_constraint")],
+    rf"\$width\(negedge RESET_B, {NUMBER}\);": [("RESET_B", "min_pulse_width", "RESET_B", None, "fall_constraint")],
+}
+
+
+def case_timing():
+    return liberty.cell_timing(CASE)
+
+
+def case_model(name="DFFR_X1", timing=None):
+    return verilog.model(recipe(name), case_timing()[name] if timing is None else timing, CASE_NAME)
+
+
+def text_value(value):
+    return None if value is None else str(getattr(value, "value", value))
+
+
+def stated(library, pin, timing_type, related, when, table):
+    """The case's table value at its stated entry, read with liberty-parser alone."""
+    groups = [group for group in library.get_group("cell", "DFFR_X1").get_group("pin", pin).get_groups("timing")
+              if text_value(group["timing_type"]) == timing_type and text_value(group["related_pin"]) == related
+              and text_value(group["when"]) == when]
+    assert len(groups) == 1
+    values = groups[0].get_group(table).get_array("values")
+    if table.startswith("cell_"):
+        row, column = verilog.SPECIFY_ENTRY
+    elif timing_type == "min_pulse_width":
+        row, column = verilog.PULSE_ENTRY
+    else:
+        row, column = verilog.CONSTRAINT_ENTRY
+    return float(values[row][column])
+
+
+def statements(text):
+    block = text[text.index("  specify\n"):text.index("  endspecify\n")].splitlines()[1:]
+    return [line for line in block if not line.lstrip().startswith("//")]
+
+
+def test_flip_flop_specify_values_equal_their_stated_liberty_entries():
+    text = case_model()
+    print(text)
+    library = parse_liberty(CASE.read_text())
+    lines = statements(text)
+    assert len(lines) == len(STATEMENTS)
+    for pattern, entries in STATEMENTS.items():
+        match = re.search(rf"^    {pattern}$", text, flags=re.MULTILINE)
+        assert match, pattern
+        written = [float(value) for value in match.groups()]
+        expected = [stated(library, *entry) for entry in entries]
+        print(f"{match.group(0).strip()}: Liberty {expected}")
+        assert written == expected
+
+
+def test_negative_hold_and_removal_are_written_as_they_stand():
+    library = parse_liberty(CASE.read_text())
+    hold = stated(library, "D", "hold_rising", "CLK", None, "rise_constraint")
+    removal = stated(library, "RESET_B", "removal_rising", "CLK", None, "rise_constraint")
+    text = case_model()
+    written_hold = re.search(rf"\$setuphold\(posedge CLK, posedge D, {NUMBER}, {NUMBER}\);", text).group(2)
+    written_removal = re.search(rf"\$recrem\(posedge RESET_B, posedge CLK, {NUMBER}, {NUMBER}\);", text).group(2)
+    print(f"hold {hold} ns written {written_hold}, removal {removal} ns written {written_removal}")
+    assert hold < 0 and removal < 0
+    assert (float(written_hold), float(written_removal)) == (hold, removal)
+
+
+def test_stated_entries_are_the_middle_of_the_limit_tables_and_named_in_the_model():
+    comment = [line for line in case_model().splitlines() if line.startswith("    //")]
+    print(comment)
+    assert verilog.CONSTRAINT_ENTRY == (1, 1) and verilog.PULSE_ENTRY == (0, 1)
+    assert comment == ["    // Delays at row 3, column 3 of their 7 by 7 tables, limits at row 2, column 2 of their",
+                       "    // 3 by 3 tables and pulse widths at entry 2 of 3"]
+    assert "from cells/dffr.py and tests/cases/verilog/typical.lib; do not edit" in case_model().splitlines()[0]
+
+
+def test_entry_is_counted_by_row_then_column():
+    group = {"timing_type": "setup_rising", "pin": "D", "related_pin": "CLK",
+             "tables": {"rise_constraint": [[1.0, 2.0, 3.0], [4.0, 5.0, 6.0], [7.0, 8.0, 9.0]]}}
+    value = verilog.entry(recipe("DFFR_X1"), CASE_NAME, group, "rise_constraint", (3, 3), (0, 2))
+    print(value)
+    assert value == 3.0
+
+
+def test_combinational_specify_from_the_case_takes_the_stated_entry():
+    text = case_model("INV_X1")
+    print(text)
+    row, column = verilog.SPECIFY_ENTRY
+    pin = parse_liberty(CASE.read_text()).get_group("cell", "INV_X1").get_group("pin", "Y")
+    timing = pin.get_groups("timing")[0]
+    expected = [float(timing.get_group(table).get_array("values")[row][column]) for table in ("cell_rise", "cell_fall")]
+    written = re.findall(rf"^    \(A => Y\) = \({NUMBER}, {NUMBER}\);$", text, flags=re.MULTILINE)
+    print(f"written {written}, Liberty {expected}")
+    assert [[float(value) for value in pair] for pair in written] == [expected]
+    assert "//" not in text.split("\n", 1)[1]
+
+
+def test_flip_flop_without_timing_keeps_its_model_without_specify():
+    text = verilog.model(recipe("DFFR_X1"), [], CASE_NAME)
+    print(text)
+    assert "specify" not in text
+    assert text == verilog.model(recipe("DFFR_X1"))
+
+
+def test_reader_keeps_sequential_groups_and_timing_tables_skips_them():
+    timing = case_timing()
+    clears = [group for group in timing["DFFR_X1"] if group["timing_type"] == "clear"]
+    print([(group["when"], group["sdf_cond"], sorted(group["tables"])) for group in clears])
+    assert [(group["when"], group["sdf_cond"]) for group in clears] == [("!CLK", "CLK == 1'b0"), ("CLK", "CLK == 1'b1")]
+    assert all(sorted(group["tables"]) == ["cell_fall", "fall_transition"] for group in clears)
+    assert [(group["pin"], group["timing_type"]) for group in timing["DFFR_X1"]] == [
+        ("CLK", "min_pulse_width"), ("D", "setup_rising"), ("D", "hold_rising"), ("RESET_B", "recovery_rising"),
+        ("RESET_B", "removal_rising"), ("RESET_B", "min_pulse_width"), ("Q", "rising_edge"), ("Q", "clear"),
+        ("Q", "clear")]
+    tables = liberty.timing_tables(CASE)
+    assert tables["DFFR_X1"] == [] and [arc["pin"] for arc in tables["INV_X1"]] == ["A"]
+
+
+def test_combinational_arc_without_its_fall_delay_is_refused():
+    groups = copy.deepcopy(case_timing()["INV_X1"])
+    groups[0]["tables"].pop("cell_fall")
+    with pytest.raises(LibertyError) as caught:
+        liberty.combinational_arcs("INV_X1", groups, CASE_NAME)
+    print(f"refused: {caught.value}")
+    assert "cell INV_X1 pin Y timing from A has 0 cell_fall tables" in str(caught.value)
+
+
+SECOND_TABLE = """timing_type : setup_rising;
+        rise_constraint (constraint_3x3) {
+          values ("1, 2, 3", "4, 5, 6", "7, 8, 9");
+        }
+        rise_constraint (constraint_3x3) {"""
+GARBLED = {
+    "garbled_value": ('"-0.02648, -0.02222, -0.0137"', '"-0.02648, -0.0x2222, -0.0137"', "values cannot be read"),
+    "table_twice": ("timing_type : setup_rising;\n        rise_constraint (constraint_3x3) {", SECOND_TABLE,
+                    "has 2 rise_constraint tables, not one"),
+}
+
+
+@pytest.mark.parametrize("name", sorted(GARBLED))
+def test_reader_refuses_a_garbled_or_doubled_table(tmp_path, name):
+    old, new, says = GARBLED[name]
+    text = CASE.read_text()
+    assert text.count(old) == 1
+    path = tmp_path / "typical.lib"
+    path.write_text(text.replace(old, new))
+    with pytest.raises(LibertyError) as caught:
+        liberty.cell_timing(path)
+    print(f"refused: {caught.value}")
+    assert says in str(caught.value) and "cell DFFR_X1 pin D" in str(caught.value)
+
+
+# Refusals: each names the cell and the entry
+
+def changed(change):
+    timing = copy.deepcopy(case_timing()["DFFR_X1"])
+
+    def find(pin, timing_type, when=None):
+        return next(group for group in timing if (group["pin"], group["timing_type"], group["when"]) ==
+                    (pin, timing_type, when))
+
+    change(timing, find)
+    return timing
+
+
+REFUSALS = {
+    "hold_missing": (lambda timing, find: timing.remove(find("D", "hold_rising")),
+                     "0 hold_rising timings of D from CLK"),
+    "setup_fall_missing": (lambda timing, find: find("D", "setup_rising")["tables"].pop("fall_constraint"),
+                           "setup_rising timing of D from CLK has no fall_constraint, so its entry at row 2, column 2"),
+    "clear_fall_missing": (lambda timing, find: find("Q", "clear", "CLK")["tables"].pop("cell_fall"),
+                           "clear timing of Q from RESET_B has no cell_fall, so its entry at row 3, column 3"),
+    "clock_path_missing": (lambda timing, find: timing.remove(find("Q", "rising_edge")),
+                           "no rising_edge timing of Q from CLK"),
+    "width_missing": (lambda timing, find: timing.remove(find("RESET_B", "min_pulse_width")),
+                      "0 min_pulse_width timings of RESET_B from RESET_B"),
+    "constraint_2_by_3": (lambda timing, find: find("D", "hold_rising")["tables"]["rise_constraint"].pop(),
+                          "hold_rising timing of D from CLK rise_constraint is 2 by 3, not 3 by 3, "
+                          "so it has no entry at row 2, column 2"),
+    "constraint_3_by_4": (lambda timing, find: [row.append(0.1) for row in
+                                                find("RESET_B", "recovery_rising")["tables"]["rise_constraint"]],
+                          "recovery_rising timing of RESET_B from CLK rise_constraint is 3 by 4, not 3 by 3"),
+    "constraint_ragged": (lambda timing, find: find("D", "setup_rising")["tables"]["rise_constraint"][2].pop(),
+                          "setup_rising timing of D from CLK rise_constraint is 3 by 2/3, not 3 by 3"),
+    "pulse_1_by_2": (lambda timing, find: find("CLK", "min_pulse_width")["tables"]["rise_constraint"][0].pop(),
+                     "min_pulse_width timing of CLK from CLK rise_constraint is 1 by 2, not 1 by 3"),
+    "pulse_3_by_1": (lambda timing, find: find("CLK", "min_pulse_width")["tables"].update(
+                         fall_constraint=[[0.1], [0.2], [0.3]]),
+                     "min_pulse_width timing of CLK from CLK fall_constraint is 3 by 1, not 1 by 3"),
+    "delay_7_by_6": (lambda timing, find: [row.pop() for row in find("Q", "rising_edge")["tables"]["cell_rise"]],
+                     "rising_edge timing of Q from CLK cell_rise is 7 by 6, not 7 by 7"),
+    "related_pin_unknown": (lambda timing, find: find("Q", "rising_edge").update(related_pin="CK"),
+                            "rising_edge timing of Q from CK, and the recipe's pins are CLK, D, RESET_B, Q"),
+    "output_unknown": (lambda timing, find: find("Q", "clear", "!CLK").update(pin="QN"),
+                       "clear timing of QN from RESET_B, and the recipe's pins"),
+    "clock_path_from_d": (lambda timing, find: find("Q", "rising_edge").update(related_pin="D"),
+                          "rising_edge timing of Q from D, and the recipe clocks on CLK"),
+    "when_without_sdf_cond": (lambda timing, find: find("Q", "clear", "CLK").update(sdf_cond=None),
+                              "clear timing of Q from RESET_B has a when without an sdf_cond"),
+    "type_unknown": (lambda timing, find: find("D", "hold_rising").update(timing_type="non_seq_hold_rising"),
+                     "non_seq_hold_rising timing of D from CLK, a type the flip-flop model has no statement for"),
+    "group_left_over": (lambda timing, find: timing.append({**find("D", "setup_rising"), "pin": "RESET_B"}),
+                        "setup_rising timing of RESET_B from CLK, which the flip-flop model has no statement for"),
+    "check_with_when": (lambda timing, find: find("D", "setup_rising").update(when="RESET_B", sdf_cond="RESET_B"),
+                        "setup_rising timing of D from CLK has a when"),
+}
+
+
+@pytest.mark.parametrize("name", sorted(REFUSALS))
+def test_writer_refuses_a_missing_or_misshapen_entry(name):
+    change, says = REFUSALS[name]
+    with pytest.raises(VerilogError) as caught:
+        case_model(timing=changed(change))
+    print(f"refused: {caught.value}")
+    assert str(caught.value).startswith(f"DFFR_X1: {CASE_NAME} ")
+    assert says in str(caught.value)
+
+
+def test_combinational_cell_refuses_a_sequential_group():
+    timing = copy.deepcopy(case_timing()["INV_X1"])
+    timing[0]["timing_type"] = "rising_edge"
+    with pytest.raises(VerilogError) as caught:
+        verilog.model(recipe("INV_X1"), timing, CASE_NAME)
+    print(f"refused: {caught.value}")
+    assert "INV_X1" in str(caught.value) and "rising_edge timing of Y from A" in str(caught.value)
+
+
+# Tools on the model with its specify block
+
+@pytest.mark.parametrize("options", [["-g2012"], ["-g2005", "-Wall", "-gspecify"]], ids=["plain", "specify"])
+def test_model_with_specify_compiles_and_captures(tmp_path, options):
+    model = tmp_path / "DFFR_X1.v"
+    model.write_text(case_model())
+    bench = tmp_path / "testbench.v"
+    bench.write_text(TESTBENCH.format(clear="RESET_B", on="1'b0", off="1'b1"))
+
+    # Compile
+    simulation = tmp_path / "testbench.vvp"
+    compiled = subprocess.run([tool("iverilog"), *options, "-o", str(simulation), str(bench), str(model)],
+                              capture_output=True, text=True)
+    print(f"iverilog {' '.join(options)} exit {compiled.returncode}\n{compiled.stdout}{compiled.stderr}")
+    assert compiled.returncode == 0
+
+    # Run
+    run = subprocess.run([tool("vvp"), "-n", str(simulation)], capture_output=True, text=True, cwd=tmp_path)
+    print(run.stdout + run.stderr)
+    assert run.returncode == 0
+    assert "FAIL" not in run.stdout
+    assert "PASS" in run.stdout.splitlines()
+
+
+def test_model_with_specify_synthesises_to_one_flip_flop(tmp_path):
+    model = tmp_path / "DFFR_X1.v"
+    model.write_text(case_model())
+    result = subprocess.run([tool("yosys"), "-p", f"read_verilog {model}; proc; opt; stat"],
+                            capture_output=True, text=True)
+    assert result.returncode == 0, result.stderr
+    report = result.stdout[result.stdout.rfind("Printing statistics"):]
+    print(report)
+    assert re.findall(r"^\s+(\d+)\s+\$(\w+)$", report, flags=re.MULTILINE) == [("1", "adff")]

@@ -72,7 +72,7 @@ def build(out=BUILD, names=None):
         (out / folder).mkdir(parents=True, exist_ok=True)
 
     # Specify delays from the committed typical Liberty, so the model matches the library users get
-    timing = liberty.timing_tables(verilog.TYPICAL_LIBERTY)
+    timing = liberty.cell_timing(verilog.TYPICAL_LIBERTY)
     liberty_name = verilog.TYPICAL_LIBERTY.relative_to(ROOT).as_posix()
 
     built = []
@@ -84,8 +84,7 @@ def build(out=BUILD, names=None):
         layout.write(str(out / "gds" / f"{module.NAME}.gds"))
         (out / "lef" / f"{module.NAME}.lef").write_text(lef.macro(module, cell, template))
         (out / "cdl" / f"{module.NAME}.cdl").write_text(cdl.subcircuit(module))
-        arcs = timing.get(module.NAME)
-        (out / "verilog" / f"{module.NAME}.v").write_text(verilog.model(module, arcs, liberty_name))
+        (out / "verilog" / f"{module.NAME}.v").write_text(verilog.model(module, timing.get(module.NAME), liberty_name))
         print(f"built {module.NAME:8s} {module.SITES} sites in {time.perf_counter() - start:.2f} s")
         built.append(module.NAME)
     (out / "lef" / "gravel_site.lef").write_text(lef.site(template))

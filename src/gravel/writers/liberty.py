@@ -714,36 +714,71 @@ def text_of(group, key):
     return None if not values else str(plain(values[0]))
 
 
-def array(group, name, where, path):
-    found = group.get_groups(name)
-    if len(found) != 1:
-        raise LibertyError(f"{path}: {where} has {len(found)} {name} tables, not one")
+TIMING_TABLES = ("cell_rise", "cell_fall", "rise_transition", "fall_transition",
+                 "rise_constraint", "fall_constraint")
+DELAY_TABLES = TIMING_TABLES[:4]
+
+
+def values_of(table, where, path):
     try:
-        values = found[0].get_array("values")
+        return [[float(value) for value in row] for row in table.get_array("values")]
     except Exception as error:
-        raise LibertyError(f"{path}: {where} {name} values cannot be read: {error}") from error
-    return [[float(value) for value in row] for row in values]
+        raise LibertyError(f"{path}: {where} values cannot be read: {error}") from error
 
 
-def timing_tables(path):
-    """Every combinational arc of every cell: output, related pin, when, sdf_cond and delay tables."""
+def cell_timing(path):
+    """Every timing group of every cell: its pin, related pin, type, sense, when, sdf_cond and tables."""
     top = parsed(path)
     result = {}
     for cell_group in top.get_groups("cell"):
         name = str(plain(cell_group.args[0]))
-        arcs = []
+        groups = []
         for pin_group in cell_group.get_groups("pin"):
-            output = str(plain(pin_group.args[0]))
+            pin = str(plain(pin_group.args[0]))
             for timing in pin_group.get_groups("timing"):
-                where = f"cell {name} pin {output} timing"
+                where = f"cell {name} pin {pin} timing"
                 related = text_of(timing, "related_pin")
                 if related is None:
                     raise LibertyError(f"{path}: {where} has no related_pin")
-                arcs.append({
-                    "output": output, "pin": related, "when": text_of(timing, "when"),
-                    "sdf_cond": text_of(timing, "sdf_cond"), "sense": text_of(timing, "timing_sense"),
-                    **{table: array(timing, table, f"{where} from {related}", path)
-                       for table in ("cell_rise", "cell_fall", "rise_transition", "fall_transition")},
+                where = f"{where} from {related}"
+
+                # Tables present, each at most once
+                tables = {}
+                for table in TIMING_TABLES:
+                    found = timing.get_groups(table)
+                    if len(found) > 1:
+                        raise LibertyError(f"{path}: {where} has {len(found)} {table} tables, not one")
+                    if found:
+                        tables[table] = values_of(found[0], f"{where} {table}", path)
+                groups.append({
+                    "pin": pin, "related_pin": related,
+                    "timing_type": text_of(timing, "timing_type") or "combinational",
+                    "timing_sense": text_of(timing, "timing_sense"),
+                    "when": text_of(timing, "when"), "sdf_cond": text_of(timing, "sdf_cond"),
+                    "tables": tables,
                 })
-        result[name] = arcs
+        result[name] = groups
     return result
+
+
+def combinational_arcs(name, groups, path):
+    """The combinational groups of one cell as arcs, each with its four delay and slew tables."""
+    arcs = []
+    for group in groups:
+        if group["timing_type"] != "combinational":
+            continue
+        for table in DELAY_TABLES:
+            if table not in group["tables"]:
+                raise LibertyError(f"{path}: cell {name} pin {group['pin']} timing from "
+                                   f"{group['related_pin']} has 0 {table} tables, not one")
+        arcs.append({
+            "output": group["pin"], "pin": group["related_pin"], "when": group["when"],
+            "sdf_cond": group["sdf_cond"], "sense": group["timing_sense"],
+            **{table: group["tables"][table] for table in DELAY_TABLES},
+        })
+    return arcs
+
+
+def timing_tables(path):
+    """Every combinational arc of every cell: output, related pin, when, sdf_cond and delay tables."""
+    return {name: combinational_arcs(name, groups, path) for name, groups in cell_timing(path).items()}

@@ -163,6 +163,8 @@ AOI21_X1's B1 has three arcs (A1 A2 = 00, 01 and 10), each with its own `when` a
 
 The Verilog models carry a `specify` block whose delays are the typical Liberty's `cell_rise` and `cell_fall` at an input slew of 0.08 ns and a load of 5 fF (the third row and column), one path for each arc, with the arc's `sdf_cond` as its condition.
 
+A flip-flop's model gets its `specify` block once its typical Liberty has timing for it, which the committed DFFR_X1 does not have yet. The CLK to Q path takes the same row and column of its own tables, whose rows are CLK slews, and each RESET_B to Q clear path carries its `sdf_cond` as its condition. `$setuphold` for either D edge and `$recrem` for the release of RESET_B take the middle of their 3 by 3 tables (row 2, column 2), and `$width` for CLK high, CLK low and RESET_B low takes the middle of three entries. The writer stops on a missing table, a table of another shape, or a timing group whose pins the recipe does not have. Negative hold and removal limits are written as they stand. Icarus Verilog 13 drops every timing check (with a warning under `-gspecify`), and Yosys `read_verilog` skips the block. With `-specify`, Yosys keeps the negative limits but refuses `$width`, so read the models without that option.
+
 These are the committed Liberty's figures, as `make views` wrote them at commit ec5f592, after AOI21_X1's Y landing moved (and again, byte for byte, in `make views` at commit 89e9129). Delays are at an input slew of 0.08 ns into 13.5 fF, the least and greatest over a cell's arcs, and capacitance is the mean of rise and fall.
 
 | cell | corner | pin capacitance (fF) | mean leakage (pW) | rising output (ps) | falling output (ps) |
