@@ -5,7 +5,7 @@ PYTHON := $(VENV)/bin/python
 export PYTHONPATH := $(CURDIR)/src
 
 .PHONY: all cells extract char views rules test check-invariants signoff bench-temperature clean block block-flow block-picture \
-	kit-extracted energy
+	kit-extracted energy bench-cold
 
 all: cells
 
@@ -26,6 +26,12 @@ extract: cells
 CHAR_WORKERS ?=
 char: extract
 	$(PYTHON) -m gravel.char --out build $(if $(CHAR_WORKERS),--workers $(CHAR_WORKERS))
+
+# Arcs slower at ss, 1.08 V and -40 C than at slow_1p08V_125C, against build/char of make char;
+# writes build/study and no Liberty, COLD_WORKERS=N sets the pool size
+COLD_WORKERS ?=
+bench-cold: extract
+	$(PYTHON) -m gravel.study.cold --out build $(if $(COLD_WORKERS),--workers $(COLD_WORKERS))
 
 # Copy rebuilt views over the committed ones
 # The Verilog specify delays come from the committed typical Liberty, so the cells are
