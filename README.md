@@ -178,6 +178,35 @@ TAP and FILL1 are in the Liberty as cells without logic: area and supply pins, m
 
 DFFR_X1 stays function-only in the Liberty until its arcs, constraints and energy groups are characterised, and `signoff/pending` lists it.
 
+## Cold slow bench
+
+At a reduced supply the cells are slower cold than hot, and at 1.08 V part of every table is slower cold too, so slow_1p08V_125C is not the slowest temperature at every table point (design review, case D7). `make bench-cold` characterises every cell that the characteriser measures at cold_1p08V_m40C, which is slow_1p08V_125C at -40 C (ss, 1.08 V, res and cap wcs), with the characteriser's own decks, index and measurements. It then compares each delay and output slew table point with `build/char/slow_1p08V_125C.json`, so run `make char` first. A missing or unreadable json stops the bench with its path. The bench writes no Liberty. It prints the run count and CPU time of the cold corner and writes its table to `build/study/cold.md`, its figures to `build/study/cold.json` and the cold tables to `build/study/cold_1p08V_m40C.json`. `COLD_WORKERS=N` sets the pool size.
+
+Arcs are matched by cell, output, pin and `when`, and an arc or output edge found at one corner only stops the bench, as does a slew or load index that differs. A point is slower cold where the cold figure is greater than the hot one. The table lists every arc and output edge with a point slower cold in delay or in output slew, with the count of such points and the largest cold-to-hot ratio at its input slew and load. DFFR_X1 joins the bench once the characteriser measures it.
+
+These figures come from `make char CHAR_WORKERS=3` followed by `make bench-cold COLD_WORKERS=3` at commit db7e19b, which took 59 ngspice runs and 26.6 s of CPU time at the cold corner.
+
+| cell | arc | when | output edge | delay points slower cold | largest delay ratio | at slew, load | slew points slower cold | largest slew ratio | at slew, load |
+| --- | --- | --- | --- | --- | --- | --- | --- | --- | --- |
+| AOI21_X1 | A1 to Y | - | rise | 35 of 49 | 1.8872 | 2 ns, 0.5 fF | 0 of 49 | 0.9770 | 0.2 ns, 120 fF |
+| AOI21_X1 | A1 to Y | - | fall | 28 of 49 | 1.4560 | 2 ns, 0.5 fF | 0 of 49 | 0.9486 | 0.08 ns, 120 fF |
+| AOI21_X1 | A2 to Y | - | rise | 35 of 49 | 1.7678 | 2 ns, 0.5 fF | 0 of 49 | 0.9761 | 0.01 ns, 120 fF |
+| AOI21_X1 | A2 to Y | - | fall | 28 of 49 | 1.5249 | 2 ns, 0.5 fF | 0 of 49 | 0.9482 | 0.01 ns, 120 fF |
+| AOI21_X1 | B1 to Y | !A1&!A2 | rise | 39 of 49 | 1.7675 | 2 ns, 0.5 fF | 2 of 49 | 1.0610 | 2 ns, 0.5 fF |
+| AOI21_X1 | B1 to Y | !A1&!A2 | fall | 30 of 49 | 1.6965 | 2 ns, 0.5 fF | 1 of 49 | 1.0385 | 2 ns, 0.5 fF |
+| AOI21_X1 | B1 to Y | !A1&A2 | rise | 48 of 49 | 1.6702 | 2 ns, 0.5 fF | 2 of 49 | 1.0573 | 2 ns, 0.5 fF |
+| AOI21_X1 | B1 to Y | !A1&A2 | fall | 30 of 49 | 1.7247 | 2 ns, 0.5 fF | 1 of 49 | 1.0251 | 2 ns, 0.5 fF |
+| AOI21_X1 | B1 to Y | A1&!A2 | rise | 48 of 49 | 1.5939 | 2 ns, 0.5 fF | 1 of 49 | 1.0136 | 2 ns, 0.5 fF |
+| AOI21_X1 | B1 to Y | A1&!A2 | fall | 30 of 49 | 1.7021 | 2 ns, 0.5 fF | 1 of 49 | 1.0247 | 2 ns, 0.5 fF |
+| INV_X1 | A to Y | - | rise | 35 of 49 | 2.0378 | 2 ns, 0.5 fF | 3 of 49 | 1.0810 | 2 ns, 0.5 fF |
+| INV_X1 | A to Y | - | fall | 31 of 49 | 1.7205 | 2 ns, 0.5 fF | 2 of 49 | 1.0671 | 2 ns, 0.5 fF |
+| NAND2_X1 | A to Y | - | rise | 33 of 49 | 1.9660 | 2 ns, 0.5 fF | 2 of 49 | 1.0434 | 2 ns, 0.5 fF |
+| NAND2_X1 | A to Y | - | fall | 31 of 49 | 1.5425 | 2 ns, 0.5 fF | 2 of 49 | 1.0467 | 2 ns, 0.5 fF |
+| NAND2_X1 | B to Y | - | rise | 32 of 49 | 1.8221 | 2 ns, 0.5 fF | 1 of 49 | 1.0268 | 2 ns, 0.5 fF |
+| NAND2_X1 | B to Y | - | fall | 31 of 49 | 1.6594 | 2 ns, 0.5 fF | 0 of 49 | 0.9509 | 0.03 ns, 120 fF |
+
+Every arc is slower cold at some table point, 8 of 8 in delay and 6 of 8 in output slew. The largest delay ratios all sit at the slowest input slew and the lightest load (2 ns, 0.5 fF), where INV_X1's rising output takes 349.4 ps cold against 171.5 ps hot. Note that the slow Liberty therefore understates, for a chip at -40 C, the delay of a cell that a slow edge drives.
+
 ## Routed block
 
 `make block` builds the cells and takes `flow/gravel_block.v` to a placed, routed and streamed block in `build/block/`. `UTILISATION` sets the floorplan's logic utilisation in percent (60 by default, which CI uses), for example `make block UTILISATION=70`. `make test` runs the same steps as its block stage (`make block-flow`), between the cell build and `signoff run`, and `signoff`'s routed check then judges the block in the PDK's DRC and LVS decks.
