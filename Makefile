@@ -5,7 +5,7 @@ PYTHON := $(VENV)/bin/python
 export PYTHONPATH := $(CURDIR)/src
 
 .PHONY: all cells extract char views rules test check-invariants signoff bench-temperature clean block block-flow block-picture \
-	kit-extracted energy
+	kit-extracted energy bench-clock-slew
 
 all: cells
 
@@ -26,6 +26,16 @@ extract: cells
 CHAR_WORKERS ?=
 char: extract
 	$(PYTHON) -m gravel.char --out build $(if $(CHAR_WORKERS),--workers $(CHAR_WORKERS))
+
+# Largest CLK slew of DFFR_X1 at which D does not race through at the falling CLK edge,
+# into build/char/clock_slew.json; CLOCK_SLEW_WORKERS=N sets the pool size and
+# CLOCK_SLEW_LARGEST the largest slew tried in s (default 2e-9, the characteriser's)
+CLOCK_SLEW_WORKERS ?=
+CLOCK_SLEW_LARGEST ?=
+CLOCK_SLEW_OPTIONS = $(if $(CLOCK_SLEW_WORKERS),--workers $(CLOCK_SLEW_WORKERS)) \
+	$(if $(CLOCK_SLEW_LARGEST),--largest $(CLOCK_SLEW_LARGEST))
+bench-clock-slew: extract
+	$(PYTHON) -m gravel.char.clock_slew --out build $(CLOCK_SLEW_OPTIONS)
 
 # Copy rebuilt views over the committed ones
 # The Verilog specify delays come from the committed typical Liberty, so the cells are
