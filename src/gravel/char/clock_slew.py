@@ -38,7 +38,6 @@ EDGES = {"rise": (0, 1), "fall": (1, 0)}
 # clock inverter's threshold, near the middle of the ramp, and the slave gate closes soon
 # after. A D edge at the ramp's start has settled before the master opens and meets the
 # whole overlap, and the later points show whether an edge inside the overlap does worse.
-# At the fastest slews the whole set lies before the master opens.
 OFFSETS = (-0.5, -0.25, 0.0, 0.25, 0.5)
 
 # Bench timing. CLK rises once to load Q with D's first level and stays high for SETTLE
@@ -334,7 +333,7 @@ def bound(netlist=NETLIST, out_folder=BUILD, workers=None, supplies=SUPPLIES, ed
 
 def slew_text(result):
     slew = result["slew"]
-    text = f"{slew * 1e12:.1f} ps" if slew < 1e-9 else f"{slew * 1e9:.3g} ns"
+    text = f"{slew * 1e12:.1f} ps" if slew < 1e-9 else f"{slew * 1e9:.4g} ns"
     return f"at least {text} (passes at the largest slew tried)" if result["limited"] else text
 
 
