@@ -6,7 +6,7 @@ import time
 from pathlib import Path
 
 from gravel import ROOT
-from gravel.char import combinational, decks, sequential
+from gravel.char import clock_slew, combinational, decks, sequential
 from gravel.char.combinational import CharError
 from gravel.char.decks import DeckError
 from gravel.char.pool import RunError, run_all
@@ -148,16 +148,36 @@ def main(argv=None):
     out = Path(args.out)
     data = {}
     start = time.perf_counter()
+
+    # The flip-flops' CLK slew bound first, because it holds their CLK index
+    bound, limits = None, {}
+    flops = [module for module in modules if is_sequential(module)]
+    for module in flops:
+        began = time.perf_counter()
+        try:
+            found = clock_slew.bound(Path(args.netlists) / f"{module.NAME}.spice", out, args.workers)
+        except (CharError, DeckError, RunError, clock_slew.SearchError) as error:
+            print(f"char: {error}", file=sys.stderr)
+            return 1
+        bound = found["bound"] if bound is None else min(bound, found["bound"])
+        limits[module.NAME] = {"bound": found["bound"], "limited": found["limited"],
+                               "supplies": [entry["vdd"] for entry in found["supplies"]]}
+        text = clock_slew.slew_text({"slew": found["bound"], "limited": found["limited"]})
+        print(f"char: {module.NAME} CLK slew bound: {text} at ff, 125 C; "
+              f"{found['runs']} ngspice runs, {found['cpu_seconds']:.1f} s of CPU time, "
+              f"{time.perf_counter() - began:.1f} s on the clock")
     for corner in chosen:
         began = time.perf_counter()
         try:
-            results, runs, cpu = corner_results(modules, corner, args.netlists, out, args.workers)
+            results, runs, cpu = corner_results(modules, corner, args.netlists, out, args.workers, bound)
         except (CharError, DeckError, RunError) as error:
             print(f"char: {error}", file=sys.stderr)
             return 1
         print(f"char: {corner['name']}: {runs} ngspice runs, {cpu:.1f} s of CPU time, "
               f"{time.perf_counter() - began:.1f} s on the clock")
-        data[corner["name"]] = {"corner": corner, "index": index(), "cells": results}
+        for module in flops:
+            results[module.NAME]["pins"][module.STATE["clocked_on"]]["slew_bound"] = limits[module.NAME]
+        data[corner["name"]] = {"corner": corner, "index": index(bound), "cells": results}
         path = out / "char" / f"{corner['name']}.json"
         path.write_text(json.dumps(data[corner["name"]], indent=1, sort_keys=True) + "\n")
 

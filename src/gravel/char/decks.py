@@ -97,11 +97,13 @@ def instance(cell, port_list):
 
 
 def pwl(points):
-    return " ".join(f"{time:.6g} {value:.6g}" for time, value in points)
+    # Twelve digits, so that a fast edge late in a long run keeps its ramp
+    return " ".join(f"{time:.12g} {value:.6g}" for time, value in points)
 
 
 def control(lines):
-    return [".control", "set num_threads=1", *lines, "quit", ".endc", ".end"]
+    # wrdata with fifteen digits, so that two close time points never print as one
+    return [".control", "set num_threads=1", "set numdgt=15", *lines, "quit", ".endc", ".end"]
 
 
 def transient(title, corner, netlist, cell, pins, runs, kit_root=None):
@@ -137,8 +139,7 @@ def transient(title, corner, netlist, cell, pins, runs, kit_root=None):
     vectors = [f"v({pin})", *(f"v({node(output)})" for output in outputs), f"i(v{pin})", "i(vvdd)"]
     body = ["set wr_singlescale", "set wr_vecnames", f"save {' '.join(vectors)}"]
     for run in runs:
-        values = " ".join(f"{value:.6g}" for point in run["points"] for value in point)
-        body.append(f"alter @v{pin}[pwl] = [ {values} ]")
+        body.append(f"alter @v{pin}[pwl] = [ {pwl(run['points'])} ]")
         for output in outputs:
             body.append(f"alter cload_{node(output)} = {run['load']:.6g}")
         # Run a little past the last window, which the deck's rounding must not cut
@@ -175,8 +176,7 @@ def sequence_commands(run, inputs, outputs, vectors):
     """The commands of one run: its waves and load, the transient, and its wrdata file."""
     body = []
     for pin in inputs:
-        values = " ".join(f"{value:.6g}" for point in run["waves"][pin] for value in point)
-        body.append(f"alter @v{node(pin)}[pwl] = [ {values} ]")
+        body.append(f"alter @v{node(pin)}[pwl] = [ {pwl(run['waves'][pin])} ]")
     for output in outputs:
         body.append(f"alter cload_{node(output)} = {run['load']:.6g}")
     body.append(f"tran {run['step']:.6g} {run['stop'] * RUN_OVER:.6g} 0 {run['step'] * 10:.6g}")

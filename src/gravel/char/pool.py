@@ -112,7 +112,7 @@ class Session:
         except OSError as error:
             raise RunError(f"{self.path}: ngspice cannot start: {error.strerror or error}") from error
         self.transcript = open(self.log, "w")
-        self.command("set num_threads=1")
+        self.command("set num_threads=1\nset numdgt=15")
 
     def command(self, text):
         """Send lines to ngspice and return what it printed for them."""

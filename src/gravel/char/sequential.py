@@ -673,6 +673,25 @@ def internal(edge, leakage, vdd):
     return measure.internal_energy(edge["supply"], mean, edge["window"], edge["load"], vdd, edge["rising"])
 
 
+def slowest_state(states, leakage, vdd, where):
+    """Tables of one output edge over states of the other inputs: the slowest state's delay and
+    the largest slew at each point, as STA takes an arc's delay from its slowest side state,
+    and the mean energy. states holds each state's rows[slew][load][0] edges."""
+    slews, loads = range(len(states[0])), range(len(states[0][0]))
+    tables = {quantity: [[search.worst((rows[slew][load][0][quantity] for rows in states), f"{where} {quantity}")
+                          for load in loads] for slew in slews] for quantity in ("delay", "slew")}
+    tables["energy"] = [[sum(internal(rows[slew][load][0], leakage, vdd) for rows in states) / len(states)
+                         for load in loads] for slew in slews]
+    return tables
+
+
+def pulse_widths(levels, kind):
+    """The least width of a pulse at each slew: the larger of the widths that store either level."""
+    entries = {key for values in levels for key in values}
+    return [search.worst((values.get(str(index)) for values in levels), f"{kind} pulse")
+            for index in range(len(entries))]
+
+
 def assemble(module, corner, leakage, clock_rows, clear_rows, walks, searches, clock_slews, calibration, bound):
     """Tables by arc, constraints, pulse widths, pin energy and capacitance, and leakage."""
     pins, vdd = pins_of(module), corner["vdd"]
@@ -689,17 +708,13 @@ def assemble(module, corner, leakage, clock_rows, clear_rows, walks, searches, c
                                  for slew in range(len(clock_slews))]
     arcs.append(entry)
 
-    # Clear with CLK low and high: the slower D state's delay and slew, the mean energy
+    # Clear with CLK low and high
     for clock_level in (0, 1):
         both = [clear_rows[(clock_level, data_level)] for data_level in (0, 1)]
         when = (f"!{pins.clock}", f"{pins.clock} == 1'b0") if not clock_level else (pins.clock, f"{pins.clock} == 1'b1")
-        fall = {quantity: [[search.worst((rows[slew][load][0][quantity] for rows in both),
-                                         f"{pins.clear} to {pins.output} {quantity}")
-                            for load in loads] for slew in range(len(SLEWS))] for quantity in ("delay", "slew")}
-        fall["energy"] = [[sum(internal(rows[slew][load][0], leakage, vdd) for rows in both) / 2 for load in loads]
-                          for slew in range(len(SLEWS))]
         arcs.append({"output": pins.output, "pin": pins.clear, "side": {pins.clock: clock_level}, "positive": True,
-                     "when": list(when), "timing_type": "clear", "fall": fall})
+                     "when": list(when), "timing_type": "clear",
+                     "fall": slowest_state(both, leakage, vdd, f"{pins.clear} to {pins.output}")})
 
     # Pin energy by group and edge, over each pin's index; capacitance at the fastest slew
     energy, capacitance = {}, {}
@@ -736,7 +751,7 @@ def assemble(module, corner, leakage, clock_rows, clear_rows, walks, searches, c
         if pin == pins.data:
             entry["by_clock"] = phases
         if pin == pins.clock:
-            entry["max_transition"] = bound
+            entry["max_transition"] = min(bound, clock_slews[-1])
         capacitances[pin] = entry
 
     # Constraints and pulse widths, the worse stored level of each pulse
@@ -747,10 +762,8 @@ def assemble(module, corner, leakage, clock_rows, clear_rows, walks, searches, c
             continue
         edge = "rise" if level else "fall"
         constraints.setdefault(kind, {})[edge] = [[values[f"{row}_{column}"] for column in range(3)] for row in range(3)]
-    pulses = {}
-    for kind in PULSES:
-        both = [searches[f"{module.NAME}_{kind}_{level}"]["values"] for level in (0, 1)]
-        pulses[kind] = [search.worst((values[str(index)] for values in both), f"{kind} pulse") for index in range(3)]
+    pulses = {kind: pulse_widths([searches[f"{module.NAME}_{kind}_{level}"]["values"] for level in (0, 1)], kind)
+              for kind in PULSES}
 
     return {
         "inputs": [pins.clock, pins.data, pins.clear],

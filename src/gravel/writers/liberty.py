@@ -443,6 +443,13 @@ def input_pin_lines(measured, index):
     rise, fall = measured["rise"], measured["fall"]
     bound = measured.get("max_transition", index["slews"][-1])
     phases = []
+    if "slew_bound" in measured:
+        # The CLK slew at which a D edge at the falling CLK edge would reach Q
+        found = measured["slew_bound"]
+        reach = "at least " if found["limited"] else ""
+        supplies = ", ".join(number(vdd) for vdd in found["supplies"])
+        phases.append(f"      /* no D edge at the falling CLK edge reaches Q up to a CLK slew of {reach}"
+                      f"{significant(found['bound'] * TIME)} ns at ff, 125 C and {supplies} V */")
     if "by_clock" in measured:
         # A pin whose load changes with the clock: the figures are the larger phase's
         low, high = (measured["by_clock"][level] for level in ("0", "1"))

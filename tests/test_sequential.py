@@ -1,0 +1,235 @@
+# Tests of the flip-flop characteriser's benches, rules and results
+import types
+
+import pytest
+
+from gravel.char import decks, measure, sequential
+from gravel.char.combinational import CharError
+from gravel.char.decks import DeckError
+from gravel.char.measure import MeasureError
+from gravel.char.sequential import Pins, Sequence
+from gravel.library import recipes
+
+VDD = 1.2
+PS = 1e-12
+PINS = Pins("CLK", "D", "RESET_B", "Q")
+
+
+def dffr():
+    return next(module for module in recipes() if module.NAME == "DFFR_X1")
+
+
+def at_time(points, time):
+    for (t0, v0), (t1, v1) in zip(points, points[1:]):
+        if t0 <= time <= t1:
+            return v0 + (v1 - v0) * (time - t0) / (t1 - t0)
+    raise AssertionError(f"{time} outside the wave")
+
+
+# Pins
+
+def test_pins_of_the_flip_flop():
+    assert sequential.pins_of(dffr()) == PINS
+
+
+def fake(**changes):
+    module = dffr()
+    values = {"NAME": "FAKE", "PINS": dict(module.PINS), "FUNCTION": dict(module.FUNCTION), "STATE": dict(module.STATE)}
+    values.update(changes)
+    return types.SimpleNamespace(**values)
+
+
+@pytest.mark.parametrize("changes, message", [
+    ({"STATE": {"name": "IQ", "clocked_on": "CLK", "next_state": "D", "clear": "RESET_B"}}, "active-low"),
+    ({"STATE": {"name": "IQ", "clocked_on": "CK", "next_state": "D", "clear": "!RESET_B"}}, "one input pin"),
+    ({"FUNCTION": {"Q": "IQ", "QN": "IQN"}}, "no other"),
+    ({"STATE": None}, "not a flip-flop"),
+])
+def test_pins_of_refuses_another_kind_of_cell(changes, message):
+    with pytest.raises(CharError, match=message):
+        sequential.pins_of(fake(**changes))
+
+
+# Input waves
+
+def test_an_edge_is_at_its_50_percent_point_with_the_slew_over_60_percent():
+    sequence = Sequence({"A": 0})
+    sequence.edge("A", 1, 1e-9, 60 * PS)
+    points = sequence.wave("A", VDD, 2e-9)
+    assert at_time(points, 1e-9) == pytest.approx(VDD / 2)
+    assert at_time(points, 1e-9 + 30 * PS) == pytest.approx(0.8 * VDD)
+    assert at_time(points, 1e-9 - 30 * PS) == pytest.approx(0.2 * VDD)
+
+
+def test_a_pulse_shorter_than_its_ramps_reaches_part_of_the_swing():
+    sequence = Sequence({"A": 0})
+    sequence.edge("A", 1, 1e-9, 600 * PS)
+    sequence.edge("A", 0, 1e-9 + 200 * PS, 600 * PS)
+    peak = max(value for _, value in sequence.wave("A", VDD, 3e-9))
+    assert 0.1 * VDD < peak < 0.9 * VDD
+    assert sequence.wave("A", VDD, 3e-9)[-1][1] == pytest.approx(0.0)
+
+
+def test_an_edge_to_the_level_it_holds_is_refused():
+    sequence = Sequence({"A": 1})
+    with pytest.raises(CharError, match="already at 1"):
+        sequence.edge("A", 1, 1e-9, 10 * PS)
+
+
+def test_an_edge_before_time_zero_is_refused():
+    with pytest.raises(CharError, match="before time zero"):
+        Sequence({"A": 0}).edge("A", 1, 5 * PS, 60 * PS)
+
+
+@pytest.mark.parametrize("kind, level", sequential.CONSTRAINTS)
+@pytest.mark.parametrize("offset", [-300 * PS, 0.0, 250 * PS])
+def test_every_constraint_bench_starts_in_reset_and_keeps_edges_apart(kind, level, offset):
+    run = sequential.constraint_run(kind, PINS, level, (200 * PS, 30 * PS), offset, 0.6e-9, VDD, "trial.txt")
+    waves = run["waves"]
+    assert at_time(waves["RESET_B"], 0.0) == 0.0
+    assert run["marks"]["end"] == run["stop"]
+    assert run["marks"]["watch"] < run["stop"]
+    # The measured clock edge sits where the offset puts it against the constrained edge
+    if kind in ("setup", "recovery", "hold", "removal"):
+        assert run["marks"]["clock_at"] is not None
+
+
+# The pass rule
+
+def outcome(final, delay=200 * PS, stray=0.0):
+    return {"final": final, "delay": delay, "stray": stray}
+
+
+@pytest.mark.parametrize("share, passes", [(0.09, True), (0.11, False)])
+@pytest.mark.parametrize("target", [0, 1])
+def test_q_must_end_within_a_tenth_of_its_rail(share, passes, target):
+    final = VDD - share * VDD if target else share * VDD
+    assert sequential.passes("setup", outcome(final), target, 200 * PS, VDD) is passes
+
+
+@pytest.mark.parametrize("ratio, passes", [(1.09, True), (1.11, False)])
+@pytest.mark.parametrize("kind", ["setup", "hold", "recovery", "clock_high", "clock_low"])
+def test_clock_to_q_may_push_out_by_a_tenth(kind, ratio, passes):
+    assert sequential.passes(kind, outcome(VDD, ratio * 200 * PS), 1, 200 * PS, VDD) is passes
+
+
+def test_no_clock_to_q_fails():
+    assert not sequential.passes("setup", outcome(VDD, None), 1, 200 * PS, VDD)
+
+
+@pytest.mark.parametrize("share, passes", [(0.09, True), (0.11, False)])
+def test_removal_passes_while_q_holds_within_a_tenth(share, passes):
+    assert sequential.passes("removal", outcome(0.0, None, share * VDD), 0, None, VDD) is passes
+
+
+def test_a_reset_pulse_passes_when_q_ends_low():
+    assert sequential.passes("reset_low", outcome(0.05 * VDD, None), 0, None, VDD)
+    assert not sequential.passes("reset_low", outcome(0.5 * VDD, None), 0, None, VDD)
+
+
+# Guesses
+
+def test_guess_from_the_plane_through_three_neighbours():
+    found = {(0, 0): 10 * PS, (0, 1): -50 * PS, (1, 0): 80 * PS}
+    assert sequential.guess_at((1, 1), found, "setup", 200 * PS) == pytest.approx(20 * PS)
+
+
+def test_guess_from_one_neighbour_and_the_first_point():
+    assert sequential.guess_at((0, 1), {(0, 0): 7 * PS}, "setup", 200 * PS) == 7 * PS
+    assert sequential.guess_at((0, 0), {}, "setup", 200 * PS) == 0.0
+    assert sequential.guess_at((0,), {}, "clock_high", 200 * PS) == 200 * PS
+
+
+# Worst of states, in both orders
+
+def rows(delay, slew):
+    edge = {"delay": delay, "slew": slew, "supply": 10e-15, "window": 1e-9, "before": (0, 1, 1, 1),
+            "after": (0, 1, 0, 0), "load": 1e-15, "rising": False}
+    return [[[edge]]]
+
+
+@pytest.mark.parametrize("order", [(0, 1), (1, 0)])
+def test_clear_tables_take_the_slower_state(order):
+    states = [rows(100 * PS, 50 * PS), rows(130 * PS, 40 * PS)]
+    states = [states[index] for index in order]
+    leakage = {"0111": 1e-10, "0100": 1e-10}
+    tables = sequential.slowest_state(states, leakage, VDD, "RESET_B to Q")
+    assert tables["delay"][0][0] == 130 * PS
+    assert tables["slew"][0][0] == 50 * PS
+
+
+@pytest.mark.parametrize("order", [(0, 1), (1, 0)])
+def test_pulse_width_takes_the_larger_level(order):
+    levels = [{"0": 100 * PS, "1": 300 * PS, "2": 900 * PS}, {"0": 120 * PS, "1": 250 * PS, "2": 950 * PS}]
+    widths = sequential.pulse_widths([levels[index] for index in order], "clock_high")
+    assert widths == [120 * PS, 300 * PS, 950 * PS]
+
+
+def test_pulse_width_with_a_level_missing_fails():
+    with pytest.raises(Exception, match="has no value"):
+        sequential.pulse_widths([{"0": 1e-10, "1": 2e-10}, {"0": 1e-10}], "clock_low")
+
+
+def test_leakage_of_a_state_not_measured_fails():
+    with pytest.raises(CharError, match="no leakage for state 0111"):
+        sequential.leakage_of({"0000": 1e-10}, (0, 1, 1, 1))
+
+
+# Leakage walk and operating points
+
+def test_leakage_runs_reach_every_state_once():
+    runs = sequential.leakage_runs(PINS, 0.5e-9, VDD, "DFFR_X1_leakage")
+    states = [run["marks"]["state"] for run in runs]
+    assert len(states) == len(set(states)) == sequential.REACHABLE
+    assert all(state[3] == 0 for state in states if not state[2])
+    assert all(run["nodes"] == run["nodes"].lower() for run in runs)
+
+
+def test_node_file_reads_ic_lines(tmp_path):
+    path = tmp_path / "state.ic"
+    path.write_text("* Intermediate Transient Solution\n.ic v(xdut.m) = 1.2\n.ic v(q) = 5.9e-08\n")
+    assert decks.node_voltages(path) == [("xdut.m", 1.2), ("q", 5.9e-08)]
+
+
+@pytest.mark.parametrize("text", [".ic v(xdut.m) = high\n", "v(xdut.m) 1.2\n", "* only a comment\n"])
+def test_garbled_node_file_fails(tmp_path, text):
+    path = tmp_path / "state.ic"
+    path.write_text(text)
+    with pytest.raises(DeckError):
+        decks.node_voltages(path)
+
+
+def test_missing_node_file_fails(tmp_path):
+    with pytest.raises(DeckError, match="cannot be read"):
+        decks.node_voltages(tmp_path / "missing.ic")
+
+
+# Outcome of a trial
+
+def wave(q_values):
+    time = [index * 10 * PS for index in range(len(q_values))]
+    clock = [0.0 if t < 50 * PS else VDD for t in time]
+    return measure.Waveform({"time": time, "v(clk)": clock, "v(q)": q_values}, "synthetic")
+
+
+def test_outcome_without_a_q_edge_has_no_delay():
+    context = {"vdd": VDD, "output": "v(q)", "clock": "v(clk)"}
+    marks = {"end": 190 * PS, "watch": 0.0, "clock_at": 50 * PS, "clock_slew": 1 * PS, "target": 1}
+    result = sequential.trial_outcome(wave([0.0] * 20), context, marks)
+    assert result["delay"] is None and result["final"] == 0.0
+
+
+def test_outcome_measures_clock_to_q_and_stray():
+    context = {"vdd": VDD, "output": "v(q)", "clock": "v(clk)"}
+    marks = {"end": 190 * PS, "watch": 0.0, "clock_at": 45 * PS, "clock_slew": 1 * PS, "target": 1}
+    q = [0.0] * 10 + [VDD] * 10
+    result = sequential.trial_outcome(wave(q), context, marks)
+    assert result["delay"] > 0
+    assert result["stray"] == pytest.approx(VDD)
+
+
+def test_outcome_outside_the_run_fails():
+    context = {"vdd": VDD, "output": "v(q)", "clock": "v(clk)"}
+    marks = {"end": 1e-9, "watch": 0.0, "clock_at": 45 * PS, "clock_slew": 1 * PS, "target": 1}
+    with pytest.raises(MeasureError, match="outside the run"):
+        sequential.trial_outcome(wave([0.0] * 20), context, marks)
