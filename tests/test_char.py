@@ -407,17 +407,44 @@ def test_committed_liberty_reads_back_with_positive_figures(path):
         assert min(leakage) > 0 and min(capacitance) > 0
 
 
+POWER_TABLE = re.compile(r"(rise|fall)_power \((\w+)\) \{\s*values \((.*?)\);", re.DOTALL)
+
+
 @pytest.mark.parametrize("path", LIBS, ids=lambda path: path.stem)
 def test_committed_internal_energy_of_a_cycle_is_positive(path):
     text = path.read_text()
     assert "fall_power may be negative, rise plus fall is not" in text
-    for group in re.findall(r"internal_power \(\) \{(.*?)\n      \}", text, flags=re.DOTALL):
-        rise, fall = (re.search(rf"{edge}_power \(energy_7x7\) \{{\s*values \((.*?)\);", group, re.DOTALL).group(1)
-                      for edge in ("rise", "fall"))
-        rise_values = [float(value) for value in re.findall(r"[-0-9.e]+", rise)]
-        fall_values = [float(value) for value in re.findall(r"[-0-9.e]+", fall)]
-        assert len(rise_values) == len(fall_values) == 49
-        assert min(r + f for r, f in zip(rise_values, fall_values)) > 0
+    groups = re.findall(r"internal_power \(\) \{(.*?)\n      \}", text, flags=re.DOTALL)
+    assert groups
+    for group in groups:
+        tables = {edge: [float(value) for value in re.findall(r"[-0-9.e]+", values)]
+                  for edge, _, values in POWER_TABLE.findall(group)}
+        assert tables, group
+        if len(tables) == 2:
+            assert len(tables["rise"]) == len(tables["fall"]) in (7, 49)
+            assert min(r + f for r, f in zip(tables["rise"], tables["fall"])) > 0
+        else:
+            # An edge alone (a flip-flop's edge whose other edge changes Q) draws energy
+            (values,) = tables.values()
+            assert min(values) > 0
+
+
+def test_flip_flop_when_conditions_cover_every_state_once():
+    """RESET_B to Q by CLK level, and CLK's energy by D, Q and RESET_B, each state once."""
+    path = ROOT / "lib" / "gravel_typ_1p20V_25C.lib"
+    text = path.read_text()
+    body = text[text.index("cell (DFFR_X1)"):]
+    clear = [arc["when"] for arc in liberty.cell_timing(path)["DFFR_X1"]
+             if arc.get("timing_type") == "clear"]
+    levels = [{"CLK": level} for level in (0, 1)]
+    tests = [combinational.evaluator(when, "clear when") for when in clear]
+    assert [sum(test(state) for test in tests) for state in levels] == [1, 1]
+    clock = body[body.index("pin (CLK)"):body.index("pin (D)")]
+    whens = re.findall(r'internal_power \(\) \{\s*when : "([^"]+)";', clock)
+    tests = [combinational.evaluator(when, "CLK when") for when in whens]
+    states = [{"RESET_B": reset, "D": data, "Q": q} for reset in (0, 1) for data in (0, 1) for q in (0, 1)
+              if reset or not q]
+    assert [sum(test(state) for test in tests) for state in states] == [1] * len(states)
 
 
 # Verilog specify delays against the typical Liberty

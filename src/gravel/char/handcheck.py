@@ -160,6 +160,10 @@ def main(argv=None):
     netlist = Path(args.netlists) / f"{CELL}.spice"
     failed = False
     try:
+        # The run folder's .spiceinit loads the kit's compiled models, as the pool's do
+        folder = out / "handcheck"
+        folder.mkdir(parents=True, exist_ok=True)
+        (folder / ".spiceinit").write_text(decks.spiceinit())
         # Setup of D rising at the table's middle point
         slews = (index["constraint_slews"][SCAN_POINT[0]], index["constraint_clock_slews"][SCAN_POINT[1]])
         found, scan = setup_scan(netlist, out, corner, settle, slews)
