@@ -268,7 +268,7 @@ The energy bench simulates each logic cell beside the PDK cell of the same funct
 
 The input energy is counted as a driver takes it, because an ideal ramp takes back on the falling edge the charge that it gave on the rising one, so the energy it delivers leaves the input capacitance out. The output must settle within 1 % of its rail by the end of each 2 ns window, and a failed run, a failed measure or a line of the log that the bench cannot parse stops it with the deck's path. Every deck and log of a run stays in the folder `energy/` of the bench's run folder, such as `build/signoff/gravel/spec/energy/typ_1p20V_25C/energy/` after `signoff run`.
 
-`signoff/energy.toml` makes the bench the `energy` bench of `signoff/gravel.toml`. It lists the three cells and their PDK cells, so `signoff` extracts all six into the netlist that the bench reads. Its figure `cells_below_kit_pct` is the share of pairs whose cell has less total energy than its PDK cell. The specification judges it at typ_1p20V_25C only, against at least 50 % (`half_below_kit_energy`) and, as a stretch row, 100 % (`all_below_kit_energy`). The bench prints every cell whose energy is not below its PDK cell's as a `miss:` line, which fails nothing by itself. To run the bench alone, which takes about 15 s on 2 cores:
+`signoff/energy.toml` makes the bench the `energy` bench of `signoff/gravel.toml`. It lists the four cells and their PDK cells, so `signoff` extracts all eight into the netlist that the bench reads. Its figure `cells_below_kit_pct` is the share of pairs whose cell has less total energy than its PDK cell, where DFFR_X1 counts by its energy per cycle with Q toggling (see [DFFR_X1 beside sg13g2_dfrbp_1](#dffr_x1-beside-sg13g2_dfrbp_1)). The specification judges it at typ_1p20V_25C only, against at least 50 % (`half_below_kit_energy`) and, as a stretch row, 100 % (`all_below_kit_energy`). The bench prints every cell whose energy is not below its PDK cell's as a `miss:` line, which fails nothing by itself. To run the bench alone, which took 1 min 43 s on 2 cores at commit c4ac03e (10 s for the gates, 86 s for the flip-flops):
 
 ```
 make energy
@@ -290,6 +290,67 @@ These figures come from the energy bench in the `signoff run` of `make test` at 
 Every cell is below its PDK cell, so `cells_below_kit_pct` is 100 % and the bench printed no miss. Against its PDK cell, each cell takes 0.87 to 0.89 times the total energy, 0.62 to 0.67 times the own energy and 0.54 to 0.56 times the leakage. Its worst delay is 1.41 to 1.49 times the PDK cell's at 13.47 fF and 1.58 to 1.68 times at 40.41 fF. The bench does not judge delay. NAND2_X1 has 4 % and AOI21_X1 29 % more input wiring than their PDK cells, from the poly runs that join the rail-side gates to their pads (design review E6), while INV_X1 has 9 % less; in every pair the whole input energy is still lower, because the gates are narrower.
 
 `test_fixed_load_energy_agrees_with_the_energy_bench` in `tests/test_char.py` runs INV_X1 at this slew and load through the characteriser's own deck and measurements and through the bench's, and the two energies per transition agree within 3 % (12.139 and 12.168 fJ).
+
+`make energy` at commit c4ac03e, which added the flip-flops, printed the same gate figures as `make energy` at commit 779ccc0 before it, and both agree with this table.
+
+### DFFR_X1 beside sg13g2_dfrbp_1
+
+The bench runs DFFR_X1 and `sg13g2_dfrbp_1` on their extracted netlists with the same decks, the same input slew on CLK, D and RESET_B, and 13.47 fF on Q. `sg13g2_dfrbp_1` also drives Q_N, which is left unloaded, and DFFR_X1 has Q only. Every transient starts with RESET_B low, so Q is defined from the first time point.
+
+| quantity | definition |
+| --- | --- |
+| clocked sequence | one 2 ns window for each edge: RESET_B rises, CLK rises and falls with D and Q at 0, D rises, CLK rises (Q rises) and falls, CLK rises and falls with D and Q at 1, D falls, CLK rises (Q falls) and falls, then CLK rises and D rises and falls while CLK is high. D changes 2 ns before the CLK rise that takes it and 4 ns after the CLK rise before it, so setup and hold are met by far |
+| CLK to Q | 50 % of the CLK rise to 50 % of Q, for Q rising and falling, at 13.47 fF and at 40.41 fF |
+| idle clock energy | supply energy of the CLK rise and CLK fall windows plus CLK's input energy, with D held at Q and RESET_B high, the mean over Q = 0 and Q = 1 |
+| energy per cycle | supply energy plus CLK's and D's input energy over the D, CLK rise and CLK fall windows of a cycle in which Q changes, the mean of the cycle where Q rises and the one where it falls; it includes the load's C VDD^2 of the rising Q, so "own" is the total less 9.698 fJ |
+| input energy | as for the gates, VDD times the charge into the pin while it is high or rising; RESET_B is held high and not counted |
+| pin capacitance | charge over the swing, the mean of rise and fall: D with CLK held low (the D windows of the two toggling cycles) and held high, and CLK from the idle windows |
+| leakage | power from VDD and from the drivers of high inputs in each of the 12 states with a defined Q (Q is 0 while RESET_B is low), and the mean over them |
+| setup and hold | 50 % of D to 50 % of the CLK rise (setup) and back (hold), for D rising and falling, the least passing time to 1 ps by `gravel.char.search.least_passing` from a guess of 50 ps (setup) or 0 ps (hold). A trial passes when Q ends within 10 % of its rail and CLK to Q is no more than 10 % above its value with D 500 ps from the CLK rise |
+
+Leakage is not read from a transient, because the nodes between two off transistors take microseconds to settle. A transient walks through the 12 states instead, holding each for 10 us, and one operating point then solves a copy of the cell in every state, each copy started from the node voltages that the walk left (`.nodeset`), so that each latch keeps its stored level. A DC sweep of the inputs cannot replace the walk, because with CLK halfway up both latches pass and D races through. In a trial, a CLK to Q that never happens is a failing trial when Q also ends wrong, and it stops the bench when Q ends right. The bench also prints `idle_clock_hand`, which is C_clk VDD^2 from the measured CLK pin capacitance plus VDD times the supply charge of the idle windows, and it stops when the idle clock energy differs from it by more than 10 %, which a doubled or halved figure would. `tests/test_energy.py` makes the same comparison on a recorded DFFR_X1 sequence, checks the mean over Q = 0 and Q = 1 and over the two toggling cycles by hand, applies the setup and hold rule to recorded trials (one of them 1.1005 times its early CLK to Q, just past the limit), and counts the flip-flop among four cells at 1.001 and 0.999 times the PDK cell's energy per cycle.
+
+These figures come from `make energy` at commit c4ac03e, at typ_1p20V_25C, with the input slew of 53.69 ps. The searches took 78 trials.
+
+| figure | DFFR_X1 | sg13g2_dfrbp_1 | ratio |
+| --- | --- | --- | --- |
+| CLK to Q rise at 13.47 fF (ps) | 325.34 | 213.03 | 1.527 |
+| CLK to Q fall at 13.47 fF (ps) | 278.42 | 206.64 | 1.347 |
+| CLK to Q rise at 40.41 fF (ps) | 463.17 | 287.77 | 1.610 |
+| CLK to Q fall at 40.41 fF (ps) | 399.89 | 266.35 | 1.501 |
+| idle clock energy (fJ) | 23.526 | 26.727 | 0.880 |
+| idle clock energy at Q = 0 / Q = 1 (fJ) | 24.197 / 22.856 | 27.016 / 26.439 | 0.896 / 0.864 |
+| idle clock energy by hand (fJ) | 23.527 | 26.727 | 0.880 |
+| energy per cycle (fJ) | 51.019 | 69.189 | 0.737 |
+| own energy per cycle (fJ) | 41.321 | 59.491 | 0.695 |
+| energy per cycle with Q rising / falling (fJ) | 61.849 / 40.189 | 80.087 / 58.292 | 0.772 / 0.689 |
+| D capacitance, CLK low (fF) | 6.999 | 2.055 | 3.405 |
+| D capacitance, CLK high (fF) | 1.590 | 2.055 | 0.773 |
+| CLK capacitance (fF) | 1.847 | 3.320 | 0.556 |
+| mean leakage (pW) | 167.0 | 507.8 | 0.329 |
+| setup, D rising (ps) | -8.0 | 158.0 | |
+| setup, D falling (ps) | 42.0 | 146.5 | 0.287 |
+| hold, D rising (ps) | 65.0 | -24.0 | |
+| hold, D falling (ps) | 4.5 | -37.5 | |
+
+The bench prints a ratio for every figure. Where the two times of a setup or hold differ in sign, the ratio means nothing, and the table leaves it out.
+
+| state (CLK, D, RESET_B, Q) | DFFR_X1 leakage (pW) | sg13g2_dfrbp_1 leakage (pW) |
+| --- | --- | --- |
+| 0, 0, 0, 0 | 137.3 | 432.5 |
+| 0, 1, 0, 0 | 135.3 | 432.6 |
+| 1, 0, 0, 0 | 130.7 | 432.0 |
+| 1, 1, 0, 0 | 163.2 | 432.1 |
+| 0, 0, 1, 0 | 149.1 | 462.2 |
+| 0, 0, 1, 1 | 177.0 | 592.3 |
+| 0, 1, 1, 0 | 220.0 | 573.3 |
+| 0, 1, 1, 1 | 183.2 | 567.9 |
+| 1, 0, 1, 0 | 140.7 | 466.8 |
+| 1, 0, 1, 1 | 213.6 | 574.2 |
+| 1, 1, 1, 0 | 173.1 | 542.7 |
+| 1, 1, 1, 1 | 181.3 | 585.3 |
+
+DFFR_X1 takes 0.737 times the PDK cell's energy per cycle with Q toggling, so `cells_below_kit_pct` stays at 100 % over the four pairs and the bench printed no miss. Its idle clock energy is 0.880 times the PDK cell's, above the 0.6 that the compacted cell must reach. While CLK is low, its D pin loads the driver with 7.00 fF, 3.4 times the PDK cell's and above the 2 fF that the compacted cell must hold. Its CLK to Q is 1.35 to 1.61 times the PDK cell's, within the 2 times limit at both loads. It needs a rising D to wait 65 ps after the CLK rise, where the PDK cell needs no hold time, and it still takes a rising D that arrives 8 ps after the CLK rise.
 
 ## PCells
 
