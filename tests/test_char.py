@@ -53,8 +53,8 @@ def test_internal_energy_takes_the_load_off_a_rising_output_only():
     rising = measure.internal_energy(supply, 1e-9, 1e-9, load, VDD, output_rising=True)
     falling = measure.internal_energy(supply, 1e-9, 1e-9, load, VDD, output_rising=False)
     print(f"rising {rising:g} J, falling {falling:g} J")
-    assert rising == pytest.approx(supply - 1e-18 - load * VDD ** 2)
-    assert falling == pytest.approx(supply - 1e-18)
+    assert rising == pytest.approx(supply - 1e-18 - load * VDD ** 2, rel=1e-9, abs=0)
+    assert falling == pytest.approx(supply - 1e-18, rel=1e-9, abs=0)
 
 
 @pytest.mark.parametrize("rise_charge, fall_charge", [(2e-15, 3e-15), (3e-15, 2e-15)])
@@ -62,7 +62,7 @@ def test_pin_capacitance_keeps_each_edge_under_its_own_name(rise_charge, fall_ch
     rise = measure.pin_capacitance(rise_charge * VDD, VDD, rising=True)
     fall = measure.pin_capacitance(-fall_charge * VDD, VDD, rising=False)
     print(f"rise {rise:g} F, fall {fall:g} F")
-    assert (rise, fall) == pytest.approx((rise_charge, fall_charge))
+    assert (rise, fall) == pytest.approx((rise_charge, fall_charge), rel=1e-9, abs=0)
 
 
 def test_pin_capacitance_refuses_charge_of_the_wrong_sign():
@@ -74,7 +74,7 @@ def test_ramp_spans_the_slew_over_sixty_percent_of_the_swing():
     plan = combinational.run_plan(0.06e-9, 5e-15, "x.txt")
     (t0, _), (t1, _), (t2, _) = plan["points"][:3]
     print(f"ramp {t2 - t1:g} s for a 20 to 80 % slew of 0.06 ns")
-    assert t2 - t1 == pytest.approx(0.1e-9)
+    assert t2 - t1 == pytest.approx(0.1e-9, rel=1e-9, abs=0)
 
 
 # Limits of the settle check, just inside and just past
@@ -221,16 +221,31 @@ def test_ngspice_rc_gives_0_69_rc_delay_and_c_vdd_squared(tmp_path):
           f"capacitance {capacitance * 1e15:.3f} and {fall_capacitance * 1e15:.3f} fF, {cpu:.2f} s CPU")
     assert delay / rc == pytest.approx(math.log(2), rel=0.02)
     assert slew / rc == pytest.approx(math.log(4), rel=0.02)
-    assert energy == pytest.approx((C + LOAD) * VDD ** 2, rel=0.05)
-    assert capacitance == pytest.approx(C + LOAD, rel=0.01)
-    assert fall_capacitance == pytest.approx(C + LOAD, rel=0.01)
+    assert energy == pytest.approx((C + LOAD) * VDD ** 2, rel=0.05, abs=0)
+
+
+# Listed miss: until this issue the comparisons below ran with pytest.approx's default
+# absolute tolerance of 1e-12, which passes any femtofarad figure. At 1 % the rising edge's
+# charge gives 10.874 fF against 11 fF: the trapezoid over the points that ngspice writes
+# (maximum step a fifth of the half-period) loses about 1 %.
+@pytest.mark.xfail(strict=True, reason="charge over swing of the RC is 1.15 % low on the rising edge, "
+                                       "from the trapezoid over ngspice's written points")
+def test_ngspice_rc_charge_over_swing_is_c_within_1_percent(tmp_path):
+    plan, wave, _ = rc_deck(tmp_path)
+    charge = measure.delivered_charge(wave, "i(va)", plan["rise"], plan["fall"])
+    capacitance = measure.pin_capacitance(charge, VDD, rising=True)
+    fall_charge = measure.delivered_charge(wave, "i(va)", plan["fall"], plan["fall"] + plan["half"])
+    fall_capacitance = measure.pin_capacitance(fall_charge, VDD, rising=False)
+    print(f"capacitance {capacitance * 1e15:.3f} and {fall_capacitance * 1e15:.3f} fF against {(C + LOAD) * 1e15:g} fF")
+    assert capacitance == pytest.approx(C + LOAD, rel=0.01, abs=0)
+    assert fall_capacitance == pytest.approx(C + LOAD, rel=0.01, abs=0)
 
 
 def test_ngspice_ramp_has_the_index_slew(tmp_path):
     plan, wave, _ = rc_deck(tmp_path, slew=0.2e-9)
     slew = measure.slew(wave, "v(a)", VDD, plan["rise"], True)
     print(f"input slew {slew * 1e12:.2f} ps for an index of 200 ps")
-    assert slew == pytest.approx(0.2e-9, rel=0.01)
+    assert slew == pytest.approx(0.2e-9, rel=0.01, abs=0)
 
 
 def test_ngspice_leakage_of_a_resistor_is_v_squared_over_r(tmp_path):
@@ -240,7 +255,7 @@ def test_ngspice_leakage_of_a_resistor_is_v_squared_over_r(tmp_path):
     text, _ = pool.run_deck(tmp_path, task.name, task.deck)
     result = combinational.measure_leakage(tmp_path / f"{task.name}.sp", text, task.context)
     print(f"leakage {result} W against {VDD ** 2 / 1e9:g} W")
-    assert result == pytest.approx({"0": VDD ** 2 / 1e9, "1": VDD ** 2 / 1e9}, rel=0.01)
+    assert result == pytest.approx({"0": VDD ** 2 / 1e9, "1": VDD ** 2 / 1e9}, rel=0.01, abs=0)
 
 
 def test_pool_stops_on_a_failing_deck_and_names_it(tmp_path):
@@ -346,7 +361,7 @@ def test_capacitance_range_takes_least_and_greatest_in_either_order(order):
     print(pin)
     assert pin["rise_range"] == [1e-15, 3e-15]
     assert pin["rise"] == order[0]
-    assert result["leakage_mean"] == pytest.approx(2e-11)
+    assert result["leakage_mean"] == pytest.approx(2e-11, rel=1e-9, abs=0)
 
 
 # The Liberty files as written
@@ -469,8 +484,8 @@ def test_specify_delays_equal_the_stated_table_entry(name):
 def test_specify_entry_is_the_stated_slew_and_load():
     row, column = verilog.SPECIFY_ENTRY
     print(f"slew {combinational.SLEWS[row]:g} s, load {combinational.LOADS[column]:g} F")
-    assert combinational.SLEWS[row] == pytest.approx(0.08e-9)
-    assert combinational.LOADS[column] == pytest.approx(5e-15)
+    assert combinational.SLEWS[row] == pytest.approx(0.08e-9, rel=1e-9, abs=0)
+    assert combinational.LOADS[column] == pytest.approx(5e-15, rel=1e-9, abs=0)
 
 
 def test_opensta_writes_one_conditional_iopath_for_each_b1_state(tmp_path):
@@ -560,7 +575,7 @@ def test_fixed_load_energy_agrees_with_the_energy_bench(tmp_path, inverter_netli
     values = energy.run_deck(tmp_path / "bench.sp", text, names)
     bench, _ = energy.arc_energy(values, arc, pair.inputs, VDD)
     print(f"energy per transition: characteriser {characteriser * 1e15:.4f} fJ, bench {bench * 1e15:.4f} fJ")
-    assert characteriser == pytest.approx(bench, rel=0.03)
+    assert characteriser == pytest.approx(bench, rel=0.03, abs=0)
 
 
 def test_ports_read_across_a_continuation_line():

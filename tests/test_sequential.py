@@ -233,3 +233,59 @@ def test_outcome_outside_the_run_fails():
     marks = {"end": 1e-9, "watch": 0.0, "clock_at": 45 * PS, "clock_slew": 1 * PS, "target": 1}
     with pytest.raises(MeasureError, match="outside the run"):
         sequential.trial_outcome(wave([0.0] * 20), context, marks)
+
+
+# Missing, failed and garbled inputs stop the characteriser
+
+TYPICAL = {"name": "typ_1p20V_25C", "process": "tt", "vdd": 1.2, "temp": 25}
+
+
+def test_missing_netlist_fails(tmp_path):
+    with pytest.raises(DeckError, match="DFFR_X1.spice: cannot be read"):
+        sequential.calibration_task(dffr(), TYPICAL, tmp_path / "DFFR_X1.spice")
+
+
+def edges_context(tmp_path, q_level):
+    """A CLK-to-Q run's context and a wrdata file in which Q holds q_level throughout."""
+    run = sequential.clock_arc_run(PINS, 10 * PS, 1e-15, 0.5e-9, VDD, "arc.txt")
+    vectors = ["v(clk)", "v(d)", "v(reset_b)", "v(q)", "i(vclk)", "i(vd)", "i(vreset_b)", "i(vvdd)"]
+    lines = ["time " + " ".join(vectors)]
+    steps = 400
+    for index in range(steps + 1):
+        time = run["stop"] * 1.02 * index / steps
+        lines.append(f"{time:.9e} 0 0 0 {q_level:.6g} 0 0 0 -1e-6")
+    (tmp_path / "arc.txt").write_text("\n".join(lines) + "\n")
+    context = {"vdd": VDD, "output": "v(q)", "clock": "v(clk)", "vectors": vectors, "runs": [run],
+               "pins": {"clock": "CLK", "data": "D", "clear": "RESET_B", "output": "Q"}}
+    return context
+
+
+def test_an_edge_that_does_not_happen_fails_its_measurement(tmp_path):
+    context = edges_context(tmp_path, 0.0)
+    with pytest.raises(MeasureError, match="did not settle"):
+        sequential.measure_edges(tmp_path / "deck.sp", "", context)
+
+
+def test_an_unparsed_line_in_a_run_fails(tmp_path):
+    context = edges_context(tmp_path, 0.0)
+    path = tmp_path / "arc.txt"
+    lines = path.read_text().splitlines()
+    lines[5] = lines[5].replace("0 0 0", "0 nan? 0", 1)
+    path.write_text("\n".join(lines) + "\n")
+    with pytest.raises(MeasureError, match="cannot parse"):
+        sequential.measure_edges(tmp_path / "deck.sp", "", context)
+
+
+def test_an_early_run_that_fails_stops_the_search(tmp_path):
+    run = sequential.constraint_run("setup", PINS, 1, (30 * PS, 30 * PS), 0.6e-9, 0.5e-9, VDD, "early.txt")
+    vectors = ["v(clk)", "v(d)", "v(reset_b)", "v(q)", "i(vclk)", "i(vd)", "i(vreset_b)", "i(vvdd)"]
+    lines = ["time " + " ".join(vectors)]
+    for index in range(401):
+        time = run["stop"] * 1.02 * index / 400
+        clock = VDD if time > run["marks"]["clock_at"] else 0.0
+        lines.append(f"{time:.9e} {clock:.6g} 0 0 0 0 0 0 -1e-6")
+    (tmp_path / "early.txt").write_text("\n".join(lines) + "\n")
+    context = {"vdd": VDD, "output": "v(q)", "clock": "v(clk)", "vectors": vectors, "runs": [run], "kind": "setup",
+               "level": 1, "pins": {"clock": "CLK", "data": "D", "clear": "RESET_B", "output": "Q"}}
+    with pytest.raises(MeasureError, match="does not pass"):
+        sequential.measure_search(tmp_path / "deck.sp", "", context)

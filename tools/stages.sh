@@ -26,6 +26,7 @@ stage pytest "$python" -m pytest -v tests/test_invariants.py tests \
     && stage cells "$python" -m gravel.library --out build \
     && stage extract signoff extract signoff/gravel.toml \
     && stage char "$python" -m gravel.char --out build \
+    && stage hand "$python" -m gravel.char.handcheck --out build \
     && stage kit make --no-print-directory kit-extracted \
     && stage block make --no-print-directory block-flow \
     && stage signoff signoff run signoff/gravel.toml

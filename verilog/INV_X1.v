@@ -5,6 +5,6 @@ module INV_X1 (A, Y);
   output Y;
   assign Y = ~A;
   specify
-    (A => Y) = (0.068148, 0.064235);
+    (A => Y) = (0.068146, 0.064235);
   endspecify
 endmodule

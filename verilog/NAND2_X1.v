@@ -6,7 +6,7 @@ module NAND2_X1 (A, B, Y);
   output Y;
   assign Y = ~(A & B);
   specify
-    (A => Y) = (0.070964, 0.087973);
-    (B => Y) = (0.073231, 0.090445);
+    (A => Y) = (0.070962, 0.087973);
+    (B => Y) = (0.073229, 0.090445);
   endspecify
 endmodule
