@@ -130,7 +130,7 @@ A second reading of the plan raised five cases. Case 3 was simulated here with `
      - Setup bisected to the last time at which Q is right leaves out the CLK-to-Q push-out near the edge (200 ps early, 400 ps at the edge), so STA misses a failure on the next stage.
      - serious
      - A constraint time passes only when Q is right and CLK-to-Q is no more than 10 % above its value with early data.
-     - not built yet: ``release:liberty:typ_1p20V_25C``
+     - ``src/gravel/char/sequential.py`` (``passes``); ``tests/test_sequential.py`` and ``tests/test_search.py`` at 1.09 and 1.11 times the early CLK-to-Q; ``signoff`` arcs judged setup, hold and recovery of DFFR_X1 at both nominal corners in the ``.ci/run`` of commit 167f6cd
    * - C3
      - At a reduced supply, cells are slower cold. At ss and 0.54 V the INV_X1 chain stage takes 1,761 ps at 125 C, 5,379 ps at 25 C and 14,758 ps at -40 C (3.05 and 8.38 times), and sg13g2_inv_1 behaves alike (2.90 and 7.60 times). At ss and 1.08 V the spread is under 2 %.
      - serious
@@ -140,7 +140,7 @@ A second reading of the plan raised five cases. Case 3 was simulated here with `
      - Energy is measured only on timing arcs, so the 19 of 20 clock edges that leave Q unchanged at an activity of 0.1 cost nothing in a power report.
      - serious
      - DFFR_X1's Liberty gets CLK energy for both edges with Q unchanged, by state, and D energy for its own edges.
-     - not built yet: ``gravel:liberty:DFFR_X1/*/complete``
+     - CLK ``internal_power`` groups by D, Q and RESET_B and D groups by CLK state in both Liberty files; ``test_flip_flop_when_conditions_cover_every_state_once``; ``signoff`` arcs energy items of CLK, D, RESET_B and Q in the ``.ci/run`` of commit 167f6cd
    * - C5
      - Writing only the slowest side state gives STA a minimum delay that is too slow. B1 to Y rising in an AOI21 is 1.5 R with both A inputs low and 2 R with one, so a hold check can pass that fails in silicon.
      - serious
@@ -177,7 +177,7 @@ The fixes above change the plan, so a reviewer who had no part in them worked co
      - A passing removal time has no CLK-to-Q edge to measure, so the 10 % push-out rule cannot judge it, and pulse width had no criterion.
      - minor
      - Removal passes while Q stays within 10 % of its rail. A pulse width passes when the next edge still captures with no more than 10 % push-out.
-     - not built yet: ``release:liberty:typ_1p20V_25C``
+     - ``test_removal_passes_while_q_holds_within_a_tenth`` and ``test_clock_to_q_may_push_out_by_a_tenth`` in ``tests/test_sequential.py``; a RESET_B low pulse passes when Q ends low; ``signoff`` arcs removal and pulse items at both nominal corners in the ``.ci/run`` of commit 167f6cd
    * - D5
      - The least energy-delay product of an inverter chain at tt and an activity of 0.1 falls at about 1.10 V, and the curve is flat within 3 % from 1.0 to 1.2 V, so the plan's pick rule would put the reduced supply just under nominal.
      - serious
@@ -191,18 +191,18 @@ The fixes above change the plan, so a reviewer who had no part in them worked co
    * - D7
      - The locked slow corner at 1.08 V is also slightly slower cold (the chain 5 % at -40 C, some falling arcs up to 5.7 %).
      - minor
-     - The corner is locked by the specification and stays. A bench of the project at ss, 1.08 V and -40 C will report the difference.
-     - not built yet: ``release:liberty:slow_1p08V_125C``
+     - The corner is locked by the specification and stays. A bench of the project at ss, 1.08 V and -40 C reports the difference. It is larger than this review found: every first-release arc is slower cold at its slowest input slews, up to 2.04 times (INV_X1 at 2 ns and 0.5 fF), and the README's table names each arc.
+     - ``make bench-cold`` (``src/gravel/study/cold.py``, ``tests/test_cold.py``); the README's table of the run at commit 167f6cd
    * - D8
      - When the CLK energy with Q unchanged is taken off the CLK-to-Q arc, a cycle that changes Q loses it, 36 % of that event with the PDK flip-flop's figures.
      - minor
      - The Q arc keeps the whole energy of a Q change, and the CLK groups cover only the states in which Q stays.
-     - not built yet: ``gravel:liberty:DFFR_X1/*/complete``
+     - CLK groups with D unlike Q hold ``fall_power`` alone; ``signoff`` arcs matched the Q arc's energy from CLK at both nominal corners in the ``.ci/run`` of commit 167f6cd
    * - D9
      - RESET_B has no energy group, though the PDK flip-flop spends 14.1 fJ on a RESET_B rise and 29.9 fJ on a fall with Q already low.
      - minor
-     - RESET_B gets energy groups by state.
-     - not built yet: ``gravel:liberty:DFFR_X1/*/complete``
+     - RESET_B gets energy groups for its own edges by CLK state, measured with D and Q low; the RESET_B fall that clears a high Q is in the Q arc's energy from RESET_B.
+     - ``signoff`` arcs energy item of RESET_B at both nominal corners in the ``.ci/run`` of commit 167f6cd
    * - D10
      - With one arc per side state and no default arc, a forgotten state leaves the worst delay 5.7 % low (sg13g2_a21oi_1, B1 to Y rising) and nothing fails.
      - minor
@@ -313,8 +313,8 @@ Found while the cell was built:
    * - G6
      - CN and CP overlap for one inverter delay at each clock edge. In a schematic copy with clocked feedback (all devices at 0.15 um), a D change during a slow falling CLK edge passed through both latches at 0.35 and 0.40 V and 125 C with edges of 10 % of the half period, and not with edges of 2 %. The reviewer found no such disturbance in 216 runs of the committed circuit (CLK slew 0.2, 1 and 3 times CLK to Q).
      - minor
-     - None in this step. The Liberty will bound the CLK slew, and the constraint tables will give the hold time.
-     - not built yet: ``gravel:liberty:DFFR_X1/*/complete`` and ``gravel:arcs:DFFR_X1/*/run``
+     - The Liberty bounds the CLK slew and the constraint tables give the hold time. ``python -m gravel.char.clock_slew`` finds no D edge at the falling CLK edge that reaches Q up to 2 ns, the index's last entry, at ff, 125 C and 1.08, 1.20 and 1.32 V, so CLK's ``max_transition`` is 2 ns. Searched further, a falling D at the start of the CLK ramp reaches Q from 63.64 ns at 1.32 V.
+     - ``tests/test_clock_slew.py``; the characteriser's bound in the ``.ci/run`` of commit 167f6cd; ``make bench-clock-slew CLOCK_SLEW_LARGEST=1e-6`` at commit b389845
 
 A reviewer who had no part in the change worked concrete cases against it in a clone of this repository, at commit 281b67d. The reviewer ran about 1,500 ngspice runs on the netlist from ``signoff extract``, a sweep of 2,340 variants over L and width scale, 14 variants through ``signoff`` drc, lvs and lef with a scratch configuration, and probes of the new cell-layer and device-layer calls. Those runs are not part of this repository, so their figures are quoted from the review. The reviewer found no functional failure of the circuit down to 0.30 V: capture, reset in both clock phases, reset release near an edge, a two-flop shift register, holding for 2 us in each phase and hold time all behaved, and the fault was caught for the right reason.
 

@@ -187,7 +187,7 @@ def main(argv=None):
         return 0
     template = load_template()
     for path in liberty.write_all(recipes(), out / "lib", template, characterisation=data):
-        print(f"char: wrote {path.relative_to(out)}")
+        print(f"char: wrote {path}")
     print(f"char: done in {time.perf_counter() - start:.1f} s")
     return 0
 

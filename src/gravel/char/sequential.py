@@ -304,7 +304,7 @@ WALK = (
     ("data", 1, "!CLK&!RESET_B"),
     ("clock", 1, "!RESET_B&D"), ("clock", 0, "!RESET_B&D"),
     ("data", 0, "!CLK&!RESET_B"),
-    ("clear", 1, "1"),
+    ("clear", 1, "!CLK"),
     ("clock", 1, "RESET_B&!D&!Q"),
     ("data", 1, "CLK"),
     ("clock", 0, "RESET_B&D&!Q"),
@@ -315,7 +315,9 @@ WALK = (
     ("clock", 0, "RESET_B&!D&Q"),
     ("clock", 1, None),
     ("clock", 0, "RESET_B&!D&!Q"),
-    ("clear", 0, "1"),
+    ("clear", 0, "!CLK"),
+    ("clock", 1, None),
+    ("clear", 1, "CLK"), ("clear", 0, "CLK"),
 )
 
 

@@ -298,16 +298,19 @@ def main(argv=None):
             raise ColdError("the characteriser measures no cell")
         cold = cold_corner(hot)
         print(f"cold: characterising {', '.join(module.NAME for module in modules)} at {cold['name']}")
+
+        # The flip-flops take the CLK index of the hot corner, whose last entry gives it again
+        bound = hot_data.get("index", {}).get("clock_slews", [None])[-1]
         began = time.perf_counter()
         try:
-            results, runs, cpu = corner_results(modules, cold, args.netlists, out, args.workers)
+            results, runs, cpu = corner_results(modules, cold, args.netlists, out, args.workers, bound)
         except (CharError, DeckError, RunError) as error:
             raise ColdError(str(error)) from error
         clock = time.perf_counter() - began
         print(f"cold: {cold['name']}: {runs} ngspice runs, {cpu:.1f} s of CPU time, {clock:.1f} s on the clock")
 
         # Compare the tables as written, so both corners go through the same json
-        text = json.dumps({"corner": cold, "index": index(), "cells": results}, indent=1, sort_keys=True) + "\n"
+        text = json.dumps({"corner": cold, "index": index(bound), "cells": results}, indent=1, sort_keys=True) + "\n"
         study.mkdir(parents=True, exist_ok=True)
         cold_path = study / f"{cold['name']}.json"
         cold_path.write_text(text)

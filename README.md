@@ -143,7 +143,7 @@ Committed views must equal the rebuilt ones, which `signoff` checks (Liberty fig
 
 ## Characterisation
 
-`make char` extracts the cells and runs `python -m gravel.char --out build`, which measures INV_X1, NAND2_X1 and AOI21_X1 at every corner of `signoff/gravel.limits.toml` and writes `build/char/CORNER.json` and `build/lib/gravel_CORNER.lib`. Each deck starts from `build/extracted/CELL.spice`, with the kit's model sections of the corner (`cornerMOSlv.lib` and the others that `signoff` loads), its temperature, and the transient options of `signoff`'s own arcs decks, so that `signoff` arcs re-simulates the same figures. The decks run in a process pool with one worker for each core (`CHAR_WORKERS=N` sets another count), each worker in its own folder under `build/char/CORNER/`, and one ngspice thread for each run. A failed run, an ngspice error or warning, a failed measurement or an unparsed line stops the characteriser with the deck's path, and no figure is ever written as zero. It prints the run count and CPU time of each corner.
+`make char` extracts the cells and runs `python -m gravel.char --out build`, which measures INV_X1, NAND2_X1, AOI21_X1 and DFFR_X1 at every corner of `signoff/gravel.limits.toml` and writes `build/char/CORNER.json` and `build/lib/gravel_CORNER.lib`. Each deck starts from `build/extracted/CELL.spice`, with the kit's model sections of the corner (`cornerMOSlv.lib` and the others that `signoff` loads), its temperature, and the transient options of `signoff`'s own arcs decks, so that `signoff` arcs re-simulates the same figures. The decks run in a process pool with one worker for each core (`CHAR_WORKERS=N` sets another count), each worker in its own folder under `build/char/CORNER/`, and one ngspice thread for each run. A failed run, an ngspice error or warning, a failed measurement or an unparsed line stops the characteriser with the deck's path, and no figure is ever written as zero. It prints the run count and CPU time of each corner.
 
 | quantity | definition |
 | --- | --- |
@@ -163,7 +163,7 @@ AOI21_X1's B1 has three arcs (A1 A2 = 00, 01 and 10), each with its own `when` a
 
 The Verilog models carry a `specify` block whose delays are the typical Liberty's `cell_rise` and `cell_fall` at an input slew of 0.08 ns and a load of 5 fF (the third row and column), one path for each arc, with the arc's `sdf_cond` as its condition.
 
-A flip-flop's model gets its `specify` block once its typical Liberty has timing for it, which the committed DFFR_X1 does not have yet. The CLK to Q path takes the same row and column of its own tables, whose rows are CLK slews, and each RESET_B to Q clear path carries its `sdf_cond` as its condition. `$setuphold` for either D edge and `$recrem` for the release of RESET_B take the middle of their 3 by 3 tables (row 2, column 2), and `$width` for CLK high, CLK low and RESET_B low takes the middle of three entries. The writer stops on a missing table, a table of another shape, or a timing group whose pins the recipe does not have. Negative hold and removal limits are written as they stand. Icarus Verilog 13 drops every timing check (with a warning under `-gspecify`), and Yosys `read_verilog` skips the block. With `-specify`, Yosys keeps the negative limits but refuses `$width`, so read the models without that option.
+DFFR_X1's model has a `specify` block from its typical Liberty too. The CLK to Q path takes the same row and column of its own tables, whose rows are CLK slews, and each RESET_B to Q clear path carries its `sdf_cond` as its condition. `$setuphold` for either D edge and `$recrem` for the release of RESET_B take the middle of their 3 by 3 tables (row 2, column 2), and `$width` for CLK high, CLK low and RESET_B low takes the middle of three entries. The writer stops on a missing table, a table of another shape, or a timing group whose pins the recipe does not have. Negative hold and removal limits are written as they stand. Icarus Verilog 13 drops every timing check (with a warning under `-gspecify`), and Yosys `read_verilog` skips the block. With `-specify`, Yosys keeps the negative limits but refuses `$width`, so read the models without that option.
 
 These are the committed Liberty's figures, as `make views` wrote them at commit ec5f592, after AOI21_X1's Y landing moved (and again, byte for byte, in `make views` at commit 89e9129). Delays are at an input slew of 0.08 ns into 13.5 fF, the least and greatest over a cell's arcs, and capacitance is the mean of rise and fall.
 
@@ -178,7 +178,27 @@ These are the committed Liberty's figures, as `make views` wrote them at commit 
 
 TAP and FILL1 are in the Liberty as cells without logic: area and supply pins, marked `dont_touch` and `dont_use`, and FILL1 also `is_filler_cell`. The characteriser writes them into both corners.
 
-DFFR_X1 stays function-only in the Liberty until its arcs, constraints and energy groups are characterised, and `signoff/pending` lists it.
+### DFFR_X1
+
+`src/gravel/char/sequential.py` measures the flip-flop on `build/extracted/DFFR_X1.spice` with the same models, options and thresholds. Every bench starts with RESET_B low at time zero, so that the operating point has one solution, and reaches its state through clock edges at the fastest slew. A calibration run first measures CLK to Q at 10 ps into 0.5 fF, and each internal step of a bench then waits three times that, at least 0.3 ns (0.65 ns at typ_1p20V_25C and 1.07 ns at slow_1p08V_125C). Edge times are 50 % points.
+
+| quantity | definition |
+| --- | --- |
+| CLK to Q | `timing_type : rising_edge`, Q rising and falling, 7 CLK slews by 7 loads; one run takes Q up at one CLK edge and down at the next |
+| RESET_B to Q | `timing_type : clear`, Q falling, 7 by 7, one arc with `when : "!CLK"` and one with `when : "CLK"`, each the slower of D low and D high at every point, as STA takes the slowest side state |
+| setup, hold | D against the CLK rise (`setup_rising`, `hold_rising`), `rise_constraint` for D rising and `fall_constraint` for D falling, 3 by 3 over D slews 0.03, 0.2 and 1.0 ns (rows) and CLK slews 0.03, 0.2 and 1.0 ns (columns) |
+| recovery, removal | the release of RESET_B against the CLK rise with D high (`recovery_rising`, `removal_rising`, `rise_constraint`), 3 by 3 the same way |
+| pass rule | a time passes when Q ends within 10 % of its new rail and CLK to Q is no more than 10 % above its value with the data a settle time early; removal passes while Q stays within 10 % of its low rail to the end of the bench |
+| search | bisection to 1 ps on the least passing time, each point started from the plane through its found neighbours (or from one neighbour), stepping 8 ps and doubling until it brackets; all trials of one table run in one ngspice session through a pipe, so the models load once |
+| pulse width | `min_pulse_width` on CLK (`rise_constraint` high, `fall_constraint` low) and on RESET_B (`fall_constraint`), over the three slews of the tables; a CLK pulse passes by the rule above and a RESET_B pulse when Q ends low; each entry is the larger over storing 0 and 1 (CLK) or over CLK low and high (RESET_B) |
+| CLK energy | `internal_power` groups of CLK by state, with `when` on D, Q and RESET_B: rise and fall where Q stays, fall alone where D differs from Q, because that CLK rise changes Q and the CLK to Q arc keeps the whole energy of a Q change |
+| D and RESET_B energy | their own edges that leave Q unchanged: D by `when` CLK, !CLK&RESET_B and !CLK&!RESET_B, RESET_B by `when` !CLK and CLK with D and Q low; the RESET_B fall that clears a high Q is in the Q arc's energy from RESET_B |
+| pin capacitance | charge over swing at the fastest slew; D's figure is the larger clock phase's, CLK low, because D then reaches the master node through the transmission gate, and its range and a comment in the Liberty give both phases |
+| leakage | all 12 states of CLK, D, RESET_B and Q with a defined Q, with `when`: a transient reaches each state and writes its node voltages, and one operating point solves a copy of the cell in every state started from them (`.nodeset`), because the nodes between two off transistors take microseconds to settle in a transient |
+
+The CLK slew bound (design review G6) comes first. `python -m gravel.char.clock_slew`, which the characteriser calls, holds CLK high with Q loaded, lets CLK fall with the slew under test, and puts a 30 ps D edge at five offsets from the start to the end of the CLK ramp, at ff and 125 C and at 1.08, 1.20 and 1.32 V. D reaches Q when Q moves more than 10 % of the supply off its held level. A geometric bisection to 2 % finds the largest slew at which no D edge reaches Q. Within the characteriser's index, up to 2 ns, no D edge reaches Q at any supply, so CLK's `max_transition` is 2 ns, the last entry of its index, and the Liberty says that the bound lies beyond it. `make bench-clock-slew CLOCK_SLEW_LARGEST=1e-6` searches further: at commit b389845 only a falling D at the start of the ramp raced through, from 63.64 ns at 1.32 V, 100.9 ns at 1.20 V and 169.2 ns at 1.08 V (129 runs, 152.4 s of CPU time).
+
+`make check-hand`, which `make test` runs after `char` as the stage `hand`, compares two of these figures with a second method. It searches the setup of D rising at the middle of the table again, then scans the D offset in 2 ps steps from 20 ps below to 20 ps above it, and the scan must show one pass/fail boundary within 2 ps of the search. It also adds C_clk VDD^2 from the CLK pin capacitance to the characterised CLK rise plus fall energy with D = Q = 1, and compares the sum with C_clk VDD^2 plus VDD times the supply charge that ngspice's own `meas integ` gives for a CLK rise and fall, within a factor of 1.3, which a doubled or halved figure exceeds. `tests/test_handcheck.py` tests both rules just inside and just past their limits, and `tests/test_sequential.py` and `tests/test_search.py` test the pass rule (CLK to Q at 1.09 and 1.11 times its early value, Q at 0.09 and 0.11 of the supply from its rail), the worst of two states in both orders, and a missing netlist, a failed measurement and an unparsed line, which stop the characteriser.
 
 ## Cold slow bench
 
@@ -399,4 +419,4 @@ Tests are in `tests/`. `tests/test_flow.py` tests the block flow's checks, its s
 | liberty_edge_swap | the Liberty writer files every arc's output-fall delays under `cell_rise` and its output-rise delays under `cell_fall` | `signoff` arcs |
 | tap_substrate_open | TAP draws no substrate tie, so the substrate under its neighbour reaches VSS through nothing | `signoff` spec, row tap_substrate_return |
 
-`tests/test_char.py` holds the characteriser's hand checks. An RC of 10 kOhm and 11 fF in ngspice gives a delay of 0.69 RC and a slew of 1.39 RC within 2 %, its source delivers C VDD^2 within 5 % and a charge over swing of 11 fF within 1 % on both edges, and a 1 GOhm resistor across the supplies gives a leakage of VDD^2 / R within 1 %. The same measurements on sampled exponentials, edge names under unequal values in both orders, the settle limit just inside and just past, and missing or garbled input (a missing netlist, a wrong kit, an unparsed line, an ngspice warning, a failed measurement) are tested there too.
+`tests/test_char.py` holds the characteriser's hand checks. An RC of 10 kOhm and 11 fF in ngspice gives a delay of 0.69 RC and a slew of 1.39 RC within 2 %, its source delivers C VDD^2 within 5 %, and a 1 GOhm resistor across the supplies gives a leakage of VDD^2 / R within 1 %. The same measurements on sampled exponentials, edge names under unequal values in both orders, the settle limit just inside and just past, and missing or garbled input (a missing netlist, a wrong kit, an unparsed line, an ngspice warning, a failed measurement) are tested there too. Its check of the RC's charge over swing, 11 fF within 1 % on both edges, is a listed miss: it gives 10.874 fF on the rising edge, 1.15 % low, because the trapezoid over the points that ngspice writes loses about 1 % of the charge. Until issue 15 this check and others there compared femto-scale figures with `pytest.approx`'s default absolute tolerance of 1e-12, which passes any of them; they now set `abs=0`.
