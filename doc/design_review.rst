@@ -192,7 +192,7 @@ The fixes above change the plan, so a reviewer who had no part in them worked co
      - The locked slow corner at 1.08 V is also slightly slower cold (the chain 5 % at -40 C, some falling arcs up to 5.7 %).
      - minor
      - The corner is locked by the specification and stays. A bench of the project at ss, 1.08 V and -40 C reports the difference. It is larger than this review found: every first-release arc is slower cold at its slowest input slews, up to 2.04 times (INV_X1 at 2 ns and 0.5 fF), and the README's table names each arc.
-     - ``make bench-cold`` (``src/gravel/study/cold.py``, ``tests/test_cold.py``); the README's table of the run at commit 167f6cd
+     - ``make bench-cold`` (``src/gravel/study/cold.py``, ``tests/test_cold.py``); the README's table of the run at commit 2d966e2
    * - D8
      - When the CLK energy with Q unchanged is taken off the CLK-to-Q arc, a cycle that changes Q loses it, 36 % of that event with the PDK flip-flop's figures.
      - minor
@@ -202,7 +202,7 @@ The fixes above change the plan, so a reviewer who had no part in them worked co
      - RESET_B has no energy group, though the PDK flip-flop spends 14.1 fJ on a RESET_B rise and 29.9 fJ on a fall with Q already low.
      - minor
      - RESET_B gets energy groups for its own edges by CLK state, measured with D and Q low; the RESET_B fall that clears a high Q is in the Q arc's energy from RESET_B.
-     - ``signoff`` arcs energy item of RESET_B at both nominal corners in the ``.ci/run`` of commit 167f6cd
+     - ``signoff run signoff/gravel.toml --only liberty,arcs,rebuilt`` on the Liberty of commit 2d966e2 passed RESET_B's energy item at both nominal corners
    * - D10
      - With one arc per side state and no default arc, a forgotten state leaves the worst delay 5.7 % low (sg13g2_a21oi_1, B1 to Y rising) and nothing fails.
      - minor

@@ -373,7 +373,7 @@ def test_idle_clock_energy_is_the_mean_over_both_stored_levels():
     mean, by_q = energy.idle_clock_energy(values, states, VDD)
     for stored, (rise, fall) in energy.IDLE.items():
         hand = -VDD * (values[f"q_vdd_{rise}"] + values[f"q_vdd_{fall}"] + values[f"q_clk_{rise}"])
-        print(f"idle clock energy at Q = {stored}: {by_q[stored] * 1e15:.4f} fJ, by hand {hand * 1e15:.4f} fJ")
+        print(f"idle clock energy at Q = {stored}: {by_q[stored] * 1e15:.4f} fJ, from charge {hand * 1e15:.4f} fJ")
         assert by_q[stored] == pytest.approx(hand, rel=1e-6, abs=0)
     assert by_q[0] != pytest.approx(by_q[1], rel=1e-6, abs=0)
     assert mean == pytest.approx((by_q[0] + by_q[1]) / 2, rel=1e-6, abs=0)

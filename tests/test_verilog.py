@@ -280,24 +280,7 @@ def statements(text):
     return [line for line in block if not line.lstrip().startswith("//")]
 
 
-def test_flip_flop_specify_values_equal_their_stated_liberty_entries():
-    text = case_model()
-    print(text)
-    library = parse_liberty(CASE.read_text())
-    lines = statements(text)
-    assert len(lines) == len(STATEMENTS)
-    for pattern, entries in STATEMENTS.items():
-        match = re.search(rf"^    {pattern}$", text, flags=re.MULTILINE)
-        assert match, pattern
-        written = [float(value) for value in match.groups()]
-        expected = [stated(library, *entry) for entry in entries]
-        print(f"{match.group(0).strip()}: Liberty {expected}")
-        assert written == expected
-
-
-def test_committed_flip_flop_model_holds_the_committed_typical_liberty_entries():
-    text = (ROOT / "verilog" / "DFFR_X1.v").read_text()
-    library = parse_liberty(verilog.TYPICAL_LIBERTY.read_text())
+def assert_specify_holds_stated_entries(text, library):
     assert len(statements(text)) == len(STATEMENTS)
     for pattern, entries in STATEMENTS.items():
         match = re.search(rf"^    {pattern}$", text, flags=re.MULTILINE)
@@ -306,6 +289,17 @@ def test_committed_flip_flop_model_holds_the_committed_typical_liberty_entries()
         expected = [stated(library, *entry) for entry in entries]
         print(f"{match.group(0).strip()}: Liberty {expected}")
         assert written == expected
+
+
+def test_flip_flop_specify_values_equal_their_stated_liberty_entries():
+    text = case_model()
+    print(text)
+    assert_specify_holds_stated_entries(text, parse_liberty(CASE.read_text()))
+
+
+def test_committed_flip_flop_model_holds_the_committed_typical_liberty_entries():
+    text = (ROOT / "verilog" / "DFFR_X1.v").read_text()
+    assert_specify_holds_stated_entries(text, parse_liberty(verilog.TYPICAL_LIBERTY.read_text()))
 
 
 def test_negative_hold_and_removal_are_written_as_they_stand():

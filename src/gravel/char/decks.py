@@ -137,15 +137,9 @@ def transient(title, corner, netlist, cell, pins, runs, kit_root=None):
     # Runs
     pin = node(switching[0])
     vectors = [f"v({pin})", *(f"v({node(output)})" for output in outputs), f"i(v{pin})", "i(vvdd)"]
-    body = ["set wr_singlescale", "set wr_vecnames", f"save {' '.join(vectors)}"]
+    body = vector_setup(vectors)
     for run in runs:
-        body.append(f"alter @v{pin}[pwl] = [ {pwl(run['points'])} ]")
-        for output in outputs:
-            body.append(f"alter cload_{node(output)} = {run['load']:.6g}")
-        # Run a little past the last window, which the deck's rounding must not cut
-        body.append(f"tran {run['step']:.6g} {run['stop'] * RUN_OVER:.6g} 0 {run['step'] * 10:.6g}")
-        body.append(f"wrdata {run['data']} {' '.join(vectors)}")
-        body.append("destroy all")
+        body += sequence_commands({**run, "waves": {switching[0]: run["points"]}}, switching, outputs, vectors)
     return "\n".join(lines + control(body)) + "\n", vectors
 
 
@@ -179,6 +173,7 @@ def sequence_commands(run, inputs, outputs, vectors):
         body.append(f"alter @v{node(pin)}[pwl] = [ {pwl(run['waves'][pin])} ]")
     for output in outputs:
         body.append(f"alter cload_{node(output)} = {run['load']:.6g}")
+    # Run a little past the last window, which the deck's rounding must not cut
     body.append(f"tran {run['step']:.6g} {run['stop'] * RUN_OVER:.6g} 0 {run['step'] * 10:.6g}")
     body.append(f"wrdata {run['data']} {' '.join(vectors)}")
     if run.get("nodes"):

@@ -208,7 +208,7 @@ The characteriser's run count and CPU time per corner, in the char stage of the 
 
 The gates take 59 runs and about 26 s of each corner; the rest is DFFR_X1, of which the constraint and pulse searches take about 760 runs. A constraint point takes 5 to 17 runs rather than the plan's 4, because its neighbours on a 3 by 3 table differ by up to 300 ps; running each table's trials in one ngspice session keeps the corner within the budget all the same.
 
-These are DFFR_X1's Liberty figures beside `sg13g2_dfrbp_1`'s, read from the committed Liberty and from the kit's Liberty of the same corner by `.venv/bin/python tools/flop_table.py --corner CORNER` at commit ec31a79 (after `make char` there; its Liberty differs from that of commit 167f6cd in the figures of the pin energy walk, which gained RESET_B's edges with CLK high: RESET_B's energy groups by CLK state and its pin capacitance, and the other pin energies and capacitances by less than 0.5 %, because the walk's time step follows its length). Delays are at an input slew of 0.08 ns into 13.5 fF, constraints at 0.2 ns on both pins, pulse widths at 0.03 ns and CLK energy at 0.08 ns, interpolated in the kit's tables. Each library follows its own definitions: the kit's constraints do not follow this library's push-out rule (its setup is longer and its hold and removal negative), and the kit's Liberty comes from a characterisation that this project did not run. The energy bench (see Energy against the kit cells) compares the two cells on their extracted layouts by one method.
+These are DFFR_X1's Liberty figures beside `sg13g2_dfrbp_1`'s, read from the committed Liberty and from the kit's Liberty of the same corner by `.venv/bin/python tools/flop_table.py --corner CORNER` at commit 2d966e2, whose Liberty `make char` wrote at commit ec31a79. It differs from the Liberty of commit 167f6cd only in the figures of the pin energy walk, which gained RESET_B's edges with CLK high: RESET_B's energy groups by CLK state and its pin capacitance, CLK's figures by up to 0.53 % and D's by up to 0.10 %, because the walk's time step follows its length. Delays are at an input slew of 0.08 ns into 13.5 fF, constraints at 0.2 ns on both pins, pulse widths at 0.03 ns and CLK energy at 0.08 ns, interpolated in the kit's tables. Each library follows its own definitions: the kit's constraints do not follow this library's push-out rule (its setup is longer and its hold and removal negative), and the kit's Liberty comes from a characterisation that this project did not run. The energy bench (see Energy against the kit cells) compares the two cells on their extracted layouts by one method.
 
 | figure | DFFR_X1 typ | sg13g2_dfrbp_1 typ | DFFR_X1 slow | sg13g2_dfrbp_1 slow |
 | --- | --- | --- | --- | --- |
@@ -239,30 +239,34 @@ These are DFFR_X1's Liberty figures beside `sg13g2_dfrbp_1`'s, read from the com
 
 At a reduced supply the cells are slower cold than hot, and at 1.08 V part of every table is slower cold too, so slow_1p08V_125C is not the slowest temperature at every table point (design review, case D7). `make bench-cold` characterises every cell that the characteriser measures at cold_1p08V_m40C, which is slow_1p08V_125C at -40 C (ss, 1.08 V, res and cap wcs), with the characteriser's own decks, index and measurements. It then compares each delay and output slew table point with `build/char/slow_1p08V_125C.json`, so run `make char` first. A missing or unreadable json stops the bench with its path. The bench writes no Liberty. It prints the run count and CPU time of the cold corner and writes its table to `build/study/cold.md`, its figures to `build/study/cold.json` and the cold tables to `build/study/cold_1p08V_m40C.json`. `COLD_WORKERS=N` sets the pool size.
 
-Arcs are matched by cell, output, pin and `when`, and an arc or output edge found at one corner only stops the bench, as does a slew or load index that differs. A point is slower cold where the cold figure is greater than the hot one. The table lists every arc and output edge with a point slower cold in delay or in output slew, with the count of such points and the largest cold-to-hot ratio at its input slew and load. DFFR_X1 joins the bench once the characteriser measures it.
+Arcs are matched by cell, output, pin and `when`, and an arc or output edge found at one corner only stops the bench, as does a slew or load index that differs. A point is slower cold where the cold figure is greater than the hot one. The table lists every arc and output edge with a point slower cold in delay or in output slew, with the count of such points and the largest cold-to-hot ratio at its input slew and load. DFFR_X1's arcs are in it with its CLK-to-Q and clear tables.
 
-These figures come from `make char CHAR_WORKERS=3` followed by `make bench-cold COLD_WORKERS=3` at commit db7e19b, which took 59 ngspice runs and 26.6 s of CPU time at the cold corner.
+These figures come from `make char CHAR_WORKERS=5` at commit ec31a79 followed by `make bench-cold COLD_WORKERS=4` at commit 2d966e2 (with edits to this README only in the tree), which took 900 ngspice runs and 416.5 s of CPU time at the cold corner, 114.2 s on the clock. The cold corner's flip-flop takes the hot corner's CLK index.
 
 | cell | arc | when | output edge | delay points slower cold | largest delay ratio | at slew, load | slew points slower cold | largest slew ratio | at slew, load |
 | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- |
-| AOI21_X1 | A1 to Y | - | rise | 35 of 49 | 1.8872 | 2 ns, 0.5 fF | 0 of 49 | 0.9770 | 0.2 ns, 120 fF |
+| AOI21_X1 | A1 to Y | - | rise | 35 of 49 | 1.8872 | 2 ns, 0.5 fF | 0 of 49 | 0.9763 | 0.45 ns, 120 fF |
 | AOI21_X1 | A1 to Y | - | fall | 28 of 49 | 1.4560 | 2 ns, 0.5 fF | 0 of 49 | 0.9486 | 0.08 ns, 120 fF |
-| AOI21_X1 | A2 to Y | - | rise | 35 of 49 | 1.7678 | 2 ns, 0.5 fF | 0 of 49 | 0.9761 | 0.01 ns, 120 fF |
+| AOI21_X1 | A2 to Y | - | rise | 35 of 49 | 1.7676 | 2 ns, 0.5 fF | 0 of 49 | 0.9754 | 0.01 ns, 60 fF |
 | AOI21_X1 | A2 to Y | - | fall | 28 of 49 | 1.5249 | 2 ns, 0.5 fF | 0 of 49 | 0.9482 | 0.01 ns, 120 fF |
 | AOI21_X1 | B1 to Y | !A1&!A2 | rise | 39 of 49 | 1.7675 | 2 ns, 0.5 fF | 2 of 49 | 1.0610 | 2 ns, 0.5 fF |
 | AOI21_X1 | B1 to Y | !A1&!A2 | fall | 30 of 49 | 1.6965 | 2 ns, 0.5 fF | 1 of 49 | 1.0385 | 2 ns, 0.5 fF |
-| AOI21_X1 | B1 to Y | !A1&A2 | rise | 48 of 49 | 1.6702 | 2 ns, 0.5 fF | 2 of 49 | 1.0573 | 2 ns, 0.5 fF |
+| AOI21_X1 | B1 to Y | !A1&A2 | rise | 48 of 49 | 1.6702 | 2 ns, 0.5 fF | 2 of 49 | 1.0574 | 2 ns, 0.5 fF |
 | AOI21_X1 | B1 to Y | !A1&A2 | fall | 30 of 49 | 1.7247 | 2 ns, 0.5 fF | 1 of 49 | 1.0251 | 2 ns, 0.5 fF |
-| AOI21_X1 | B1 to Y | A1&!A2 | rise | 48 of 49 | 1.5939 | 2 ns, 0.5 fF | 1 of 49 | 1.0136 | 2 ns, 0.5 fF |
+| AOI21_X1 | B1 to Y | A1&!A2 | rise | 47 of 49 | 1.5940 | 2 ns, 0.5 fF | 1 of 49 | 1.0135 | 2 ns, 0.5 fF |
 | AOI21_X1 | B1 to Y | A1&!A2 | fall | 30 of 49 | 1.7021 | 2 ns, 0.5 fF | 1 of 49 | 1.0247 | 2 ns, 0.5 fF |
-| INV_X1 | A to Y | - | rise | 35 of 49 | 2.0378 | 2 ns, 0.5 fF | 3 of 49 | 1.0810 | 2 ns, 0.5 fF |
+| DFFR_X1 | CLK to Q | - | rise | 42 of 49 | 1.2723 | 2 ns, 0.5 fF | 0 of 49 | 0.9556 | 0.45 ns, 120 fF |
+| DFFR_X1 | CLK to Q | - | fall | 39 of 49 | 1.2988 | 2 ns, 0.5 fF | 0 of 49 | 0.9633 | 0.45 ns, 5 fF |
+| DFFR_X1 | RESET_B to Q | !CLK | fall | 37 of 49 | 1.2886 | 2 ns, 0.5 fF | 0 of 49 | 0.9464 | 0.01 ns, 5 fF |
+| DFFR_X1 | RESET_B to Q | CLK | fall | 37 of 49 | 1.3629 | 2 ns, 0.5 fF | 0 of 49 | 0.9358 | 0.01 ns, 60 fF |
+| INV_X1 | A to Y | - | rise | 35 of 49 | 2.0380 | 2 ns, 0.5 fF | 3 of 49 | 1.0809 | 2 ns, 0.5 fF |
 | INV_X1 | A to Y | - | fall | 31 of 49 | 1.7205 | 2 ns, 0.5 fF | 2 of 49 | 1.0671 | 2 ns, 0.5 fF |
-| NAND2_X1 | A to Y | - | rise | 33 of 49 | 1.9660 | 2 ns, 0.5 fF | 2 of 49 | 1.0434 | 2 ns, 0.5 fF |
+| NAND2_X1 | A to Y | - | rise | 33 of 49 | 1.9658 | 2 ns, 0.5 fF | 2 of 49 | 1.0432 | 2 ns, 0.5 fF |
 | NAND2_X1 | A to Y | - | fall | 31 of 49 | 1.5425 | 2 ns, 0.5 fF | 2 of 49 | 1.0467 | 2 ns, 0.5 fF |
-| NAND2_X1 | B to Y | - | rise | 32 of 49 | 1.8221 | 2 ns, 0.5 fF | 1 of 49 | 1.0268 | 2 ns, 0.5 fF |
+| NAND2_X1 | B to Y | - | rise | 32 of 49 | 1.8221 | 2 ns, 0.5 fF | 1 of 49 | 1.0270 | 2 ns, 0.5 fF |
 | NAND2_X1 | B to Y | - | fall | 31 of 49 | 1.6594 | 2 ns, 0.5 fF | 0 of 49 | 0.9509 | 0.03 ns, 120 fF |
 
-Every arc is slower cold at some table point, 8 of 8 in delay and 6 of 8 in output slew. The largest delay ratios all sit at the slowest input slew and the lightest load (2 ns, 0.5 fF), where INV_X1's rising output takes 349.4 ps cold against 171.5 ps hot. Note that the slow Liberty therefore understates, for a chip at -40 C, the delay of a cell that a slow edge drives.
+Every arc is slower cold at some table point, 11 of 11 in delay and 6 of 11 in output slew. The largest delay ratios all sit at the slowest input slew and the lightest load (2 ns, 0.5 fF), where INV_X1's rising output takes 2.04 times as long cold as hot; DFFR_X1's arcs are up to 1.27 to 1.36 times slower there. Note that the slow Liberty therefore understates, for a chip at -40 C, the delay of a cell that a slow edge drives. The bench compares delay and slew tables; DFFR_X1's constraints and pulse widths are not compared cold.
 
 ## Routed block
 
@@ -394,7 +398,7 @@ The bench runs DFFR_X1 and `sg13g2_dfrbp_1` on their extracted netlists with the
 | leakage | power from VDD and from the drivers of high inputs in each of the 12 states with a defined Q (Q is 0 while RESET_B is low), and the mean over them |
 | setup and hold | 50 % of D to 50 % of the CLK rise (setup) and back (hold), for D rising and falling, the least passing time to 1 ps by `gravel.char.search.least_passing` from a guess of 50 ps (setup) or 0 ps (hold). A trial passes when Q ends within 10 % of its rail and CLK to Q is no more than 10 % above its value with D 500 ps from the CLK rise |
 
-Leakage is not read from a transient, because the nodes between two off transistors take microseconds to settle. A transient walks through the 12 states instead, holding each for 10 us, and one operating point then solves a copy of the cell in every state, each copy started from the node voltages that the walk left (`.nodeset`), so that each latch keeps its stored level. A DC sweep of the inputs cannot replace the walk, because with CLK halfway up both latches pass and D races through. In a trial, a CLK to Q that never happens is a failing trial when Q also ends wrong, and it stops the bench when Q ends right. The bench also prints `idle_clock_hand`, which is C_clk VDD^2 from the measured CLK pin capacitance plus VDD times the supply charge of the idle windows, and it stops when the idle clock energy differs from it by more than 10 %, which a doubled or halved figure would. `tests/test_energy.py` makes the same comparison on a recorded DFFR_X1 sequence, checks the mean over Q = 0 and Q = 1 and over the two toggling cycles by hand, applies the setup and hold rule to recorded trials (one of them 1.1005 times its early CLK to Q, just past the limit), and counts the flip-flop among four cells at 1.001 and 0.999 times the PDK cell's energy per cycle.
+Leakage is not read from a transient, because the nodes between two off transistors take microseconds to settle. A transient walks through the 12 states instead, holding each for 10 us, and one operating point then solves a copy of the cell in every state, each copy started from the node voltages that the walk left (`.nodeset`), so that each latch keeps its stored level. A DC sweep of the inputs cannot replace the walk, because with CLK halfway up both latches pass and D races through. In a trial, a CLK to Q that never happens is a failing trial when Q also ends wrong, and it stops the bench when Q ends right. The bench also prints `idle_clock_hand`, which is C_clk VDD^2 from the measured CLK pin capacitance plus VDD times the supply charge of the idle windows, and it stops when the idle clock energy differs from it by more than 10 %, which a doubled or halved figure would. `tests/test_energy.py` makes the same comparison on a recorded DFFR_X1 sequence, checks the mean over Q = 0 and Q = 1 and over the two toggling cycles against sums that the test forms itself, applies the setup and hold rule to recorded trials (one of them 1.1005 times its early CLK to Q, just past the limit), and counts the flip-flop among four cells at 1.001 and 0.999 times the PDK cell's energy per cycle.
 
 These figures come from `make energy` at commit c4ac03e, at typ_1p20V_25C, with the input slew of 53.69 ps. The searches took 78 trials.
 
@@ -406,7 +410,7 @@ These figures come from `make energy` at commit c4ac03e, at typ_1p20V_25C, with 
 | CLK to Q fall at 40.41 fF (ps) | 399.89 | 266.35 | 1.501 |
 | idle clock energy (fJ) | 23.526 | 26.727 | 0.880 |
 | idle clock energy at Q = 0 / Q = 1 (fJ) | 24.197 / 22.856 | 27.016 / 26.439 | 0.896 / 0.864 |
-| idle clock energy by hand (fJ) | 23.527 | 26.727 | 0.880 |
+| idle clock energy from C_clk VDD^2 and supply charge (fJ) | 23.527 | 26.727 | 0.880 |
 | energy per cycle (fJ) | 51.019 | 69.189 | 0.737 |
 | own energy per cycle (fJ) | 41.321 | 59.491 | 0.695 |
 | energy per cycle with Q rising / falling (fJ) | 61.849 / 40.189 | 80.087 / 58.292 | 0.772 / 0.689 |
