@@ -582,3 +582,38 @@ def test_ports_read_across_a_continuation_line():
     ports = decks.ports(CASES / "wrapped.spice", "WRAPPED")
     print(ports)
     assert ports == ["A", "B", "Y", "VDD", "VSS"]
+
+
+# One ngspice session for many runs
+
+def session_circuit():
+    return "\n".join(["* session", "r1 a y 10k", "c1 y 0 10f", "va a 0 pwl(0 0 1n 0 1.01n 1.2)", ".end"]) + "\n"
+
+
+def test_session_runs_transients_one_after_another(tmp_path):
+    (tmp_path / ".spiceinit").write_text(decks.spiceinit())
+    with pool.Session(tmp_path, "rc", session_circuit()) as session:
+        for stop in ("3n", "4n"):
+            session.command(f"tran 1p {stop}")
+            printed = session.command("meas tran t50 when v(y)=0.6 rise=1")
+            delay = float(re.search(r"t50\s*=\s*(\S+)", printed).group(1)) - 1.005e-9
+            print(f"stop {stop}: delay {delay * 1e12:.2f} ps")
+            assert delay == pytest.approx(math.log(2) * 10e3 * 10e-15, rel=0.02, abs=0)
+            session.command("destroy all")
+        cpu = session.close()
+    assert cpu > 0
+    assert "meas tran" in (tmp_path / "rc.log").read_text()
+
+
+def test_session_stops_on_an_ngspice_error(tmp_path):
+    (tmp_path / ".spiceinit").write_text(decks.spiceinit())
+    with pytest.raises(RunError, match="ngspice says"):
+        with pool.Session(tmp_path, "rc", session_circuit()) as session:
+            session.command("meas tran t50 when v(nowhere)=0.6 rise=1")
+
+
+def test_session_that_ngspice_leaves_stops(tmp_path):
+    (tmp_path / ".spiceinit").write_text(decks.spiceinit())
+    with pytest.raises(RunError, match="ngspice ended during command"):
+        with pool.Session(tmp_path, "rc", session_circuit()) as session:
+            session.command("quit")

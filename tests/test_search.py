@@ -59,11 +59,13 @@ def test_a_failing_trial_stops_the_search():
         search.least_passing(trial, 0.0)
 
 
-def test_snake_order_steps_to_a_neighbour_each_time():
-    order = search.snake(3, 3)
+def test_grid_order_takes_each_point_beside_one_taken_before():
+    order = search.grid_order(3, 3)
     assert sorted(order) == [(row, column) for row in range(3) for column in range(3)]
-    for (row, column), (next_row, next_column) in zip(order, order[1:]):
-        assert abs(row - next_row) + abs(column - next_column) == 1
+    for index, (row, column) in enumerate(order[1:], 1):
+        assert any(abs(row - before[0]) + abs(column - before[1]) == 1 for before in order[:index])
+    # The middle comes as soon as three points around a corner of it are known
+    assert order[:4] == [(0, 0), (0, 1), (1, 0), (1, 1)]
 
 
 # Worst over states

@@ -129,15 +129,30 @@ def test_a_reset_pulse_passes_when_q_ends_low():
 
 # Guesses
 
+RAMPS = [[50 * PS, 333 * PS, 1667 * PS], [50 * PS, 333 * PS, 1667 * PS]]
+
+
 def test_guess_from_the_plane_through_three_neighbours():
     found = {(0, 0): 10 * PS, (0, 1): -50 * PS, (1, 0): 80 * PS}
-    assert sequential.guess_at((1, 1), found, "setup", 200 * PS) == pytest.approx(20 * PS)
+    start, step = sequential.guess_at((1, 1), found, "setup", 200 * PS, RAMPS)
+    assert start == pytest.approx(20 * PS, rel=1e-9, abs=0)
+    assert step == sequential.search.FIRST_STEP
 
 
-def test_guess_from_one_neighbour_and_the_first_point():
-    assert sequential.guess_at((0, 1), {(0, 0): 7 * PS}, "setup", 200 * PS) == 7 * PS
-    assert sequential.guess_at((0, 0), {}, "setup", 200 * PS) == 0.0
-    assert sequential.guess_at((0,), {}, "clock_high", 200 * PS) == 200 * PS
+def test_guess_from_one_neighbour_steps_by_a_share_of_the_ramp_change():
+    start, step = sequential.guess_at((0, 1), {(0, 0): 7 * PS}, "setup", 200 * PS, RAMPS)
+    assert start == 7 * PS
+    assert step == pytest.approx(sequential.STEP_SHARE * 283 * PS, rel=1e-9, abs=0)
+
+
+def test_guess_of_a_pulse_grows_with_half_its_ramp():
+    start, step = sequential.guess_at((1,), {(0,): 130 * PS}, "clock_high", 200 * PS, RAMPS[:1])
+    assert start == pytest.approx(130 * PS + sequential.PULSE_GROWTH * 283 * PS, rel=1e-9, abs=0)
+
+
+def test_guess_of_the_first_point():
+    assert sequential.guess_at((0, 0), {}, "setup", 200 * PS, RAMPS) == (0.0, sequential.FIRST_POINT_STEP)
+    assert sequential.guess_at((0,), {}, "clock_high", 200 * PS, RAMPS[:1])[0] == 200 * PS
 
 
 # Worst of states, in both orders

@@ -88,12 +88,22 @@ def least_passing(trial, guess, step=FIRST_STEP, resolution=RESOLUTION, most=MOS
     return Found(passing, failing, runs)
 
 
-def snake(rows, columns):
-    """Grid points in an order where each point neighbours the one before it."""
-    order = []
-    for row in range(rows):
-        cells = range(columns) if row % 2 == 0 else range(columns - 1, -1, -1)
-        order += [(row, column) for column in cells]
+def grid_order(rows, columns):
+    """Grid points in the order a search takes them: each point after the first neighbours one
+    taken before it, and a point with three taken neighbours around a corner comes as soon as
+    it has them, so that its guess can come from the plane through them."""
+    order = [(0, 0)]
+    every = [(row, column) for row in range(rows) for column in range(columns)]
+
+    def planes(point):
+        row, column = point
+        return sum(1 for rows_, columns_ in ((-1, -1), (-1, 1), (1, -1), (1, 1))
+                   if {(row + rows_, column + columns_), (row + rows_, column), (row, column + columns_)} <= set(order))
+
+    while len(order) < len(every):
+        candidates = [point for point in every if point not in order
+                      and any(abs(point[0] - row) + abs(point[1] - column) == 1 for row, column in order)]
+        order.append(max(candidates, key=lambda point: (planes(point), -sum(point), -point[0])))
     return order
 
 

@@ -31,6 +31,11 @@ TABLE_ENTRIES = (1, 3, 5)
 CONSTRAINT_LOAD = LOADS[0]
 FIRST_POINT_STEP = 32e-12
 
+# A pulse's least width grows by about half the growth of its ramp, and a point one step of
+# slew away from its neighbour starts its bracket with this share of the change of ramp
+PULSE_GROWTH = 0.5
+STEP_SHARE = 0.15
+
 # Leakage: the operating point of each reachable state, set near the node voltages of a
 # transient that ended in it, because floating stack nodes charge for microseconds
 # States of (CLK, D, clear pin, Q): any CLK and D with Q high or low, and Q low in reset
@@ -574,7 +579,7 @@ def constraint_tasks(module, corner, netlist, settle, own_slews, clock_slews):
             points = [(index,) for index in range(len(slews))]
         else:
             pairs = [(own_slews[len(own_slews) // 2], clock) for clock in clock_slews]
-            points = search.snake(len(own_slews), len(clock_slews))
+            points = search.grid_order(len(own_slews), len(clock_slews))
         # Early data, or a long pulse: the settle time past both ramps
         runs = [constraint_run(kind, pins, level, (own, clock), settle + ramp(max(own, clock)), settle, vdd,
                                f"{name}_early{index}.txt")
@@ -602,6 +607,10 @@ def measure_search(deck, log, context):
                                                      context["corner"], context["netlist"], context["cell"],
                                                      context["inputs"], context["runs"][0])
     session = Session(folder, f"{context['name']}_search", "\n".join(lines + [".end"]) + "\n")
+    if kind in PULSES:
+        ramps = [[ramp(slew) for slew in (context["clock_slews"] if kind != "reset_low" else context["own_slews"])]]
+    else:
+        ramps = [[ramp(slew) for slew in context[axis]] for axis in ("own_slews", "clock_slews")]
     with session:
         session.command("\n".join(decks.vector_setup(vectors)))
         for point in context["points"]:
@@ -622,8 +631,7 @@ def measure_search(deck, log, context):
                 (folder / run_["data"]).unlink()
                 return passes(kind, outcome, run_["marks"]["target"], reference, vdd)
 
-            start = guess_at(point, found, kind, reference)
-            step = search.FIRST_STEP if found else FIRST_POINT_STEP
+            start, step = guess_at(point, found, kind, reference, ramps)
             result = search.least_passing(trial, start, step, where=f"{context['name']} point {point}")
             found[point] = result.value
             counts[point] = result.runs
@@ -634,22 +642,30 @@ def measure_search(deck, log, context):
                    runs, cpu)
 
 
-def guess_at(point, found, kind, reference):
-    """Where a point's search starts: from the plane through its found neighbours, else the
-    nearest neighbour's value; the first point of a pulse near CLK to Q, of a constraint at zero."""
+def guess_at(point, found, kind, reference, ramps):
+    """Where a point's search starts, and its first step.
+
+    A point with three found neighbours around a corner starts from the plane through them,
+    with the search's first step. A point with one found neighbour starts from its value,
+    and for a pulse half the change of ramp on top, because a pulse grows with its own ramp;
+    its first step is a share of the change of ramp, so that a far point brackets in few
+    runs. The first point of a pulse starts near CLK to Q, of a constraint at zero. ramps
+    holds each axis's ramp durations.
+    """
     if len(point) == 2:
         row, column = point
         for rows, columns in ((-1, -1), (-1, 1), (1, -1), (1, 1)):
             corner = (row + rows, column + columns)
             beside = [(row + rows, column), (row, column + columns)]
             if corner in found and all(other in found for other in beside):
-                return found[beside[0]] + found[beside[1]] - found[corner]
+                return found[beside[0]] + found[beside[1]] - found[corner], search.FIRST_STEP
     near = [other for other in found if sum(abs(a - b) for a, b in zip(other, point)) == 1]
-    if near:
-        return found[near[-1]]
-    if found:
-        return found[list(found)[-1]]
-    return reference if kind in PULSES and reference else 0.0
+    if not near:
+        return (reference if kind in PULSES and reference else 0.0), FIRST_POINT_STEP
+    source = near[-1]
+    change = max(abs(axis[a] - axis[b]) for axis, a, b in zip(ramps, point, source))
+    start = found[source] + (PULSE_GROWTH * change if kind in PULSES and point[0] > source[0] else 0.0)
+    return start, max(search.FIRST_STEP, STEP_SHARE * change)
 
 
 MEASURES = {"calibration": measure_calibration, "leakage": measure_leakage, "edges": measure_edges,

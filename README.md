@@ -189,7 +189,7 @@ TAP and FILL1 are in the Liberty as cells without logic: area and supply pins, m
 | setup, hold | D against the CLK rise (`setup_rising`, `hold_rising`), `rise_constraint` for D rising and `fall_constraint` for D falling, 3 by 3 over D slews 0.03, 0.2 and 1.0 ns (rows) and CLK slews 0.03, 0.2 and 1.0 ns (columns) |
 | recovery, removal | the release of RESET_B against the CLK rise with D high (`recovery_rising`, `removal_rising`, `rise_constraint`), 3 by 3 the same way |
 | pass rule | a time passes when Q ends within 10 % of its new rail and CLK to Q is no more than 10 % above its value with the data a settle time early; removal passes while Q stays within 10 % of its low rail to the end of the bench |
-| search | bisection to 1 ps on the least passing time, each point started from the plane through its found neighbours (or from one neighbour), stepping 8 ps and doubling until it brackets; all trials of one table run in one ngspice session through a pipe, so the models load once |
+| search | bisection to 1 ps on the least passing time; each point starts from the plane through three found neighbours around a corner, stepping 8 ps and doubling until it brackets, or else from one found neighbour (a pulse plus half the growth of its ramp), stepping 0.15 times the change of ramp; all trials of one table run in one ngspice session through a pipe, so the models load once |
 | pulse width | `min_pulse_width` on CLK (`rise_constraint` high, `fall_constraint` low) and on RESET_B (`fall_constraint`), over the three slews of the tables; a CLK pulse passes by the rule above and a RESET_B pulse when Q ends low; each entry is the larger over storing 0 and 1 (CLK) or over CLK low and high (RESET_B) |
 | CLK energy | `internal_power` groups of CLK by state, with `when` on D, Q and RESET_B: rise and fall where Q stays, fall alone where D differs from Q, because that CLK rise changes Q and the CLK to Q arc keeps the whole energy of a Q change |
 | D and RESET_B energy | their own edges that leave Q unchanged: D by `when` CLK, !CLK&RESET_B and !CLK&!RESET_B, RESET_B by `when` !CLK and CLK with D and Q low; the RESET_B fall that clears a high Q is in the Q arc's energy from RESET_B |
@@ -200,13 +200,13 @@ The CLK slew bound (design review G6) comes first. `python -m gravel.char.clock_
 
 The characteriser's run count and CPU time per corner, in the char stage of the `.ci/run` at commit 167f6cd (8 cores), against the plan's budget of about 7 CPU minutes at a nominal corner:
 
-| corner | transient runs | CPU time | on the clock |
+| corner | ngspice runs | CPU time | on the clock |
 | --- | --- | --- | --- |
 | CLK slew bound (ff, 125 C, three supplies) | 30 | 37.7 s | 8.0 s |
 | typ_1p20V_25C | 860 | 341.1 s | 78.2 s |
 | slow_1p08V_125C | 868 | 318.0 s | 49.4 s |
 
-The gates take 59 runs and about 26 s of each corner; the rest is DFFR_X1, of which the constraint and pulse searches take about 760 runs. A constraint point takes 5 to 17 runs rather than the plan's 4, because its neighbours on a 3 by 3 table differ by up to 300 ps; running each table's trials in one ngspice session keeps the corner within the budget all the same.
+An ngspice run is one deck, which may hold several transients (one for each load of an arc's slew), or one trial of a search session. The gates take 59 runs and about 26 s of each corner; the rest is DFFR_X1, of which the constraint and pulse searches take about 760 trials. A constraint point takes 5 to 17 runs rather than the plan's 4, because its neighbours on a 3 by 3 table differ by up to 300 ps; running each table's trials in one ngspice session keeps the corner within the budget all the same.
 
 These are DFFR_X1's Liberty figures beside `sg13g2_dfrbp_1`'s, read from the committed Liberty and from the kit's Liberty of the same corner by `.venv/bin/python tools/flop_table.py --corner CORNER` at commit 2d966e2, whose Liberty `make char` wrote at commit ec31a79. It differs from the Liberty of commit 167f6cd only in the figures of the pin energy walk, which gained RESET_B's edges with CLK high: RESET_B's energy groups by CLK state and its pin capacitance, CLK's figures by up to 0.53 % and D's by up to 0.10 %, because the walk's time step follows its length. Delays are at an input slew of 0.08 ns into 13.5 fF, constraints at 0.2 ns on both pins, pulse widths at 0.03 ns and CLK energy at 0.08 ns, interpolated in the kit's tables. Each library follows its own definitions: the kit's constraints do not follow this library's push-out rule (its setup is longer and its hold and removal negative), and the kit's Liberty comes from a characterisation that this project did not run. The energy bench (see Energy against the kit cells) compares the two cells on their extracted layouts by one method.
 
