@@ -36,7 +36,7 @@ The plan was given, with the library brief, to reviewers who had no part in it, 
      - 1,321 runs a corner at 0.17 s for a gate and 0.70 s for the flip-flop came to 717 s, over the 10 minutes planned, and a 1 ps step made it 53 minutes.
      - serious
      - Each constraint point is bracketed from its neighbour's result, and the transient step follows the bench length. Budget about 7 CPU minutes a nominal corner.
-     - the char stage of ``make test`` prints each corner's run count and CPU time: with DFFR_X1, 860 ngspice runs (decks, and trials of the search sessions) and 341.1 s of CPU at typ_1p20V_25C and 868 runs and 318.0 s at slow_1p08V_125C, plus 30 runs and 37.7 s for the CLK slew bound, in the ``.ci/run`` of commit 167f6cd. The constraint points took 5 to 17 runs, not about 4, because the 3 by 3 tables change by up to 300 ps between neighbours; each table's search runs in one ngspice session, which keeps the corner under the budget
+     - the char stage of ``make test`` prints each corner's run count and CPU time: with DFFR_X1, ``make char`` at commit e0ed6a6 took 760 ngspice runs (decks, and trials of the search sessions) and 348.0 s of CPU at typ_1p20V_25C and 772 runs and 369.0 s at slow_1p08V_125C, plus 30 runs and 30.8 s for the CLK slew bound. The constraint points took 5 to 13 trials, not about 4, because the 3 by 3 tables change by up to 300 ps between neighbours; each table's search runs in one ngspice session, which keeps the corner under the budget. Under a loaded machine the same work has taken up to 470.5 s (the ``.ci/run`` of commit c123e10)
    * - R6
      - Four corners with a 300 ns flip-flop bench at ss, 125 C and 0.54 V came to 130 CPU minutes, 65 minutes on 2 cores before the rest of CI.
      - serious

@@ -16,11 +16,11 @@ module DFFR_X1 (CLK, D, RESET_B, Q);
     (posedge CLK => (Q +: D)) = (0.28488, 0.23728);
     if (CLK == 1'b0) (negedge RESET_B => (Q +: 1'b0)) = 0.17697;
     if (CLK == 1'b1) (negedge RESET_B => (Q +: 1'b0)) = 0.15434;
-    $setuphold(posedge CLK, posedge D, 0.001, 0.11);
-    $setuphold(posedge CLK, negedge D, 0.071, 0.034);
-    $recrem(posedge RESET_B, posedge CLK, -0.071, 0.141);
-    $width(posedge CLK, 0.25653);
-    $width(negedge CLK, 0.2705);
+    $setuphold(posedge CLK, posedge D, 0.00065625, 0.11035);
+    $setuphold(posedge CLK, negedge D, 0.071859, 0.034109);
+    $recrem(posedge RESET_B, posedge CLK, -0.070898, 0.14155);
+    $width(posedge CLK, 0.25691);
+    $width(negedge CLK, 0.27031);
     $width(negedge RESET_B, 0.266);
   endspecify
 endmodule

@@ -1,8 +1,8 @@
 # Second methods for the flip-flop's figures that signoff does not simulate as they are defined
 #
 # 1. The setup search against a scan: the D offset is stepped in 2 ps steps around the setup
-#    time that the bisection finds, and the scan must show one pass/fail boundary within
-#    2 ps of it.
+#    time that the characteriser's bisection found at one table point, and the scan must
+#    show one pass/fail boundary within 2 ps of it.
 # 2. The CLK energy with Q unchanged against charge: the Liberty's CLK rise plus fall
 #    energy, plus C_clk VDD^2 from its CLK pin capacitance, against C_clk VDD^2 plus VDD
 #    times the charge that ngspice's own integral (meas integ) gives for one CLK rise and
@@ -68,14 +68,14 @@ def energy_agrees(liberty_energy, capacitance, charge, vdd, factor=ENERGY_FACTOR
     return 1 / factor <= ratio <= factor, ratio
 
 
-def setup_scan(netlist, out, corner, settle, slews):
-    """The bisection's setup time at one point, then a 2 ps scan around it, in one session."""
+def setup_scan(netlist, out, corner, settle, slews, found):
+    """A 2 ps scan of the D offset around the characterised setup time, in one session."""
     module = sequential_module()
     context = sequential.context_of(module, corner, netlist, settle)
     pins, vdd = sequential.pins_from(context), corner["vdd"]
     folder = Path(out) / "handcheck"
-    early_run = sequential.constraint_run("setup", pins, 1, slews, settle + sequential.ramp(max(slews)), settle, vdd,
-                                          "scan_trial.txt")
+    early_offset = settle + sequential.ramp(max(slews))
+    early_run = sequential.constraint_run("setup", pins, 1, slews, early_offset, settle, vdd, "scan_trial.txt")
     lines, vectors, outputs = decks.sequence_circuit(f"setup scan at {corner['name']}", corner, netlist, module.NAME,
                                                      context["inputs"], early_run)
     scan = []
@@ -88,20 +88,15 @@ def setup_scan(netlist, out, corner, settle, slews):
             wave = measure.read_wrdata(folder / run["data"], vectors)
             return sequential.trial_outcome(wave, context, run["marks"]), run["marks"]["target"]
 
-        early, _ = outcome(settle + sequential.ramp(max(slews)))
+        early, _ = outcome(early_offset)
         if early["delay"] is None:
             raise CheckError("the early-data run gives no CLK-to-Q delay")
-
-        def passes(offset):
-            result, target = outcome(offset)
-            return sequential.passes("setup", result, target, early["delay"], vdd)
-
-        found = search.least_passing(passes, 0.0, sequential.FIRST_POINT_STEP, where="setup scan")
         for step in range(-SCAN_SPAN, SCAN_SPAN + 1):
-            offset = round(found.value / SCAN_STEP) * SCAN_STEP + step * SCAN_STEP
-            scan.append((offset, passes(offset)))
+            offset = round(found / SCAN_STEP) * SCAN_STEP + step * SCAN_STEP
+            result, target = outcome(offset)
+            scan.append((offset, sequential.passes("setup", result, target, early["delay"], vdd)))
         session.close()
-    return found, scan
+    return scan
 
 
 def clock_charge(netlist, out, corner, settle, slew):
@@ -166,11 +161,12 @@ def main(argv=None):
         (folder / ".spiceinit").write_text(decks.spiceinit())
         # Setup of D rising at the table's middle point
         slews = (index["constraint_slews"][SCAN_POINT[0]], index["constraint_clock_slews"][SCAN_POINT[1]])
-        found, scan = setup_scan(netlist, out, corner, settle, slews)
-        agrees, text = scan_agrees(scan, found.value)
+        found = measured["constraints"]["setup"]["rise"][SCAN_POINT[0]][SCAN_POINT[1]]
+        scan = setup_scan(netlist, out, corner, settle, slews, found)
+        agrees, text = scan_agrees(scan, found)
         marks = "".join("P" if passed else "f" for _, passed in scan)
         print(f"handcheck: setup of D rising at D slew {slews[0] * 1e12:g} ps, CLK slew {slews[1] * 1e12:g} ps: "
-              f"bisection {found.value * 1e12:.2f} ps in {found.runs} runs; scan from "
+              f"characterised {found * 1e12:.2f} ps; scan from "
               f"{scan[0][0] * 1e12:.0f} to {scan[-1][0] * 1e12:.0f} ps in 2 ps steps: {marks}")
         print(f"handcheck: {'pass' if agrees else 'FAIL'}: {text}")
         failed |= not agrees

@@ -198,17 +198,17 @@ TAP and FILL1 are in the Liberty as cells without logic: area and supply pins, m
 
 The CLK slew bound (design review G6) comes first. `python -m gravel.char.clock_slew`, which the characteriser calls, holds CLK high with Q loaded, lets CLK fall with the slew under test, and puts a 30 ps D edge at five offsets from the start to the end of the CLK ramp, at ff and 125 C and at 1.08, 1.20 and 1.32 V. D reaches Q when Q moves more than 10 % of the supply off its held level. A geometric bisection to 2 % finds the largest slew at which no D edge reaches Q. Within the characteriser's index, up to 2 ns, no D edge reaches Q at any supply, so CLK's `max_transition` is 2 ns, the last entry of its index, and the Liberty says that the bound lies beyond it. `make bench-clock-slew CLOCK_SLEW_LARGEST=1e-6` searches further: at commit b389845 only a falling D at the start of the ramp raced through, from 63.64 ns at 1.32 V, 100.9 ns at 1.20 V and 169.2 ns at 1.08 V (129 runs, 152.4 s of CPU time).
 
-The characteriser's run count and CPU time per corner, in the char stage of the `.ci/run` at commit 167f6cd (8 cores), against the plan's budget of about 7 CPU minutes at a nominal corner:
+The characteriser's run count and CPU time per corner, from `make char` at commit e0ed6a6 on the 8 cores of this machine with nothing else running, against the plan's budget of about 7 CPU minutes at a nominal corner:
 
 | corner | ngspice runs | CPU time | on the clock |
 | --- | --- | --- | --- |
-| CLK slew bound (ff, 125 C, three supplies) | 30 | 37.7 s | 8.0 s |
-| typ_1p20V_25C | 860 | 341.1 s | 78.2 s |
-| slow_1p08V_125C | 868 | 318.0 s | 49.4 s |
+| CLK slew bound (ff, 125 C, three supplies) | 30 | 30.8 s | 4.5 s |
+| typ_1p20V_25C | 760 | 348.0 s | 61.6 s |
+| slow_1p08V_125C | 772 | 369.0 s | 63.0 s |
 
-An ngspice run is one deck, which may hold several transients (one for each load of an arc's slew), or one trial of a search session. The gates take 59 runs and about 26 s of each corner; the rest is DFFR_X1, of which the constraint and pulse searches take about 760 trials. A constraint point takes 5 to 17 runs rather than the plan's 4, because its neighbours on a 3 by 3 table differ by up to 300 ps; running each table's trials in one ngspice session keeps the corner within the budget all the same.
+An ngspice run is one deck, which may hold several transients (one for each load of an arc's slew), or one trial of a search session. The gates take 59 runs and about 26 s of each corner; the rest is DFFR_X1, of which the constraint and pulse searches take about 656 trials. A constraint point takes 5 to 13 trials rather than the plan's 4, because its neighbours on a 3 by 3 table differ by up to 300 ps; running each table's trials in one ngspice session keeps the corner within the budget all the same. The CPU time of the same runs moves with the machine's load: the `.ci/run` of commit c123e10, which ran the searches of the commit before this one (860 runs a corner), took 400.4 s at typ_1p20V_25C and 470.5 s at slow_1p08V_125C, and that of commit 167f6cd 341.1 s and 318.0 s.
 
-These are DFFR_X1's Liberty figures beside `sg13g2_dfrbp_1`'s, read from the committed Liberty and from the kit's Liberty of the same corner by `.venv/bin/python tools/flop_table.py --corner CORNER` at commit 2d966e2, whose Liberty `make char` wrote at commit ec31a79. It differs from the Liberty of commit 167f6cd only in the figures of the pin energy walk, which gained RESET_B's edges with CLK high: RESET_B's energy groups by CLK state and its pin capacitance, CLK's figures by up to 0.53 % and D's by up to 0.10 %, because the walk's time step follows its length. Delays are at an input slew of 0.08 ns into 13.5 fF, constraints at 0.2 ns on both pins, pulse widths at 0.03 ns and CLK energy at 0.08 ns, interpolated in the kit's tables. Each library follows its own definitions: the kit's constraints do not follow this library's push-out rule (its setup is longer and its hold and removal negative), and the kit's Liberty comes from a characterisation that this project did not run. The energy bench (see Energy against the kit cells) compares the two cells on their extracted layouts by one method.
+These are DFFR_X1's Liberty figures beside `sg13g2_dfrbp_1`'s, read from the committed Liberty and from the kit's Liberty of the same corner by `.venv/bin/python tools/flop_table.py --corner CORNER` on the Liberty that `make char` wrote at commit e0ed6a6. Delays are at an input slew of 0.08 ns into 13.5 fF, constraints at 0.2 ns on both pins, pulse widths at 0.03 ns and CLK energy at 0.08 ns, interpolated in the kit's tables. Each library follows its own definitions: the kit's constraints do not follow this library's push-out rule (its setup is longer and its hold and removal negative), and the kit's Liberty comes from a characterisation that this project did not run. The energy bench (see Energy against the kit cells) compares the two cells on their extracted layouts by one method.
 
 | figure | DFFR_X1 typ | sg13g2_dfrbp_1 typ | DFFR_X1 slow | sg13g2_dfrbp_1 slow |
 | --- | --- | --- | --- | --- |
@@ -217,12 +217,12 @@ These are DFFR_X1's Liberty figures beside `sg13g2_dfrbp_1`'s, read from the com
 | RESET_B to Q fall, CLK low (ps) | 222.1 | - | 346.2 | - |
 | RESET_B to Q fall, CLK high (ps) | 196.8 | - | 303.2 | - |
 | RESET_B to Q fall (ps) | - | 304.7 | - | 461.3 |
-| setup, D rising (ps) | 1 | 142.4 | -6 | 226.7 |
-| setup, D falling (ps) | 71 | 134.4 | 91 | 202.1 |
-| hold, D rising (ps) | 110 | -85.49 | 152 | -130 |
-| hold, D falling (ps) | 34 | -53.1 | 81 | -66.98 |
-| recovery (ps) | -71 | 148.3 | -102.5 | 236.7 |
-| removal (ps) | 141 | -132.8 | 219 | -208.1 |
+| setup, D rising (ps) | 0.6562 | 142.4 | -5.289 | 226.7 |
+| setup, D falling (ps) | 71.86 | 134.4 | 90.92 | 202.1 |
+| hold, D rising (ps) | 110.4 | -85.49 | 151.7 | -130 |
+| hold, D falling (ps) | 34.11 | -53.1 | 80.65 | -66.98 |
+| recovery (ps) | -70.9 | 148.3 | -102.2 | 236.7 |
+| removal (ps) | 141.6 | -132.8 | 218.9 | -208.1 |
 | CLK high pulse (ps) | 133 | 128.8 | 225.8 | 191.4 |
 | CLK low pulse (ps) | 166.5 | 147.6 | 271.6 | 229 |
 | RESET_B low pulse (ps) | 125 | 128.8 | 196 | 185.2 |
@@ -233,7 +233,7 @@ These are DFFR_X1's Liberty figures beside `sg13g2_dfrbp_1`'s, read from the com
 | mean leakage (pW) | 167 | 567 | 860.1 | 2634 |
 | area (um2) | 43.55 | 52.62 | 43.55 | 52.62 |
 
-`make check-hand`, which `make test` runs after `char` as the stage `hand`, compares two of these figures with a second method. It searches the setup of D rising at the middle of the table again, then scans the D offset in 2 ps steps from 20 ps below to 20 ps above it, and the scan must show one pass/fail boundary within 2 ps of the search. It also adds C_clk VDD^2 from the CLK pin capacitance to the characterised CLK rise plus fall energy with D = Q = 1, and compares the sum with C_clk VDD^2 plus VDD times the supply charge that ngspice's own `meas integ` gives for a CLK rise and fall, within a factor of 1.3, which a doubled or halved figure exceeds. `tests/test_handcheck.py` tests both rules just inside and just past their limits, and `tests/test_sequential.py` and `tests/test_search.py` test the pass rule (CLK to Q at 1.09 and 1.11 times its early value, Q at 0.09 and 0.11 of the supply from its rail), the worst of two states in both orders, and a missing netlist, a failed measurement and an unparsed line, which stop the characteriser.
+`make check-hand`, which `make test` runs after `char` as the stage `hand`, compares two of these figures with a second method. It scans the D offset in 2 ps steps from 20 ps below to 20 ps above the characterised setup of D rising at the middle of the table, and the scan must show one pass/fail boundary within 2 ps of it. After `make char` at commit e0ed6a6 the characterised setup there is 0.66 ps and the scan's boundary lies at 1.00 ps. It also adds C_clk VDD^2 from the CLK pin capacitance to the characterised CLK rise plus fall energy with D = Q = 1, and compares the sum with C_clk VDD^2 plus VDD times the supply charge that ngspice's own `meas integ` gives for a CLK rise and fall, within a factor of 1.3, which a doubled or halved figure exceeds. `tests/test_handcheck.py` tests both rules just inside and just past their limits, and `tests/test_sequential.py` and `tests/test_search.py` test the pass rule (CLK to Q at 1.09 and 1.11 times its early value, Q at 0.09 and 0.11 of the supply from its rail), the worst of two states in both orders, and a missing netlist, a failed measurement and an unparsed line, which stop the characteriser.
 
 ## Cold slow bench
 
