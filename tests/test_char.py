@@ -1,14 +1,12 @@
 # Characteriser tests
 import math
-import os
 import re
 import subprocess
-import sys
 from types import SimpleNamespace
 
 import pytest
 
-from conftest import ROOT
+from conftest import ROOT, extracted_netlist
 from gravel.char import combinational, decks, measure, pool
 from gravel.char.combinational import Arc, CharError
 from gravel.char.decks import DeckError
@@ -527,16 +525,7 @@ def test_tap_and_fill_are_in_the_library_without_logic(path):
 
 @pytest.fixture(scope="module")
 def inverter_netlist():
-    netlist = ROOT / "build" / "extracted" / "INV_X1.spice"
-    if not netlist.is_file():
-        print("building and extracting INV_X1")
-        for command in ([sys.executable, "-m", "gravel.library", "--out", "build", "INV_X1"],
-                        ["signoff", "extract", "signoff/gravel.toml", "INV_X1"]):
-            result = subprocess.run(command, cwd=ROOT, capture_output=True, text=True,
-                                    env={**os.environ, "PYTHONPATH": str(ROOT / "src")})
-            print(result.stdout[-1000:], result.stderr[-1000:])
-            assert result.returncode == 0
-    return netlist
+    return extracted_netlist("INV_X1")
 
 
 def test_fixed_load_energy_agrees_with_the_energy_bench(tmp_path, inverter_netlist):

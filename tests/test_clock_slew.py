@@ -1,11 +1,8 @@
 # CLK slew bench tests
-import os
-import subprocess
-import sys
 
 import pytest
 
-from conftest import ROOT
+from conftest import ROOT, extracted_netlist
 from gravel.char import clock_slew, decks, pool
 from gravel.char.clock_slew import Case, SearchError
 from gravel.char.decks import DeckError
@@ -219,16 +216,7 @@ def test_failed_run_stops_the_bench_with_the_deck(tmp_path):
 
 @pytest.fixture(scope="module")
 def dffr_netlist():
-    netlist = ROOT / "build" / "extracted" / "DFFR_X1.spice"
-    if not netlist.is_file():
-        print("building and extracting DFFR_X1")
-        for command in ([sys.executable, "-m", "gravel.library", "--out", "build", "DFFR_X1"],
-                        ["signoff", "extract", "signoff/gravel.toml", "DFFR_X1"]):
-            result = subprocess.run(command, cwd=ROOT, capture_output=True, text=True,
-                                    env={**os.environ, "PYTHONPATH": str(ROOT / "src")})
-            print(result.stdout[-1000:], result.stderr[-1000:])
-            assert result.returncode == 0
-    return netlist
+    return extracted_netlist("DFFR_X1")
 
 
 def test_real_bench_on_one_supply_and_edge(tmp_path, dffr_netlist):

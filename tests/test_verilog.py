@@ -177,6 +177,20 @@ def test_writer_refuses_a_clear_that_is_not_one_input_pin(clear):
 
 # Simulation and synthesis of the model
 
+def compile_and_pass(tmp_path, bench, model, options):
+    """Compile the bench and the model in iverilog and run it; it must print PASS and no FAIL."""
+    simulation = tmp_path / "testbench.vvp"
+    compiled = subprocess.run([tool("iverilog"), *options, "-o", str(simulation), str(bench), str(model)],
+                              capture_output=True, text=True)
+    print(f"iverilog {' '.join(options)} exit {compiled.returncode}\n{compiled.stdout}{compiled.stderr}")
+    assert compiled.returncode == 0
+    run = subprocess.run([tool("vvp"), "-n", str(simulation)], capture_output=True, text=True, cwd=tmp_path)
+    print(run.stdout + run.stderr)
+    assert run.returncode == 0
+    assert "FAIL" not in run.stdout
+    assert "PASS" in run.stdout.splitlines()
+
+
 @pytest.mark.parametrize("polarity", sorted(CLEARS))
 def test_model_captures_on_the_rising_edge_and_clears_at_once(tmp_path, polarity):
     pin, _, on = CLEARS[polarity]
@@ -186,19 +200,7 @@ def test_model_captures_on_the_rising_edge_and_clears_at_once(tmp_path, polarity
     bench = tmp_path / "testbench.v"
     bench.write_text(TESTBENCH.format(clear=pin, on=on, off=off))
 
-    # Compile
-    simulation = tmp_path / "testbench.vvp"
-    compiled = subprocess.run([tool("iverilog"), "-g2005", "-Wall", "-o", str(simulation), str(bench), str(model)],
-                              capture_output=True, text=True)
-    print(f"iverilog exit {compiled.returncode}\n{compiled.stdout}{compiled.stderr}")
-    assert compiled.returncode == 0
-
-    # Run
-    run = subprocess.run([tool("vvp"), "-n", str(simulation)], capture_output=True, text=True, cwd=tmp_path)
-    print(run.stdout + run.stderr)
-    assert run.returncode == 0
-    assert "FAIL" not in run.stdout
-    assert "PASS" in run.stdout.splitlines()
+    compile_and_pass(tmp_path, bench, model, ["-g2005", "-Wall"])
 
 
 @pytest.mark.parametrize("polarity, level", [("active_low", "0"), ("active_high", "1")])
@@ -483,19 +485,7 @@ def test_model_with_specify_compiles_and_captures(tmp_path, options):
     bench = tmp_path / "testbench.v"
     bench.write_text(TESTBENCH.format(clear="RESET_B", on="1'b0", off="1'b1"))
 
-    # Compile
-    simulation = tmp_path / "testbench.vvp"
-    compiled = subprocess.run([tool("iverilog"), *options, "-o", str(simulation), str(bench), str(model)],
-                              capture_output=True, text=True)
-    print(f"iverilog {' '.join(options)} exit {compiled.returncode}\n{compiled.stdout}{compiled.stderr}")
-    assert compiled.returncode == 0
-
-    # Run
-    run = subprocess.run([tool("vvp"), "-n", str(simulation)], capture_output=True, text=True, cwd=tmp_path)
-    print(run.stdout + run.stderr)
-    assert run.returncode == 0
-    assert "FAIL" not in run.stdout
-    assert "PASS" in run.stdout.splitlines()
+    compile_and_pass(tmp_path, bench, model, options)
 
 
 def test_model_with_specify_synthesises_to_one_flip_flop(tmp_path):

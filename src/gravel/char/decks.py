@@ -106,30 +106,36 @@ def control(lines):
     return [".control", "set num_threads=1", "set numdgt=15", *lines, "quit", ".endc", ".end"]
 
 
+def cell_circuit(title, corner, netlist, cell, sources, kit_root=None):
+    """The header, the cell, its supplies and a source on each input, given as the text after
+    its nodes; returns the lines and the outputs, the ports that are neither."""
+    port_list = ports(netlist, cell)
+    lines = header(title, corner, netlist, kit_root)
+    lines.append(instance(cell, port_list))
+    lines += [f"vvdd vdd 0 {corner['vdd']}", "vvss vss 0 0"]
+    for pin, source in sources.items():
+        if pin not in port_list:
+            raise DeckError(f"{title}: {cell} has no port {pin}")
+        lines.append(f"v{node(pin)} {node(pin)} 0 {source}")
+    outputs = [port for port in port_list if port not in sources and port not in ("VDD", "VSS")]
+    return lines, outputs
+
+
 def transient(title, corner, netlist, cell, pins, runs, kit_root=None):
     """One deck of transient runs, each writing its own wrdata file.
 
     pins maps every input pin to a level or to None for the switching pin, whose
     waveform each run sets. A run is a dict of points, load, stop, step and data.
     """
-    port_list = ports(netlist, cell)
     vdd = corner["vdd"]
-    lines = header(title, corner, netlist, kit_root)
-    lines.append(instance(cell, port_list))
-    lines += [f"vvdd vdd 0 {vdd}", "vvss vss 0 0"]
 
     # Inputs, the switching one as a PWL that each run replaces
     switching = [pin for pin, level in pins.items() if level is None]
     if len(switching) != 1:
         raise DeckError(f"{title}: {len(switching)} switching inputs, not one")
-    for pin, level in pins.items():
-        if pin not in port_list:
-            raise DeckError(f"{title}: {cell} has no port {pin}")
-        if level is None:
-            lines.append(f"v{node(pin)} {node(pin)} 0 pwl({pwl(runs[0]['points'])})")
-        else:
-            lines.append(f"v{node(pin)} {node(pin)} 0 {level * vdd:.6g}")
-    outputs = [port for port in port_list if port not in pins and port not in ("VDD", "VSS")]
+    sources = {pin: f"pwl({pwl(runs[0]['points'])})" if level is None else f"{level * vdd:.6g}"
+               for pin, level in pins.items()}
+    lines, outputs = cell_circuit(title, corner, netlist, cell, sources, kit_root)
     for output in outputs:
         lines.append(f"cload_{node(output)} {node(output)} 0 1f")
     lines.append(f".option {TRANSIENT_OPTIONS} abstol={vdd * 1e-9:.6g}")
@@ -146,18 +152,12 @@ def transient(title, corner, netlist, cell, pins, runs, kit_root=None):
 def sequence_circuit(title, corner, netlist, cell, inputs, first, options="", kit_root=None):
     """The circuit of a sequence deck, each input a PWL source starting as the first run's, and
     the vectors that every run writes."""
-    port_list = ports(netlist, cell)
     vdd = corner["vdd"]
-    lines = header(title, corner, netlist, kit_root)
-    lines.append(instance(cell, port_list))
-    lines += [f"vvdd vdd 0 {vdd}", "vvss vss 0 0"]
     for pin in inputs:
-        if pin not in port_list:
-            raise DeckError(f"{title}: {cell} has no port {pin}")
         if pin not in first["waves"]:
             raise DeckError(f"{title}: the first run gives no wave for {pin}")
-        lines.append(f"v{node(pin)} {node(pin)} 0 pwl({pwl(first['waves'][pin])})")
-    outputs = [port for port in port_list if port not in inputs and port not in ("VDD", "VSS")]
+    sources = {pin: f"pwl({pwl(first['waves'][pin])})" for pin in inputs}
+    lines, outputs = cell_circuit(title, corner, netlist, cell, sources, kit_root)
     for output in outputs:
         lines.append(f"cload_{node(output)} {node(output)} 0 1f")
     lines.append(f".option {TRANSIENT_OPTIONS} abstol={vdd * 1e-9:.6g} {options}".rstrip())
@@ -261,19 +261,11 @@ def node_voltages(path, title="deck"):
 
 def leakage(title, corner, netlist, cell, states, kit_root=None):
     """One deck of operating points, one for each input state, printing every source's power."""
-    port_list = ports(netlist, cell)
     vdd = corner["vdd"]
     if not states:
         raise DeckError(f"{title}: no input state")
     inputs = list(states[0])
-    lines = header(title, corner, netlist, kit_root)
-    lines.append(instance(cell, port_list))
-    lines += [f"vvdd vdd 0 {vdd}", "vvss vss 0 0"]
-    for pin in inputs:
-        if pin not in port_list:
-            raise DeckError(f"{title}: {cell} has no port {pin}")
-        lines.append(f"v{node(pin)} {node(pin)} 0 0")
-    outputs = [port for port in port_list if port not in inputs and port not in ("VDD", "VSS")]
+    lines, outputs = cell_circuit(title, corner, netlist, cell, {pin: "0" for pin in inputs}, kit_root)
     lines.append(f".option klu abstol=1e-15 vntol=1e-7 gmin=1e-15")
 
     body = []
