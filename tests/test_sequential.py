@@ -304,3 +304,16 @@ def test_an_early_run_that_fails_stops_the_search(tmp_path):
                "level": 1, "pins": {"clock": "CLK", "data": "D", "clear": "RESET_B", "output": "Q"}}
     with pytest.raises(MeasureError, match="does not pass"):
         sequential.measure_search(tmp_path / "deck.sp", "", context)
+
+
+def test_input_pin_keeps_both_comments_of_a_pin_with_a_slew_bound_and_two_phases():
+    from gravel.writers import liberty
+
+    phase = {"rise": 2e-15, "fall": 2e-15}
+    measured = {"rise": 2e-15, "fall": 2e-15, "rise_range": [1e-15, 2e-15], "fall_range": [1e-15, 2e-15],
+                "slew_bound": {"bound": 2e-9, "limited": True, "supplies": [1.2]},
+                "by_clock": {"0": phase, "1": phase}}
+    lines = liberty.input_pin_lines(measured, {"slews": [1e-11, 2e-9]})
+    comments = [line for line in lines if line.strip().startswith("/*")]
+    assert len(comments) == 2
+    assert "reaches Q" in comments[0] and "while the clock is low" in comments[1]

@@ -3,18 +3,17 @@
 # Every bench starts in reset, with the clear pin low at time zero, so that the operating
 # point has one solution, and reaches its state through clock edges. Times are those of an
 # edge's 50 % point, as Liberty's thresholds take them.
-import itertools
 from dataclasses import dataclass
 from pathlib import Path
 
 from gravel.char import decks, measure, search
-from gravel.char.combinational import LEVEL_SHARE, LOADS, SETTLED_SHARE, SLEW_SPAN, SLEWS, CharError, settle_time
+from gravel.char.combinational import (LEVEL_SHARE, LOADS, SETTLED_SHARE, SLEW_SPAN, SLEWS, START, CharError,
+                                      settle_time)
 from gravel.char.measure import MeasureError
 from gravel.char.pool import Further, Session, Task, printed, run_deck
 
-# Edges that only lead up to a measurement, and the first time of a bench
+# Edges that only lead up to a measurement; benches start at the combinational ones' START
 FAST = SLEWS[0]
-START = 0.1e-9
 
 # Internal settle: a multiple of the CLK-to-Q delay that the calibration run measures,
 # with a floor. The calibration run starts with long phases and lengthens them tenfold
@@ -23,7 +22,9 @@ SETTLE_FLOOR = 0.3e-9
 SETTLE_DELAYS = 3
 CALIBRATION_PHASE = 2e-9
 CALIBRATION_TRIES = 3
-POINTS = 50
+
+# Time steps of a run: its transient step is its length over this
+STEPS_PER_RUN = 200
 
 # Constraint tables: 3 by 3 over the constrained pin's slew (rows) and CLK's (columns),
 # taken from every other entry of the 7-entry index; pulse tables over 3 slews.
@@ -136,7 +137,7 @@ def stored_one(pins, settle, output_settle=None):
 
 
 def run(sequence, vdd, stop, load, data, marks):
-    return {"waves": sequence.waves(vdd, stop), "stop": stop, "load": load, "step": stop / POINTS / 4,
+    return {"waves": sequence.waves(vdd, stop), "stop": stop, "load": load, "step": stop / STEPS_PER_RUN,
             "data": data, "marks": marks}
 
 
@@ -791,6 +792,6 @@ def assemble(module, corner, leakage, clock_rows, clear_rows, walks, searches, c
         "constraint_pins": {"setup": [pins.data], "hold": [pins.data], "recovery": [pins.clear],
                             "removal": [pins.clear]},
         "leakage": leakage, "leakage_mean": sum(leakage.values()) / len(leakage),
-        "clock_slew_bound": bound, "calibration": calibration,
+        "calibration": calibration,
     }
 

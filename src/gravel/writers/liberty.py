@@ -453,8 +453,8 @@ def input_pin_lines(measured, index):
     if "by_clock" in measured:
         # A pin whose load changes with the clock: the figures are the larger phase's
         low, high = (measured["by_clock"][level] for level in ("0", "1"))
-        phases = [f"      /* {significant((low['rise'] + low['fall']) / 2 * CAPACITANCE)} pF while the clock is low, "
-                  f"{significant((high['rise'] + high['fall']) / 2 * CAPACITANCE)} pF while it is high */"]
+        phases.append(f"      /* {significant((low['rise'] + low['fall']) / 2 * CAPACITANCE)} pF while the clock is low, "
+                      f"{significant((high['rise'] + high['fall']) / 2 * CAPACITANCE)} pF while it is high */")
     return [*phases,
         f"      capacitance : {significant((rise + fall) / 2 * CAPACITANCE)};",
         f"      rise_capacitance : {significant(rise * CAPACITANCE)};",
