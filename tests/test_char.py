@@ -120,6 +120,18 @@ def test_missing_netlist_fails(tmp_path):
         decks.header("t", TYPICAL, tmp_path / "INV_X1.spice")
 
 
+def test_a_corner_with_a_header_file_takes_its_models_from_it(tmp_path):
+    (tmp_path / "header.spice").write_text("* typ\n")
+    lines = decks.header("t", {"name": "typ", "vdd": 1.2, "header": tmp_path / "header.spice"}, CASES / "rc.spice")
+    assert lines[1] == f'.include "{(tmp_path / "header.spice").resolve()}"'
+    assert not any(line.startswith((".lib", ".temp")) for line in lines)
+
+
+def test_a_missing_header_file_fails(tmp_path):
+    with pytest.raises(DeckError, match="header file is missing"):
+        decks.header("t", {"name": "typ", "vdd": 1.2, "header": tmp_path / "none.spice"}, CASES / "rc.spice")
+
+
 def test_netlist_without_the_cell_fails():
     with pytest.raises(DeckError, match="has no subcircuit RC"):
         decks.ports(CASES / "no_subckt.spice", "RC")

@@ -59,17 +59,23 @@ def spiceinit(kit_root=None):
 
 
 def header(title, corner, netlist, kit_root=None):
+    """The title, the corner's models, temperature and supply, and the netlist.
+
+    A corner that names a header file (signoff's, under a bench) takes its models,
+    temperature and supply from that file.
+    """
     netlist = Path(netlist)
     if not netlist.is_file():
         raise DeckError(f"{netlist}: the extracted netlist is missing; run signoff extract signoff/gravel.toml")
-    return [
-        f"* {title}",
-        *model_lines(corner, kit_root),
-        ".option seed=1",
-        f".temp {corner['temp']}",
-        f".param vdd={corner['vdd']}",
-        f".include \"{netlist.resolve()}\"",
-    ]
+    if corner.get("header"):
+        given = Path(corner["header"])
+        if not given.is_file():
+            raise DeckError(f"{given}: the corner's header file is missing")
+        setting = [f".include \"{given.resolve()}\""]
+    else:
+        setting = [*model_lines(corner, kit_root), ".option seed=1", f".temp {corner['temp']}",
+                   f".param vdd={corner['vdd']}"]
+    return [f"* {title}", *setting, f".include \"{netlist.resolve()}\""]
 
 
 def ports(netlist, cell):

@@ -570,26 +570,37 @@ PULSES = ("clock_high", "clock_low", "reset_low")
 
 def constraint_tasks(module, corner, netlist, settle, own_slews, clock_slews):
     """The early-data runs of each table as its deck; the search runs in the measurement."""
-    context = context_of(module, corner, netlist, settle)
-    pins, vdd, tasks = pins_from(context), corner["vdd"], []
+    tasks = []
     for kind, level in CONSTRAINTS:
-        name = f"{module.NAME}_{kind}_{level}"
         if kind in PULSES:
             slews = clock_slews if kind != "reset_low" else own_slews
-            pairs = [(slew, slew) for slew in slews]
             points = [(index,) for index in range(len(slews))]
         else:
-            pairs = [(own_slews[len(own_slews) // 2], clock) for clock in clock_slews]
             points = search.grid_order(len(own_slews), len(clock_slews))
-        # Early data, or a long pulse: the settle time past both ramps
-        runs = [constraint_run(kind, pins, level, (own, clock), settle + ramp(max(own, clock)), settle, vdd,
-                               f"{name}_early{index}.txt")
-                for index, (own, clock) in enumerate(pairs)]
-        deck, vectors = deck_of(name, context, runs)
-        tasks.append(Task(name, deck, "search", {
-            **context, "vectors": vectors, "runs": runs, "kind": kind, "level": level, "points": points,
-            "own_slews": list(own_slews), "clock_slews": list(clock_slews), "name": name}))
+        tasks.append(constraint_task(module, corner, netlist, settle, kind, level, own_slews, clock_slews, points))
     return tasks
+
+
+def constraint_task(module, corner, netlist, settle, kind, level, own_slews, clock_slews, points, name=None):
+    """One table's search over points, in order: (row, column) of the constrained pin's and
+    CLK's slews, or (entry,) of a pulse's slews (CLK's, or the clear pin's for reset_low)."""
+    context = context_of(module, corner, netlist, settle)
+    pins, vdd = pins_from(context), corner["vdd"]
+    name = name or f"{module.NAME}_{kind}_{level}"
+    if kind in PULSES:
+        slews = clock_slews if kind != "reset_low" else own_slews
+        pairs = [(slew, slew) for slew in slews]
+    else:
+        pairs = [(own_slews[len(own_slews) // 2], clock) for clock in clock_slews]
+
+    # Early data, or a long pulse: the settle time past both ramps
+    runs = [constraint_run(kind, pins, level, (own, clock), settle + ramp(max(own, clock)), settle, vdd,
+                           f"{name}_early{index}.txt")
+            for index, (own, clock) in enumerate(pairs)]
+    deck, vectors = deck_of(name, context, runs)
+    return Task(name, deck, "search", {
+        **context, "vectors": vectors, "runs": runs, "kind": kind, "level": level, "points": list(points),
+        "own_slews": list(own_slews), "clock_slews": list(clock_slews), "name": name})
 
 
 def measure_search(deck, log, context):

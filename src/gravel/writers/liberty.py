@@ -886,3 +886,17 @@ def combinational_arcs(name, groups, path):
 def timing_tables(path):
     """Every combinational arc of every cell: output, related pin, when, sdf_cond and delay tables."""
     return {name: combinational_arcs(name, groups, path) for name, groups in cell_timing(path).items()}
+
+
+def max_transitions(path, cell):
+    """Each pin's max_transition of one cell, in s; a pin without one is left out."""
+    top = parsed(path)
+    groups = [group for group in top.get_groups("cell") if str(plain(group.args[0])) == cell]
+    if len(groups) != 1:
+        raise LibertyError(f"{path}: holds cell {cell} {len(groups)} times, not once")
+    found = {}
+    for pin_group in groups[0].get_groups("pin"):
+        pin = str(plain(pin_group.args[0]))
+        if pin_group.get_attributes("max_transition"):
+            found[pin] = numeric(pin_group, "max_transition", f"cell {cell} pin {pin}", path) / TIME
+    return found

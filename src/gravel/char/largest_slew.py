@@ -1,0 +1,312 @@
+# Flip-flop constraints at the pins' largest slews against OpenSTA
+import argparse
+import os
+import re
+import subprocess
+import sys
+import time
+from dataclasses import dataclass
+from pathlib import Path
+
+from gravel import ROOT
+from gravel.char import decks, search, sequential
+from gravel.char.combinational import CharError
+from gravel.char.decks import DeckError
+from gravel.char.pool import RunError, run_all
+from gravel.writers import liberty
+
+# The other pin's slew while one pin sits at its largest
+OTHER_SLEW = 0.2e-9
+
+# The brief's allowance for a Liberty figure against a simulation
+ALLOWANCE_SHARE = 0.05
+ALLOWANCE_FLOOR = 2e-12
+
+# OpenSTA's figures are printed to this many digits, in ns
+STA_DIGITS = 6
+STA_UNIT = 1e-9
+NUMBER = r"-?\d+\.\d+"
+
+
+class BenchError(RuntimeError):
+    pass
+
+
+@dataclass(frozen=True)
+class Check:
+    """One figure: a constraint or pulse kind, its data edge (setup and hold), and the pin
+    at its largest slew, "clock" or "own" (the constrained pin)."""
+    name: str
+    kind: str
+    level: int
+    largest: str
+
+    @property
+    def pulse(self):
+        return self.kind in sequential.PULSES
+
+
+def checks():
+    found = []
+    for largest, suffix in (("clock", "clk"), ("own", "pin")):
+        for kind, level in (("setup", 1), ("setup", 0), ("hold", 1), ("hold", 0), ("recovery", 1), ("removal", 1)):
+            edge = f"_{'rise' if level else 'fall'}" if kind in ("setup", "hold") else ""
+            found.append(Check(f"{kind}{edge}_{suffix}", kind, level, largest))
+    found += [Check("clk_high", "clock_high", 1, "clock"), Check("clk_low", "clock_low", 1, "clock"),
+              Check("reset_low", "reset_low", 1, "own")]
+    return found
+
+
+def constrained_pin(check, pins):
+    if check.kind in ("setup", "hold"):
+        return pins.data
+    return pins.clock if check.kind in ("clock_high", "clock_low") else pins.clear
+
+
+def slews_of(check, pins, largest):
+    """The constrained pin's slew and CLK's; largest maps each pin to its max_transition."""
+    own = largest[constrained_pin(check, pins)] if check.largest == "own" else OTHER_SLEW
+    clock = largest[pins.clock] if check.largest == "clock" else OTHER_SLEW
+    return own, clock
+
+
+# The allowance and a figure's error against it
+
+def allowance(simulated):
+    return max(ALLOWANCE_FLOOR, ALLOWANCE_SHARE * abs(simulated))
+
+
+def error_over_allowance(table, simulated):
+    return abs(table - simulated) / allowance(simulated)
+
+
+# Simulation, by the characteriser's own benches and pass rule
+
+def simulate(module, corner, netlist, folder, largest, workers=None):
+    """The least passing time of every check; a pulse's is the larger over both stored levels."""
+    pins = sequential.pins_of(module)
+    init = decks.spiceinit()
+    found, runs, cpu = run_all([sequential.calibration_task(module, corner, netlist)], Path(folder) / "calibration",
+                               sequential.MEASURES, init, 1)
+    settle = sequential.settle_of(found[f"{module.NAME}_calibration"]["clock_to_q"])
+
+    tasks, owners = [], {}
+    for check in checks():
+        own, clock = slews_of(check, pins, largest)
+        points = [(0,)] if check.pulse else [(0, 0)]
+        for level in ((0, 1) if check.pulse else (check.level,)):
+            name = f"{module.NAME}_{check.name}_{level}"
+            tasks.append(sequential.constraint_task(module, corner, netlist, settle, check.kind, level, [own],
+                                                    [clock], points, name))
+            owners.setdefault(check.name, []).append(name)
+    results, more_runs, more_cpu = run_all(tasks, Path(folder) / "searches", sequential.MEASURES, init, workers)
+    return figures_of(results, owners, checks()), runs + more_runs, cpu + more_cpu, settle
+
+
+def figures_of(results, owners, checks_):
+    """Each check's least passing time from its searches, the larger over a pulse's levels."""
+    values = {}
+    for check in checks_:
+        key = "0" if check.pulse else "0_0"
+        values[check.name] = search.worst((results[name]["values"][key] for name in owners[check.name]),
+                                          f"{check.name} over its stored levels")
+    return values
+
+
+# OpenSTA
+
+def netlist_text(cell, pins):
+    ports = [pins.clock, pins.data, pins.clear, pins.output]
+    connections = ", ".join(f".{pin}({pin})" for pin in ports)
+    return (f"module gravel_top ({', '.join(ports)});\n"
+            f"  input {pins.clock}, {pins.data}, {pins.clear};\n"
+            f"  output {pins.output};\n"
+            f"  {cell} dut ({connections});\n"
+            "endmodule\n")
+
+
+def sta_script(liberty_path, verilog_path, pins, largest):
+    """Constraint checks at each pin's largest slew, then pulse widths with CLK, and then the
+    clear pin, as the clock. Each clock's waveform makes the wanted pulse the shortest."""
+    ns = {pin: slew / STA_UNIT for pin, slew in largest.items()}
+    other = OTHER_SLEW / STA_UNIT
+    lines = [f"read_liberty {{{Path(liberty_path).resolve()}}}", f"read_verilog {{{Path(verilog_path).resolve()}}}",
+             "link_design gravel_top",
+             f"create_clock -name clock -period 100 [get_ports {pins.clock}]",
+             "set_propagated_clock [all_clocks]",
+             f"set_input_delay 0 -clock clock [get_ports {{{pins.data} {pins.clear}}}]"]
+    for check in checks():
+        if check.pulse:
+            continue
+        own, clock = slews_of(check, pins, largest)
+        pin = constrained_pin(check, pins)
+        sense = "max" if check.kind in ("setup", "recovery") else "min"
+        edge = "rise" if check.level else "fall"
+        lines += [f"set_input_transition {clock / STA_UNIT:.6g} [get_ports {pins.clock}]",
+                  f"set_input_transition {own / STA_UNIT:.6g} [get_ports {pin}]",
+                  f"puts \"gravel check {check.name}\"",
+                  f"report_checks -path_delay {sense} -{edge}_to dut/{pin} -digits {STA_DIGITS}"]
+    lines += [f"set_input_transition {ns[pins.clock]:.6g} [get_ports {pins.clock}]",
+              f"set_input_transition {other:.6g} [get_ports {{{pins.data} {pins.clear}}}]"]
+    for name, waveform in (("clk_high", "0 1"), ("clk_low", "0 99")):
+        lines += [f"create_clock -name clock -period 100 -waveform {{{waveform}}} [get_ports {pins.clock}]",
+                  "set_propagated_clock [all_clocks]", f"puts \"gravel check {name}\"",
+                  f"report_check_types -min_pulse_width -verbose -digits {STA_DIGITS}"]
+    lines += ["delete_clock [get_clocks clock]",
+              f"set_input_transition {ns[pins.clear]:.6g} [get_ports {pins.clear}]",
+              f"create_clock -name clear -period 100 -waveform {{0 99}} [get_ports {pins.clear}]",
+              "set_propagated_clock [all_clocks]", "puts \"gravel check reset_low\"",
+              f"report_check_types -min_pulse_width -verbose -digits {STA_DIGITS}"]
+    return "\n".join(lines) + "\n"
+
+
+def sections(text):
+    """The report under each 'gravel check NAME' line."""
+    found, name = {}, None
+    for line in text.splitlines():
+        match = re.fullmatch(r"gravel check (\w+)", line.strip())
+        if match:
+            name = match.group(1)
+            if name in found:
+                raise BenchError(f"OpenSTA printed check {name} twice")
+            found[name] = []
+        elif name is not None:
+            found[name].append(line)
+    return found
+
+
+def constraint_figure(lines, check, pins):
+    """A setup, hold, recovery or removal time in s from one report_checks path.
+
+    The path's library line holds the time as it moves the required time: a setup or
+    recovery time t shows as -t, a hold or removal time as t.
+    """
+    pin = constrained_pin(check, pins)
+    library = [re.fullmatch(rf"\s*({NUMBER})\s+{NUMBER}\s+library (\w+) time\s*", line) for line in lines]
+    library = [match for match in library if match]
+    if len(library) != 1:
+        raise BenchError(f"OpenSTA's report of {check.name} holds {len(library)} library time lines, not one")
+    if library[0].group(2) != check.kind:
+        raise BenchError(f"OpenSTA's report of {check.name} gives a {library[0].group(2)} time, "
+                         f"not a {check.kind} time")
+    edges = {match.group(2): match.group(1) for match in
+             (re.fullmatch(rf"\s*(?:{NUMBER}\s+)?{NUMBER}\s+([\^v]) dut/(\w+) \(.*\)\s*", line) for line in lines) if match}
+    wanted = {pin: "^" if check.level else "v", pins.clock: "^"}
+    for name, edge in wanted.items():
+        if edges.get(name) != edge:
+            raise BenchError(f"OpenSTA's report of {check.name} has {name} at edge {edges.get(name)!r}, not {edge!r}")
+    value = float(library[0].group(1)) * STA_UNIT
+    return -value if check.kind in ("setup", "recovery") else value
+
+
+def pulse_figure(lines, check, pins):
+    """A least pulse width in s from one report_check_types -min_pulse_width -verbose."""
+    pin = constrained_pin(check, pins)
+    level = "high" if check.kind == "clock_high" else "low"
+    named = [line.split(":", 1)[1].strip() for line in lines if line.startswith("Pin:")]
+    if named != [f"dut/{pin}"]:
+        raise BenchError(f"OpenSTA's report of {check.name} names pins {named}, not dut/{pin}")
+    widths = [re.fullmatch(rf"\s*({NUMBER})\s+required pulse width \((high|low)\)\s*", line) for line in lines]
+    widths = [match for match in widths if match]
+    if len(widths) != 1 or widths[0].group(2) != level:
+        found = [match.group(2) for match in widths]
+        raise BenchError(f"OpenSTA's report of {check.name} gives required widths {found}, not one {level} width")
+    return float(widths[0].group(1)) * STA_UNIT
+
+
+def sta_figures(text, pins):
+    """Every check's figure from OpenSTA's output; a missing check or a line that tells of a
+    problem fails."""
+    for line in text.splitlines():
+        if re.match(r"\s*(Error|Warning)\b", line):
+            raise BenchError(f"OpenSTA says {line.strip()!r}")
+    found = sections(text)
+    figures = {}
+    for check in checks():
+        if check.name not in found:
+            raise BenchError(f"OpenSTA printed no report of {check.name}")
+        reader = pulse_figure if check.pulse else constraint_figure
+        figures[check.name] = reader(found[check.name], check, pins)
+    return figures
+
+
+def run_sta(liberty_path, cell, pins, largest, folder):
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    verilog = folder / "gravel_top.v"
+    verilog.write_text(netlist_text(cell, pins))
+    script = folder / "checks.tcl"
+    script.write_text(sta_script(liberty_path, verilog, pins, largest))
+    try:
+        done = subprocess.run(["sta", "-no_init", "-no_splash", "-exit", script.name], cwd=folder,
+                              capture_output=True, text=True)
+    except OSError as error:
+        raise BenchError(f"OpenSTA cannot start: {error.strerror or error}") from error
+    text = done.stdout + done.stderr
+    (folder / "checks.log").write_text(text)
+    if done.returncode != 0:
+        raise BenchError(f"OpenSTA exits with {done.returncode}; see {folder / 'checks.log'}")
+    return sta_figures(text, pins)
+
+
+# Bench
+
+def environment(name):
+    value = os.environ.get(name)
+    if not value:
+        raise BenchError(f"{name} is not set; run this bench under signoff, or set it")
+    return value
+
+
+def main(argv=None):
+    from gravel.library import recipe
+
+    parser = argparse.ArgumentParser(description="A flip-flop's constraints at its pins' largest slews, "
+                                                 "simulated and as OpenSTA takes them from the Liberty")
+    parser.add_argument("cell")
+    parser.add_argument("--liberty", help="default: lib/gravel_CORNER.lib")
+    parser.add_argument("--jobs", type=int)
+    args = parser.parse_args(argv)
+    began = time.perf_counter()
+    try:
+        name = environment("SIGNOFF_CORNER")
+        try:
+            vdd = float(environment("SIGNOFF_VDD"))
+        except ValueError:
+            raise BenchError(f"SIGNOFF_VDD is not a number: {os.environ['SIGNOFF_VDD']!r}") from None
+        corner = {"name": name, "vdd": vdd, "header": environment("SIGNOFF_HEADER")}
+        netlist, folder = Path(environment("SIGNOFF_NETLIST")), Path(environment("SIGNOFF_DIR"))
+        liberty_path = Path(args.liberty or ROOT / "lib" / f"gravel_{name}.lib")
+        module = recipe(args.cell)
+        pins = sequential.pins_of(module)
+
+        # Each pin's largest slew as its Liberty allows it
+        limits = liberty.max_transitions(liberty_path, args.cell)
+        largest = {}
+        for pin in (pins.clock, pins.data, pins.clear):
+            if pin not in limits:
+                raise BenchError(f"{liberty_path}: pin {pin} of {args.cell} has no max_transition")
+            largest[pin] = limits[pin]
+        print(f"largest_slew: {args.cell} at {name}, largest slews "
+              f"{', '.join(f'{pin} {slew * 1e9:g} ns' for pin, slew in largest.items())}, "
+              f"other pin {OTHER_SLEW * 1e9:g} ns", file=sys.stderr, flush=True)
+
+        table = run_sta(liberty_path, args.cell, pins, largest, folder / "sta")
+        simulated, runs, cpu, settle = simulate(module, corner, netlist, folder / "runs", largest, args.jobs)
+    except (BenchError, CharError, DeckError, RunError, KeyError, liberty.LibertyError, search.SearchError) as error:
+        print(f"largest_slew: {error}", file=sys.stderr)
+        return 1
+
+    lines = [f"settle_ps = {settle * 1e12:.2f}", f"runs = {runs}", f"cpu_s = {cpu:.1f}"]
+    for check in checks():
+        lines += [f"{check.name}_ps = {simulated[check.name] * 1e12:.2f}",
+                  f"{check.name}_sta_ps = {table[check.name] * 1e12:.2f}",
+                  f"{check.name}_over_allowance = {error_over_allowance(table[check.name], simulated[check.name]):.4f}"]
+    print("\n".join(lines), flush=True)
+    print(f"largest_slew: {runs} ngspice runs, {cpu:.1f} s of CPU time, "
+          f"{time.perf_counter() - began:.1f} s on the clock", file=sys.stderr)
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
