@@ -2,14 +2,14 @@
 import pytest
 
 from gravel.char import largest_slew, search
-from gravel.char.largest_slew import BenchError, Check
+from gravel.char.largest_slew import LARGEST, OTHER_SLEW, BenchError, Check
 from gravel.char.sequential import Pins
 from gravel.writers import liberty
 
 PS = 1e-12
 NS = 1e-9
 PINS = Pins("CLK", "D", "RESET_B", "Q")
-LARGEST = {"CLK": 2 * NS, "D": 1.5 * NS, "RESET_B": 1.8 * NS}
+LARGEST_SLEWS = {"CLK": 2 * NS, "D": 1.5 * NS, "RESET_B": 1.8 * NS}
 
 # Constraint tables as planes in ns, value = base + own * own slew + clock * CLK slew, each
 # table different, so that a swapped edge, axis or sign gives another figure
@@ -50,7 +50,7 @@ def flop_liberty(path, max_transition=True):
     for pin in ("CLK", "D", "RESET_B"):
         lines = [f"pin ({pin}) {{", "direction : input;", "capacitance : 0.002;"]
         lines += ["clock : true;"] if pin == "CLK" else []
-        lines += [f"max_transition : {LARGEST[pin] / NS:g};"] if max_transition else []
+        lines += [f"max_transition : {LARGEST_SLEWS[pin] / NS:g};"] if max_transition else []
         pins.append("\n".join(lines + timing[pin] + ["}"]))
     index = ", ".join(f"{value:g}" for value in INDEX)
     header = [
@@ -73,7 +73,7 @@ def flop_liberty(path, max_transition=True):
 
 def expected(check):
     """The figure of a check from the planes, in s."""
-    own, clock = largest_slew.slews_of(check, PINS, LARGEST)
+    own, clock = largest_slew.slews_of(check, PINS, LARGEST_SLEWS)
     own, clock = own / NS, clock / NS
     if check.pulse:
         pin, edge = {"clock_high": ("CLK", "rise"), "clock_low": ("CLK", "fall"),
@@ -101,33 +101,38 @@ def test_error_over_allowance_is_5_percent_or_2_ps(table, simulated, passes):
 
 def test_every_check_has_its_own_name():
     names = [check.name for check in largest_slew.checks()]
-    assert len(names) == len(set(names)) == 15
+    assert len(names) == len(set(names)) == 18
 
 
 def test_a_clock_row_puts_clk_at_its_largest_slew_and_the_pin_at_the_other():
-    check = Check("setup_rise_clk", "setup", 1, "clock")
-    assert largest_slew.slews_of(check, PINS, LARGEST) == (largest_slew.OTHER_SLEW, 2 * NS)
+    check = Check("setup_rise_clk", "setup", 1, OTHER_SLEW, LARGEST)
+    assert largest_slew.slews_of(check, PINS, LARGEST_SLEWS) == (OTHER_SLEW, 2 * NS)
+
+
+def test_a_between_row_takes_its_stated_slew():
+    check = Check("between_removal_clk", "removal", 1, clock=largest_slew.BETWEEN_SLEW)
+    assert largest_slew.slews_of(check, PINS, LARGEST_SLEWS) == pytest.approx((OTHER_SLEW, 0.45 * NS))
 
 
 def test_a_pin_row_puts_the_constrained_pin_at_its_largest_slew():
-    assert largest_slew.slews_of(Check("removal_pin", "removal", 1, "own"), PINS, LARGEST) == \
-        (1.8 * NS, largest_slew.OTHER_SLEW)
-    assert largest_slew.slews_of(Check("hold_fall_pin", "hold", 0, "own"), PINS, LARGEST) == \
-        (1.5 * NS, largest_slew.OTHER_SLEW)
+    assert largest_slew.slews_of(Check("removal_pin", "removal", 1, LARGEST, OTHER_SLEW), PINS, LARGEST_SLEWS) == \
+        (1.8 * NS, OTHER_SLEW)
+    assert largest_slew.slews_of(Check("hold_fall_pin", "hold", 0, LARGEST, OTHER_SLEW), PINS, LARGEST_SLEWS) == \
+        (1.5 * NS, OTHER_SLEW)
 
 
 # OpenSTA's figures
 
 def test_sta_figures_follow_the_liberty_tables(tmp_path):
     path = flop_liberty(tmp_path / "flop.lib")
-    figures = largest_slew.run_sta(path, "DFFR_X1", PINS, LARGEST, tmp_path / "sta")
+    figures = largest_slew.run_sta(path, "DFFR_X1", PINS, LARGEST_SLEWS, tmp_path / "sta")
     for check in largest_slew.checks():
         assert figures[check.name] == pytest.approx(expected(check), abs=0.01 * PS), check.name
 
 
 def test_max_transitions_of_a_cell(tmp_path):
     path = flop_liberty(tmp_path / "flop.lib")
-    assert liberty.max_transitions(path, "DFFR_X1") == pytest.approx(LARGEST)
+    assert liberty.max_transitions(path, "DFFR_X1") == pytest.approx(LARGEST_SLEWS)
 
 
 def test_a_pin_without_max_transition_is_left_out(tmp_path):
@@ -150,26 +155,26 @@ SETUP_REPORT = """gravel check setup_rise_clk
 
 def test_a_setup_line_is_read_as_minus_its_delay():
     lines = largest_slew.sections(SETUP_REPORT)["setup_rise_clk"]
-    assert largest_slew.constraint_figure(lines, Check("setup_rise_clk", "setup", 1, "clock"), PINS) == \
+    assert largest_slew.constraint_figure(lines, Check("setup_rise_clk", "setup", 1, OTHER_SLEW, LARGEST), PINS) == \
         pytest.approx(-0.37819 * NS)
 
 
 def test_a_report_of_the_other_data_edge_fails():
     lines = largest_slew.sections(SETUP_REPORT)["setup_rise_clk"]
     with pytest.raises(BenchError, match="edge"):
-        largest_slew.constraint_figure(lines, Check("setup_fall_clk", "setup", 0, "clock"), PINS)
+        largest_slew.constraint_figure(lines, Check("setup_fall_clk", "setup", 0, OTHER_SLEW, LARGEST), PINS)
 
 
 def test_a_report_of_another_kind_of_time_fails():
     lines = largest_slew.sections(SETUP_REPORT)["setup_rise_clk"]
     with pytest.raises(BenchError, match="not a recovery time"):
-        largest_slew.constraint_figure(lines, Check("recovery_clk", "recovery", 1, "clock"), PINS)
+        largest_slew.constraint_figure(lines, Check("recovery_clk", "recovery", 1, OTHER_SLEW, LARGEST), PINS)
 
 
 def test_a_report_without_its_library_line_fails():
     lines = largest_slew.sections(SETUP_REPORT.replace("library setup time", "setup"))["setup_rise_clk"]
     with pytest.raises(BenchError, match="0 library time lines"):
-        largest_slew.constraint_figure(lines, Check("setup_rise_clk", "setup", 1, "clock"), PINS)
+        largest_slew.constraint_figure(lines, Check("setup_rise_clk", "setup", 1, OTHER_SLEW, LARGEST), PINS)
 
 
 def test_a_missing_check_fails():
@@ -185,13 +190,13 @@ def test_an_error_from_opensta_fails():
 def test_a_pulse_report_of_the_other_level_fails():
     lines = ["Pin: dut/CLK", "             0.148200   required pulse width (low)"]
     with pytest.raises(BenchError, match="not one high width"):
-        largest_slew.pulse_figure(lines, Check("clk_high", "clock_high", 1, "clock"), PINS)
+        largest_slew.pulse_figure(lines, Check("clk_high", "clock_high", 1, clock=LARGEST), PINS)
 
 
 def test_a_pulse_report_of_another_pin_fails():
     lines = ["Pin: dut/CLK", "             1.750190   required pulse width (low)"]
     with pytest.raises(BenchError, match="not dut/RESET_B"):
-        largest_slew.pulse_figure(lines, Check("reset_low", "reset_low", 1, "own"), PINS)
+        largest_slew.pulse_figure(lines, Check("reset_low", "reset_low", 1, own=LARGEST), PINS)
 
 
 def test_a_missing_liberty_fails(tmp_path):
@@ -204,14 +209,14 @@ def test_a_missing_liberty_fails(tmp_path):
 @pytest.mark.parametrize("first, second", [(130 * PS, 150 * PS), (150 * PS, 130 * PS)])
 def test_a_pulse_takes_the_larger_of_its_two_levels(first, second):
     results = {"a": {"values": {"0": first}}, "b": {"values": {"0": second}}}
-    checks = [Check("clk_high", "clock_high", 1, "clock")]
+    checks = [Check("clk_high", "clock_high", 1, clock=LARGEST)]
     assert largest_slew.figures_of(results, {"clk_high": ["a", "b"]}, checks) == {"clk_high": 150 * PS}
 
 
 def test_a_level_without_a_value_fails():
     results = {"a": {"values": {"0": 130 * PS}}, "b": {"values": {"0": None}}}
     with pytest.raises(search.SearchError, match="a state has no value"):
-        largest_slew.figures_of(results, {"clk_high": ["a", "b"]}, [Check("clk_high", "clock_high", 1, "clock")])
+        largest_slew.figures_of(results, {"clk_high": ["a", "b"]}, [Check("clk_high", "clock_high", 1, clock=LARGEST)])
 
 
 # Outside signoff

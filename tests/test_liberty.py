@@ -351,3 +351,31 @@ def test_reader_refuses_a_missing_file(tmp_path):
         liberty.read(path)
     print(f"refused: {caught.value}")
     assert str(path) in str(caught.value)
+
+
+# Constraint and pulse tables against their index
+
+CONSTRAINT_INDEX = {"constraint_slews": [3e-11, 2e-10, 1e-9, 2e-9], "constraint_clock_slews": [3e-11, 2e-10, 1e-9]}
+
+
+def test_constraint_templates_are_named_by_their_index():
+    assert liberty.constraint_templates(CONSTRAINT_INDEX) == {
+        "constraint": "constraint_4x3", "pulse": "pulse_4", "clock_pulse": "pulse_clock_3"}
+
+
+def test_a_constraint_table_of_the_index_shape_is_written():
+    measured = {"constraints": {"setup": {"rise": [[1e-11] * 3] * 4}}, "constraint_pins": {"setup": ["D"]}}
+    lines = liberty.constraint_groups(measured, "D", "CLK", CONSTRAINT_INDEX)
+    assert "        rise_constraint (constraint_4x3) {" in lines
+
+
+@pytest.mark.parametrize("rows", [[[1e-11] * 3] * 3, [[1e-11] * 4] * 4, [[1e-11] * 3] * 3 + [[1e-11] * 2]])
+def test_a_constraint_table_of_another_shape_than_its_index_is_refused(rows):
+    measured = {"constraints": {"hold": {"fall": rows}}, "constraint_pins": {"hold": ["D"]}}
+    with pytest.raises(LibertyError, match="hold fall_constraint of D is .*, not 4 by 3 as its index"):
+        liberty.constraint_groups(measured, "D", "CLK", CONSTRAINT_INDEX)
+
+
+def test_a_pulse_table_of_another_length_than_its_index_is_refused():
+    with pytest.raises(LibertyError, match="min_pulse_width fall_constraint of RESET_B is 1 by 3, not 1 by 4"):
+        liberty.pulse_group("RESET_B", None, [1e-10] * 3, "pulse_4", 4)

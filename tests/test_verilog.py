@@ -316,12 +316,12 @@ def test_negative_hold_and_removal_are_written_as_they_stand():
     assert (float(written_hold), float(written_removal)) == (hold, removal)
 
 
-def test_stated_entries_are_the_middle_of_the_limit_tables_and_named_in_the_model():
+def test_stated_entries_are_the_second_of_each_limit_index_and_named_in_the_model():
     comment = [line for line in case_model().splitlines() if line.startswith("    //")]
     print(comment)
     assert verilog.CONSTRAINT_ENTRY == (1, 1) and verilog.PULSE_ENTRY == (0, 1)
     assert comment == ["    // Delays at row 3, column 3 of their 7 by 7 tables, limits at row 2, column 2 of their",
-                       "    // 3 by 3 tables and pulse widths at entry 2 of 3"]
+                       "    // 4 by 4 tables and pulse widths at entry 2 of 4"]
     assert "from cells/dffr.py and tests/cases/verilog/typical.lib; do not edit" in case_model().splitlines()[0]
 
 
@@ -377,13 +377,13 @@ def test_combinational_arc_without_its_fall_delay_is_refused():
 
 
 SECOND_TABLE = """timing_type : setup_rising;
-        rise_constraint (constraint_3x3) {
-          values ("1, 2, 3", "4, 5, 6", "7, 8, 9");
+        rise_constraint (constraint_4x4) {
+          values ("1, 2, 3, 4", "5, 6, 7, 8", "9, 10, 11, 12", "13, 14, 15, 16");
         }
-        rise_constraint (constraint_3x3) {"""
+        rise_constraint (constraint_4x4) {"""
 GARBLED = {
-    "garbled_value": ('"-0.02648, -0.02222, -0.0137"', '"-0.02648, -0.0x2222, -0.0137"', "values cannot be read"),
-    "table_twice": ("timing_type : setup_rising;\n        rise_constraint (constraint_3x3) {", SECOND_TABLE,
+    "garbled_value": ('"-0.02648, -0.02222, -0.0137, 0.0005"', '"-0.02648, -0.0x2222, -0.0137, 0.0005"', "values cannot be read"),
+    "table_twice": ("timing_type : setup_rising;\n        rise_constraint (constraint_4x4) {", SECOND_TABLE,
                     "has 2 rise_constraint tables, not one"),
 }
 
@@ -425,19 +425,19 @@ REFUSALS = {
                            "no rising_edge timing of Q from CLK"),
     "width_missing": (lambda timing, find: timing.remove(find("RESET_B", "min_pulse_width")),
                       "0 min_pulse_width timings of RESET_B from RESET_B"),
-    "constraint_2_by_3": (lambda timing, find: find("D", "hold_rising")["tables"]["rise_constraint"].pop(),
-                          "hold_rising timing of D from CLK rise_constraint is 2 by 3, not 3 by 3, "
+    "constraint_3_by_4": (lambda timing, find: find("D", "hold_rising")["tables"]["rise_constraint"].pop(),
+                          "hold_rising timing of D from CLK rise_constraint is 3 by 4, not 4 by 4, "
                           "so it has no entry at row 2, column 2"),
-    "constraint_3_by_4": (lambda timing, find: [row.append(0.1) for row in
+    "constraint_4_by_5": (lambda timing, find: [row.append(0.1) for row in
                                                 find("RESET_B", "recovery_rising")["tables"]["rise_constraint"]],
-                          "recovery_rising timing of RESET_B from CLK rise_constraint is 3 by 4, not 3 by 3"),
-    "constraint_ragged": (lambda timing, find: find("D", "setup_rising")["tables"]["rise_constraint"][2].pop(),
-                          "setup_rising timing of D from CLK rise_constraint is 3 by 2/3, not 3 by 3"),
-    "pulse_1_by_2": (lambda timing, find: find("CLK", "min_pulse_width")["tables"]["rise_constraint"][0].pop(),
-                     "min_pulse_width timing of CLK from CLK rise_constraint is 1 by 2, not 1 by 3"),
+                          "recovery_rising timing of RESET_B from CLK rise_constraint is 4 by 5, not 4 by 4"),
+    "constraint_ragged": (lambda timing, find: find("D", "setup_rising")["tables"]["rise_constraint"][3].pop(),
+                          "setup_rising timing of D from CLK rise_constraint is 4 by 3/4, not 4 by 4"),
+    "pulse_1_by_3": (lambda timing, find: find("CLK", "min_pulse_width")["tables"]["rise_constraint"][0].pop(),
+                     "min_pulse_width timing of CLK from CLK rise_constraint is 1 by 3, not 1 by 4"),
     "pulse_3_by_1": (lambda timing, find: find("CLK", "min_pulse_width")["tables"].update(
                          fall_constraint=[[0.1], [0.2], [0.3]]),
-                     "min_pulse_width timing of CLK from CLK fall_constraint is 3 by 1, not 1 by 3"),
+                     "min_pulse_width timing of CLK from CLK fall_constraint is 3 by 1, not 1 by 4"),
     "delay_7_by_6": (lambda timing, find: [row.pop() for row in find("Q", "rising_edge")["tables"]["cell_rise"]],
                      "rising_edge timing of Q from CLK cell_rise is 7 by 6, not 7 by 7"),
     "related_pin_unknown": (lambda timing, find: find("Q", "rising_edge").update(related_pin="CK"),

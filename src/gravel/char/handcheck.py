@@ -24,7 +24,7 @@ ENERGY_FACTOR = 1.3
 CELL = "DFFR_X1"
 CORNER = "typ_1p20V_25C"
 
-# The scanned point: setup of D rising at the middle entry of both slew indexes
+# The scanned point: setup of D rising at the second entry of both constraint indexes (0.2 ns)
 SCAN_POINT = (1, 1)
 
 
@@ -159,7 +159,7 @@ def main(argv=None):
         folder = out / "handcheck"
         folder.mkdir(parents=True, exist_ok=True)
         (folder / ".spiceinit").write_text(decks.spiceinit())
-        # Setup of D rising at the table's middle point
+        # Setup of D rising at the scanned point
         slews = (index["constraint_slews"][SCAN_POINT[0]], index["constraint_clock_slews"][SCAN_POINT[1]])
         found = measured["constraints"]["setup"]["rise"][SCAN_POINT[0]][SCAN_POINT[1]]
         scan = setup_scan(netlist, out, corner, settle, slews, found)

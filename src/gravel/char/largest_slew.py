@@ -1,4 +1,4 @@
-# Flip-flop constraints at the pins' largest slews against OpenSTA
+# Flip-flop constraints at the pins' largest slews, and between table entries, against OpenSTA
 import argparse
 import os
 import re
@@ -15,8 +15,11 @@ from gravel.char.decks import DeckError
 from gravel.char.pool import RunError, run_all
 from gravel.writers import liberty
 
-# The other pin's slew while one pin sits at its largest
+# The other pin's slew while one pin sits at its largest, and a slew between table entries
+# at which the design review found the tables' interpolation optimistic (M2)
 OTHER_SLEW = 0.2e-9
+BETWEEN_SLEW = 0.45e-9
+LARGEST = "largest"
 
 # The brief's allowance for a Liberty figure against a simulation
 ALLOWANCE_SHARE = 0.05
@@ -34,12 +37,13 @@ class BenchError(RuntimeError):
 
 @dataclass(frozen=True)
 class Check:
-    """One figure: a constraint or pulse kind, its data edge (setup and hold), and the pin
-    at its largest slew, "clock" or "own" (the constrained pin)."""
+    """One figure: a constraint or pulse kind, its data edge (setup and hold), and the slews
+    of the constrained pin and of CLK, each in s or LARGEST, the pin's max_transition."""
     name: str
     kind: str
     level: int
-    largest: str
+    own: object = OTHER_SLEW
+    clock: object = OTHER_SLEW
 
     @property
     def pulse(self):
@@ -48,12 +52,15 @@ class Check:
 
 def checks():
     found = []
-    for largest, suffix in (("clock", "clk"), ("own", "pin")):
+    for suffix, own, clock in (("clk", OTHER_SLEW, LARGEST), ("pin", LARGEST, OTHER_SLEW)):
         for kind, level in (("setup", 1), ("setup", 0), ("hold", 1), ("hold", 0), ("recovery", 1), ("removal", 1)):
             edge = f"_{'rise' if level else 'fall'}" if kind in ("setup", "hold") else ""
-            found.append(Check(f"{kind}{edge}_{suffix}", kind, level, largest))
-    found += [Check("clk_high", "clock_high", 1, "clock"), Check("clk_low", "clock_low", 1, "clock"),
-              Check("reset_low", "reset_low", 1, "own")]
+            found.append(Check(f"{kind}{edge}_{suffix}", kind, level, own, clock))
+    found += [Check("clk_high", "clock_high", 1, clock=LARGEST), Check("clk_low", "clock_low", 1, clock=LARGEST),
+              Check("reset_low", "reset_low", 1, own=LARGEST)]
+    found += [Check("between_setup_rise_pin", "setup", 1, own=BETWEEN_SLEW),
+              Check("between_recovery_pin", "recovery", 1, own=BETWEEN_SLEW),
+              Check("between_removal_clk", "removal", 1, clock=BETWEEN_SLEW)]
     return found
 
 
@@ -65,8 +72,8 @@ def constrained_pin(check, pins):
 
 def slews_of(check, pins, largest):
     """The constrained pin's slew and CLK's; largest maps each pin to its max_transition."""
-    own = largest[constrained_pin(check, pins)] if check.largest == "own" else OTHER_SLEW
-    clock = largest[pins.clock] if check.largest == "clock" else OTHER_SLEW
+    own = largest[constrained_pin(check, pins)] if check.own == LARGEST else check.own
+    clock = largest[pins.clock] if check.clock == LARGEST else check.clock
     return own, clock
 
 
@@ -126,10 +133,9 @@ def netlist_text(cell, pins):
 
 
 def sta_script(liberty_path, verilog_path, pins, largest):
-    """Constraint checks at each pin's largest slew, then pulse widths with CLK, and then the
-    clear pin, as the clock. Each clock's waveform makes the wanted pulse the shortest."""
-    ns = {pin: slew / STA_UNIT for pin, slew in largest.items()}
-    other = OTHER_SLEW / STA_UNIT
+    """Constraint checks at their slews, then pulse widths with CLK, and then the clear pin,
+    as the clock. Each clock's waveform makes the wanted pulse the shortest."""
+    pulses = {check.name: slews_of(check, pins, largest) for check in checks() if check.pulse}
     lines = [f"read_liberty {{{Path(liberty_path).resolve()}}}", f"read_verilog {{{Path(verilog_path).resolve()}}}",
              "link_design gravel_top",
              f"create_clock -name clock -period 100 [get_ports {pins.clock}]",
@@ -146,14 +152,13 @@ def sta_script(liberty_path, verilog_path, pins, largest):
                   f"set_input_transition {own / STA_UNIT:.6g} [get_ports {pin}]",
                   f"puts \"gravel check {check.name}\"",
                   f"report_checks -path_delay {sense} -{edge}_to dut/{pin} -digits {STA_DIGITS}"]
-    lines += [f"set_input_transition {ns[pins.clock]:.6g} [get_ports {pins.clock}]",
-              f"set_input_transition {other:.6g} [get_ports {{{pins.data} {pins.clear}}}]"]
     for name, waveform in (("clk_high", "0 1"), ("clk_low", "0 99")):
-        lines += [f"create_clock -name clock -period 100 -waveform {{{waveform}}} [get_ports {pins.clock}]",
+        lines += [f"set_input_transition {pulses[name][1] / STA_UNIT:.6g} [get_ports {pins.clock}]",
+                  f"create_clock -name clock -period 100 -waveform {{{waveform}}} [get_ports {pins.clock}]",
                   "set_propagated_clock [all_clocks]", f"puts \"gravel check {name}\"",
                   f"report_check_types -min_pulse_width -verbose -digits {STA_DIGITS}"]
     lines += ["delete_clock [get_clocks clock]",
-              f"set_input_transition {ns[pins.clear]:.6g} [get_ports {pins.clear}]",
+              f"set_input_transition {pulses['reset_low'][0] / STA_UNIT:.6g} [get_ports {pins.clear}]",
               f"create_clock -name clear -period 100 -waveform {{0 99}} [get_ports {pins.clear}]",
               "set_propagated_clock [all_clocks]", "puts \"gravel check reset_low\"",
               f"report_check_types -min_pulse_width -verbose -digits {STA_DIGITS}"]

@@ -26,9 +26,10 @@ CALIBRATION_TRIES = 3
 # Time steps of a run: its transient step is its length over this
 STEPS_PER_RUN = 200
 
-# Constraint tables: 3 by 3 over the constrained pin's slew (rows) and CLK's (columns),
-# taken from every other entry of the 7-entry index; pulse tables over 3 slews.
-TABLE_ENTRIES = (1, 3, 5)
+# Constraint tables: 4 by 4 over the constrained pin's slew (rows) and CLK's (columns),
+# taken from every other entry of the 7-entry index and its last, so that they reach each
+# pin's max_transition; pulse tables over the same 4 slews.
+TABLE_ENTRIES = (1, 3, 5, 6)
 CONSTRAINT_LOAD = LOADS[0]
 FIRST_POINT_STEP = 32e-12
 
@@ -791,7 +792,8 @@ def assemble(module, corner, leakage, clock_rows, clear_rows, walks, searches, c
         if kind in PULSES:
             continue
         edge = "rise" if level else "fall"
-        constraints.setdefault(kind, {})[edge] = [[values[f"{row}_{column}"] for column in range(3)] for row in range(3)]
+        size = range(len(TABLE_ENTRIES))
+        constraints.setdefault(kind, {})[edge] = [[values[f"{row}_{column}"] for column in size] for row in size]
     pulses = {kind: pulse_widths([searches[f"{module.NAME}_{kind}_{level}"]["values"] for level in (0, 1)], kind)
               for kind in PULSES}
 

@@ -24,9 +24,6 @@ DELAY_TEMPLATE = "delay_7x7"
 ENERGY_TEMPLATE = "energy_7x7"
 CLOCK_DELAY_TEMPLATE = "delay_clock_7x7"
 CLOCK_ENERGY_TEMPLATE = "energy_clock_7x7"
-CONSTRAINT_TEMPLATE = "constraint_3x3"
-PULSE_TEMPLATE = "pulse_3"
-CLOCK_PULSE_TEMPLATE = "pulse_clock_3"
 PASSIVE_TEMPLATE = "passive_7"
 CLOCK_PASSIVE_TEMPLATE = "passive_clock_7"
 CONSTRAINT_TYPES = (("setup", "setup_rising"), ("hold", "hold_rising"), ("recovery", "recovery_rising"),
@@ -305,16 +302,31 @@ def templates(index):
     # Flip-flops: CLK's own index within its slew bound, constraint and pulse tables, and
     # input-pin energy over the slew alone
     clocks, own, clock_table = index["clock_slews"], index["constraint_slews"], index["constraint_clock_slews"]
+    names = constraint_templates(index)
     loads = ("total_output_net_capacitance", index["loads"], CAPACITANCE)
     lines += template("lu_table_template", CLOCK_DELAY_TEMPLATE, [("input_net_transition", clocks, TIME), loads])
     lines += template("power_lut_template", CLOCK_ENERGY_TEMPLATE, [("input_transition_time", clocks, TIME), loads])
-    lines += template("lu_table_template", CONSTRAINT_TEMPLATE, [("constrained_pin_transition", own, TIME),
+    lines += template("lu_table_template", names["constraint"], [("constrained_pin_transition", own, TIME),
                                                                  ("related_pin_transition", clock_table, TIME)])
-    lines += template("lu_table_template", PULSE_TEMPLATE, [("constrained_pin_transition", own, TIME)])
-    lines += template("lu_table_template", CLOCK_PULSE_TEMPLATE, [("constrained_pin_transition", clock_table, TIME)])
+    lines += template("lu_table_template", names["pulse"], [("constrained_pin_transition", own, TIME)])
+    lines += template("lu_table_template", names["clock_pulse"], [("constrained_pin_transition", clock_table, TIME)])
     lines += template("power_lut_template", PASSIVE_TEMPLATE, [("input_transition_time", index["slews"], TIME)])
     lines += template("power_lut_template", CLOCK_PASSIVE_TEMPLATE, [("input_transition_time", clocks, TIME)])
     return lines
+
+
+def constraint_templates(index):
+    """Names of the constraint and pulse templates, by the length of their indexes."""
+    own, clock = len(index["constraint_slews"]), len(index["constraint_clock_slews"])
+    return {"constraint": f"constraint_{own}x{clock}", "pulse": f"pulse_{own}", "clock_pulse": f"pulse_clock_{clock}"}
+
+
+def shaped(rows, shape, where):
+    """rows, refused unless they are shape[0] rows of shape[1] entries each."""
+    if len(rows) != shape[0] or any(len(row) != shape[1] for row in rows):
+        found = f"{len(rows)} by {'/'.join(sorted({str(len(row)) for row in rows})) or 0}"
+        raise LibertyError(f"{where} is {found}, not {shape[0]} by {shape[1]} as its index")
+    return rows
 
 
 def template(kind, name, axes):
@@ -377,10 +389,12 @@ def timing_groups(arcs, output):
     return lines
 
 
-def constraint_groups(measured, pin, clock):
+def constraint_groups(measured, pin, clock, index):
     """Setup, hold, recovery and removal of one pin against the rising clock; rows are the
     pin's slew, columns the clock's, and a rise_constraint is the pin's own rising edge."""
     lines = []
+    name = constraint_templates(index)["constraint"]
+    shape = (len(index["constraint_slews"]), len(index["constraint_clock_slews"]))
     for kind, timing_type in CONSTRAINT_TYPES:
         tables = measured["constraints"].get(kind, {})
         if pin not in measured["constraint_pins"].get(kind, ()):
@@ -388,17 +402,19 @@ def constraint_groups(measured, pin, clock):
         lines += ["      timing () {", f"        related_pin : \"{clock}\";", f"        timing_type : {timing_type};"]
         for edge in ("rise", "fall"):
             if edge in tables:
-                lines += table(f"{edge}_constraint", CONSTRAINT_TEMPLATE, tables[edge], TIME)
+                rows = shaped(tables[edge], shape, f"{kind} {edge}_constraint of {pin}")
+                lines += table(f"{edge}_constraint", name, rows, TIME)
         lines.append("      }")
     return lines
 
 
-def pulse_group(pin, high, low, template_name):
+def pulse_group(pin, high, low, template_name, entries):
     """The least pulse width of a pin: rise_constraint for a high pulse, fall_constraint for a low one."""
     lines = ["      timing () {", f"        related_pin : \"{pin}\";", "        timing_type : min_pulse_width;"]
     for edge, widths in (("rise", high), ("fall", low)):
         if widths is not None:
-            lines += table(f"{edge}_constraint", template_name, [widths], TIME)
+            rows = shaped([widths], (1, entries), f"min_pulse_width {edge}_constraint of {pin}")
+            lines += table(f"{edge}_constraint", template_name, rows, TIME)
     return lines + ["      }"]
 
 
@@ -415,16 +431,17 @@ def pin_energy_groups(groups, template_name):
     return lines
 
 
-def flop_pin_lines(module, pin, measured):
+def flop_pin_lines(module, pin, measured, index):
     """Constraints, pulse widths and pin energy of one input of a flip-flop."""
     state = module.STATE
     clock, clear = state["clocked_on"], state["clear"].lstrip("!")
-    lines = constraint_groups(measured, pin, clock)
-    pulses = measured["pulses"]
+    lines = constraint_groups(measured, pin, clock, index)
+    pulses, names = measured["pulses"], constraint_templates(index)
     if pin == clock:
-        lines += pulse_group(pin, pulses["clock_high"], pulses["clock_low"], CLOCK_PULSE_TEMPLATE)
+        lines += pulse_group(pin, pulses["clock_high"], pulses["clock_low"], names["clock_pulse"],
+                             len(index["constraint_clock_slews"]))
     elif pin == clear:
-        lines += pulse_group(pin, None, pulses["reset_low"], PULSE_TEMPLATE)
+        lines += pulse_group(pin, None, pulses["reset_low"], names["pulse"], len(index["constraint_slews"]))
     template_name = CLOCK_PASSIVE_TEMPLATE if pin == clock else PASSIVE_TEMPLATE
     return lines + pin_energy_groups(measured["pin_energy"].get(pin, []), template_name)
 
@@ -506,7 +523,7 @@ def cell(module, template, measured=None, index=None):
         if measured is not None and direction == "input":
             lines += input_pin_lines(measured["pins"][pin], index)
             if state is not None:
-                lines += flop_pin_lines(module, pin, measured)
+                lines += flop_pin_lines(module, pin, measured, index)
         if measured is not None and direction == "output":
             lines.append(f"      max_capacitance : {significant(index['loads'][-1] * CAPACITANCE)};")
             lines += timing_groups(measured["arcs"], pin)

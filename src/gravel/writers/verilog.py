@@ -7,15 +7,16 @@ from gravel.writers import liberty
 # Specify values come from stated entries of the typical Liberty's tables, counted from zero.
 # Delays take the third row and column of the 7 by 7 index, an input slew of 0.08 ns into a
 # 5 fF load. The CLK to Q arcs have their own slew index, so there the row is the third of
-# the CLK slews. Setup, hold, recovery and removal take the middle of their 3 by 3 tables,
-# and pulse widths the middle of their three entries.
+# the CLK slews. Setup, hold, recovery and removal take the second row and column of their
+# 4 by 4 tables and pulse widths the second of their four entries, the second entry of each
+# index, which is 0.2 ns while the CLK slew bound keeps CLK on the data index.
 TYPICAL_LIBERTY = ROOT / "lib" / "gravel_typ_1p20V_25C.lib"
 SPECIFY_ENTRY = (2, 2)
 CONSTRAINT_ENTRY = (1, 1)
 PULSE_ENTRY = (0, 1)
 DELAY_SHAPE = (7, 7)
-CONSTRAINT_SHAPE = (3, 3)
-PULSE_SHAPE = (1, 3)
+CONSTRAINT_SHAPE = (4, 4)
+PULSE_SHAPE = (1, 4)
 FLIP_FLOP_TYPES = ("rising_edge", "clear", "setup_rising", "hold_rising", "recovery_rising", "removal_rising",
                    "min_pulse_width")
 
@@ -168,7 +169,8 @@ def flip_flop_specify(module, groups, liberty_name):
     lines = ["  specify",
              f"    // Delays at row {SPECIFY_ENTRY[0] + 1}, column {SPECIFY_ENTRY[1] + 1} of their 7 by 7 tables, "
              f"limits at row {CONSTRAINT_ENTRY[0] + 1}, column {CONSTRAINT_ENTRY[1] + 1} of their",
-             f"    // 3 by 3 tables and pulse widths at entry {PULSE_ENTRY[1] + 1} of 3"]
+             f"    // {CONSTRAINT_SHAPE[0]} by {CONSTRAINT_SHAPE[1]} tables and pulse widths at entry "
+             f"{PULSE_ENTRY[1] + 1} of {PULSE_SHAPE[1]}"]
 
     # Clock and clear paths to each output, by the level the state gives it
     levels = {state["name"]: ("+", "1'b0", "cell_fall"), state["inverted"]: ("-", "1'b1", "cell_rise")}

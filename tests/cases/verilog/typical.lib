@@ -29,15 +29,15 @@ library (gravel_case_typical) {
     index_1 ("0.01, 0.02, 0.04, 0.08, 0.15, 0.25, 0.4");
     index_2 ("0.0005, 0.002, 0.005, 0.0135, 0.03, 0.06, 0.12");
   }
-  lu_table_template (constraint_3x3) {
+  lu_table_template (constraint_4x4) {
     variable_1 : constrained_pin_transition;
     variable_2 : related_pin_transition;
-    index_1 ("0.02, 0.1, 0.4");
-    index_2 ("0.02, 0.08, 0.2");
+    index_1 ("0.02, 0.1, 0.4, 0.8");
+    index_2 ("0.02, 0.08, 0.2, 0.4");
   }
-  lu_table_template (pulse_3) {
+  lu_table_template (pulse_4) {
     variable_1 : constrained_pin_transition;
-    index_1 ("0.02, 0.1, 0.4");
+    index_1 ("0.02, 0.1, 0.4, 0.8");
   }
   cell (DFFR_X1) {
     area : 43.5456;
@@ -54,14 +54,14 @@ library (gravel_case_typical) {
       timing () {
         related_pin : "CLK";
         timing_type : min_pulse_width;
-        rise_constraint (pulse_3) {
+        rise_constraint (pulse_4) {
           values ( \
-            "0.0896, 0.0996, 0.1371" \
+            "0.0896, 0.0996, 0.1371, 0.1871" \
           );
         }
-        fall_constraint (pulse_3) {
+        fall_constraint (pulse_4) {
           values ( \
-            "0.0784, 0.0868, 0.1183" \
+            "0.0784, 0.0868, 0.1183, 0.1603" \
           );
         }
       }
@@ -72,36 +72,40 @@ library (gravel_case_typical) {
       timing () {
         related_pin : "CLK";
         timing_type : setup_rising;
-        rise_constraint (constraint_3x3) {
+        rise_constraint (constraint_4x4) {
           values ( \
-            "0.05658, 0.06216, 0.07332", \
-            "0.06866, 0.07424, 0.0854", \
-            "0.11396, 0.11954, 0.1307" \
+            "0.05658, 0.06216, 0.07332, 0.09192", \
+            "0.06866, 0.07424, 0.0854, 0.104", \
+            "0.11396, 0.11954, 0.1307, 0.1493", \
+            "0.17436, 0.17994, 0.1911, 0.2097" \
           );
         }
-        fall_constraint (constraint_3x3) {
+        fall_constraint (constraint_4x4) {
           values ( \
-            "0.0686, 0.07382, 0.08426", \
-            "0.07924, 0.08446, 0.0949", \
-            "0.11914, 0.12436, 0.1348" \
+            "0.0686, 0.07382, 0.08426, 0.10166", \
+            "0.07924, 0.08446, 0.0949, 0.1123", \
+            "0.11914, 0.12436, 0.1348, 0.1522", \
+            "0.17234, 0.17756, 0.188, 0.2054" \
           );
         }
       }
       timing () {
         related_pin : "CLK";
         timing_type : hold_rising;
-        rise_constraint (constraint_3x3) {
+        rise_constraint (constraint_4x4) {
           values ( \
-            "-0.0216, -0.01734, -0.00882", \
-            "-0.02648, -0.02222, -0.0137", \
-            "-0.04478, -0.04052, -0.032" \
+            "-0.0216, -0.01734, -0.00882, 0.00538", \
+            "-0.02648, -0.02222, -0.0137, 0.0005", \
+            "-0.04478, -0.04052, -0.032, -0.0178", \
+            "-0.06918, -0.06492, -0.0564, -0.0422" \
           );
         }
-        fall_constraint (constraint_3x3) {
+        fall_constraint (constraint_4x4) {
           values ( \
-            "-0.01388, -0.0089, 0.00106", \
-            "-0.01764, -0.01266, -0.0027", \
-            "-0.03174, -0.02676, -0.0168" \
+            "-0.01388, -0.0089, 0.00106, 0.01766", \
+            "-0.01764, -0.01266, -0.0027, 0.0139", \
+            "-0.03174, -0.02676, -0.0168, -0.0002", \
+            "-0.05054, -0.04556, -0.0356, -0.019" \
           );
         }
       }
@@ -112,31 +116,33 @@ library (gravel_case_typical) {
       timing () {
         related_pin : "CLK";
         timing_type : recovery_rising;
-        rise_constraint (constraint_3x3) {
+        rise_constraint (constraint_4x4) {
           values ( \
-            "0.0419, 0.04574, 0.05342", \
-            "0.05158, 0.05542, 0.0631", \
-            "0.08788, 0.09172, 0.0994" \
+            "0.0419, 0.04574, 0.05342, 0.06622", \
+            "0.05158, 0.05542, 0.0631, 0.0759", \
+            "0.08788, 0.09172, 0.0994, 0.1122", \
+            "0.13628, 0.14012, 0.1478, 0.1606" \
           );
         }
       }
       timing () {
         related_pin : "CLK";
         timing_type : removal_rising;
-        rise_constraint (constraint_3x3) {
+        rise_constraint (constraint_4x4) {
           values ( \
-            "-0.00902, -0.0059, 0.00034", \
-            "-0.01206, -0.00894, -0.0027", \
-            "-0.02346, -0.02034, -0.0141" \
+            "-0.00902, -0.0059, 0.00034, 0.01074", \
+            "-0.01206, -0.00894, -0.0027, 0.0077", \
+            "-0.02346, -0.02034, -0.0141, -0.0037", \
+            "-0.03866, -0.03554, -0.0293, -0.0189" \
           );
         }
       }
       timing () {
         related_pin : "RESET_B";
         timing_type : min_pulse_width;
-        fall_constraint (pulse_3) {
+        fall_constraint (pulse_4) {
           values ( \
-            "0.0717, 0.0809, 0.1154" \
+            "0.0717, 0.0809, 0.1154, 0.1614" \
           );
         }
       }
