@@ -36,7 +36,7 @@ The plan was given, with the library brief, to reviewers who had no part in it, 
      - 1,321 runs a corner at 0.17 s for a gate and 0.70 s for the flip-flop came to 717 s, over the 10 minutes planned, and a 1 ps step made it 53 minutes.
      - serious
      - Each constraint point is bracketed from its neighbour's result, and the transient step follows the bench length. Budget about 7 CPU minutes a nominal corner.
-     - the char stage of ``make test`` prints each corner's run count and CPU time: with DFFR_X1, ``make char`` at commit e0ed6a6 took 760 ngspice runs (decks, and trials of the search sessions) and 348.0 s of CPU at typ_1p20V_25C and 772 runs and 369.0 s at slow_1p08V_125C, plus 30 runs and 30.8 s for the CLK slew bound. The constraint points took 5 to 13 trials, not about 4, because the 3 by 3 tables change by up to 300 ps between neighbours; each table's search runs in one ngspice session, which keeps the corner under the budget. Under a loaded machine the same work has taken up to 470.5 s (the ``.ci/run`` of commit c123e10)
+     - the char stage of ``make test`` prints each corner's run count and CPU time: with DFFR_X1's tables reaching 2 ns, ``make char`` at commit 2d251a9 took 1,168 ngspice runs (decks, and trials of the search sessions) and 576.7 s of CPU at typ_1p20V_25C and 1,181 runs and 522.6 s at slow_1p08V_125C, plus 30 runs and 41.6 s for the CLK slew bound. A table point takes about 9 trials, not about 4, because neighbouring entries differ by up to 300 ps, and each table's search runs in one ngspice session. Both corners are over the budget (M4 below)
    * - R6
      - Four corners with a 300 ns flip-flop bench at ss, 125 C and 0.54 V came to 130 CPU minutes, 65 minutes on 2 cores before the rest of CI.
      - serious
@@ -571,3 +571,48 @@ The review of NAND2_X1, AOI21_X1, DFFR_X1 and the routed block (L1 to L12 below)
      - minor
      - The stage budget is 22 minutes within the 60, and the second batch must fit by a cheaper constraint search, not by dropping a corner.
      - the stage times that ``.ci/run`` prints; the reduced corners come with the supply sweep (``release:liberty:reduced_supply``)
+
+Review of the flip-flop's tables up to the largest slew
+-------------------------------------------------------
+
+DFFR_X1's constraint and pulse-width tables grew from 3 by 3 over 0.03, 0.2 and 1 ns to 4 by 4 over 0.03, 0.2, 1 and 2 ns, so that they reach each pin's ``max_transition``, where the plan had them 3 by 3. A reviewer who had no part in the change read it against the library brief and the plan's "Characterisation" section and worked the cases below with the characteriser's own benches, search and pass rule on a copy of the extracted DFFR_X1, and with OpenSTA on the new Liberty, in a scratch folder that is not part of this repository. The review's figures are quoted from it and were not run here, apart from the ``dffr_slew`` rows that the last column names. The reviewer also found that a 3 by 3 table over 0.03, 0.2 and 2 ns, the cheaper alternative, would be optimistic at 1 ns (setup of D rising with D at 1 ns, 181.8 ps taken against 239.9 ps simulated at typ_1p20V_25C), that every early-data run and the pass rule's boundary behave at 2 ns slews at slow_1p08V_125C, and that the new table points re-simulate within 0.9 ps.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 8 27 25
+
+   * - label
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - M1
+     - Tables stopped at 1 ns while pins allowed 2 ns. At a 2 ns CLK slew OpenSTA took setup -378 ps where the flip-flop needs -269 ps (typ_1p20V_25C).
+     - serious
+     - Tables reach 2 ns, 4 by 4.
+     - ``signoff`` rows ``dffr_slew_*_clk``, ``*_pin`` and the pulses
+   * - M2
+     - Interpolation between entries is optimistic, most at 0.3 to 0.45 ns where the constraints bend. At typ_1p20V_25C with D at 0.45 ns and CLK at 0.2 ns OpenSTA takes a setup of 75.5 ps for D rising against 101.8 ps simulated (5.2 times the allowance), and at 75.5 ps CLK to Q is 403 ps against 296 ps with early data. Recovery with RESET_B at 0.45 ns is -0.1 ps against 11.3 ps, and removal with CLK at 0.45 ns 197.0 ps against 215.2 ps, at which the flip-flop leaves reset. Of 60 single-axis points off the grid, 16 were optimistic misses and 24 pessimistic ones.
+     - serious
+     - None in this change, whose issue asks for no other work. A 0.45 ns entry (5 by 5 tables) left 4 optimistic misses of 48 in the review's cases, at about 1.5 times the trials again, and no linear table meets the allowance everywhere. The three cases above stand as rows that miss, listed in ``signoff/pending`` under ``gravel:spec:dffr_slew_between_*``.
+     - ``signoff`` rows ``dffr_slew_between_setup_rise_pin``, ``dffr_slew_between_recovery_pin`` and ``dffr_slew_between_removal_clk``, listed misses
+   * - M3
+     - The ``dffr_slew`` rows at 2 ns now sit on table points, where the bench repeats the characteriser's own search and agrees within 0.9 ps, so the bench would pass while M2 fails.
+     - minor
+     - The bench also measures the three points of M2, off the grid.
+     - the ``dffr_slew_between_*`` rows
+   * - M4
+     - The searches take 1.6 times the CPU of the 3 by 3 tables (1,064 trials and 457.9 s against 656 and 287.8 s at typ_1p20V_25C), which puts a nominal corner over the plan's budget of about 7 CPU minutes.
+     - minor
+     - None in this change. The README gives the run count and CPU time of the run that made the committed Liberty, and says that the budget is not met.
+     - the char stage's printed run count and CPU time per corner; R5 above
+   * - M5
+     - "0.2 ns on both pins" for the Verilog limits holds only while the CLK slew bound is at least 2 ns. With a 1.2 ns bound the CLK index is 0.0222, 0.1095, 0.5403 and 1.2 ns, and the limits would take 0.11 ns on CLK.
+     - minor
+     - The writer's comment and the README name the entry (the second of each index) and say when it is 0.2 ns.
+     - ``test_stated_entries_are_the_second_of_each_limit_index_and_named_in_the_model``
+   * - M6
+     - The committed ``verilog/DFFR_X1.v``, the README's run counts and R5's CPU figures still described the 3 by 3 tables.
+     - minor
+     - Views and figures written again from ``make char`` at commit 2d251a9.
+     - ``signoff run`` rebuilt; the README's DFFR_X1 section

@@ -12,7 +12,7 @@ module DFFR_X1 (CLK, D, RESET_B, Q);
   assign Q = IQ;
   specify
     // Delays at row 3, column 3 of their 7 by 7 tables, limits at row 2, column 2 of their
-    // 3 by 3 tables and pulse widths at entry 2 of 3
+    // 4 by 4 tables and pulse widths at entry 2 of 4
     (posedge CLK => (Q +: D)) = (0.28488, 0.23728);
     if (CLK == 1'b0) (negedge RESET_B => (Q +: 1'b0)) = 0.17697;
     if (CLK == 1'b1) (negedge RESET_B => (Q +: 1'b0)) = 0.15434;

@@ -163,7 +163,7 @@ AOI21_X1's B1 has three arcs (A1 A2 = 00, 01 and 10), each with its own `when` a
 
 The Verilog models carry a `specify` block whose delays are the typical Liberty's `cell_rise` and `cell_fall` at an input slew of 0.08 ns and a load of 5 fF (the third row and column), one path for each arc, with the arc's `sdf_cond` as its condition.
 
-DFFR_X1's model has a `specify` block from its typical Liberty too. The CLK to Q path takes the same row and column of its own tables, whose rows are CLK slews, and each RESET_B to Q clear path carries its `sdf_cond` as its condition. `$setuphold` for either D edge and `$recrem` for the release of RESET_B take the middle of their 3 by 3 tables (row 2, column 2), and `$width` for CLK high, CLK low and RESET_B low takes the middle of three entries. The writer stops on a missing table, a table of another shape, or a timing group whose pins the recipe does not have. Negative hold and removal limits are written as they stand. Icarus Verilog 13 drops every timing check (with a warning under `-gspecify`), and Yosys `read_verilog` skips the block. With `-specify`, Yosys keeps the negative limits but refuses `$width`, so read the models without that option.
+DFFR_X1's model has a `specify` block from its typical Liberty too. The CLK to Q path takes the same row and column of its own tables, whose rows are CLK slews, and each RESET_B to Q clear path carries its `sdf_cond` as its condition. `$setuphold` for either D edge and `$recrem` for the release of RESET_B take row 2, column 2 of their 4 by 4 tables, and `$width` for CLK high, CLK low and RESET_B low takes the second of four entries. That is the second entry of each index, 0.2 ns on both pins while the CLK slew bound keeps CLK on the data index. The writer stops on a missing table, a table of another shape, or a timing group whose pins the recipe does not have. Negative hold and removal limits are written as they stand. Icarus Verilog 13 drops every timing check (with a warning under `-gspecify`), and Yosys `read_verilog` skips the block. With `-specify`, Yosys keeps the negative limits but refuses `$width`, so read the models without that option.
 
 These are the committed Liberty's figures, as `make views` wrote them at commit ec5f592, after AOI21_X1's Y landing moved (and again, byte for byte, in `make views` at commit 89e9129). Delays are at an input slew of 0.08 ns into 13.5 fF, the least and greatest over a cell's arcs, and capacitance is the mean of rise and fall.
 
@@ -186,11 +186,11 @@ TAP and FILL1 are in the Liberty as cells without logic: area and supply pins, m
 | --- | --- |
 | CLK to Q | `timing_type : rising_edge`, Q rising and falling, 7 CLK slews by 7 loads; one run takes Q up at one CLK edge and down at the next |
 | RESET_B to Q | `timing_type : clear`, Q falling, 7 by 7, one arc with `when : "!CLK"` and one with `when : "CLK"`, each the slower of D low and D high at every point, as STA takes the slowest side state |
-| setup, hold | D against the CLK rise (`setup_rising`, `hold_rising`), `rise_constraint` for D rising and `fall_constraint` for D falling, 3 by 3 over D slews 0.03, 0.2 and 1.0 ns (rows) and CLK slews 0.03, 0.2 and 1.0 ns (columns) |
-| recovery, removal | the release of RESET_B against the CLK rise with D high (`recovery_rising`, `removal_rising`, `rise_constraint`), 3 by 3 the same way |
+| setup, hold | D against the CLK rise (`setup_rising`, `hold_rising`), `rise_constraint` for D rising and `fall_constraint` for D falling, 4 by 4 over D slews 0.03, 0.2, 1.0 and 2.0 ns (rows) and CLK slews 0.03, 0.2, 1.0 and 2.0 ns (columns), so that every table reaches each pin's `max_transition` |
+| recovery, removal | the release of RESET_B against the CLK rise with D high (`recovery_rising`, `removal_rising`, `rise_constraint`), 4 by 4 the same way |
 | pass rule | a time passes when Q ends within 10 % of its new rail and CLK to Q is no more than 10 % above its value with the data a settle time early; removal passes while Q stays within 10 % of its low rail to the end of the bench |
 | search | bisection to 1 ps on the least passing time; each point starts from the plane through three found neighbours around a corner, stepping 8 ps and doubling until it brackets, or else from one found neighbour (a pulse plus half the growth of its ramp), stepping 0.15 times the change of ramp; all trials of one table run in one ngspice session through a pipe, so the models load once |
-| pulse width | `min_pulse_width` on CLK (`rise_constraint` high, `fall_constraint` low) and on RESET_B (`fall_constraint`), over the three slews of the tables; a CLK pulse passes by the rule above and a RESET_B pulse when Q ends low; each entry is the larger over storing 0 and 1 (CLK) or over CLK low and high (RESET_B) |
+| pulse width | `min_pulse_width` on CLK (`rise_constraint` high, `fall_constraint` low) and on RESET_B (`fall_constraint`), over the four slews of the tables; a CLK pulse passes by the rule above and a RESET_B pulse when Q ends low; each entry is the larger over storing 0 and 1 (CLK) or over CLK low and high (RESET_B) |
 | CLK energy | `internal_power` groups of CLK by state, with `when` on D, Q and RESET_B: rise and fall where Q stays, fall alone where D differs from Q, because that CLK rise changes Q and the CLK to Q arc keeps the whole energy of a Q change |
 | D and RESET_B energy | their own edges that leave Q unchanged: D by `when` CLK, !CLK&RESET_B and !CLK&!RESET_B, RESET_B by `when` !CLK and CLK with D and Q low; the RESET_B fall that clears a high Q is in the Q arc's energy from RESET_B |
 | pin capacitance | charge over swing at the fastest slew; D's figure is the larger clock phase's, CLK low, because D then reaches the master node through the transmission gate, and its range and a comment in the Liberty give both phases |
@@ -198,17 +198,17 @@ TAP and FILL1 are in the Liberty as cells without logic: area and supply pins, m
 
 The CLK slew bound (design review G6) comes first. `python -m gravel.char.clock_slew`, which the characteriser calls, holds CLK high with Q loaded, lets CLK fall with the slew under test, and puts a 30 ps D edge at five offsets from the start to the end of the CLK ramp, at ff and 125 C and at 1.08, 1.20 and 1.32 V. D reaches Q when Q moves more than 10 % of the supply off its held level. A geometric bisection to 2 % finds the largest slew at which no D edge reaches Q. Within the characteriser's index, up to 2 ns, no D edge reaches Q at any supply, so CLK's `max_transition` is 2 ns, the last entry of its index, and the Liberty says that the bound lies beyond it. `make bench-clock-slew CLOCK_SLEW_LARGEST=1e-6` searches further: at commit b389845 only a falling D at the start of the ramp raced through, from 63.64 ns at 1.32 V, 100.9 ns at 1.20 V and 169.2 ns at 1.08 V (129 runs, 152.4 s of CPU time).
 
-The characteriser's run count and CPU time per corner, from `make char` at commit e0ed6a6 on the 8 cores of this machine with nothing else running, against the plan's budget of about 7 CPU minutes at a nominal corner:
+The characteriser's run count and CPU time per corner, from `make char` at commit 2d251a9 on the 8 cores of this machine with nothing else running, against the plan's budget of about 7 CPU minutes at a nominal corner:
 
 | corner | ngspice runs | CPU time | on the clock |
 | --- | --- | --- | --- |
-| CLK slew bound (ff, 125 C, three supplies) | 30 | 30.8 s | 4.5 s |
-| typ_1p20V_25C | 760 | 348.0 s | 61.6 s |
-| slow_1p08V_125C | 772 | 369.0 s | 63.0 s |
+| CLK slew bound (ff, 125 C, three supplies) | 30 | 41.6 s | 6.4 s |
+| typ_1p20V_25C | 1168 | 576.7 s | 111.3 s |
+| slow_1p08V_125C | 1181 | 522.6 s | 103.6 s |
 
-An ngspice run is one deck, which may hold several transients (one for each load of an arc's slew), or one trial of a search session. The gates take 59 runs and about 26 s of each corner; the rest is DFFR_X1, of which the constraint and pulse searches take about 656 trials. A constraint point takes 5 to 13 trials rather than the plan's 4, because its neighbours on a 3 by 3 table differ by up to 300 ps; running each table's trials in one ngspice session keeps the corner within the budget all the same. The CPU time of the same runs moves with the machine's load: the `.ci/run` of commit c123e10, which ran the searches of the commit before this one (860 runs a corner), took 400.4 s at typ_1p20V_25C and 470.5 s at slow_1p08V_125C, and that of commit 167f6cd 341.1 s and 318.0 s.
+An ngspice run is one deck, which may hold several transients (one for each load of an arc's slew), or one trial of a search session. The gates take 59 runs and about 26 s of each corner. The rest is DFFR_X1, of which the constraint and pulse searches take 1,064 trials at typ_1p20V_25C and 1,077 at slow_1p08V_125C, about 9 for each of the 120 table points. A constraint point takes more trials than the plan's 4, because neighbouring entries differ by up to 300 ps. Both corners are over the plan's budget of about 7 CPU minutes, because the tables that reach 2 ns hold 120 points where the 3 by 3 tables held 72 (656 trials). A cheaper search is not written yet. The CPU time of the same runs moves with the machine's load, so compare run counts between runs.
 
-These are DFFR_X1's Liberty figures beside `sg13g2_dfrbp_1`'s, read from the committed Liberty and from the kit's Liberty of the same corner by `.venv/bin/python tools/flop_table.py --corner CORNER` on the Liberty that `make char` wrote at commit e0ed6a6. Delays are at an input slew of 0.08 ns into 13.5 fF, constraints at 0.2 ns on both pins, pulse widths at 0.03 ns and CLK energy at 0.08 ns, interpolated in the kit's tables. Each library follows its own definitions: the kit's constraints do not follow this library's push-out rule (its setup is longer and its hold and removal negative), and the kit's Liberty comes from a characterisation that this project did not run. The energy bench (see Energy against the kit cells) compares the two cells on their extracted layouts by one method.
+These are DFFR_X1's Liberty figures beside `sg13g2_dfrbp_1`'s, read from the committed Liberty and from the kit's Liberty of the same corner by `.venv/bin/python tools/flop_table.py --corner CORNER` on the Liberty that `make char` wrote at commit 2d251a9. Delays are at an input slew of 0.08 ns into 13.5 fF, constraints at 0.2 ns on both pins, pulse widths at 0.03 ns and CLK energy at 0.08 ns, interpolated in the kit's tables. Each library follows its own definitions: the kit's constraints do not follow this library's push-out rule (its setup is longer and its hold and removal negative), and the kit's Liberty comes from a characterisation that this project did not run. The energy bench (see Energy against the kit cells) compares the two cells on their extracted layouts by one method.
 
 | figure | DFFR_X1 typ | sg13g2_dfrbp_1 typ | DFFR_X1 slow | sg13g2_dfrbp_1 slow |
 | --- | --- | --- | --- | --- |
@@ -233,7 +233,34 @@ These are DFFR_X1's Liberty figures beside `sg13g2_dfrbp_1`'s, read from the com
 | mean leakage (pW) | 167 | 567 | 860.1 | 2634 |
 | area (um2) | 43.55 | 52.62 | 43.55 | 52.62 |
 
-`make check-hand`, which `make test` runs after `char` as the stage `hand`, compares two of these figures with a second method. It scans the D offset in 2 ps steps from 20 ps below to 20 ps above the characterised setup of D rising at the middle of the table, and the scan must show one pass/fail boundary within 2 ps of it. After `make char` at commit e0ed6a6 the characterised setup there is 0.66 ps and the scan's boundary lies at 1.00 ps. It also adds C_clk VDD^2 from the CLK pin capacitance to the characterised CLK rise plus fall energy with D = Q = 1, and compares the sum with C_clk VDD^2 plus VDD times the supply charge that ngspice's own `meas integ` gives for a CLK rise and fall, within a factor of 1.3, which a doubled or halved figure exceeds. `tests/test_handcheck.py` tests both rules just inside and just past their limits, and `tests/test_sequential.py` and `tests/test_search.py` test the pass rule (CLK to Q at 1.09 and 1.11 times its early value, Q at 0.09 and 0.11 of the supply from its rail), the worst of two states in both orders, and a missing netlist, a failed measurement and an unparsed line, which stop the characteriser.
+`make check-hand`, which `make test` runs after `char` as the stage `hand`, compares two of these figures with a second method. It scans the D offset in 2 ps steps from 20 ps below to 20 ps above the characterised setup of D rising with D and CLK at 0.2 ns, and the scan must show one pass/fail boundary within 2 ps of it. After `make char` at commit 2d251a9 the characterised setup there is 0.66 ps and the scan's boundary lies at 1.00 ps. It also adds C_clk VDD^2 from the CLK pin capacitance to the characterised CLK rise plus fall energy with D = Q = 1, and compares the sum with C_clk VDD^2 plus VDD times the supply charge that ngspice's own `meas integ` gives for a CLK rise and fall, within a factor of 1.3, which a doubled or halved figure exceeds. `tests/test_handcheck.py` tests both rules just inside and just past their limits, and `tests/test_sequential.py` and `tests/test_search.py` test the pass rule (CLK to Q at 1.09 and 1.11 times its early value, Q at 0.09 and 0.11 of the supply from its rail), the worst of two states in both orders, and a missing netlist, a failed measurement and an unparsed line, which stop the characteriser.
+
+The `signoff` bench `dffr_slew` (`signoff/dffr_slew.toml`) checks the tables where a pin's slew is at its `max_transition`, which is where STA would extrapolate if a table stopped short of it. At each corner it runs `python -m gravel.char.largest_slew DFFR_X1` on the netlist and model header that `signoff` gives. The bench calibrates CLK to Q as the characteriser does and then searches each setup, hold, recovery, removal and pulse width with the characteriser's own benches, search and pass rule, with 0.5 fF on Q. Rows ending in `_clk` put CLK at its largest slew and D and RESET_B at 0.2 ns, and rows ending in `_pin` put D or RESET_B at its largest slew and CLK at 0.2 ns. The CLK pulses take CLK's largest slew and the RESET_B pulse takes RESET_B's. The largest slews are the pins' `max_transition` in the committed Liberty of the corner. OpenSTA reads the same Liberty and reports the figure it takes at the same slews: `report_checks` gives the library setup, hold, recovery and removal times, and `report_check_types -min_pulse_width` the required pulse widths. The clock is propagated and each slew is set with `set_input_transition`, and RESET_B is made a clock for its own pulse. A row's figure is the difference over the brief's allowance, 5 % of the simulated figure or 2 ps, whichever is larger, so a row holds at 1 or less. The bench prints the simulated figure (`NAME_ps`), OpenSTA's (`NAME_sta_ps`) and the ratio (`NAME_over_allowance`). A missing `signoff` setting, a pin without `max_transition`, an OpenSTA error or warning, and a report that lacks the check's line or gives it for another edge, kind or pin each stop the bench with exit 1. `tests/test_largest_slew.py` runs OpenSTA on a Liberty whose tables are planes with a different slope on each axis and edge, so that a swapped axis, edge or sign changes the figure, and tests the allowance just inside and just past 5 % and 2 ps.
+
+Three rows put one pin at 0.45 ns, between the tables' entries at 0.2 and 1 ns, where the design review found OpenSTA's interpolation optimistic (M2): setup of D rising and recovery with the constrained pin at 0.45 ns, and removal with CLK at 0.45 ns. These rows miss, and `signoff/pending` lists them, because the constraints bend between 0.2 and 1 ns more than a straight line between the two entries allows.
+
+These are the bench's figures from `signoff sim signoff/gravel.toml dffr_slew` on the Liberty that `make char` wrote at commit 2d251a9 (300 ngspice runs and 105.3 s of CPU time at typ_1p20V_25C, 318 runs and 110.8 s at slow_1p08V_125C). Every pin's largest slew is 2 ns. A ratio is the difference over the allowance.
+
+| row | typ ngspice (ps) | typ OpenSTA (ps) | typ ratio | slow ngspice (ps) | slow OpenSTA (ps) | slow ratio |
+| --- | --- | --- | --- | --- | --- | --- |
+| dffr_slew_setup_rise_clk | -269.00 | -268.35 | 0.0483 | -416.00 | -416.38 | 0.0183 |
+| dffr_slew_setup_fall_clk | -23.00 | -22.92 | 0.0390 | -74.00 | -73.39 | 0.1646 |
+| dffr_slew_hold_rise_clk | 325.00 | 324.70 | 0.0185 | 502.00 | 502.85 | 0.0339 |
+| dffr_slew_hold_fall_clk | 80.00 | 80.16 | 0.0390 | 195.00 | 195.26 | 0.0267 |
+| dffr_slew_recovery_clk | -391.00 | -390.48 | 0.0266 | -592.00 | -591.71 | 0.0098 |
+| dffr_slew_removal_clk | 436.00 | 436.16 | 0.0073 | 671.00 | 671.19 | 0.0057 |
+| dffr_slew_setup_rise_pin | 408.00 | 407.89 | 0.0054 | 591.00 | 591.82 | 0.0277 |
+| dffr_slew_setup_fall_pin | 529.00 | 529.84 | 0.0318 | 730.00 | 730.11 | 0.0030 |
+| dffr_slew_hold_rise_pin | 382.00 | 382.13 | 0.0068 | 580.00 | 580.77 | 0.0266 |
+| dffr_slew_hold_fall_pin | 238.00 | 237.80 | 0.0168 | 399.00 | 398.42 | 0.0291 |
+| dffr_slew_recovery_pin | 434.00 | 434.29 | 0.0134 | 489.00 | 488.75 | 0.0102 |
+| dffr_slew_removal_pin | -113.00 | -112.64 | 0.0637 | -127.00 | -127.00 | 0.0000 |
+| dffr_slew_clk_high | 1926.24 | 1926.60 | 0.0038 | 2074.05 | 2073.70 | 0.0033 |
+| dffr_slew_clk_low | 1757.21 | 1757.20 | 0.0001 | 1831.59 | 1832.00 | 0.0044 |
+| dffr_slew_reset_low | 1760.00 | 1759.90 | 0.0011 | 1834.00 | 1833.80 | 0.0022 |
+| dffr_slew_between_setup_rise_pin | 102.00 | 75.47 | 5.2020 | 116.00 | 99.54 | 2.8386 |
+| dffr_slew_between_recovery_pin | 12.00 | -0.08 | 6.0385 | -7.00 | -12.21 | 2.6045 |
+| dffr_slew_between_removal_clk | 215.00 | 196.97 | 1.6770 | 320.00 | 300.11 | 1.2431 |
 
 ## Cold slow bench
 
