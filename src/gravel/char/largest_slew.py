@@ -21,7 +21,7 @@ OTHER_SLEW = 0.2e-9
 BETWEEN_SLEW = 0.45e-9
 LARGEST = "largest"
 
-# The brief's allowance for a Liberty figure against a simulation
+# A Liberty figure may differ from a simulation by 5 % of it or 2 ps, whichever is larger
 ALLOWANCE_SHARE = 0.05
 ALLOWANCE_FLOOR = 2e-12
 
