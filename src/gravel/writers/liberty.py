@@ -321,11 +321,16 @@ def constraint_templates(index):
     return {"constraint": f"constraint_{own}x{clock}", "pulse": f"pulse_{own}", "clock_pulse": f"pulse_clock_{clock}"}
 
 
+def size_of(rows):
+    """A table's size as text, its row count by each row length it holds ("4 by 3/4")."""
+    widths = sorted({len(row) for row in rows})
+    return f"{len(rows)} by {'/'.join(map(str, widths)) or 0}"
+
+
 def shaped(rows, shape, where):
     """rows, refused unless they are shape[0] rows of shape[1] entries each."""
     if len(rows) != shape[0] or any(len(row) != shape[1] for row in rows):
-        found = f"{len(rows)} by {'/'.join(sorted({str(len(row)) for row in rows})) or 0}"
-        raise LibertyError(f"{where} is {found}, not {shape[0]} by {shape[1]} as its index")
+        raise LibertyError(f"{where} is {size_of(rows)}, not {shape[0]} by {shape[1]} as its index")
     return rows
 
 

@@ -111,10 +111,8 @@ def entry(module, liberty_name, group, table, shape, position):
     if rows is None:
         raise VerilogError(f"{module.NAME}: {liberty_name} {named(group)} has no {table}, "
                            f"so its entry at {place} is missing")
-    widths = sorted({len(values) for values in rows})
-    if len(rows) != shape[0] or widths != [shape[1]]:
-        size = f"{len(rows)} by {'/'.join(map(str, widths)) or 0}"
-        raise VerilogError(f"{module.NAME}: {liberty_name} {named(group)} {table} is {size}, "
+    if len(rows) != shape[0] or {len(values) for values in rows} != {shape[1]}:
+        raise VerilogError(f"{module.NAME}: {liberty_name} {named(group)} {table} is {liberty.size_of(rows)}, "
                            f"not {shape[0]} by {shape[1]}, so it has no entry at {place}")
     return rows[row][column]
 
