@@ -188,9 +188,9 @@ TAP and FILL1 are in the Liberty as cells without logic: area and supply pins, m
 | RESET_B to Q | `timing_type : clear`, Q falling, 7 by 7, one arc with `when : "!CLK"` and one with `when : "CLK"`, each the slower of D low and D high at every point, as STA takes the slowest side state |
 | setup, hold | D against the CLK rise (`setup_rising`, `hold_rising`), `rise_constraint` for D rising and `fall_constraint` for D falling, 4 by 4 over D slews 0.03, 0.2, 1.0 and 2.0 ns (rows) and CLK slews 0.03, 0.2, 1.0 and 2.0 ns (columns), so that every table reaches each pin's `max_transition` |
 | recovery, removal | the release of RESET_B against the CLK rise with D high (`recovery_rising`, `removal_rising`, `rise_constraint`), 4 by 4 the same way |
-| pass rule | a time passes when Q ends within 10 % of its new rail and CLK to Q is no more than 10 % above its value with the data a settle time early; removal passes while Q stays within 10 % of its low rail to the end of the bench |
+| pass rule | a time passes when Q ends within 10 % of its new rail and CLK to Q is no more than 10 % above its value with the data a settle time early, with 0.5 fF on Q; removal passes while Q stays within 10 % of its low rail to the end of the bench |
 | search | bisection to 1 ps on the least passing time; each point starts from the plane through three found neighbours around a corner, stepping 8 ps and doubling until it brackets, or else from one found neighbour (a pulse plus half the growth of its ramp), stepping 0.15 times the change of ramp; all trials of one table run in one ngspice session through a pipe, so the models load once |
-| pulse width | `min_pulse_width` on CLK (`rise_constraint` high, `fall_constraint` low) and on RESET_B (`fall_constraint`), over the four slews of the tables; a CLK pulse passes by the rule above and a RESET_B pulse when Q ends low; each entry is the larger over storing 0 and 1 (CLK) or over CLK low and high (RESET_B) |
+| pulse width | `min_pulse_width` on CLK (`rise_constraint` high, `fall_constraint` low) and on RESET_B (`fall_constraint`), over the four slews of the tables; a CLK pulse passes by the rule above and a RESET_B pulse when Q ends low; each entry is the larger over storing 0 and 1 (CLK) or over CLK low and high (RESET_B); a pulse narrower than its ramps is the sum of its two edges, so it reaches only part of the swing |
 | CLK energy | `internal_power` groups of CLK by state, with `when` on D, Q and RESET_B: rise and fall where Q stays, fall alone where D differs from Q, because that CLK rise changes Q and the CLK to Q arc keeps the whole energy of a Q change |
 | D and RESET_B energy | their own edges that leave Q unchanged: D by `when` CLK, !CLK&RESET_B and !CLK&!RESET_B, RESET_B by `when` !CLK and CLK with D and Q low; the RESET_B fall that clears a high Q is in the Q arc's energy from RESET_B |
 | pin capacitance | charge over swing at the fastest slew; D's figure is the larger clock phase's, CLK low, because D then reaches the master node through the transmission gate, and its range and a comment in the Liberty give both phases |
