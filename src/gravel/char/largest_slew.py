@@ -1,6 +1,5 @@
 # Flip-flop constraints at the pins' largest slews, and between table entries, against OpenSTA
 import argparse
-import os
 import re
 import subprocess
 import sys
@@ -8,7 +7,7 @@ import time
 from dataclasses import dataclass
 from pathlib import Path
 
-from gravel import ROOT
+from gravel import ROOT, bench_number, bench_setting
 from gravel.char import decks, search, sequential
 from gravel.char.combinational import CharError
 from gravel.char.decks import DeckError
@@ -256,13 +255,6 @@ def run_sta(liberty_path, cell, pins, largest, folder):
 
 # Bench
 
-def environment(name):
-    value = os.environ.get(name)
-    if not value:
-        raise BenchError(f"{name} is not set; run this bench under signoff, or set it")
-    return value
-
-
 def main(argv=None):
     from gravel.library import recipe
 
@@ -274,13 +266,11 @@ def main(argv=None):
     args = parser.parse_args(argv)
     began = time.perf_counter()
     try:
-        name = environment("SIGNOFF_CORNER")
-        try:
-            vdd = float(environment("SIGNOFF_VDD"))
-        except ValueError:
-            raise BenchError(f"SIGNOFF_VDD is not a number: {os.environ['SIGNOFF_VDD']!r}") from None
-        corner = {"name": name, "vdd": vdd, "header": environment("SIGNOFF_HEADER")}
-        netlist, folder = Path(environment("SIGNOFF_NETLIST")), Path(environment("SIGNOFF_DIR"))
+        name = bench_setting("SIGNOFF_CORNER", BenchError)
+        corner = {"name": name, "vdd": bench_number("SIGNOFF_VDD", BenchError),
+                  "header": bench_setting("SIGNOFF_HEADER", BenchError)}
+        netlist = Path(bench_setting("SIGNOFF_NETLIST", BenchError))
+        folder = Path(bench_setting("SIGNOFF_DIR", BenchError))
         liberty_path = Path(args.liberty or ROOT / "lib" / f"gravel_{name}.lib")
         module = recipe(args.cell)
         pins = sequential.pins_of(module)

@@ -12,6 +12,7 @@ from dataclasses import dataclass
 from itertools import product
 from pathlib import Path
 
+from gravel import bench_number, bench_setting
 from gravel.char.search import (PUSH_OUT, RAIL_SHARE, RESOLUTION, SearchError, ends_right, least_passing,
                                 within_push_out)
 
@@ -1178,13 +1179,6 @@ class Bench:
         return {**figures, **flop_figures}, share, misses
 
 
-def environment(name):
-    value = os.environ.get(name)
-    if not value:
-        raise EnergyError(f"{name} is not set; the bench runs under signoff")
-    return value
-
-
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python -m gravel.study.energy",
                                      description="Energy per transition of each cell beside its kit cell")
@@ -1192,14 +1186,11 @@ def main(argv=None):
     parser.add_argument("--window-ns", type=float, default=WINDOW_NS, help="time after each input edge")
     args = parser.parse_args(argv)
     try:
-        vdd_text = environment("SIGNOFF_VDD")
-        try:
-            vdd = float(vdd_text)
-        except ValueError:
-            raise EnergyError(f"SIGNOFF_VDD is not a number: {vdd_text!r}") from None
-        bench = Bench(Path(environment("SIGNOFF_DIR")) / "energy", environment("SIGNOFF_HEADER"),
-                      [environment("SIGNOFF_NETLIST")], vdd, jobs=args.jobs, window_ns=args.window_ns,
-                      pdk_root=environment("PDK_ROOT"))
+        vdd = bench_number("SIGNOFF_VDD", EnergyError)
+        folder = Path(bench_setting("SIGNOFF_DIR", EnergyError)) / "energy"
+        header, netlist = bench_setting("SIGNOFF_HEADER", EnergyError), bench_setting("SIGNOFF_NETLIST", EnergyError)
+        bench = Bench(folder, header, [netlist], vdd, jobs=args.jobs, window_ns=args.window_ns,
+                      pdk_root=bench_setting("PDK_ROOT", EnergyError))
         bench.run(os.environ.get("SIGNOFF_CORNER", "unnamed corner"))
     except (EnergyError, SearchError) as error:
         print(f"energy: {error}", file=sys.stderr)
