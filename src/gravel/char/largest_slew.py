@@ -99,11 +99,10 @@ def simulate(module, corner, netlist, folder, largest, workers=None):
     tasks, owners = [], {}
     for check in checks():
         own, clock = slews_of(check, pins, largest)
-        points = [(0,)] if check.pulse else [(0, 0)]
         for level in ((0, 1) if check.pulse else (check.level,)):
             name = f"{module.NAME}_{check.name}_{level}"
             tasks.append(sequential.constraint_task(module, corner, netlist, settle, check.kind, level, [own],
-                                                    [clock], points, name))
+                                                    [clock], name))
             owners.setdefault(check.name, []).append(name)
     results, more_runs, more_cpu = run_all(tasks, Path(folder) / "searches", sequential.MEASURES, init, workers)
     return figures_of(results, owners, checks()), runs + more_runs, cpu + more_cpu, settle

@@ -571,28 +571,23 @@ PULSES = ("clock_high", "clock_low", "reset_low")
 
 def constraint_tasks(module, corner, netlist, settle, own_slews, clock_slews):
     """The early-data runs of each table as its deck; the search runs in the measurement."""
-    tasks = []
-    for kind, level in CONSTRAINTS:
-        if kind in PULSES:
-            slews = clock_slews if kind != "reset_low" else own_slews
-            points = [(index,) for index in range(len(slews))]
-        else:
-            points = search.grid_order(len(own_slews), len(clock_slews))
-        tasks.append(constraint_task(module, corner, netlist, settle, kind, level, own_slews, clock_slews, points))
-    return tasks
+    return [constraint_task(module, corner, netlist, settle, kind, level, own_slews, clock_slews)
+            for kind, level in CONSTRAINTS]
 
 
-def constraint_task(module, corner, netlist, settle, kind, level, own_slews, clock_slews, points, name=None):
-    """One table's search over points, in order: (row, column) of the constrained pin's and
-    CLK's slews, or (entry,) of a pulse's slews (CLK's, or the clear pin's for reset_low)."""
+def constraint_task(module, corner, netlist, settle, kind, level, own_slews, clock_slews, name=None):
+    """One table's search over every point: (row, column) of the constrained pin's and CLK's
+    slews, or (entry,) of a pulse's slews (CLK's, or the clear pin's for reset_low)."""
     context = context_of(module, corner, netlist, settle)
     pins, vdd = pins_from(context), corner["vdd"]
     name = name or f"{module.NAME}_{kind}_{level}"
     if kind in PULSES:
         slews = clock_slews if kind != "reset_low" else own_slews
         pairs = [(slew, slew) for slew in slews]
+        points = [(index,) for index in range(len(slews))]
     else:
         pairs = [(own_slews[len(own_slews) // 2], clock) for clock in clock_slews]
+        points = search.grid_order(len(own_slews), len(clock_slews))
 
     # Early data, or a long pulse: the settle time past both ramps
     runs = [constraint_run(kind, pins, level, (own, clock), settle + ramp(max(own, clock)), settle, vdd,
@@ -600,7 +595,7 @@ def constraint_task(module, corner, netlist, settle, kind, level, own_slews, clo
             for index, (own, clock) in enumerate(pairs)]
     deck, vectors = deck_of(name, context, runs)
     return Task(name, deck, "search", {
-        **context, "vectors": vectors, "runs": runs, "kind": kind, "level": level, "points": list(points),
+        **context, "vectors": vectors, "runs": runs, "kind": kind, "level": level, "points": points,
         "own_slews": list(own_slews), "clock_slews": list(clock_slews), "name": name})
 
 
