@@ -101,7 +101,7 @@ def test_error_over_allowance_is_5_percent_or_2_ps(table, simulated, passes):
 
 def test_every_check_has_its_own_name():
     names = [check.name for check in largest_slew.checks()]
-    assert len(names) == len(set(names)) == 18
+    assert len(names) == len(set(names)) == 19
 
 
 def test_a_clock_row_puts_clk_at_its_largest_slew_and_the_pin_at_the_other():

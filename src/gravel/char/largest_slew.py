@@ -58,6 +58,7 @@ def checks():
     found += [Check("clk_high", "clock_high", 1, clock=LARGEST), Check("clk_low", "clock_low", 1, clock=LARGEST),
               Check("reset_low", "reset_low", 1, own=LARGEST)]
     found += [Check("between_setup_rise_pin", "setup", 1, own=BETWEEN_SLEW),
+              Check("between_setup_fall_pin", "setup", 0, own=BETWEEN_SLEW),
               Check("between_recovery_pin", "recovery", 1, own=BETWEEN_SLEW),
               Check("between_removal_clk", "removal", 1, clock=BETWEEN_SLEW)]
     return found

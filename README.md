@@ -237,7 +237,7 @@ These are DFFR_X1's Liberty figures beside `sg13g2_dfrbp_1`'s, read from the com
 
 The `signoff` bench `dffr_slew` (`signoff/dffr_slew.toml`) checks the tables where a pin's slew is at its `max_transition`, which is where STA would extrapolate if a table stopped short of it. At each corner it runs `python -m gravel.char.largest_slew DFFR_X1` on the netlist and model header that `signoff` gives. The bench calibrates CLK to Q as the characteriser does and then searches each setup, hold, recovery, removal and pulse width with the characteriser's own benches, search and pass rule, with 0.5 fF on Q. Rows ending in `_clk` put CLK at its largest slew and D and RESET_B at 0.2 ns, and rows ending in `_pin` put D or RESET_B at its largest slew and CLK at 0.2 ns. The CLK pulses take CLK's largest slew and the RESET_B pulse takes RESET_B's. The largest slews are the pins' `max_transition` in the committed Liberty of the corner. OpenSTA reads the same Liberty and reports the figure it takes at the same slews: `report_checks` gives the library setup, hold, recovery and removal times, and `report_check_types -min_pulse_width` the required pulse widths. The clock is propagated and each slew is set with `set_input_transition`, and RESET_B is made a clock for its own pulse. A row's figure is the difference over its allowance, 5 % of the simulated figure or 2 ps, whichever is larger, so a row holds at 1 or less. The bench prints the simulated figure (`NAME_ps`), OpenSTA's (`NAME_sta_ps`) and the ratio (`NAME_over_allowance`). A missing `signoff` setting, a pin without `max_transition`, an OpenSTA error or warning, and a report that lacks the check's line or gives it for another edge, kind or pin each stop the bench with exit 1. `tests/test_largest_slew.py` runs OpenSTA on a Liberty whose tables are planes with a different slope on each axis and edge, so that a swapped axis, edge or sign changes the figure, and tests the allowance just inside and just past 5 % and 2 ps.
 
-Three rows put one pin at 0.45 ns, between the tables' entries at 0.2 and 1 ns, where the design review found OpenSTA's interpolation optimistic (M2): setup of D rising and recovery with the constrained pin at 0.45 ns, and removal with CLK at 0.45 ns. These rows miss, and `signoff/pending` lists them, because the constraints bend between 0.2 and 1 ns more than a straight line between the two entries allows.
+Four rows put one pin at 0.45 ns, between the tables' entries at 0.2 and 1 ns, where the design review found OpenSTA's interpolation optimistic (M2): setup of D rising, setup of D falling and recovery with the constrained pin at 0.45 ns, and removal with CLK at 0.45 ns. These rows miss, and `signoff/pending` lists them, because the constraints bend between 0.2 and 1 ns more than a straight line between the two entries allows.
 
 These are the bench's figures from `signoff sim signoff/gravel.toml dffr_slew` on the Liberty that `make char` wrote at commit 2d251a9 (300 ngspice runs and 105.3 s of CPU time at typ_1p20V_25C, 318 runs and 110.8 s at slow_1p08V_125C). Every pin's largest slew is 2 ns. A ratio is the difference over the allowance.
 
