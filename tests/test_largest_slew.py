@@ -2,7 +2,7 @@
 import pytest
 
 from gravel.char import largest_slew, search
-from gravel.char.largest_slew import LARGEST, OTHER_SLEW, BenchError, Check
+from gravel.char.largest_slew import CLOCK, LARGEST, OTHER_SLEW, PIN, BenchError, Check
 from gravel.char.sequential import Pins
 from gravel.writers import liberty
 
@@ -23,6 +23,14 @@ PLANES = {
 }
 PULSES = {("CLK", "rise"): (0.13, 0.97), ("CLK", "fall"): (0.17, 0.83), ("RESET_B", "fall"): (0.12, 0.81)}
 INDEX = (0.1, 1.0)
+
+# Constraint indexes of the scan, each holding the other slew, 0.2 ns
+OWN_INDEX = (0.03 * NS, 0.2 * NS, 1.0 * NS, 1.5 * NS)
+CLOCK_INDEX = (0.03 * NS, 0.2 * NS, 0.45 * NS, 2.0 * NS)
+
+
+def every_check():
+    return largest_slew.checks(OWN_INDEX, CLOCK_INDEX)
 
 
 def plane(base, own, clock):
@@ -97,11 +105,67 @@ def test_error_over_allowance_is_5_percent_or_2_ps(table, simulated, passes):
     assert (largest_slew.error_over_allowance(table, simulated) <= 1) is passes
 
 
+@pytest.mark.parametrize("table, simulated, passes", [
+    (95.1 * PS, 100 * PS, True), (94.9 * PS, 100 * PS, False),
+    (-104.9 * PS, -100 * PS, True), (-105.1 * PS, -100 * PS, False), (-94.9 * PS, -100 * PS, True),
+    (8.1 * PS, 10 * PS, True), (7.9 * PS, 10 * PS, False),
+    (250 * PS, 100 * PS, True), (-300 * PS, -100 * PS, False),
+])
+def test_optimism_over_allowance_judges_a_table_below_the_simulation_alone(table, simulated, passes):
+    assert (largest_slew.optimism_over_allowance(table, simulated) <= 1) is passes
+
+
+def test_optimism_of_a_table_above_the_simulation_is_zero():
+    assert largest_slew.optimism_over_allowance(250 * PS, 100 * PS) == 0.0
+
+
+def test_an_optimistic_check_takes_one_side_and_another_both():
+    one = Check("between_setup_rise_pin", "setup", 1, own=0.45 * NS, optimistic=True)
+    both = Check("setup_rise_pin", "setup", 1, own=LARGEST)
+    assert largest_slew.figure(one, 120 * PS, 100 * PS) == 0.0
+    assert largest_slew.figure(both, 120 * PS, 100 * PS) == pytest.approx(4.0)
+    assert largest_slew.figure(one, 80 * PS, 100 * PS) == largest_slew.figure(both, 80 * PS, 100 * PS) == \
+        pytest.approx(4.0)
+
+
+@pytest.mark.parametrize("figures", [{"a": 0.4, "b": 1.3}, {"b": 1.3, "a": 0.4}])
+def test_the_worst_is_the_greatest_figure_in_either_order(figures):
+    assert largest_slew.worst_of(figures) == ("b", 1.3)
+
+
+def test_no_figure_has_no_worst():
+    with pytest.raises(BenchError, match="no figure"):
+        largest_slew.worst_of({})
+
+
 # Checks and their slews
 
 def test_every_check_has_its_own_name():
-    names = [check.name for check in largest_slew.checks()]
-    assert len(names) == len(set(names)) == 19
+    names = [check.name for check in every_check()]
+    assert len(names) == len(set(names)) == 19 + 6 * (3 + 3)
+
+
+def test_the_scan_takes_the_middle_of_each_pair_of_entries_on_one_axis():
+    found = {check.name: check for check in largest_slew.scanned(every_check())}
+    own = [check.own for check in found.values() if check.kind == "setup" and check.level and check.axis == PIN]
+    clock = [check.clock for check in found.values() if check.kind == "removal" and check.axis == CLOCK]
+    assert own == pytest.approx([0.115 * NS, 0.6 * NS, 1.25 * NS])
+    assert clock == pytest.approx([0.115 * NS, 0.325 * NS, 1.225 * NS])
+    assert found["scan_hold_fall_clk_0p325"].own == OTHER_SLEW
+    assert found["scan_recovery_pin_1p25"].clock == OTHER_SLEW
+    assert all(check.optimistic for check in found.values())
+    assert {(check.kind, check.level) for check in found.values()} == \
+        {("setup", 1), ("setup", 0), ("hold", 1), ("hold", 0), ("recovery", 1), ("removal", 1)}
+
+
+def test_an_index_without_the_other_slew_fails():
+    with pytest.raises(BenchError, match="not an entry of both"):
+        largest_slew.checks(OWN_INDEX, (0.03 * NS, 0.3 * NS, 2.0 * NS))
+
+
+def test_an_index_of_one_entry_fails():
+    with pytest.raises(BenchError, match="no point between entries"):
+        largest_slew.checks((0.2 * NS,), CLOCK_INDEX)
 
 
 def test_a_clock_row_puts_clk_at_its_largest_slew_and_the_pin_at_the_other():
@@ -125,8 +189,8 @@ def test_a_pin_row_puts_the_constrained_pin_at_its_largest_slew():
 
 def test_sta_figures_follow_the_liberty_tables(tmp_path):
     path = flop_liberty(tmp_path / "flop.lib")
-    figures = largest_slew.run_sta(path, "DFFR_X1", PINS, LARGEST_SLEWS, tmp_path / "sta")
-    for check in largest_slew.checks():
+    figures = largest_slew.run_sta(path, "DFFR_X1", PINS, LARGEST_SLEWS, tmp_path / "sta", every_check())
+    for check in every_check():
         assert figures[check.name] == pytest.approx(expected(check), abs=0.01 * PS), check.name
 
 
@@ -179,12 +243,12 @@ def test_a_report_without_its_library_line_fails():
 
 def test_a_missing_check_fails():
     with pytest.raises(BenchError, match="no report of setup_fall_clk"):
-        largest_slew.sta_figures(SETUP_REPORT, PINS)
+        largest_slew.sta_figures(SETUP_REPORT, PINS, every_check())
 
 
 def test_an_error_from_opensta_fails():
     with pytest.raises(BenchError, match="OpenSTA says"):
-        largest_slew.sta_figures("Error: cell DFFR_X1 not found.\n" + SETUP_REPORT, PINS)
+        largest_slew.sta_figures("Error: cell DFFR_X1 not found.\n" + SETUP_REPORT, PINS, every_check())
 
 
 def test_a_pulse_report_of_the_other_level_fails():
@@ -210,13 +274,14 @@ def test_a_missing_liberty_fails(tmp_path):
 def test_a_pulse_takes_the_larger_of_its_two_levels(first, second):
     results = {"a": {"values": {"0": first}}, "b": {"values": {"0": second}}}
     checks = [Check("clk_high", "clock_high", 1, clock=LARGEST)]
-    assert largest_slew.figures_of(results, {"clk_high": ["a", "b"]}, checks) == {"clk_high": 150 * PS}
+    assert largest_slew.figures_of(results, {"clk_high": [("a", "0"), ("b", "0")]}, checks) == {"clk_high": 150 * PS}
 
 
 def test_a_level_without_a_value_fails():
     results = {"a": {"values": {"0": 130 * PS}}, "b": {"values": {"0": None}}}
     with pytest.raises(search.SearchError, match="a state has no value"):
-        largest_slew.figures_of(results, {"clk_high": ["a", "b"]}, [Check("clk_high", "clock_high", 1, clock=LARGEST)])
+        largest_slew.figures_of(results, {"clk_high": [("a", "0"), ("b", "0")]},
+                                [Check("clk_high", "clock_high", 1, clock=LARGEST)])
 
 
 # Outside signoff
@@ -233,3 +298,39 @@ def test_a_supply_that_is_not_a_number_fails(monkeypatch, capsys, tmp_path):
     monkeypatch.setenv("SIGNOFF_VDD", "1.2 V")
     assert largest_slew.main(["DFFR_X1"]) == 1
     assert "SIGNOFF_VDD is not a number" in capsys.readouterr().err
+
+
+# Searches: one per line of points, one per stored level of a pulse
+
+def test_points_of_one_line_share_one_search_in_slew_order(monkeypatch):
+    from gravel.library import recipe
+
+    made = []
+
+    def task(module, corner, netlist, settle, kind, level, own_slews, clock_slews, name=None):
+        made.append((name, kind, level, list(own_slews), list(clock_slews)))
+        return name
+
+    monkeypatch.setattr(largest_slew.sequential, "constraint_task", task)
+    checks = [Check("setup_rise_pin", "setup", 1, own=LARGEST),
+              Check("scan_setup_rise_pin_0p6", "setup", 1, own=0.6 * NS, optimistic=True),
+              Check("between_setup_rise_pin", "setup", 1, own=0.45 * NS, optimistic=True),
+              Check("setup_fall_pin", "setup", 0, own=LARGEST),
+              Check("hold_fall_clk", "hold", 0, clock=LARGEST),
+              Check("scan_hold_fall_clk_0p115", "hold", 0, clock=0.115 * NS, optimistic=True),
+              Check("clk_high", "clock_high", 1, clock=LARGEST)]
+    tasks, owners = largest_slew.searches(recipe("DFFR_X1"), {}, "dut.spice", 1e-9, checks, LARGEST_SLEWS)
+    lines = {name: (kind, level, own, clock) for name, kind, level, own, clock in made}
+    rise = owners["setup_rise_pin"][0][0]
+    assert lines[rise] == ("setup", 1, pytest.approx([0.45 * NS, 0.6 * NS, 1.5 * NS]), [OTHER_SLEW])
+    assert owners["between_setup_rise_pin"] == [(rise, "0_0")]
+    assert owners["scan_setup_rise_pin_0p6"] == [(rise, "1_0")]
+    assert owners["setup_rise_pin"] == [(rise, "2_0")]
+    fall = owners["setup_fall_pin"][0][0]
+    assert fall != rise and lines[fall] == ("setup", 0, [1.5 * NS], [OTHER_SLEW])
+    hold = owners["hold_fall_clk"][0][0]
+    assert lines[hold] == ("hold", 0, [OTHER_SLEW], pytest.approx([0.115 * NS, 2 * NS]))
+    assert owners["scan_hold_fall_clk_0p115"] == [(hold, "0_0")] and owners["hold_fall_clk"] == [(hold, "0_1")]
+    assert [lines[name][1] for name, _ in owners["clk_high"]] == [0, 1]
+    assert all(key == "0" for _, key in owners["clk_high"])
+    assert len(tasks) == 5

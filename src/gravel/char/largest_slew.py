@@ -1,5 +1,6 @@
 # Flip-flop constraints at the pins' largest slews, and between table entries, against OpenSTA
 import argparse
+import math
 import re
 import subprocess
 import sys
@@ -8,17 +9,25 @@ from dataclasses import dataclass
 from pathlib import Path
 
 from gravel import ROOT, bench_number, bench_setting
-from gravel.char import decks, search, sequential
+from gravel.char import characterise, decks, search, sequential
 from gravel.char.combinational import CharError
 from gravel.char.decks import DeckError
 from gravel.char.pool import RunError, run_all
 from gravel.writers import liberty
 
-# The other pin's slew while one pin sits at its largest, and a slew between table entries
-# at which the design review found the tables' interpolation optimistic (M2)
+# The other pin's slew while one pin moves, an entry of both constraint indexes, and a slew
+# between table entries at which the design review found the tables' interpolation
+# optimistic (M2)
 OTHER_SLEW = 0.2e-9
 BETWEEN_SLEW = 0.45e-9
 LARGEST = "largest"
+
+# The axis that moves: the constrained pin's slew, or CLK's
+PIN, CLOCK = "pin", "clk"
+
+# Constraints scanned off the grid: name, kind and data edge
+SCANNED = (("setup_rise", "setup", 1), ("setup_fall", "setup", 0), ("hold_rise", "hold", 1),
+           ("hold_fall", "hold", 0), ("recovery", "recovery", 1), ("removal", "removal", 1))
 
 # A Liberty figure may differ from a simulation by 5 % of it or 2 ps, whichever is larger
 ALLOWANCE_SHARE = 0.05
@@ -37,19 +46,45 @@ class BenchError(RuntimeError):
 @dataclass(frozen=True)
 class Check:
     """One figure: a constraint or pulse kind, its data edge (setup and hold), and the slews
-    of the constrained pin and of CLK, each in s or LARGEST, the pin's max_transition."""
+    of the constrained pin and of CLK, each in s or LARGEST, the pin's max_transition.
+    An optimistic check is judged on the side where the table is below the simulated figure
+    alone, because a larger figure is the stricter one for every constraint kind."""
     name: str
     kind: str
     level: int
     own: object = OTHER_SLEW
     clock: object = OTHER_SLEW
+    optimistic: bool = False
 
     @property
     def pulse(self):
         return self.kind in sequential.PULSES
 
+    @property
+    def axis(self):
+        """CLK where the constrained pin sits at the other slew and CLK does not, else the pin."""
+        return CLOCK if self.own == OTHER_SLEW and self.clock != OTHER_SLEW else PIN
 
-def checks():
+
+def middles(index):
+    """The middle of each pair of neighbouring entries of an index."""
+    return [(first + second) / 2 for first, second in zip(index, index[1:])]
+
+
+def slew_name(slew):
+    return f"{slew / 1e-9:.4g}".replace(".", "p")
+
+
+def checks(own_index, clock_index):
+    """The rows at the largest slews and between entries, then the scan: the middle of each
+    pair of neighbouring entries of the constrained pin's index with CLK at the other slew,
+    and of CLK's index with the pin at the other slew."""
+    if len(own_index) < 2 or len(clock_index) < 2:
+        raise BenchError(f"constraint indexes of {len(own_index)} and {len(clock_index)} entries "
+                         "have no point between entries")
+    if not all(any(math.isclose(entry, OTHER_SLEW) for entry in index) for index in (own_index, clock_index)):
+        raise BenchError(f"the other slew {OTHER_SLEW * 1e9:g} ns is not an entry of both constraint "
+                         "indexes, so a scan point would be off the grid on both axes")
     found = []
     for suffix, own, clock in (("clk", OTHER_SLEW, LARGEST), ("pin", LARGEST, OTHER_SLEW)):
         for kind, level in (("setup", 1), ("setup", 0), ("hold", 1), ("hold", 0), ("recovery", 1), ("removal", 1)):
@@ -57,11 +92,21 @@ def checks():
             found.append(Check(f"{kind}{edge}_{suffix}", kind, level, own, clock))
     found += [Check("clk_high", "clock_high", 1, clock=LARGEST), Check("clk_low", "clock_low", 1, clock=LARGEST),
               Check("reset_low", "reset_low", 1, own=LARGEST)]
-    found += [Check("between_setup_rise_pin", "setup", 1, own=BETWEEN_SLEW),
-              Check("between_setup_fall_pin", "setup", 0, own=BETWEEN_SLEW),
-              Check("between_recovery_pin", "recovery", 1, own=BETWEEN_SLEW),
-              Check("between_removal_clk", "removal", 1, clock=BETWEEN_SLEW)]
+    found += [Check("between_setup_rise_pin", "setup", 1, own=BETWEEN_SLEW, optimistic=True),
+              Check("between_setup_fall_pin", "setup", 0, own=BETWEEN_SLEW, optimistic=True),
+              Check("between_recovery_pin", "recovery", 1, own=BETWEEN_SLEW, optimistic=True),
+              Check("between_removal_clk", "removal", 1, clock=BETWEEN_SLEW, optimistic=True)]
+    for base, kind, level in SCANNED:
+        for axis, index in ((PIN, own_index), (CLOCK, clock_index)):
+            for middle in middles(index):
+                slews = {"own": middle} if axis == PIN else {"clock": middle}
+                found.append(Check(f"scan_{base}_{axis}_{slew_name(middle)}", kind, level, optimistic=True,
+                                   **slews))
     return found
+
+
+def scanned(checks_):
+    return [check for check in checks_ if check.name.startswith("scan_")]
 
 
 def constrained_pin(check, pins):
@@ -87,34 +132,74 @@ def error_over_allowance(table, simulated):
     return abs(table - simulated) / allowance(simulated)
 
 
+def optimism_over_allowance(table, simulated):
+    """How far a table lies below the simulated figure, over the allowance; 0 where it lies above."""
+    return max(0.0, simulated - table) / allowance(simulated)
+
+
+def figure(check, table, simulated):
+    return (optimism_over_allowance if check.optimistic else error_over_allowance)(table, simulated)
+
+
+def worst_of(figures):
+    """The name and figure of the greatest of named figures."""
+    if not figures:
+        raise BenchError("no figure to take the worst of")
+    name = max(figures, key=lambda key: figures[key])
+    return name, figures[name]
+
+
 # Simulation, by the characteriser's own benches and pass rule
 
-def simulate(module, corner, netlist, folder, largest, workers=None):
-    """The least passing time of every check; a pulse's is the larger over both stored levels."""
+def searches(module, corner, netlist, settle, checks_, largest):
+    """Search tasks, and each check's (task, point) pairs.
+
+    A pulse has a search of each stored level. Constraint checks of one kind and data edge
+    whose moving slews lie on one line, with the other pin at one slew, share one search of
+    that line in slew order, so that each point starts from its neighbour's result.
+    """
     pins = sequential.pins_of(module)
+    tasks, owners, lines = [], {}, {}
+    for check in checks_:
+        own, clock = slews_of(check, pins, largest)
+        if check.pulse:
+            for level in (0, 1):
+                name = f"{module.NAME}_{check.name}_{level}"
+                tasks.append(sequential.constraint_task(module, corner, netlist, settle, check.kind, level, [own],
+                                                        [clock], name))
+                owners.setdefault(check.name, []).append((name, "0"))
+            continue
+        moving, other = (own, clock) if check.axis == PIN else (clock, own)
+        line = lines.setdefault((check.kind, check.level, check.axis, other), {})
+        line.setdefault(moving, []).append(check.name)
+    for number, ((kind, level, axis, other), points) in enumerate(lines.items()):
+        slews = sorted(points)
+        name = f"{module.NAME}_line{number}_{kind}_{level}_{axis}"
+        own_slews, clock_slews = (slews, [other]) if axis == PIN else ([other], slews)
+        tasks.append(sequential.constraint_task(module, corner, netlist, settle, kind, level, own_slews, clock_slews,
+                                                name))
+        for position, slew in enumerate(slews):
+            for check_name in points[slew]:
+                owners[check_name] = [(name, f"{position}_0" if axis == PIN else f"0_{position}")]
+    return tasks, owners
+
+
+def simulate(module, corner, netlist, folder, largest, checks_, workers=None):
+    """The least passing time of every check; a pulse's is the larger over both stored levels."""
     init = decks.spiceinit()
     found, runs, cpu = run_all([sequential.calibration_task(module, corner, netlist)], Path(folder) / "calibration",
                                sequential.MEASURES, init, 1)
     settle = sequential.settle_of(found[f"{module.NAME}_calibration"]["clock_to_q"])
-
-    tasks, owners = [], {}
-    for check in checks():
-        own, clock = slews_of(check, pins, largest)
-        for level in ((0, 1) if check.pulse else (check.level,)):
-            name = f"{module.NAME}_{check.name}_{level}"
-            tasks.append(sequential.constraint_task(module, corner, netlist, settle, check.kind, level, [own],
-                                                    [clock], name))
-            owners.setdefault(check.name, []).append(name)
+    tasks, owners = searches(module, corner, netlist, settle, checks_, largest)
     results, more_runs, more_cpu = run_all(tasks, Path(folder) / "searches", sequential.MEASURES, init, workers)
-    return figures_of(results, owners, checks()), runs + more_runs, cpu + more_cpu, settle
+    return figures_of(results, owners, checks_), runs + more_runs, cpu + more_cpu, settle
 
 
 def figures_of(results, owners, checks_):
     """Each check's least passing time from its searches, the larger over a pulse's levels."""
     values = {}
     for check in checks_:
-        key = "0" if check.pulse else "0_0"
-        values[check.name] = search.worst((results[name]["values"][key] for name in owners[check.name]),
+        values[check.name] = search.worst((results[name]["values"][key] for name, key in owners[check.name]),
                                           f"{check.name} over its stored levels")
     return values
 
@@ -131,16 +216,16 @@ def netlist_text(cell, pins):
             "endmodule\n")
 
 
-def sta_script(liberty_path, verilog_path, pins, largest):
+def sta_script(liberty_path, verilog_path, pins, largest, checks_):
     """Constraint checks at their slews, then pulse widths with CLK, and then the clear pin,
     as the clock. Each clock's waveform makes the wanted pulse the shortest."""
-    pulses = {check.name: slews_of(check, pins, largest) for check in checks() if check.pulse}
+    pulses = {check.name: slews_of(check, pins, largest) for check in checks_ if check.pulse}
     lines = [f"read_liberty {{{Path(liberty_path).resolve()}}}", f"read_verilog {{{Path(verilog_path).resolve()}}}",
              "link_design gravel_top",
              f"create_clock -name clock -period 100 [get_ports {pins.clock}]",
              "set_propagated_clock [all_clocks]",
              f"set_input_delay 0 -clock clock [get_ports {{{pins.data} {pins.clear}}}]"]
-    for check in checks():
+    for check in checks_:
         if check.pulse:
             continue
         own, clock = slews_of(check, pins, largest)
@@ -218,7 +303,7 @@ def pulse_figure(lines, check, pins):
     return float(widths[0].group(1)) * STA_UNIT
 
 
-def sta_figures(text, pins):
+def sta_figures(text, pins, checks_):
     """Every check's figure from OpenSTA's output; a missing check or a line that tells of a
     problem fails."""
     for line in text.splitlines():
@@ -226,7 +311,7 @@ def sta_figures(text, pins):
             raise BenchError(f"OpenSTA says {line.strip()!r}")
     found = sections(text)
     figures = {}
-    for check in checks():
+    for check in checks_:
         if check.name not in found:
             raise BenchError(f"OpenSTA printed no report of {check.name}")
         reader = pulse_figure if check.pulse else constraint_figure
@@ -234,13 +319,13 @@ def sta_figures(text, pins):
     return figures
 
 
-def run_sta(liberty_path, cell, pins, largest, folder):
+def run_sta(liberty_path, cell, pins, largest, folder, checks_):
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     verilog = folder / "gravel_top.v"
     verilog.write_text(netlist_text(cell, pins))
     script = folder / "checks.tcl"
-    script.write_text(sta_script(liberty_path, verilog, pins, largest))
+    script.write_text(sta_script(liberty_path, verilog, pins, largest, checks_))
     try:
         done = subprocess.run(["sta", "-no_init", "-no_splash", "-exit", script.name], cwd=folder,
                               capture_output=True, text=True)
@@ -250,7 +335,7 @@ def run_sta(liberty_path, cell, pins, largest, folder):
     (folder / "checks.log").write_text(text)
     if done.returncode != 0:
         raise BenchError(f"OpenSTA exits with {done.returncode}; see {folder / 'checks.log'}")
-    return sta_figures(text, pins)
+    return sta_figures(text, pins, checks_)
 
 
 # Bench
@@ -286,18 +371,26 @@ def main(argv=None):
               f"{', '.join(f'{pin} {slew * 1e9:g} ns' for pin, slew in largest.items())}, "
               f"other pin {OTHER_SLEW * 1e9:g} ns", file=sys.stderr, flush=True)
 
-        table = run_sta(liberty_path, args.cell, pins, largest, folder / "sta")
-        simulated, runs, cpu, settle = simulate(module, corner, netlist, folder / "runs", largest, args.jobs)
+        # The characteriser's constraint indexes, CLK's from its largest slew
+        index = characterise.index(largest[pins.clock])
+        found = checks(index["constraint_slews"], index["constraint_clock_slews"])
+
+        table = run_sta(liberty_path, args.cell, pins, largest, folder / "sta", found)
+        simulated, runs, cpu, settle = simulate(module, corner, netlist, folder / "runs", largest, found, args.jobs)
     except (BenchError, CharError, DeckError, RunError, KeyError, liberty.LibertyError, search.SearchError) as error:
         print(f"largest_slew: {error}", file=sys.stderr)
         return 1
 
     lines = [f"settle_ps = {settle * 1e12:.2f}", f"runs = {runs}", f"cpu_s = {cpu:.1f}"]
-    for check in checks():
+    figures = {check.name: figure(check, table[check.name], simulated[check.name]) for check in found}
+    for check in found:
         lines += [f"{check.name}_ps = {simulated[check.name] * 1e12:.2f}",
                   f"{check.name}_sta_ps = {table[check.name] * 1e12:.2f}",
-                  f"{check.name}_over_allowance = {error_over_allowance(table[check.name], simulated[check.name]):.4f}"]
+                  f"{check.name}_over_allowance = {figures[check.name]:.4f}"]
+    worst, value = worst_of({check.name: figures[check.name] for check in scanned(found)})
+    lines += [f"scan_points = {len(scanned(found))}", f"scan_worst_over_allowance = {value:.4f}"]
     print("\n".join(lines), flush=True)
+    print(f"largest_slew: the scan's worst point is {worst}", file=sys.stderr)
     print(f"largest_slew: {runs} ngspice runs, {cpu:.1f} s of CPU time, "
           f"{time.perf_counter() - began:.1f} s on the clock", file=sys.stderr)
     return 0
