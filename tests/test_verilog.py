@@ -9,6 +9,7 @@ import pytest
 from liberty.parser import parse_liberty
 
 from conftest import ROOT
+from gravel.char import combinational, sequential
 from gravel.library import recipe
 from gravel.writers import liberty, verilog
 from gravel.writers.liberty import LibertyError
@@ -271,7 +272,7 @@ def stated(library, pin, timing_type, related, when, table):
     if table.startswith("cell_"):
         row, column = verilog.SPECIFY_ENTRY
     elif timing_type == "min_pulse_width":
-        row, column = verilog.PULSE_ENTRY
+        row, column = verilog.CLOCK_PULSE_ENTRY if pin == "CLK" else verilog.CLEAR_PULSE_ENTRY
     else:
         row, column = verilog.CONSTRAINT_ENTRY
     return float(values[row][column])
@@ -316,12 +317,19 @@ def test_negative_hold_and_removal_are_written_as_they_stand():
     assert (float(written_hold), float(written_removal)) == (hold, removal)
 
 
-def test_stated_entries_are_the_second_of_each_limit_index_and_named_in_the_model():
+def test_stated_entries_are_named_in_the_model():
     comment = [line for line in case_model().splitlines() if line.startswith("    //")]
     print(comment)
-    assert verilog.CONSTRAINT_ENTRY == (1, 1) and verilog.PULSE_ENTRY == (0, 1)
-    assert comment == ["    // Delays at row 3, column 3 of their 7 by 7 tables, limits at row 2, column 2 of their",
-                       "    // 4 by 4 tables and pulse widths at entry 2 of 4"]
+    assert comment == ["    // Delays at row 3, column 3 of their 7 by 7 tables, limits at row 2, column 4 of their",
+                       "    // 13 by 11 tables, CLK pulse widths at entry 4 of 11 and clear pulse widths at entry 2 of 13"]
+
+
+def test_stated_entries_are_at_0p2_ns_of_the_characterisers_indexes():
+    own, clock = sequential.constraint_indexes(combinational.SLEWS)
+    assert (len(own), len(clock)) == verilog.CONSTRAINT_SHAPE
+    assert (own[verilog.CONSTRAINT_ENTRY[0]], clock[verilog.CONSTRAINT_ENTRY[1]]) == (0.2e-9, 0.2e-9)
+    assert verilog.CLOCK_PULSE_SHAPE[1] == len(clock) and clock[verilog.CLOCK_PULSE_ENTRY[1]] == 0.2e-9
+    assert verilog.CLEAR_PULSE_SHAPE[1] == len(own) and own[verilog.CLEAR_PULSE_ENTRY[1]] == 0.2e-9
     assert "from cells/dffr.py and tests/cases/verilog/typical.lib; do not edit" in case_model().splitlines()[0]
 
 
@@ -377,13 +385,14 @@ def test_combinational_arc_without_its_fall_delay_is_refused():
 
 
 SECOND_TABLE = """timing_type : setup_rising;
-        rise_constraint (constraint_4x4) {
+        rise_constraint (constraint_13x11) {
           values ("1, 2, 3, 4", "5, 6, 7, 8", "9, 10, 11, 12", "13, 14, 15, 16");
         }
-        rise_constraint (constraint_4x4) {"""
+        rise_constraint (constraint_13x11) {"""
 GARBLED = {
-    "garbled_value": ('"-0.02648, -0.02222, -0.0137, 0.0005"', '"-0.02648, -0.0x2222, -0.0137, 0.0005"', "values cannot be read"),
-    "table_twice": ("timing_type : setup_rising;\n        rise_constraint (constraint_4x4) {", SECOND_TABLE,
+    "garbled_value": ('"-0.02648, -0.02577, -0.02435, -0.02222,', '"-0.02648, -0.02577, -0.02435, -0.0x2222,',
+                      "values cannot be read"),
+    "table_twice": ("timing_type : setup_rising;\n        rise_constraint (constraint_13x11) {", SECOND_TABLE,
                     "has 2 rise_constraint tables, not one"),
 }
 
@@ -418,26 +427,33 @@ REFUSALS = {
     "hold_missing": (lambda timing, find: timing.remove(find("D", "hold_rising")),
                      "0 hold_rising timings of D from CLK"),
     "setup_fall_missing": (lambda timing, find: find("D", "setup_rising")["tables"].pop("fall_constraint"),
-                           "setup_rising timing of D from CLK has no fall_constraint, so its entry at row 2, column 2"),
+                           "setup_rising timing of D from CLK has no fall_constraint, so its entry at row 2, column 4"),
     "clear_fall_missing": (lambda timing, find: find("Q", "clear", "CLK")["tables"].pop("cell_fall"),
                            "clear timing of Q from RESET_B has no cell_fall, so its entry at row 3, column 3"),
     "clock_path_missing": (lambda timing, find: timing.remove(find("Q", "rising_edge")),
                            "no rising_edge timing of Q from CLK"),
     "width_missing": (lambda timing, find: timing.remove(find("RESET_B", "min_pulse_width")),
                       "0 min_pulse_width timings of RESET_B from RESET_B"),
-    "constraint_3_by_4": (lambda timing, find: find("D", "hold_rising")["tables"]["rise_constraint"].pop(),
-                          "hold_rising timing of D from CLK rise_constraint is 3 by 4, not 4 by 4, "
-                          "so it has no entry at row 2, column 2"),
-    "constraint_4_by_5": (lambda timing, find: [row.append(0.1) for row in
-                                                find("RESET_B", "recovery_rising")["tables"]["rise_constraint"]],
-                          "recovery_rising timing of RESET_B from CLK rise_constraint is 4 by 5, not 4 by 4"),
+    "constraint_12_by_11": (lambda timing, find: find("D", "hold_rising")["tables"]["rise_constraint"].pop(),
+                            "hold_rising timing of D from CLK rise_constraint is 12 by 11, not 13 by 11, "
+                            "so it has no entry at row 2, column 4"),
+    "constraint_13_by_12": (lambda timing, find: [row.append(0.1) for row in
+                                                  find("RESET_B", "recovery_rising")["tables"]["rise_constraint"]],
+                            "recovery_rising timing of RESET_B from CLK rise_constraint is 13 by 12, not 13 by 11"),
+    "constraint_11_by_13": (lambda timing, find: find("D", "setup_rising")["tables"].update(
+                                rise_constraint=[[0.1] * 13 for _ in range(11)]),
+                            "setup_rising timing of D from CLK rise_constraint is 11 by 13, not 13 by 11"),
     "constraint_ragged": (lambda timing, find: find("D", "setup_rising")["tables"]["rise_constraint"][3].pop(),
-                          "setup_rising timing of D from CLK rise_constraint is 4 by 3/4, not 4 by 4"),
-    "pulse_1_by_3": (lambda timing, find: find("CLK", "min_pulse_width")["tables"]["rise_constraint"][0].pop(),
-                     "min_pulse_width timing of CLK from CLK rise_constraint is 1 by 3, not 1 by 4"),
+                          "setup_rising timing of D from CLK rise_constraint is 13 by 10/11, not 13 by 11"),
+    "pulse_1_by_10": (lambda timing, find: find("CLK", "min_pulse_width")["tables"]["rise_constraint"][0].pop(),
+                      "min_pulse_width timing of CLK from CLK rise_constraint is 1 by 10, not 1 by 11"),
     "pulse_3_by_1": (lambda timing, find: find("CLK", "min_pulse_width")["tables"].update(
                          fall_constraint=[[0.1], [0.2], [0.3]]),
-                     "min_pulse_width timing of CLK from CLK fall_constraint is 3 by 1, not 1 by 4"),
+                     "min_pulse_width timing of CLK from CLK fall_constraint is 3 by 1, not 1 by 11"),
+    "clear_pulse_at_clock_length": (lambda timing, find: find("RESET_B", "min_pulse_width")["tables"].update(
+                                        fall_constraint=[[0.1] * 11]),
+                                    "min_pulse_width timing of RESET_B from RESET_B fall_constraint is 1 by 11, "
+                                    "not 1 by 13"),
     "delay_7_by_6": (lambda timing, find: [row.pop() for row in find("Q", "rising_edge")["tables"]["cell_rise"]],
                      "rising_edge timing of Q from CLK cell_rise is 7 by 6, not 7 by 7"),
     "related_pin_unknown": (lambda timing, find: find("Q", "rising_edge").update(related_pin="CK"),

@@ -86,8 +86,7 @@ def flop_tasks(module, corner, netlist, settle, clock_bound):
         sequential.leakage_task(module, corner, netlist, settle),
         *sequential.arc_tasks(module, corner, netlist, settle, clocks),
         *sequential.walk_tasks(module, corner, netlist, settle, slews_by_pin),
-        *sequential.constraint_tasks(module, corner, netlist, settle,
-                                     sequential.table_slews(combinational.SLEWS), sequential.table_slews(clocks)),
+        *sequential.constraint_tasks(module, corner, netlist, settle, *sequential.constraint_indexes(clocks)),
     ]
 
 
@@ -120,8 +119,8 @@ def index(clock_bound=None):
     found = {"slews": list(combinational.SLEWS), "loads": list(combinational.LOADS)}
     if clock_bound is not None:
         clocks = clock_slews(clock_bound)
-        found.update(clock_slews=clocks, constraint_slews=sequential.table_slews(combinational.SLEWS),
-                     constraint_clock_slews=sequential.table_slews(clocks))
+        own, clock = sequential.constraint_indexes(clocks)
+        found.update(clock_slews=clocks, constraint_slews=own, constraint_clock_slews=clock)
     return found
 
 

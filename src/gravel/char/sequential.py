@@ -26,10 +26,14 @@ CALIBRATION_TRIES = 3
 # Time steps of a run: its transient step is its length over this
 STEPS_PER_RUN = 200
 
-# Constraint tables: 4 by 4 over the constrained pin's slew (rows) and CLK's (columns),
-# taken from every other entry of the 7-entry index and its last, so that they reach each
-# pin's max_transition; pulse tables over the same 4 slews.
-TABLE_ENTRIES = (1, 3, 5, 6)
+# Constraint tables over the constrained pin's slew (rows) and CLK's (columns), with entries
+# where the constraints bend, so that a straight line between two entries is close to the
+# flip-flop; each index ends at its pin's max_transition, and 0.2 ns is an entry of both.
+# A pulse table takes the index of its pin: CLK's pulses the columns', RESET_B's the rows'.
+CONSTRAINT_SLEWS = (0.03e-9, 0.2e-9, 0.25e-9, 0.35e-9, 0.4e-9, 0.5e-9, 0.6e-9, 0.7e-9, 0.8e-9, 1.0e-9, 1.2e-9,
+                    1.5e-9, 2.0e-9)
+CONSTRAINT_CLOCK_SLEWS = (0.03e-9, 0.05e-9, 0.12e-9, 0.2e-9, 0.25e-9, 0.4e-9, 0.5e-9, 0.7e-9, 1.0e-9, 1.2e-9,
+                          2.0e-9)
 CONSTRAINT_LOAD = LOADS[0]
 FIRST_POINT_STEP = 32e-12
 
@@ -682,8 +686,14 @@ MEASURES = {"calibration": measure_calibration, "leakage": measure_leakage, "edg
 
 # Results
 
-def table_slews(slews):
-    return [slews[index] for index in TABLE_ENTRIES]
+def table_slews(entries, last):
+    """A constraint index that ends at last, its pin's largest slew: the entries below it, then last."""
+    return [slew for slew in entries if slew < last * (1 - 1e-6)] + [last]
+
+
+def constraint_indexes(clock_slews):
+    """The constrained pin's constraint index and CLK's, each ending where its arc index ends."""
+    return table_slews(CONSTRAINT_SLEWS, SLEWS[-1]), table_slews(CONSTRAINT_CLOCK_SLEWS, clock_slews[-1])
 
 
 def leakage_of(leakage, state):
@@ -782,13 +792,13 @@ def assemble(module, corner, leakage, clock_rows, clear_rows, walks, searches, c
 
     # Constraints and pulse widths, the worse stored level of each pulse
     constraints = {}
+    rows, columns = (range(len(index)) for index in constraint_indexes(clock_slews))
     for kind, level in CONSTRAINTS:
         values = searches[f"{module.NAME}_{kind}_{level}"]["values"]
         if kind in PULSES:
             continue
         edge = "rise" if level else "fall"
-        size = range(len(TABLE_ENTRIES))
-        constraints.setdefault(kind, {})[edge] = [[values[f"{row}_{column}"] for column in size] for row in size]
+        constraints.setdefault(kind, {})[edge] = [[values[f"{row}_{column}"] for column in columns] for row in rows]
     pulses = {kind: pulse_widths([searches[f"{module.NAME}_{kind}_{level}"]["values"] for level in (0, 1)], kind)
               for kind in PULSES}
 

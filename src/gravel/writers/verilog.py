@@ -7,16 +7,19 @@ from gravel.writers import liberty
 # Specify values come from stated entries of the typical Liberty's tables, counted from zero.
 # Delays take the third row and column of the 7 by 7 index, an input slew of 0.08 ns into a
 # 5 fF load. The CLK to Q arcs have their own slew index, so there the row is the third of
-# the CLK slews. Setup, hold, recovery and removal take the second row and column of their
-# 4 by 4 tables and pulse widths the second of their four entries, the second entry of each
-# index, which is 0.2 ns while the CLK slew bound keeps CLK on the data index.
+# the CLK slews. Setup, hold, recovery and removal take the entry at 0.2 ns on both pins:
+# the second row of the 13 D or RESET_B slews and the fourth column of the 11 CLK slews.
+# CLK's pulse widths take the fourth of their 11 entries and RESET_B's the second of 13,
+# 0.2 ns again. The CLK entries hold while the CLK slew bound leaves CLK's index whole.
 TYPICAL_LIBERTY = ROOT / "lib" / "gravel_typ_1p20V_25C.lib"
 SPECIFY_ENTRY = (2, 2)
-CONSTRAINT_ENTRY = (1, 1)
-PULSE_ENTRY = (0, 1)
+CONSTRAINT_ENTRY = (1, 3)
+CLOCK_PULSE_ENTRY = (0, 3)
+CLEAR_PULSE_ENTRY = (0, 1)
 DELAY_SHAPE = (7, 7)
-CONSTRAINT_SHAPE = (4, 4)
-PULSE_SHAPE = (1, 4)
+CONSTRAINT_SHAPE = (13, 11)
+CLOCK_PULSE_SHAPE = (1, 11)
+CLEAR_PULSE_SHAPE = (1, 13)
 FLIP_FLOP_TYPES = ("rising_edge", "clear", "setup_rising", "hold_rising", "recovery_rising", "removal_rising",
                    "min_pulse_width")
 
@@ -167,8 +170,9 @@ def flip_flop_specify(module, groups, liberty_name):
     lines = ["  specify",
              f"    // Delays at row {SPECIFY_ENTRY[0] + 1}, column {SPECIFY_ENTRY[1] + 1} of their 7 by 7 tables, "
              f"limits at row {CONSTRAINT_ENTRY[0] + 1}, column {CONSTRAINT_ENTRY[1] + 1} of their",
-             f"    // {CONSTRAINT_SHAPE[0]} by {CONSTRAINT_SHAPE[1]} tables and pulse widths at entry "
-             f"{PULSE_ENTRY[1] + 1} of {PULSE_SHAPE[1]}"]
+             f"    // {CONSTRAINT_SHAPE[0]} by {CONSTRAINT_SHAPE[1]} tables, CLK pulse widths at entry "
+             f"{CLOCK_PULSE_ENTRY[1] + 1} of {CLOCK_PULSE_SHAPE[1]} and clear pulse widths at entry "
+             f"{CLEAR_PULSE_ENTRY[1] + 1} of {CLEAR_PULSE_SHAPE[1]}"]
 
     # Clock and clear paths to each output, by the level the state gives it
     levels = {state["name"]: ("+", "1'b0", "cell_fall"), state["inverted"]: ("-", "1'b1", "cell_rise")}
@@ -220,10 +224,10 @@ def flip_flop_specify(module, groups, liberty_name):
     # Pulse widths: the clock high and low, the clear asserted
     widths = take("min_pulse_width", clock, clock)
     for edge, table in (("posedge", "rise_constraint"), ("negedge", "fall_constraint")):
-        lines.append(f"    $width({edge} {clock}, {value(widths, table, PULSE_SHAPE, PULSE_ENTRY)});")
+        lines.append(f"    $width({edge} {clock}, {value(widths, table, CLOCK_PULSE_SHAPE, CLOCK_PULSE_ENTRY)});")
     if clear_pin:
         table = "fall_constraint" if asserted == "negedge" else "rise_constraint"
-        width = value(take("min_pulse_width", clear_pin, clear_pin), table, PULSE_SHAPE, PULSE_ENTRY)
+        width = value(take("min_pulse_width", clear_pin, clear_pin), table, CLEAR_PULSE_SHAPE, CLEAR_PULSE_ENTRY)
         lines.append(f"    $width({clear_event_text}, {width});")
 
     # Every group must have found its statement

@@ -1,4 +1,4 @@
-/* hand-made test input: a typical Liberty in the shape of the DFFR_X1 characterisation, with made-up values */
+/* hand-made test input: a typical Liberty in the shape of the DFFR_X1 characterisation, with made-up values; each constraint and pulse table is a plane over its index */
 library (gravel_case_typical) {
   delay_model : table_lookup;
   time_unit : "1ns";
@@ -29,15 +29,19 @@ library (gravel_case_typical) {
     index_1 ("0.01, 0.02, 0.04, 0.08, 0.15, 0.25, 0.4");
     index_2 ("0.0005, 0.002, 0.005, 0.0135, 0.03, 0.06, 0.12");
   }
-  lu_table_template (constraint_4x4) {
+  lu_table_template (constraint_13x11) {
     variable_1 : constrained_pin_transition;
     variable_2 : related_pin_transition;
-    index_1 ("0.02, 0.1, 0.4, 0.8");
-    index_2 ("0.02, 0.08, 0.2, 0.4");
+    index_1 ("0.02, 0.1, 0.15, 0.2, 0.25, 0.3, 0.35, 0.4, 0.5, 0.6, 0.7, 0.8, 1");
+    index_2 ("0.02, 0.03, 0.05, 0.08, 0.1, 0.15, 0.2, 0.25, 0.3, 0.35, 0.4");
   }
-  lu_table_template (pulse_4) {
+  lu_table_template (pulse_13) {
     variable_1 : constrained_pin_transition;
-    index_1 ("0.02, 0.1, 0.4, 0.8");
+    index_1 ("0.02, 0.1, 0.15, 0.2, 0.25, 0.3, 0.35, 0.4, 0.5, 0.6, 0.7, 0.8, 1");
+  }
+  lu_table_template (pulse_clock_11) {
+    variable_1 : constrained_pin_transition;
+    index_1 ("0.02, 0.03, 0.05, 0.08, 0.1, 0.15, 0.2, 0.25, 0.3, 0.35, 0.4");
   }
   cell (DFFR_X1) {
     area : 43.5456;
@@ -54,14 +58,14 @@ library (gravel_case_typical) {
       timing () {
         related_pin : "CLK";
         timing_type : min_pulse_width;
-        rise_constraint (pulse_4) {
+        rise_constraint (pulse_clock_11) {
           values ( \
-            "0.0896, 0.0996, 0.1371, 0.1871" \
+            "0.0896, 0.09085, 0.09335, 0.0971, 0.0996, 0.10585, 0.1121, 0.11835, 0.1246, 0.13085, 0.1371" \
           );
         }
-        fall_constraint (pulse_4) {
+        fall_constraint (pulse_clock_11) {
           values ( \
-            "0.0784, 0.0868, 0.1183, 0.1603" \
+            "0.0784, 0.07945, 0.08155, 0.0847, 0.0868, 0.09205, 0.0973, 0.10255, 0.1078, 0.11305, 0.1183" \
           );
         }
       }
@@ -72,40 +76,76 @@ library (gravel_case_typical) {
       timing () {
         related_pin : "CLK";
         timing_type : setup_rising;
-        rise_constraint (constraint_4x4) {
+        rise_constraint (constraint_13x11) {
           values ( \
-            "0.05658, 0.06216, 0.07332, 0.09192", \
-            "0.06866, 0.07424, 0.0854, 0.104", \
-            "0.11396, 0.11954, 0.1307, 0.1493", \
-            "0.17436, 0.17994, 0.1911, 0.2097" \
+            "0.05658, 0.05751, 0.05937, 0.06216, 0.06402, 0.06867, 0.07332, 0.07797, 0.08262, 0.08727, 0.09192", \
+            "0.06866, 0.06959, 0.07145, 0.07424, 0.0761, 0.08075, 0.0854, 0.09005, 0.0947, 0.09935, 0.104", \
+            "0.07621, 0.07714, 0.079, 0.08179, 0.08365, 0.0883, 0.09295, 0.0976, 0.10225, 0.1069, 0.11155", \
+            "0.08376, 0.08469, 0.08655, 0.08934, 0.0912, 0.09585, 0.1005, 0.10515, 0.1098, 0.11445, 0.1191", \
+            "0.09131, 0.09224, 0.0941, 0.09689, 0.09875, 0.1034, 0.10805, 0.1127, 0.11735, 0.122, 0.12665", \
+            "0.09886, 0.09979, 0.10165, 0.10444, 0.1063, 0.11095, 0.1156, 0.12025, 0.1249, 0.12955, 0.1342", \
+            "0.10641, 0.10734, 0.1092, 0.11199, 0.11385, 0.1185, 0.12315, 0.1278, 0.13245, 0.1371, 0.14175", \
+            "0.11396, 0.11489, 0.11675, 0.11954, 0.1214, 0.12605, 0.1307, 0.13535, 0.14, 0.14465, 0.1493", \
+            "0.12906, 0.12999, 0.13185, 0.13464, 0.1365, 0.14115, 0.1458, 0.15045, 0.1551, 0.15975, 0.1644", \
+            "0.14416, 0.14509, 0.14695, 0.14974, 0.1516, 0.15625, 0.1609, 0.16555, 0.1702, 0.17485, 0.1795", \
+            "0.15926, 0.16019, 0.16205, 0.16484, 0.1667, 0.17135, 0.176, 0.18065, 0.1853, 0.18995, 0.1946", \
+            "0.17436, 0.17529, 0.17715, 0.17994, 0.1818, 0.18645, 0.1911, 0.19575, 0.2004, 0.20505, 0.2097", \
+            "0.20456, 0.20549, 0.20735, 0.21014, 0.212, 0.21665, 0.2213, 0.22595, 0.2306, 0.23525, 0.2399" \
           );
         }
-        fall_constraint (constraint_4x4) {
+        fall_constraint (constraint_13x11) {
           values ( \
-            "0.0686, 0.07382, 0.08426, 0.10166", \
-            "0.07924, 0.08446, 0.0949, 0.1123", \
-            "0.11914, 0.12436, 0.1348, 0.1522", \
-            "0.17234, 0.17756, 0.188, 0.2054" \
+            "0.0686, 0.06947, 0.07121, 0.07382, 0.07556, 0.07991, 0.08426, 0.08861, 0.09296, 0.09731, 0.10166", \
+            "0.07924, 0.08011, 0.08185, 0.08446, 0.0862, 0.09055, 0.0949, 0.09925, 0.1036, 0.10795, 0.1123", \
+            "0.08589, 0.08676, 0.0885, 0.09111, 0.09285, 0.0972, 0.10155, 0.1059, 0.11025, 0.1146, 0.11895", \
+            "0.09254, 0.09341, 0.09515, 0.09776, 0.0995, 0.10385, 0.1082, 0.11255, 0.1169, 0.12125, 0.1256", \
+            "0.09919, 0.10006, 0.1018, 0.10441, 0.10615, 0.1105, 0.11485, 0.1192, 0.12355, 0.1279, 0.13225", \
+            "0.10584, 0.10671, 0.10845, 0.11106, 0.1128, 0.11715, 0.1215, 0.12585, 0.1302, 0.13455, 0.1389", \
+            "0.11249, 0.11336, 0.1151, 0.11771, 0.11945, 0.1238, 0.12815, 0.1325, 0.13685, 0.1412, 0.14555", \
+            "0.11914, 0.12001, 0.12175, 0.12436, 0.1261, 0.13045, 0.1348, 0.13915, 0.1435, 0.14785, 0.1522", \
+            "0.13244, 0.13331, 0.13505, 0.13766, 0.1394, 0.14375, 0.1481, 0.15245, 0.1568, 0.16115, 0.1655", \
+            "0.14574, 0.14661, 0.14835, 0.15096, 0.1527, 0.15705, 0.1614, 0.16575, 0.1701, 0.17445, 0.1788", \
+            "0.15904, 0.15991, 0.16165, 0.16426, 0.166, 0.17035, 0.1747, 0.17905, 0.1834, 0.18775, 0.1921", \
+            "0.17234, 0.17321, 0.17495, 0.17756, 0.1793, 0.18365, 0.188, 0.19235, 0.1967, 0.20105, 0.2054", \
+            "0.19894, 0.19981, 0.20155, 0.20416, 0.2059, 0.21025, 0.2146, 0.21895, 0.2233, 0.22765, 0.232" \
           );
         }
       }
       timing () {
         related_pin : "CLK";
         timing_type : hold_rising;
-        rise_constraint (constraint_4x4) {
+        rise_constraint (constraint_13x11) {
           values ( \
-            "-0.0216, -0.01734, -0.00882, 0.00538", \
-            "-0.02648, -0.02222, -0.0137, 0.0005", \
-            "-0.04478, -0.04052, -0.032, -0.0178", \
-            "-0.06918, -0.06492, -0.0564, -0.0422" \
+            "-0.0216, -0.02089, -0.01947, -0.01734, -0.01592, -0.01237, -0.00882, -0.00527, -0.00172, 0.00183, 0.00538", \
+            "-0.02648, -0.02577, -0.02435, -0.02222, -0.0208, -0.01725, -0.0137, -0.01015, -0.0066, -0.00305, 0.0005", \
+            "-0.02953, -0.02882, -0.0274, -0.02527, -0.02385, -0.0203, -0.01675, -0.0132, -0.00965, -0.0061, -0.00255", \
+            "-0.03258, -0.03187, -0.03045, -0.02832, -0.0269, -0.02335, -0.0198, -0.01625, -0.0127, -0.00915, -0.0056", \
+            "-0.03563, -0.03492, -0.0335, -0.03137, -0.02995, -0.0264, -0.02285, -0.0193, -0.01575, -0.0122, -0.00865", \
+            "-0.03868, -0.03797, -0.03655, -0.03442, -0.033, -0.02945, -0.0259, -0.02235, -0.0188, -0.01525, -0.0117", \
+            "-0.04173, -0.04102, -0.0396, -0.03747, -0.03605, -0.0325, -0.02895, -0.0254, -0.02185, -0.0183, -0.01475", \
+            "-0.04478, -0.04407, -0.04265, -0.04052, -0.0391, -0.03555, -0.032, -0.02845, -0.0249, -0.02135, -0.0178", \
+            "-0.05088, -0.05017, -0.04875, -0.04662, -0.0452, -0.04165, -0.0381, -0.03455, -0.031, -0.02745, -0.0239", \
+            "-0.05698, -0.05627, -0.05485, -0.05272, -0.0513, -0.04775, -0.0442, -0.04065, -0.0371, -0.03355, -0.03", \
+            "-0.06308, -0.06237, -0.06095, -0.05882, -0.0574, -0.05385, -0.0503, -0.04675, -0.0432, -0.03965, -0.0361", \
+            "-0.06918, -0.06847, -0.06705, -0.06492, -0.0635, -0.05995, -0.0564, -0.05285, -0.0493, -0.04575, -0.0422", \
+            "-0.08138, -0.08067, -0.07925, -0.07712, -0.0757, -0.07215, -0.0686, -0.06505, -0.0615, -0.05795, -0.0544" \
           );
         }
-        fall_constraint (constraint_4x4) {
+        fall_constraint (constraint_13x11) {
           values ( \
-            "-0.01388, -0.0089, 0.00106, 0.01766", \
-            "-0.01764, -0.01266, -0.0027, 0.0139", \
-            "-0.03174, -0.02676, -0.0168, -0.0002", \
-            "-0.05054, -0.04556, -0.0356, -0.019" \
+            "-0.01388, -0.01305, -0.01139, -0.0089, -0.00724, -0.00309, 0.00106, 0.00521, 0.00936, 0.01351, 0.01766", \
+            "-0.01764, -0.01681, -0.01515, -0.01266, -0.011, -0.00685, -0.0027, 0.00145, 0.0056, 0.00975, 0.0139", \
+            "-0.01999, -0.01916, -0.0175, -0.01501, -0.01335, -0.0092, -0.00505, -0.0009, 0.00325, 0.0074, 0.01155", \
+            "-0.02234, -0.02151, -0.01985, -0.01736, -0.0157, -0.01155, -0.0074, -0.00325, 0.0009, 0.00505, 0.0092", \
+            "-0.02469, -0.02386, -0.0222, -0.01971, -0.01805, -0.0139, -0.00975, -0.0056, -0.00145, 0.0027, 0.00685", \
+            "-0.02704, -0.02621, -0.02455, -0.02206, -0.0204, -0.01625, -0.0121, -0.00795, -0.0038, 0.00035, 0.0045", \
+            "-0.02939, -0.02856, -0.0269, -0.02441, -0.02275, -0.0186, -0.01445, -0.0103, -0.00615, -0.002, 0.00215", \
+            "-0.03174, -0.03091, -0.02925, -0.02676, -0.0251, -0.02095, -0.0168, -0.01265, -0.0085, -0.00435, -0.0002", \
+            "-0.03644, -0.03561, -0.03395, -0.03146, -0.0298, -0.02565, -0.0215, -0.01735, -0.0132, -0.00905, -0.0049", \
+            "-0.04114, -0.04031, -0.03865, -0.03616, -0.0345, -0.03035, -0.0262, -0.02205, -0.0179, -0.01375, -0.0096", \
+            "-0.04584, -0.04501, -0.04335, -0.04086, -0.0392, -0.03505, -0.0309, -0.02675, -0.0226, -0.01845, -0.0143", \
+            "-0.05054, -0.04971, -0.04805, -0.04556, -0.0439, -0.03975, -0.0356, -0.03145, -0.0273, -0.02315, -0.019", \
+            "-0.05994, -0.05911, -0.05745, -0.05496, -0.0533, -0.04915, -0.045, -0.04085, -0.0367, -0.03255, -0.0284" \
           );
         }
       }
@@ -116,33 +156,51 @@ library (gravel_case_typical) {
       timing () {
         related_pin : "CLK";
         timing_type : recovery_rising;
-        rise_constraint (constraint_4x4) {
+        rise_constraint (constraint_13x11) {
           values ( \
-            "0.0419, 0.04574, 0.05342, 0.06622", \
-            "0.05158, 0.05542, 0.0631, 0.0759", \
-            "0.08788, 0.09172, 0.0994, 0.1122", \
-            "0.13628, 0.14012, 0.1478, 0.1606" \
+            "0.0419, 0.04254, 0.04382, 0.04574, 0.04702, 0.05022, 0.05342, 0.05662, 0.05982, 0.06302, 0.06622", \
+            "0.05158, 0.05222, 0.0535, 0.05542, 0.0567, 0.0599, 0.0631, 0.0663, 0.0695, 0.0727, 0.0759", \
+            "0.05763, 0.05827, 0.05955, 0.06147, 0.06275, 0.06595, 0.06915, 0.07235, 0.07555, 0.07875, 0.08195", \
+            "0.06368, 0.06432, 0.0656, 0.06752, 0.0688, 0.072, 0.0752, 0.0784, 0.0816, 0.0848, 0.088", \
+            "0.06973, 0.07037, 0.07165, 0.07357, 0.07485, 0.07805, 0.08125, 0.08445, 0.08765, 0.09085, 0.09405", \
+            "0.07578, 0.07642, 0.0777, 0.07962, 0.0809, 0.0841, 0.0873, 0.0905, 0.0937, 0.0969, 0.1001", \
+            "0.08183, 0.08247, 0.08375, 0.08567, 0.08695, 0.09015, 0.09335, 0.09655, 0.09975, 0.10295, 0.10615", \
+            "0.08788, 0.08852, 0.0898, 0.09172, 0.093, 0.0962, 0.0994, 0.1026, 0.1058, 0.109, 0.1122", \
+            "0.09998, 0.10062, 0.1019, 0.10382, 0.1051, 0.1083, 0.1115, 0.1147, 0.1179, 0.1211, 0.1243", \
+            "0.11208, 0.11272, 0.114, 0.11592, 0.1172, 0.1204, 0.1236, 0.1268, 0.13, 0.1332, 0.1364", \
+            "0.12418, 0.12482, 0.1261, 0.12802, 0.1293, 0.1325, 0.1357, 0.1389, 0.1421, 0.1453, 0.1485", \
+            "0.13628, 0.13692, 0.1382, 0.14012, 0.1414, 0.1446, 0.1478, 0.151, 0.1542, 0.1574, 0.1606", \
+            "0.16048, 0.16112, 0.1624, 0.16432, 0.1656, 0.1688, 0.172, 0.1752, 0.1784, 0.1816, 0.1848" \
           );
         }
       }
       timing () {
         related_pin : "CLK";
         timing_type : removal_rising;
-        rise_constraint (constraint_4x4) {
+        rise_constraint (constraint_13x11) {
           values ( \
-            "-0.00902, -0.0059, 0.00034, 0.01074", \
-            "-0.01206, -0.00894, -0.0027, 0.0077", \
-            "-0.02346, -0.02034, -0.0141, -0.0037", \
-            "-0.03866, -0.03554, -0.0293, -0.0189" \
+            "-0.00902, -0.0085, -0.00746, -0.0059, -0.00486, -0.00226, 0.00034, 0.00294, 0.00554, 0.00814, 0.01074", \
+            "-0.01206, -0.01154, -0.0105, -0.00894, -0.0079, -0.0053, -0.0027, -0.0001, 0.0025, 0.0051, 0.0077", \
+            "-0.01396, -0.01344, -0.0124, -0.01084, -0.0098, -0.0072, -0.0046, -0.002, 0.0006, 0.0032, 0.0058", \
+            "-0.01586, -0.01534, -0.0143, -0.01274, -0.0117, -0.0091, -0.0065, -0.0039, -0.0013, 0.0013, 0.0039", \
+            "-0.01776, -0.01724, -0.0162, -0.01464, -0.0136, -0.011, -0.0084, -0.0058, -0.0032, -0.0006, 0.002", \
+            "-0.01966, -0.01914, -0.0181, -0.01654, -0.0155, -0.0129, -0.0103, -0.0077, -0.0051, -0.0025, 0.0001", \
+            "-0.02156, -0.02104, -0.02, -0.01844, -0.0174, -0.0148, -0.0122, -0.0096, -0.007, -0.0044, -0.0018", \
+            "-0.02346, -0.02294, -0.0219, -0.02034, -0.0193, -0.0167, -0.0141, -0.0115, -0.0089, -0.0063, -0.0037", \
+            "-0.02726, -0.02674, -0.0257, -0.02414, -0.0231, -0.0205, -0.0179, -0.0153, -0.0127, -0.0101, -0.0075", \
+            "-0.03106, -0.03054, -0.0295, -0.02794, -0.0269, -0.0243, -0.0217, -0.0191, -0.0165, -0.0139, -0.0113", \
+            "-0.03486, -0.03434, -0.0333, -0.03174, -0.0307, -0.0281, -0.0255, -0.0229, -0.0203, -0.0177, -0.0151", \
+            "-0.03866, -0.03814, -0.0371, -0.03554, -0.0345, -0.0319, -0.0293, -0.0267, -0.0241, -0.0215, -0.0189", \
+            "-0.04626, -0.04574, -0.0447, -0.04314, -0.0421, -0.0395, -0.0369, -0.0343, -0.0317, -0.0291, -0.0265" \
           );
         }
       }
       timing () {
         related_pin : "RESET_B";
         timing_type : min_pulse_width;
-        fall_constraint (pulse_4) {
+        fall_constraint (pulse_13) {
           values ( \
-            "0.0717, 0.0809, 0.1154, 0.1614" \
+            "0.0717, 0.0809, 0.08665, 0.0924, 0.09815, 0.1039, 0.10965, 0.1154, 0.1269, 0.1384, 0.1499, 0.1614, 0.1844" \
           );
         }
       }
