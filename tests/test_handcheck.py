@@ -58,3 +58,16 @@ def test_energy_check_refuses_a_missing_figure(values):
 def test_missing_characterisation_fails(tmp_path, capsys):
     assert handcheck.main(["--out", str(tmp_path)]) == 1
     assert "run make char" in capsys.readouterr().err
+
+
+# The scanned entry, found by its slew
+
+def test_the_scanned_entry_is_found_by_its_slew_in_either_place():
+    assert handcheck.entry_of([0.03e-9, 0.2e-9, 1e-9], 0.2e-9) == 1
+    assert handcheck.entry_of([0.03e-9, 0.05e-9, 0.12e-9, 0.2e-9, 1e-9], 0.2e-9) == 3
+
+
+@pytest.mark.parametrize("index", [[0.03e-9, 0.25e-9, 1e-9], [0.2e-9, 0.2e-9]])
+def test_an_index_without_the_scanned_slew_once_fails(index):
+    with pytest.raises(handcheck.CheckError, match="not once"):
+        handcheck.entry_of(index, 0.2e-9)

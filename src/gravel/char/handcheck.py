@@ -9,6 +9,7 @@
 #    fall, which must agree within a factor that a doubled or halved figure exceeds.
 import argparse
 import json
+import math
 import sys
 from pathlib import Path
 
@@ -24,12 +25,20 @@ ENERGY_FACTOR = 1.3
 CELL = "DFFR_X1"
 CORNER = "typ_1p20V_25C"
 
-# The scanned point: setup of D rising at the second entry of both constraint indexes (0.2 ns)
-SCAN_POINT = (1, 1)
+# The scanned point: setup of D rising at the entry of 0.2 ns in both constraint indexes
+SCAN_SLEW = 0.2e-9
 
 
 class CheckError(RuntimeError):
     pass
+
+
+def entry_of(index, slew):
+    """The position of slew in an index, which must hold it once."""
+    found = [position for position, entry in enumerate(index) if math.isclose(entry, slew)]
+    if len(found) != 1:
+        raise CheckError(f"the constraint index holds {slew * 1e9:g} ns {len(found)} times, not once")
+    return found[0]
 
 
 def boundaries(scan):
@@ -160,8 +169,9 @@ def main(argv=None):
         folder.mkdir(parents=True, exist_ok=True)
         (folder / ".spiceinit").write_text(decks.spiceinit())
         # Setup of D rising at the scanned point
-        slews = (index["constraint_slews"][SCAN_POINT[0]], index["constraint_clock_slews"][SCAN_POINT[1]])
-        found = measured["constraints"]["setup"]["rise"][SCAN_POINT[0]][SCAN_POINT[1]]
+        row, column = (entry_of(index[axis], SCAN_SLEW) for axis in ("constraint_slews", "constraint_clock_slews"))
+        slews = (index["constraint_slews"][row], index["constraint_clock_slews"][column])
+        found = measured["constraints"]["setup"]["rise"][row][column]
         scan = setup_scan(netlist, out, corner, settle, slews, found)
         agrees, text = scan_agrees(scan, found)
         marks = "".join("P" if passed else "f" for _, passed in scan)
