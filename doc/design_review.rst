@@ -36,7 +36,7 @@ The plan was given, with the library brief, to reviewers who had no part in it, 
      - 1,321 runs a corner at 0.17 s for a gate and 0.70 s for the flip-flop came to 717 s, over the 10 minutes planned, and a 1 ps step made it 53 minutes.
      - serious
      - Each constraint point is bracketed from its neighbour's result, and the transient step follows the bench length. Budget about 7 CPU minutes a nominal corner.
-     - the char stage of ``make test`` prints each corner's run count and CPU time: with DFFR_X1's tables reaching 2 ns, ``make char`` at commit 2d251a9 took 1,168 ngspice runs (decks, and trials of the search sessions) and 576.7 s of CPU at typ_1p20V_25C and 1,181 runs and 522.6 s at slow_1p08V_125C, plus 30 runs and 41.6 s for the CLK slew bound. A table point takes about 9 trials, not about 4, because neighbouring entries differ by up to 300 ps, and each table's search runs in one ngspice session. Both corners are over the budget (M4 below)
+     - the char stage of ``make test`` prints each corner's run count and CPU time: with DFFR_X1's 13 by 11 constraint tables, the characteriser at commit 4088cc4 took 5,604 ngspice runs (decks, and trials of the search sessions) and 1,891.0 s of CPU at typ_1p20V_25C and 5,665 runs and 1,839.2 s at slow_1p08V_125C, plus 30 runs and 37.5 s for the CLK slew bound. A table point takes about 6 trials, not about 4, and each table's search runs in one ngspice session. Both corners are over the budget, by about 4.5 times (M4 below)
    * - R6
      - Four corners with a 300 ns flip-flop bench at ss, 125 C and 0.54 V came to 130 CPU minutes, 65 minutes on 2 cores before the rest of CI.
      - serious
@@ -594,8 +594,8 @@ DFFR_X1's constraint and pulse-width tables grew from 3 by 3 over 0.03, 0.2 and 
    * - M2
      - Interpolation between entries is optimistic, most at 0.3 to 0.45 ns where the constraints bend. At typ_1p20V_25C with D at 0.45 ns and CLK at 0.2 ns OpenSTA takes a setup of 75.5 ps for D rising against 101.8 ps simulated (5.2 times the allowance), and at 75.5 ps CLK to Q is 403 ps against 296 ps with early data. Recovery with RESET_B at 0.45 ns is -0.1 ps against 11.3 ps, and removal with CLK at 0.45 ns 197.0 ps against 215.2 ps, at which the flip-flop leaves reset. Of 60 single-axis points off the grid, 16 were optimistic misses and 24 pessimistic ones.
      - serious
-     - None in this change, whose issue asks for no other work. A 0.45 ns entry (5 by 5 tables) left 4 optimistic misses of 48 in the review's cases, at about 1.5 times the trials again, and no linear table meets the allowance everywhere. The three cases above stand as rows that miss, listed in ``signoff/pending`` under ``gravel:spec:dffr_slew_between_*``.
-     - ``signoff`` rows ``dffr_slew_between_setup_rise_pin``, ``dffr_slew_between_recovery_pin`` and ``dffr_slew_between_removal_clk``, listed misses
+     - 13 by 11 constraint tables with entries where the constraints bend. The worst of 132 scan points between entries is 0.56 of the allowance at typ_1p20V_25C (bench of commit f3c5674 on the Liberty of commit 4088cc4).
+     - ``signoff`` rows ``dffr_slew_between_*`` (four) and ``dffr_slew_scan_worst``
    * - M3
      - The ``dffr_slew`` rows at 2 ns now sit on table points, where the bench repeats the characteriser's own search and agrees within 0.9 ps, so the bench would pass while M2 fails.
      - minor
@@ -609,8 +609,8 @@ DFFR_X1's constraint and pulse-width tables grew from 3 by 3 over 0.03, 0.2 and 
    * - M5
      - "0.2 ns on both pins" for the Verilog limits holds only while the CLK slew bound is at least 2 ns. With a 1.2 ns bound the CLK index is 0.0222, 0.1095, 0.5403 and 1.2 ns, and the limits would take 0.11 ns on CLK.
      - minor
-     - The writer's comment and the README name the entry (the second of each index) and say when it is 0.2 ns.
-     - ``test_stated_entries_are_the_second_of_each_limit_index_and_named_in_the_model``
+     - The writer's comment and the README name the entry (the one at 0.2 ns of each index) and say when it is 0.2 ns.
+     - ``test_stated_entries_are_named_in_the_model``, ``test_stated_entries_are_at_0p2_ns_of_the_characterisers_indexes``
    * - M6
      - The committed ``verilog/DFFR_X1.v``, the README's run counts and R5's CPU figures still described the 3 by 3 tables.
      - minor

@@ -11,16 +11,16 @@ module DFFR_X1 (CLK, D, RESET_B, Q);
     else IQ <= D;
   assign Q = IQ;
   specify
-    // Delays at row 3, column 3 of their 7 by 7 tables, limits at row 2, column 2 of their
-    // 4 by 4 tables and pulse widths at entry 2 of 4
+    // Delays at row 3, column 3 of their 7 by 7 tables, limits at row 2, column 4 of their
+    // 13 by 11 tables, CLK pulse widths at entry 4 of 11 and clear pulse widths at entry 2 of 13
     (posedge CLK => (Q +: D)) = (0.28488, 0.23728);
     if (CLK == 1'b0) (negedge RESET_B => (Q +: 1'b0)) = 0.17697;
     if (CLK == 1'b1) (negedge RESET_B => (Q +: 1'b0)) = 0.15434;
-    $setuphold(posedge CLK, posedge D, 0.00065625, 0.11035);
-    $setuphold(posedge CLK, negedge D, 0.071859, 0.034109);
-    $recrem(posedge RESET_B, posedge CLK, -0.070898, 0.14155);
-    $width(posedge CLK, 0.25691);
-    $width(negedge CLK, 0.27031);
+    $setuphold(posedge CLK, posedge D, 0.0012578, 0.1098);
+    $setuphold(posedge CLK, negedge D, 0.071414, 0.034086);
+    $recrem(posedge RESET_B, posedge CLK, -0.070516, 0.14122);
+    $width(posedge CLK, 0.25649);
+    $width(negedge CLK, 0.2701);
     $width(negedge RESET_B, 0.266);
   endspecify
 endmodule

@@ -163,7 +163,7 @@ AOI21_X1's B1 has three arcs (A1 A2 = 00, 01 and 10), each with its own `when` a
 
 The Verilog models carry a `specify` block whose delays are the typical Liberty's `cell_rise` and `cell_fall` at an input slew of 0.08 ns and a load of 5 fF (the third row and column), one path for each arc, with the arc's `sdf_cond` as its condition.
 
-DFFR_X1's model has a `specify` block from its typical Liberty too. The CLK to Q path takes the same row and column of its own tables, whose rows are CLK slews, and each RESET_B to Q clear path carries its `sdf_cond` as its condition. `$setuphold` for either D edge and `$recrem` for the release of RESET_B take row 2, column 2 of their 4 by 4 tables, and `$width` for CLK high, CLK low and RESET_B low takes the second of four entries. That is the second entry of each index, 0.2 ns on both pins while the CLK slew bound keeps CLK on the data index. The writer stops on a missing table, a table of another shape, or a timing group whose pins the recipe does not have. Negative hold and removal limits are written as they stand. Icarus Verilog 13 drops every timing check (with a warning under `-gspecify`), and Yosys `read_verilog` skips the block. With `-specify`, Yosys keeps the negative limits but refuses `$width`, so read the models without that option.
+DFFR_X1's model has a `specify` block from its typical Liberty too. The CLK to Q path takes the same row and column of its own tables, whose rows are CLK slews, and each RESET_B to Q clear path carries its `sdf_cond` as its condition. `$setuphold` for either D edge and `$recrem` for the release of RESET_B take row 2, column 4 of their 13 by 11 tables, `$width` for CLK high and CLK low takes the fourth of 11 entries, and `$width` for RESET_B low the second of 13. Each is the entry at 0.2 ns on both pins, while the CLK slew bound leaves CLK's index whole. The writer stops on a missing table, a table of another shape, or a timing group whose pins the recipe does not have. Negative hold and removal limits are written as they stand. Icarus Verilog 13 drops every timing check (with a warning under `-gspecify`), and Yosys `read_verilog` skips the block. With `-specify`, Yosys keeps the negative limits but refuses `$width`, so read the models without that option.
 
 These are the committed Liberty's figures, as `make views` wrote them at commit ec5f592, after AOI21_X1's Y landing moved (and again, byte for byte, in `make views` at commit 89e9129). Delays are at an input slew of 0.08 ns into 13.5 fF, the least and greatest over a cell's arcs, and capacitance is the mean of rise and fall.
 
@@ -186,11 +186,11 @@ TAP and FILL1 are in the Liberty as cells without logic: area and supply pins, m
 | --- | --- |
 | CLK to Q | `timing_type : rising_edge`, Q rising and falling, 7 CLK slews by 7 loads; one run takes Q up at one CLK edge and down at the next |
 | RESET_B to Q | `timing_type : clear`, Q falling, 7 by 7, one arc with `when : "!CLK"` and one with `when : "CLK"`, each the slower of D low and D high at every point, as STA takes the slowest side state |
-| setup, hold | D against the CLK rise (`setup_rising`, `hold_rising`), `rise_constraint` for D rising and `fall_constraint` for D falling, 4 by 4 over D slews 0.03, 0.2, 1.0 and 2.0 ns (rows) and CLK slews 0.03, 0.2, 1.0 and 2.0 ns (columns), so that every table reaches each pin's `max_transition` |
-| recovery, removal | the release of RESET_B against the CLK rise with D high (`recovery_rising`, `removal_rising`, `rise_constraint`), 4 by 4 the same way |
+| setup, hold | D against the CLK rise (`setup_rising`, `hold_rising`), `rise_constraint` for D rising and `fall_constraint` for D falling, 13 by 11 over D slews 0.03, 0.2, 0.25, 0.35, 0.4, 0.5, 0.6, 0.7, 0.8, 1.0, 1.2, 1.5 and 2.0 ns (rows) and CLK slews 0.03, 0.05, 0.12, 0.2, 0.25, 0.4, 0.5, 0.7, 1.0, 1.2 and 2.0 ns (columns); the entries sit where the constraints bend, so that a straight line between two entries stays close to the flip-flop, and every table reaches each pin's `max_transition` |
+| recovery, removal | the release of RESET_B against the CLK rise with D high (`recovery_rising`, `removal_rising`, `rise_constraint`), 13 by 11 the same way, RESET_B slews in the rows |
 | pass rule | a time passes when Q ends within 10 % of its new rail and CLK to Q is no more than 10 % above its value with the data a settle time early, with 0.5 fF on Q; removal passes while Q stays within 10 % of its low rail to the end of the bench |
 | search | bisection to 1 ps on the least passing time; each point starts from the plane through three found neighbours around a corner, stepping 8 ps and doubling until it brackets, or else from one found neighbour (a pulse plus half the growth of its ramp), stepping 0.15 times the change of ramp; all trials of one table run in one ngspice session through a pipe, so the models load once |
-| pulse width | `min_pulse_width` on CLK (`rise_constraint` high, `fall_constraint` low) and on RESET_B (`fall_constraint`), over the four slews of the tables; a CLK pulse passes by the rule above and a RESET_B pulse when Q ends low; each entry is the larger over storing 0 and 1 (CLK) or over CLK low and high (RESET_B); a pulse narrower than its ramps is the sum of its two edges, so it reaches only part of the swing |
+| pulse width | `min_pulse_width` on CLK (`rise_constraint` high, `fall_constraint` low) over the 11 CLK slews of the tables, and on RESET_B (`fall_constraint`) over their 13 RESET_B slews; a CLK pulse passes by the rule above and a RESET_B pulse when Q ends low; each entry is the larger over storing 0 and 1 (CLK) or over CLK low and high (RESET_B); a pulse narrower than its ramps is the sum of its two edges, so it reaches only part of the swing |
 | CLK energy | `internal_power` groups of CLK by state, with `when` on D, Q and RESET_B: rise and fall where Q stays, fall alone where D differs from Q, because that CLK rise changes Q and the CLK to Q arc keeps the whole energy of a Q change |
 | D and RESET_B energy | their own edges that leave Q unchanged: D by `when` CLK, !CLK&RESET_B and !CLK&!RESET_B, RESET_B by `when` !CLK and CLK with D and Q low; the RESET_B fall that clears a high Q is in the Q arc's energy from RESET_B |
 | pin capacitance | charge over swing at the fastest slew; D's figure is the larger clock phase's, CLK low, because D then reaches the master node through the transmission gate, and its range and a comment in the Liberty give both phases |
@@ -198,17 +198,17 @@ TAP and FILL1 are in the Liberty as cells without logic: area and supply pins, m
 
 The CLK slew bound (design review G6) comes first. `python -m gravel.char.clock_slew`, which the characteriser calls, holds CLK high with Q loaded, lets CLK fall with the slew under test, and puts a 30 ps D edge at five offsets from the start to the end of the CLK ramp, at ff and 125 C and at 1.08, 1.20 and 1.32 V. D reaches Q when Q moves more than 10 % of the supply off its held level. A geometric bisection to 2 % finds the largest slew at which no D edge reaches Q. Within the characteriser's index, up to 2 ns, no D edge reaches Q at any supply, so CLK's `max_transition` is 2 ns, the last entry of its index, and the Liberty says that the bound lies beyond it. `make bench-clock-slew CLOCK_SLEW_LARGEST=1e-6` searches further: at commit b389845 only a falling D at the start of the ramp raced through, from 63.64 ns at 1.32 V, 100.9 ns at 1.20 V and 169.2 ns at 1.08 V (129 runs, 152.4 s of CPU time).
 
-The characteriser's run count and CPU time per corner, from `make char` at commit 2d251a9 on the 8 cores of this machine with nothing else running, against the plan's budget of about 7 CPU minutes at a nominal corner:
+The characteriser's run count and CPU time per corner, from its command in `make char` with 8 workers (`python -m gravel.char --out build --workers 8`) at commit 4088cc4 on the 8 cores of this machine with nothing else running, against the plan's budget of about 7 CPU minutes at a nominal corner:
 
 | corner | ngspice runs | CPU time | on the clock |
 | --- | --- | --- | --- |
-| CLK slew bound (ff, 125 C, three supplies) | 30 | 41.6 s | 6.4 s |
-| typ_1p20V_25C | 1168 | 576.7 s | 111.3 s |
-| slow_1p08V_125C | 1181 | 522.6 s | 103.6 s |
+| CLK slew bound (ff, 125 C, three supplies) | 30 | 37.5 s | 5.4 s |
+| typ_1p20V_25C | 5604 | 1891.0 s | 434.4 s |
+| slow_1p08V_125C | 5665 | 1839.2 s | 444.3 s |
 
-An ngspice run is one deck, which may hold several transients (one for each load of an arc's slew), or one trial of a search session. The gates take 59 runs and about 26 s of each corner. The rest is DFFR_X1, of which the constraint and pulse searches take 1,064 trials at typ_1p20V_25C and 1,077 at slow_1p08V_125C, about 9 for each of the 120 table points. A constraint point takes more trials than the plan's 4, because neighbouring entries differ by up to 300 ps. Both corners are over the plan's budget of about 7 CPU minutes, because the tables that reach 2 ns hold 120 points where the 3 by 3 tables held 72 (656 trials). A cheaper search is not written yet. The CPU time of the same runs moves with the machine's load, so compare run counts between runs.
+An ngspice run is one deck, which may hold several transients (one for each load of an arc's slew), or one trial of a search session. The gates take 59 runs and about 26 s of each corner. The rest is DFFR_X1, of which the constraint and pulse searches take 5,500 runs at typ_1p20V_25C and 5,561 at slow_1p08V_125C, their 12 early-data decks and their trials, about 6 for each of the 928 table points (six 13 by 11 constraint tables and 70 pulse entries). A point takes more trials than the plan's 4, because each search starts 8 ps from its guess and bisects to 1 ps. Both corners are over the plan's budget of about 7 CPU minutes, by about 4.5 times, because the tables hold 928 points where the 4 by 4 tables held 120 (1,064 runs) and the 3 by 3 tables 72 (656 runs); the entries where the constraints bend take the difference. A cheaper search is not written yet. The CPU time of the same runs moves with the machine's load, so compare run counts between runs.
 
-These are DFFR_X1's Liberty figures beside `sg13g2_dfrbp_1`'s, read from the committed Liberty and from the kit's Liberty of the same corner by `.venv/bin/python tools/flop_table.py --corner CORNER` on the Liberty that `make char` wrote at commit 2d251a9. Delays are at an input slew of 0.08 ns into 13.5 fF, constraints at 0.2 ns on both pins, pulse widths at 0.03 ns and CLK energy at 0.08 ns, interpolated in the kit's tables. Each library follows its own definitions: the kit's constraints do not follow this library's push-out rule (its setup is longer and its hold and removal negative), and the kit's Liberty comes from a characterisation that this project did not run. The energy bench (see Energy against the kit cells) compares the two cells on their extracted layouts by one method.
+These are DFFR_X1's Liberty figures beside `sg13g2_dfrbp_1`'s, read from the committed Liberty and from the kit's Liberty of the same corner by `.venv/bin/python tools/flop_table.py --corner CORNER` on the Liberty that the characteriser wrote at commit 4088cc4. Delays are at an input slew of 0.08 ns into 13.5 fF, constraints at 0.2 ns on both pins, pulse widths at 0.03 ns and CLK energy at 0.08 ns, interpolated in the kit's tables. Each library follows its own definitions: the kit's constraints do not follow this library's push-out rule (its setup is longer and its hold and removal negative), and the kit's Liberty comes from a characterisation that this project did not run. The energy bench (see Energy against the kit cells) compares the two cells on their extracted layouts by one method.
 
 | figure | DFFR_X1 typ | sg13g2_dfrbp_1 typ | DFFR_X1 slow | sg13g2_dfrbp_1 slow |
 | --- | --- | --- | --- | --- |
@@ -217,12 +217,12 @@ These are DFFR_X1's Liberty figures beside `sg13g2_dfrbp_1`'s, read from the com
 | RESET_B to Q fall, CLK low (ps) | 222.1 | - | 346.2 | - |
 | RESET_B to Q fall, CLK high (ps) | 196.8 | - | 303.2 | - |
 | RESET_B to Q fall (ps) | - | 304.7 | - | 461.3 |
-| setup, D rising (ps) | 0.6562 | 142.4 | -5.289 | 226.7 |
-| setup, D falling (ps) | 71.86 | 134.4 | 90.92 | 202.1 |
-| hold, D rising (ps) | 110.4 | -85.49 | 151.7 | -130 |
-| hold, D falling (ps) | 34.11 | -53.1 | 80.65 | -66.98 |
-| recovery (ps) | -70.9 | 148.3 | -102.2 | 236.7 |
-| removal (ps) | 141.6 | -132.8 | 218.9 | -208.1 |
+| setup, D rising (ps) | 1.258 | 142.4 | -5.633 | 226.7 |
+| setup, D falling (ps) | 71.41 | 134.4 | 91.19 | 202.1 |
+| hold, D rising (ps) | 109.8 | -85.49 | 152 | -130 |
+| hold, D falling (ps) | 34.09 | -53.1 | 81.01 | -66.98 |
+| recovery (ps) | -70.52 | 148.3 | -102 | 236.7 |
+| removal (ps) | 141.2 | -132.8 | 219.7 | -208.1 |
 | CLK high pulse (ps) | 133 | 128.8 | 225.8 | 191.4 |
 | CLK low pulse (ps) | 166.5 | 147.6 | 271.6 | 229 |
 | RESET_B low pulse (ps) | 125 | 128.8 | 196 | 185.2 |
@@ -233,34 +233,37 @@ These are DFFR_X1's Liberty figures beside `sg13g2_dfrbp_1`'s, read from the com
 | mean leakage (pW) | 167 | 567 | 860.1 | 2634 |
 | area (um2) | 43.55 | 52.62 | 43.55 | 52.62 |
 
-`make check-hand`, which `make test` runs after `char` as the stage `hand`, compares two of these figures with a second method. It scans the D offset in 2 ps steps from 20 ps below to 20 ps above the characterised setup of D rising with D and CLK at 0.2 ns, and the scan must show one pass/fail boundary within 2 ps of it. After `make char` at commit 2d251a9 the characterised setup there is 0.66 ps and the scan's boundary lies at 1.00 ps. It also adds C_clk VDD^2 from the CLK pin capacitance to the characterised CLK rise plus fall energy with D = Q = 1, and compares the sum with C_clk VDD^2 plus VDD times the supply charge that ngspice's own `meas integ` gives for a CLK rise and fall, within a factor of 1.3, which a doubled or halved figure exceeds. `tests/test_handcheck.py` tests both rules just inside and just past their limits, and `tests/test_sequential.py` and `tests/test_search.py` test the pass rule (CLK to Q at 1.09 and 1.11 times its early value, Q at 0.09 and 0.11 of the supply from its rail), the worst of two states in both orders, and a missing netlist, a failed measurement and an unparsed line, which stop the characteriser.
+`make check-hand`, which `make test` runs after `char` as the stage `hand`, compares two of these figures with a second method. It scans the D offset in 2 ps steps from 20 ps below to 20 ps above the characterised setup of D rising with D and CLK at 0.2 ns, and the scan must show one pass/fail boundary within 2 ps of it. After the characteriser's run at commit 4088cc4, `make check-hand` at commit 3f9f636 found the characterised setup there at 1.26 ps and the scan's boundary at 1.00 ps. It also adds C_clk VDD^2 from the CLK pin capacitance to the characterised CLK rise plus fall energy with D = Q = 1, and compares the sum with C_clk VDD^2 plus VDD times the supply charge that ngspice's own `meas integ` gives for a CLK rise and fall, within a factor of 1.3, which a doubled or halved figure exceeds. `tests/test_handcheck.py` tests both rules just inside and just past their limits, and `tests/test_sequential.py` and `tests/test_search.py` test the pass rule (CLK to Q at 1.09 and 1.11 times its early value, Q at 0.09 and 0.11 of the supply from its rail), the worst of two states in both orders, and a missing netlist, a failed measurement and an unparsed line, which stop the characteriser.
 
-The `signoff` bench `dffr_slew` (`signoff/dffr_slew.toml`) checks the tables where a pin's slew is at its `max_transition`, which is where STA would extrapolate if a table stopped short of it. At each corner it runs `python -m gravel.char.largest_slew DFFR_X1` on the netlist and model header that `signoff` gives. The bench calibrates CLK to Q as the characteriser does and then searches each setup, hold, recovery, removal and pulse width with the characteriser's own benches, search and pass rule, with 0.5 fF on Q. Rows ending in `_clk` put CLK at its largest slew and D and RESET_B at 0.2 ns, and rows ending in `_pin` put D or RESET_B at its largest slew and CLK at 0.2 ns. The CLK pulses take CLK's largest slew and the RESET_B pulse takes RESET_B's. The largest slews are the pins' `max_transition` in the committed Liberty of the corner. OpenSTA reads the same Liberty and reports the figure it takes at the same slews: `report_checks` gives the library setup, hold, recovery and removal times, and `report_check_types -min_pulse_width` the required pulse widths. The clock is propagated and each slew is set with `set_input_transition`, and RESET_B is made a clock for its own pulse. A row's figure is the difference over its allowance, 5 % of the simulated figure or 2 ps, whichever is larger, so a row holds at 1 or less. The bench prints the simulated figure (`NAME_ps`), OpenSTA's (`NAME_sta_ps`) and the ratio (`NAME_over_allowance`). A missing `signoff` setting, a pin without `max_transition`, an OpenSTA error or warning, and a report that lacks the check's line or gives it for another edge, kind or pin each stop the bench with exit 1. `tests/test_largest_slew.py` runs OpenSTA on a Liberty whose tables are planes with a different slope on each axis and edge, so that a swapped axis, edge or sign changes the figure, and tests the allowance just inside and just past 5 % and 2 ps.
+The `signoff` bench `dffr_slew` (`signoff/dffr_slew.toml`) checks the tables where a pin's slew is at its `max_transition`, which is where STA would extrapolate if a table stopped short of it, and between their entries. At each corner it runs `python -m gravel.char.largest_slew DFFR_X1` on the netlist and model header that `signoff` gives. The bench calibrates CLK to Q as the characteriser does and then searches each setup, hold, recovery, removal and pulse width with the characteriser's own benches, search and pass rule, with 0.5 fF on Q. Points of one constraint with the other pin at one slew share one search in slew order, each starting from its neighbour's result, as in the characteriser's tables. Rows ending in `_clk` put CLK at its largest slew and D and RESET_B at 0.2 ns, and rows ending in `_pin` put D or RESET_B at its largest slew and CLK at 0.2 ns. The CLK pulses take CLK's largest slew and the RESET_B pulse takes RESET_B's. The largest slews are the pins' `max_transition` in the committed Liberty of the corner. OpenSTA reads the same Liberty and reports the figure it takes at the same slews: `report_checks` gives the library setup, hold, recovery and removal times, and `report_check_types -min_pulse_width` the required pulse widths. The clock is propagated and each slew is set with `set_input_transition`, and RESET_B is made a clock for its own pulse. A row's figure is the difference over its allowance, 5 % of the simulated figure or 2 ps, whichever is larger, so a row holds at 1 or less. The bench prints the simulated figure (`NAME_ps`), OpenSTA's (`NAME_sta_ps`) and the ratio (`NAME_over_allowance`). A missing `signoff` setting, a pin without `max_transition`, an OpenSTA error or warning, and a report that lacks the check's line or gives it for another edge, kind or pin each stop the bench with exit 1. `tests/test_largest_slew.py` runs OpenSTA on a Liberty whose tables are planes with a different slope on each axis and edge, so that a swapped axis, edge or sign changes the figure, at every row and scan point, and tests the allowance just inside and just past 5 % and 2 ps, the one-sided figure on both signs, the worst of two figures in both orders, and an index without 0.2 ns or with one entry, which stops the bench.
 
-Four rows put one pin at 0.45 ns, between the tables' entries at 0.2 and 1 ns, where the design review found OpenSTA's interpolation optimistic (M2): setup of D rising, setup of D falling and recovery with the constrained pin at 0.45 ns, and removal with CLK at 0.45 ns. These rows miss, and `signoff/pending` lists them, because the constraints bend between 0.2 and 1 ns more than a straight line between the two entries allows.
+Four rows put one pin at 0.45 ns (design review M2): setup of D rising, setup of D falling and recovery with the constrained pin at 0.45 ns, and removal with CLK at 0.45 ns. A scan then puts one pin at the middle of each pair of neighbouring entries of its constraint index and the other at 0.2 ns, for setup and hold of either D edge, recovery and removal, on both axes: 6 times (12 + 10) points. The indexes are the characteriser's, CLK's ending at its `max_transition`, and the bench stops when 0.2 ns is not an entry of both. The row `dffr_slew_scan_worst` holds the scan's largest figure (`scan_worst_over_allowance`), and the bench names its point on stderr. A between row and a scan point count only the part of the difference where OpenSTA's figure lies below the simulated one: a larger setup, hold, recovery or removal is the stricter one for every kind, so a table above the flip-flop's figure lets no failing time pass. The rows at the largest slews count the difference on both sides.
 
-These are the bench's figures from `signoff sim signoff/gravel.toml dffr_slew` on the Liberty that `make char` wrote at commit 2d251a9 (300 ngspice runs and 105.3 s of CPU time at typ_1p20V_25C, 318 runs and 110.8 s at slow_1p08V_125C). Every pin's largest slew is 2 ns. A ratio is the difference over the allowance.
+These are the bench's figures from `signoff sim signoff/gravel.toml dffr_slew`, with the bench of commit f3c5674, on the Liberty that the characteriser wrote at commit 4088cc4 and that is committed with this table (1,316 ngspice runs and 413.7 s of CPU time at typ_1p20V_25C, 1,383 runs and 434.7 s at slow_1p08V_125C, 2 minutes on the clock for both with 4 workers each). Every pin's largest slew is 2 ns. A ratio is the difference over the allowance; a between row's counts only a Liberty figure below the simulated one.
 
 | row | typ ngspice (ps) | typ OpenSTA (ps) | typ ratio | slow ngspice (ps) | slow OpenSTA (ps) | slow ratio |
 | --- | --- | --- | --- | --- | --- | --- |
-| dffr_slew_setup_rise_clk | -269.00 | -268.35 | 0.0483 | -416.00 | -416.38 | 0.0183 |
-| dffr_slew_setup_fall_clk | -23.00 | -22.92 | 0.0390 | -74.00 | -73.39 | 0.1646 |
-| dffr_slew_hold_rise_clk | 325.00 | 324.70 | 0.0185 | 502.00 | 502.85 | 0.0339 |
-| dffr_slew_hold_fall_clk | 80.00 | 80.16 | 0.0390 | 195.00 | 195.26 | 0.0267 |
-| dffr_slew_recovery_clk | -391.00 | -390.48 | 0.0266 | -592.00 | -591.71 | 0.0098 |
-| dffr_slew_removal_clk | 436.00 | 436.16 | 0.0073 | 671.00 | 671.19 | 0.0057 |
-| dffr_slew_setup_rise_pin | 408.00 | 407.89 | 0.0054 | 591.00 | 591.82 | 0.0277 |
-| dffr_slew_setup_fall_pin | 529.00 | 529.84 | 0.0318 | 730.00 | 730.11 | 0.0030 |
-| dffr_slew_hold_rise_pin | 382.00 | 382.13 | 0.0068 | 580.00 | 580.77 | 0.0266 |
-| dffr_slew_hold_fall_pin | 238.00 | 237.80 | 0.0168 | 399.00 | 398.42 | 0.0291 |
-| dffr_slew_recovery_pin | 434.00 | 434.29 | 0.0134 | 489.00 | 488.75 | 0.0102 |
-| dffr_slew_removal_pin | -113.00 | -112.64 | 0.0637 | -127.00 | -127.00 | 0.0000 |
-| dffr_slew_clk_high | 1926.24 | 1926.60 | 0.0038 | 2074.05 | 2073.70 | 0.0033 |
-| dffr_slew_clk_low | 1757.21 | 1757.20 | 0.0001 | 1831.59 | 1832.00 | 0.0044 |
-| dffr_slew_reset_low | 1760.00 | 1759.90 | 0.0011 | 1834.00 | 1833.80 | 0.0022 |
-| dffr_slew_between_setup_rise_pin | 102.00 | 75.47 | 5.2020 | 116.00 | 99.54 | 2.8386 |
-| dffr_slew_between_recovery_pin | 12.00 | -0.08 | 6.0385 | -7.00 | -12.21 | 2.6045 |
-| dffr_slew_between_removal_clk | 215.00 | 196.97 | 1.6770 | 320.00 | 300.11 | 1.2431 |
+| dffr_slew_setup_rise_clk | -268.72 | -269.14 | 0.0314 | -416.39 | -416.02 | 0.0178 |
+| dffr_slew_setup_fall_clk | -23.66 | -23.84 | 0.0900 | -73.79 | -73.73 | 0.0149 |
+| dffr_slew_hold_rise_clk | 324.56 | 324.76 | 0.0122 | 502.27 | 502.91 | 0.0253 |
+| dffr_slew_hold_fall_clk | 79.89 | 79.85 | 0.0097 | 194.29 | 194.42 | 0.0135 |
+| dffr_slew_recovery_clk | -390.25 | -390.09 | 0.0082 | -591.61 | -591.36 | 0.0084 |
+| dffr_slew_removal_clk | 435.84 | 435.82 | 0.0007 | 670.26 | 670.52 | 0.0078 |
+| dffr_slew_setup_rise_pin | 408.47 | 408.10 | 0.0181 | 591.45 | 591.17 | 0.0093 |
+| dffr_slew_setup_fall_pin | 529.20 | 529.70 | 0.0188 | 729.95 | 729.98 | 0.0010 |
+| dffr_slew_hold_rise_pin | 382.15 | 382.09 | 0.0031 | 580.05 | 580.41 | 0.0123 |
+| dffr_slew_hold_fall_pin | 237.38 | 237.69 | 0.0265 | 399.14 | 399.09 | 0.0025 |
+| dffr_slew_recovery_pin | 433.52 | 433.98 | 0.0214 | 488.90 | 488.41 | 0.0200 |
+| dffr_slew_removal_pin | -112.44 | -113.09 | 0.1161 | -127.06 | -127.15 | 0.0138 |
+| dffr_slew_clk_high | 1926.24 | 1926.20 | 0.0004 | 2074.05 | 2073.20 | 0.0082 |
+| dffr_slew_clk_low | 1757.21 | 1757.00 | 0.0024 | 1831.59 | 1832.20 | 0.0066 |
+| dffr_slew_reset_low | 1760.00 | 1760.10 | 0.0011 | 1834.00 | 1834.00 | 0.0000 |
+| dffr_slew_between_setup_rise_pin | 101.63 | 101.04 | 0.1163 | 115.47 | 115.35 | 0.0204 |
+| dffr_slew_between_setup_fall_pin | 167.68 | 167.84 | 0.0000 | 209.05 | 209.38 | 0.0000 |
+| dffr_slew_between_recovery_pin | 11.64 | 11.75 | 0.0000 | -7.78 | -7.09 | 0.0000 |
+| dffr_slew_between_removal_clk | 215.13 | 215.05 | 0.0077 | 320.45 | 319.64 | 0.0507 |
+
+The scan held 132 points at each corner. Its worst is 0.5587 at typ_1p20V_25C, hold of D falling with CLK at 0.085 ns and D at 0.2 ns (29.73 ps simulated, 28.62 ps from OpenSTA), and 0.3003 at slow_1p08V_125C, hold of D falling with CLK at 1.6 ns (173.20 ps against 170.60 ps). The bench prints every point's figures.
 
 ## Cold slow bench
 
