@@ -4,7 +4,7 @@ import types
 import pytest
 
 from gravel.char import decks, measure, sequential
-from gravel.char.combinational import CharError
+from gravel.char.combinational import SLEWS, CharError
 from gravel.char.decks import DeckError
 from gravel.char.measure import MeasureError
 from gravel.char.sequential import Pins, Sequence
@@ -317,3 +317,24 @@ def test_input_pin_keeps_both_comments_of_a_pin_with_a_slew_bound_and_two_phases
     comments = [line for line in lines if line.strip().startswith("/*")]
     assert len(comments) == 2
     assert "reaches Q" in comments[0] and "while the clock is low" in comments[1]
+
+
+# Constraint indexes
+
+def test_constraint_indexes_reach_each_pins_largest_slew_and_hold_0p2_ns():
+    own, clock = sequential.constraint_indexes(list(SLEWS))
+    assert own == list(sequential.CONSTRAINT_SLEWS) and clock == list(sequential.CONSTRAINT_CLOCK_SLEWS)
+    assert own[-1] == clock[-1] == SLEWS[-1]
+    assert 0.2e-9 in own and 0.2e-9 in clock
+    assert all(first < second for index in (own, clock) for first, second in zip(index, index[1:]))
+
+
+def test_a_clock_bound_below_2_ns_ends_the_clock_index_there():
+    clocks = [SLEWS[0] * 2 ** index for index in range(6)] + [1.1e-9]
+    own, clock = sequential.constraint_indexes(clocks)
+    assert own == list(sequential.CONSTRAINT_SLEWS)
+    assert clock == [slew for slew in sequential.CONSTRAINT_CLOCK_SLEWS if slew < 1.1e-9] + [1.1e-9]
+
+
+def test_a_bound_on_an_entry_is_not_written_twice():
+    assert sequential.table_slews((0.03e-9, 0.2e-9, 1.0e-9, 2.0e-9), 1.0e-9) == [0.03e-9, 0.2e-9, 1.0e-9]

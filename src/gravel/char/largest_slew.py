@@ -16,8 +16,7 @@ from gravel.char.pool import RunError, run_all
 from gravel.writers import liberty
 
 # The other pin's slew while one pin moves, an entry of both constraint indexes, and a slew
-# between table entries at which the design review found the tables' interpolation
-# optimistic (M2)
+# between table entries, the design review's case M2
 OTHER_SLEW = 0.2e-9
 BETWEEN_SLEW = 0.45e-9
 LARGEST = "largest"
