@@ -376,17 +376,17 @@ def main(argv=None):
 
         table = run_sta(liberty_path, args.cell, pins, largest, folder / "sta", found)
         simulated, runs, cpu, settle = simulate(module, corner, netlist, folder / "runs", largest, found, args.jobs)
+        figures = {check.name: figure(check, table[check.name], simulated[check.name]) for check in found}
+        worst, value = worst_of({check.name: figures[check.name] for check in scanned(found)})
     except (BenchError, CharError, DeckError, RunError, KeyError, liberty.LibertyError, search.SearchError) as error:
         print(f"largest_slew: {error}", file=sys.stderr)
         return 1
 
     lines = [f"settle_ps = {settle * 1e12:.2f}", f"runs = {runs}", f"cpu_s = {cpu:.1f}"]
-    figures = {check.name: figure(check, table[check.name], simulated[check.name]) for check in found}
     for check in found:
         lines += [f"{check.name}_ps = {simulated[check.name] * 1e12:.2f}",
                   f"{check.name}_sta_ps = {table[check.name] * 1e12:.2f}",
                   f"{check.name}_over_allowance = {figures[check.name]:.4f}"]
-    worst, value = worst_of({check.name: figures[check.name] for check in scanned(found)})
     lines += [f"scan_points = {len(scanned(found))}", f"scan_worst_over_allowance = {value:.4f}"]
     print("\n".join(lines), flush=True)
     print(f"largest_slew: the scan's worst point is {worst}", file=sys.stderr)
